@@ -1,0 +1,159 @@
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from aaf import phase, raw, response, spectrum, supply
+from aaf.response import decibels
+
+
+def ac(folder):
+    plot = raw.read_plot(folder / "ac.raw", "ac")
+    frequency = plot["frequency"].real
+    gain = plot["v(out)"] / plot["v(src)"]
+    edge, ripple = response.passband(frequency, gain)
+    return [
+        ("edge_khz", edge / 1e3),
+        ("ripple_db", ripple),
+        ("dc_gain_db", response.dc_gain_db(frequency, gain)),
+        ("atten_1mhz_db", response.attenuation_db(frequency, gain, 1e6)),
+        ("stop_atten_db", response.stopband_db(frequency, gain, 1e6, 20e6)),
+    ]
+
+
+def tran(folder):
+    plot = raw.read_plot(folder / "tran.raw", "transient")
+    time, output, source = plot["time"], plot["v(out)"], plot["v(src)"]
+    stop = time[-1]
+    start = stop - 100e-6
+    low = decibels(spectrum.tone_gain(time, output, source, 20e3, start, stop))
+    high = decibels(spectrum.tone_gain(time, output, source, 1e6, start, stop))
+    return [("gain_20k_db", low), ("gain_1m_db", high), ("reject_db", low - high)]
+
+
+def thd(folder):
+    plot = raw.read_plot(folder / "thd.raw", "transient")
+    time, output = plot["time"], plot["v(out)"]
+    stop = time[-1]
+    start = stop - 100e-6
+    fundamental = spectrum.tone(time, output, 50e3, start, stop)
+    return [
+        ("thd_pct", spectrum.thd_percent(time, output, 50e3, start, stop)),
+        ("out_amplitude_mv", abs(fundamental) * 1e3),
+    ]
+
+
+def excess(folder):
+    plot = raw.read_plot(folder / "excess.raw", "ac")
+    gain = plot["v(v1)"] / plot["v(in)"]
+    signed, magnitude, unity = phase.excess_phase(plot["frequency"].real, gain)
+    return [("phase_deg", signed), ("phase_abs_deg", magnitude),
+            ("unity_khz", unity / 1e3)]
+
+
+def loop(folder):
+    figures = []
+    for k in (1, 2, 3):
+        voltage = raw.read_plot(folder / f"loop{k}_v.raw", "ac")
+        current = raw.read_plot(folder / f"loop{k}_i.raw", "ac")
+        frequency = voltage["frequency"].real
+        if not np.array_equal(frequency, current["frequency"].real):
+            raise ValueError(f"loop {k}: the two injections swept different "
+                             "frequencies")
+        ratio = phase.return_ratio(voltage[f"v(x{k})"], voltage[f"v(cx{k})"],
+                                   current[f"i(vbreak{k})"])
+        margin, peak, crossover = phase.phase_margin(frequency, ratio)
+        figures += [(f"pm{k}_deg", margin), (f"peak{k}_db", peak)]
+        if crossover is not None:
+            figures.append((f"cross{k}_khz", crossover / 1e3))
+    return figures
+
+
+def operating_current(folder):
+    current = raw.read_plot(folder / "op.raw", "operating point")["i(vdd)"]
+    if current.size != 1:
+        raise ValueError(f"op.raw holds {current.size} points, not one")
+    return -current[0].real
+
+
+def startup(folder):
+    plot = raw.read_plot(folder / "startup.raw", "transient")
+    time, output, source = plot["time"], plot["v(out)"], plot["v(src)"]
+    gain = spectrum.tone_gain(time, output, source, 20e3, 50e-6, 150e-6)
+    current = supply.average(time, -plot["i(vdd)"], 50e-6, 150e-6)
+    reference = operating_current(folder)
+    return [
+        ("gain_db", decibels(gain)),
+        ("idd_ua", current * 1e6),
+        ("idd_op_ua", reference * 1e6),
+        ("idd_error_pct", supply.error_percent(current, reference)),
+    ]
+
+
+def enable(folder):
+    plot = raw.read_plot(folder / "enable.raw", "transient")
+    time, output, source = plot["time"], plot["v(out)"], plot["v(src)"]
+    current = -plot["i(vdd)"]
+    foot, middle = supply.rising_edge(time, plot["v(en)"])
+    stop = time[-1]
+    start = stop - 100e-6
+    if start < middle:
+        raise ValueError("en rises within the last 100 us")
+
+    off = supply.average(time, current, foot - 20e-6, foot)
+    on = supply.average(time, current, start, stop)
+    reference = operating_current(folder)
+    gain = spectrum.tone_gain(time, output, source, 20e3, start, stop)
+    return [
+        ("idd_off_na", off * 1e9),
+        ("idd_ua", on * 1e6),
+        ("idd_op_ua", reference * 1e6),
+        ("idd_error_pct", supply.error_percent(on, reference)),
+        ("gain_db", decibels(gain)),
+    ]
+
+
+BENCHES = {"ac": ac, "tran": tran, "thd": thd, "excess": excess,
+           "loop": loop, "startup": startup, "enable": enable}
+FIGURES = {"ac": ["edge_khz", "ripple_db", "dc_gain_db", "atten_1mhz_db", "stop_atten_db"],
+           "excess": ["phase_deg", "phase_abs_deg", "unity_khz"]}
+
+
+def main(arguments):
+    if not 1 <= len(arguments) <= 2 or arguments[0] not in BENCHES:
+        print(f"usage: python3 -m aaf.post {{{','.join(BENCHES)}}} [FOLDER]",
+              file=sys.stderr)
+        return 2
+    bench = arguments[0]
+    folder = arguments[1] if len(arguments) == 2 else os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print(f"aaf.post {bench}: no folder given and SIGNOFF_DIR unset",
+              file=sys.stderr)
+        return 2
+
+    try:
+        with np.errstate(divide="ignore", invalid="ignore"):
+            figures = BENCHES[bench](Path(folder))
+        for name, value in figures:
+            if not math.isfinite(value):
+                raise ValueError(f"{name} is not a finite number")
+
+    # a response without the feature is the circuit's failure, not the tool's, so its figures read nan
+    except response.Absent as error:
+        print(f"aaf.post {bench}: {error}")
+        for name in FIGURES[bench]:
+            print(f"{name} = nan")
+        return 0
+    except (ValueError, OSError) as error:
+        print(f"aaf.post {bench}: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in figures:
+        print(f"{name} = {float(value):.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

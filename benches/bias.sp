@@ -1,0 +1,43 @@
+aaf_bias with a replica pair on its tail and a sink on its follower line
+
+vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})
+vtrim0 trim0 0 0
+vtrim1 trim1 0 0
+vtrim2 trim2 0 0
+vtrim3 trim3 0 {vdd}
+xbias vdd trim0 trim1 trim2 trim3 nbias nsf vdd 0 aaf_bias
+
+* tail and replica pair
+xtail1 common nbias 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtail2 common nbias 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtail3 common nbias 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtail4 common nbias 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpair1 drain1 input common 0 sky130_fd_pr__nfet_01v8_lvt w=2.5 l=10 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xpair2 drain2 input common 0 sky130_fd_pr__nfet_01v8_lvt w=2.5 l=10 ad=0.725 as=0.725 pd=5.58 ps=5.58
+vinput input 0 {vcm}
+vdrain1 drain1 0 0.75
+vdrain2 drain2 0 0.75
+
+* follower sink
+xsink1 sink nsf 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsink2 sink nsf 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsink3 sink nsf 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsink4 sink nsf 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+vsink sink 0 0.5
+
+.control
+op
+let tail_ua = -(i(vdrain1) + i(vdrain2))*1e6
+let iu_ua = @m.xbias.xreference.msky130_fd_pr__nfet_01v8_lvt[id]*1e6
+let sink_ua = -i(vsink)*1e6
+let gm_pair_us = @m.xpair1.msky130_fd_pr__nfet_01v8_lvt[gm]*1e6
+let g_us = gm_pair_us/2
+let idd_ua = -i(vdd)*1e6
+let tail_vds_margin_mv = (v(common) - @m.xtail1.msky130_fd_pr__nfet_01v8[vdsat])*1000
+print iu_ua tail_ua sink_ua gm_pair_us g_us idd_ua tail_vds_margin_mv
+
+* the supply ramp
+tran 0.1u 50u
+let tail = -(i(vdrain1) + i(vdrain2))*1e6
+meas tran startup_tail_ua avg tail from=40u to=50u
+.endc

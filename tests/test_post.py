@@ -1,0 +1,230 @@
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+from scipy import signal
+
+from aaf import phase, raw
+from conftest import ROOT
+from writer import write_raw
+
+
+def post(*arguments, environment=None):
+    result = subprocess.run([sys.executable, "-m", "aaf.post", *map(str, arguments)],
+                            cwd=ROOT, capture_output=True, text=True,
+                            env=environment, timeout=120)
+    figures = {}
+    for line in result.stdout.splitlines():
+        match = re.fullmatch(r"([a-z0-9_]+) = (-?[0-9.]+(e[-+][0-9]+)?)", line)
+        assert match, line
+        figures[match[1]] = float(match[2])
+    return result.returncode, figures, result.stderr
+
+
+def figures_of(*arguments):
+    code, figures, error = post(*arguments)
+    assert code == 0, error
+    return figures
+
+
+def chebyshev_gain(frequency):
+    numerator, denominator = signal.cheby1(3, 0.5, 2 * np.pi * 250e3, analog=True)
+    return abs(signal.freqs(numerator, denominator, [2 * np.pi * frequency])[1][0])
+
+
+def test_ac(cheby_folder):
+    figures = figures_of("ac", cheby_folder)
+    assert list(figures) == ["edge_khz", "ripple_db", "dc_gain_db",
+                             "atten_1mhz_db", "stop_atten_db"]
+    known = -20 * np.log10(chebyshev_gain(1e6))
+    assert figures["edge_khz"] == pytest.approx(250, rel=0.005)
+    assert figures["ripple_db"] == pytest.approx(0.5, abs=0.02)
+    assert figures["dc_gain_db"] == pytest.approx(0, abs=0.01)
+    assert figures["atten_1mhz_db"] == pytest.approx(known, abs=0.05)
+    assert figures["stop_atten_db"] == pytest.approx(known, abs=0.05)
+
+
+def test_tran(cheby_folder):
+    figures = figures_of("tran", cheby_folder)
+    low = 20 * np.log10(chebyshev_gain(20e3))
+    high = 20 * np.log10(chebyshev_gain(1e6))
+    assert figures["gain_20k_db"] == pytest.approx(low, abs=0.05)
+    assert figures["gain_1m_db"] == pytest.approx(high, abs=0.2)
+    assert figures["reject_db"] == pytest.approx(low - high, abs=0.2)
+
+
+def test_excess(excess_folder):
+    figures = figures_of("excess", excess_folder)
+    assert figures["phase_deg"] == pytest.approx(30, abs=0.05)
+    assert figures["phase_abs_deg"] == pytest.approx(30, abs=0.05)
+    assert figures["unity_khz"] == pytest.approx(
+        np.sqrt(3) * 10e-6 / (2 * np.pi * 1e-12) / 1e3, rel=1e-3)
+
+
+def analytic_loop(frequency, transconductance, amplifier_resistance,
+                  amplifier_capacitance, series, load_resistance, load_capacitance):
+    s = 2j * np.pi * frequency
+    amplifier = amplifier_resistance / (1 + s * amplifier_resistance
+                                        * amplifier_capacitance)
+    load = load_resistance / (1 + s * load_resistance * load_capacitance)
+    return transconductance * amplifier * load / (load + amplifier + series)
+
+
+LOOPS = {1: (1e-3, 100e3, 10e-12, 10e3, 100e3, 1e-12),
+         2: (1e-3, 500, 10e-12, 10e3, 100e3, 1e-12),
+         3: (-1e-3, 1.2e3, 10e-12, 10, 1e6, 1e-12)}
+
+
+@pytest.mark.parametrize("k", [1, 2, 3])
+def test_double_injection_in_ngspice(loop_folder, k):
+    voltage = raw.read_plot(loop_folder / f"loop{k}_v.raw", "ac")
+    current = raw.read_plot(loop_folder / f"loop{k}_i.raw", "ac")
+    frequency = voltage["frequency"]
+    ratio = phase.return_ratio(voltage[f"v(x{k})"], voltage[f"v(cx{k})"],
+                               current[f"i(vbreak{k})"])
+    np.testing.assert_allclose(ratio, analytic_loop(frequency, *LOOPS[k]),
+                               rtol=1e-6)
+
+
+def test_loop(loop_folder):
+    figures = figures_of("loop", loop_folder)
+    assert sorted(figures) == sorted(["pm1_deg", "peak1_db", "cross1_khz",
+                                      "pm2_deg", "peak2_db",
+                                      "pm3_deg", "peak3_db", "cross3_khz"])
+    frequency = raw.read_plot(loop_folder / "loop1_v.raw")["frequency"]
+    for k in (1, 3):
+        margin, peak, crossover = phase.phase_margin(
+            frequency, analytic_loop(frequency, *LOOPS[k]))
+        assert figures[f"pm{k}_deg"] == pytest.approx(margin, abs=0.01)
+        assert figures[f"peak{k}_db"] == pytest.approx(peak, abs=0.01)
+        assert figures[f"cross{k}_khz"] == pytest.approx(crossover / 1e3, rel=1e-4)
+    assert figures["pm1_deg"] == pytest.approx(60.3, abs=0.5)
+    assert figures["pm2_deg"] == 180
+    assert figures["peak2_db"] == pytest.approx(20 * np.log10(0.5 * 100 / 110.5), abs=0.01)
+    assert figures["pm3_deg"] == pytest.approx(33.5, abs=0.5)
+
+
+def uneven_time(stop, step=10e-9):
+    steps = np.random.default_rng(5).uniform(0.5, 1.5, int(stop / step)) * step
+    time = np.concatenate(([0], np.cumsum(steps)))
+    return np.append(time[time < stop], stop)
+
+
+def sine(time, amplitude, frequency, phase=0.0):
+    return amplitude * np.sin(2 * np.pi * frequency * time + phase)
+
+
+def test_thd(tmp_path):
+    time = uneven_time(300e-6)
+    source = sine(time, 0.04, 50e3)
+    output = sine(time, 0.036, 50e3, 0.1) + sine(time, 0.00036, 150e3)
+    output[time < 100e-6] *= 3
+    write_raw(tmp_path / "thd.raw", "Transient Analysis",
+              {"time": time, "v(out)": output + 1.0, "v(src)": source})
+    figures = figures_of("thd", tmp_path)
+    assert figures["thd_pct"] == pytest.approx(1.0, abs=0.01)
+    assert figures["out_amplitude_mv"] == pytest.approx(36, rel=1e-3)
+
+
+def test_startup(tmp_path):
+    time = uneven_time(200e-6)
+    source = sine(time, 0.1, 20e3)
+    output = 0.9 * np.where(time < 50e-6, 0, source) + 1.0
+    current = 20e-6 + 3e-6 * np.sin(2 * np.pi * 40e3 * time)
+    current[time < 50e-6] = 100e-6
+    write_raw(tmp_path / "startup.raw", "Transient Analysis",
+              {"time": time, "v(out)": output, "v(src)": source,
+               "i(vdd)": -current})
+    write_raw(tmp_path / "op.raw", "Operating Point", {"i(vdd)": [-21e-6]})
+    figures = figures_of("startup", tmp_path)
+    assert figures["gain_db"] == pytest.approx(20 * np.log10(0.9), abs=0.001)
+    assert figures["idd_ua"] == pytest.approx(20, rel=1e-4)
+    assert figures["idd_op_ua"] == pytest.approx(21)
+    assert figures["idd_error_pct"] == pytest.approx(100 / 21, rel=1e-3)
+
+
+def test_enable(tmp_path):
+    time = uneven_time(250e-6)
+    enable = np.interp(time, [0, 60e-6, 60.5e-6, 1], [0, 0, 1.8, 1.8])
+    source = sine(time, 0.1, 20e3)
+    output = 1.0 + np.where(time < 60e-6, 0, 0.95 * source)
+
+    # a switch-on spike just after the edge
+    current = np.where(enable > 0.018, 19e-6, 3e-9)
+    current += np.where((time > 60e-6) & (time < 62e-6), 200e-6, 0)
+    current[time < 30e-6] = 1e-6
+    write_raw(tmp_path / "enable.raw", "Transient Analysis",
+              {"time": time, "v(out)": output, "v(src)": source,
+               "i(vdd)": -current, "v(en)": enable})
+    write_raw(tmp_path / "op.raw", "Operating Point", {"i(vdd)": [-20e-6]})
+    figures = figures_of("enable", tmp_path)
+    assert list(figures) == ["idd_off_na", "idd_ua", "idd_op_ua",
+                             "idd_error_pct", "gain_db"]
+    assert figures["idd_off_na"] == pytest.approx(3, rel=0.01)
+    assert figures["idd_ua"] == pytest.approx(19, rel=1e-4)
+    assert figures["idd_op_ua"] == pytest.approx(20)
+    assert figures["idd_error_pct"] == pytest.approx(5, rel=1e-3)
+    assert figures["gain_db"] == pytest.approx(20 * np.log10(0.95), abs=0.001)
+
+
+def test_signoff_dir_default(excess_folder):
+    environment = dict(os.environ, SIGNOFF_DIR=str(excess_folder))
+    code, figures, error = post("excess", environment=environment)
+    assert code == 0, error
+    assert figures["phase_deg"] == pytest.approx(30, abs=0.05)
+
+
+def test_no_folder():
+    environment = {key: value for key, value in os.environ.items()
+                   if key != "SIGNOFF_DIR"}
+    code, figures, error = post("excess", environment=environment)
+    assert code != 0 and not figures and error
+
+
+@pytest.mark.parametrize("bench", ["ac", "tran", "thd", "excess", "loop",
+                                   "startup", "enable"])
+def test_missing_raw_file(tmp_path, bench):
+    code, figures, error = post(bench, tmp_path)
+    assert code != 0 and not figures
+    assert "No such file" in error
+
+
+def test_unknown_bench(tmp_path):
+    code, figures, error = post("noise", tmp_path)
+    assert code != 0 and not figures and "usage" in error
+
+
+def test_cut_raw_file(cheby_folder, tmp_path):
+    data = (cheby_folder / "ac.raw").read_bytes()
+    (tmp_path / "ac.raw").write_bytes(data[:-16])
+    code, figures, error = post("ac", tmp_path)
+    assert code != 0 and not figures and "cut short" in error
+
+
+def test_missing_vector(excess_folder, tmp_path):
+    (tmp_path / "ac.raw").write_bytes((excess_folder / "excess.raw").read_bytes())
+    code, figures, error = post("ac", tmp_path)
+    assert code != 0 and not figures and "v(out)" in error
+
+
+def test_one_loop_missing(loop_folder, tmp_path):
+    for path in loop_folder.glob("loop*.raw"):
+        if path.name != "loop3_i.raw":
+            (tmp_path / path.name).write_bytes(path.read_bytes())
+    code, figures, error = post("loop", tmp_path)
+    assert code != 0 and not figures and "loop3_i.raw" in error
+
+
+def test_dead_integrator_reads_nan(tmp_path):
+    frequency = np.logspace(4, 6.5, 101)
+    gain = 0.1 / (1j * frequency / 1e4)
+    write_raw(tmp_path / "excess.raw", "AC Analysis",
+              {"frequency": frequency + 0j, "v(v1)": gain, "v(in)": np.ones_like(gain)})
+    result = subprocess.run([sys.executable, "-m", "aaf.post", "excess", str(tmp_path)],
+                            cwd=ROOT, capture_output=True, text=True, timeout=120)
+    assert result.returncode == 0
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
+    assert figures == {"phase_deg": "nan", "phase_abs_deg": "nan", "unity_khz": "nan"}

@@ -1,0 +1,95 @@
+import numpy as np
+import pytest
+
+from aaf import spectrum, supply
+
+
+def uneven_time(stop, step=10e-9, seed=7):
+    steps = np.random.default_rng(seed).uniform(0.5, 1.5, int(stop / step)) * step
+    time = np.concatenate(([0], np.cumsum(steps)))
+    time = time[time < stop]
+    return np.append(time, stop)
+
+
+TIME = uneven_time(200e-6)
+
+
+def sine(amplitude, frequency, phase=0.0):
+    return amplitude * np.sin(2 * np.pi * frequency * TIME + phase)
+
+
+def test_tone_amplitude_and_phase():
+    wave = 0.3 * np.cos(2 * np.pi * 50e3 * TIME + 0.4) + 0.2
+    amplitude = spectrum.tone(TIME, wave, 50e3, 100e-6, 200e-6)
+    assert abs(amplitude) == pytest.approx(0.3, rel=1e-4)
+    assert np.angle(amplitude) == pytest.approx(0.4, abs=1e-3)
+
+
+def test_third_harmonic():
+    wave = sine(0.04, 50e3) + sine(0.0004, 150e3, 0.3)
+    thd = spectrum.thd_percent(TIME, wave, 50e3, 100e-6, 200e-6)
+    assert thd == pytest.approx(1.0, abs=0.01)
+
+
+def test_second_and_third():
+    wave = sine(1, 50e3) + sine(0.005, 100e3) + sine(0.005, 150e3, 1)
+    thd = spectrum.thd_percent(TIME, wave, 50e3, 100e-6, 200e-6)
+    assert thd == pytest.approx(np.sqrt(0.5), abs=0.005)
+
+
+def test_ninth_counts_tenth_does_not():
+    ninth = sine(1, 20e3) + sine(0.02, 180e3)
+    tenth = sine(1, 20e3) + sine(0.02, 200e3)
+    assert spectrum.thd_percent(TIME, ninth, 20e3, 100e-6, 200e-6) == pytest.approx(2, abs=0.02)
+    assert spectrum.thd_percent(TIME, tenth, 20e3, 100e-6, 200e-6) < 0.02
+
+
+@pytest.mark.parametrize("start, stop", [(100e-6, 190e-6), (100e-6, 200e-6 - 1e-9),
+                                         (100e-6, 110e-6)])
+def test_window_not_whole_periods(start, stop):
+    wave = sine(1, 50e3)
+    with pytest.raises(ValueError, match="whole"):
+        spectrum.thd_percent(TIME, wave, 50e3, start, stop)
+
+
+def test_window_outside_raises():
+    with pytest.raises(ValueError):
+        spectrum.tone(TIME, sine(1, 50e3), 50e3, 150e-6, 250e-6)
+
+
+def test_rejection():
+    source = sine(0.1, 20e3) + sine(0.1, 1e6)
+    output = sine(0.05, 20e3, 0.2) + sine(0.001, 1e6, 1.0)
+    rejection = spectrum.rejection_db(TIME, output, source, 20e3, 1e6,
+                                      100e-6, 200e-6)
+    assert rejection == pytest.approx(20 * np.log10(50), abs=0.01)
+    swapped = sine(0.001, 20e3) + sine(0.05, 1e6)
+    rejection = spectrum.rejection_db(TIME, swapped, source, 20e3, 1e6,
+                                      100e-6, 200e-6)
+    assert rejection == pytest.approx(-20 * np.log10(50), abs=0.01)
+
+
+def test_tone_gain():
+    source = sine(0.1, 20e3)
+    gain = spectrum.tone_gain(TIME, 0.5 * source + 0.3, source, 20e3,
+                              50e-6, 150e-6)
+    assert gain == pytest.approx(0.5, rel=1e-4)
+
+
+def test_average():
+    current = 20e-6 + 5e-6 * np.sin(2 * np.pi * 20e3 * TIME)
+    assert supply.average(TIME, current, 50e-6, 150e-6) == pytest.approx(20e-6, rel=1e-5)
+    ramp = TIME * 1e3
+    assert supply.average(TIME, ramp, 10e-6, 30e-6) == pytest.approx(0.02, rel=1e-6)
+
+
+def test_rising_edge():
+    enable = np.interp(TIME, [0, 60e-6, 60.2e-6, 1], [0, 0, 1.8, 1.8])
+    foot, middle = supply.rising_edge(TIME, enable)
+    assert middle == pytest.approx(60.1e-6, abs=1e-9)
+    assert 59.98e-6 <= foot <= 60.01e-6
+
+
+def test_error_percent():
+    assert supply.error_percent(21, 20) == pytest.approx(5)
+    assert supply.error_percent(19, 20) == pytest.approx(5)
