@@ -84,6 +84,6 @@ Both first install the Python packages in requirements.txt. CI runs `.ci/run`, w
 | signoff/ | aaf.toml, the locked limits it includes, and pending, the open items |
 | doc/ | the design review table, the design failures, and the plot script |
 
-The measurement package reads ngspice's raw files with its own short numpy reader, which checks the header's point and variable counts against the data and refuses a file cut short or garbled. spicelib was not used because it is GPL-3.0, pulls in matplotlib and scipy, and raised only a generic error on a truncated file.
+The measurement package reads ngspice's raw files with its own short numpy reader, which checks the header's point and variable counts against the data and refuses a file cut short or garbled. spicelib was not used because it is GPL-3.0 and pulls in matplotlib and scipy, while the short reader keeps the package to numpy and names the fault it finds.
 
 The planted fault moves the antiphase drain of one of integrator 1's (in, fb) pairs from the output to x. The fault check applies it to a copy and expects the excess phase row to fail.
