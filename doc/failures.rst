@@ -1,8 +1,11 @@
 Design failures
 ===============
 
-Each note gives what failed, its cause and the fix. Figures are from the
-schematic at tt unless a corner is named.
+Each note gives what failed, its cause and the fix. Every figure is from the
+schematic at tt unless a corner is named. The follower and diode figures come
+from DC sweeps of aaf_sf alone with an ideal bias, the bias figures from the
+bias bench and from decks of aaf_bias alone, and the rest from the ac and
+excess benches through ``signoff sim``, each with the sizes that the note describes.
 
 Mirror ratio set by width
 -------------------------
@@ -54,3 +57,21 @@ A single pfet_01v8 W=0.42 L=20 with its gate on ground carried 0.31 to
 0.85 uA from slow to fast, because this narrow device's threshold is near
 1 V. Three such devices in series with their gates on ngate, behind the
 enable switch, leave 1 to 46 nA once the loop runs.
+
+Ripple read from the DC gain
+----------------------------
+
+The first edge finder put its threshold 0.5 dB below the DC gain. The
+integrators' finite gain lowers the DC gain by about 0.3 dB while the ripple
+peaks stay near 0 dB, so the finder read 0.80 dB of ripple, much of it the
+DC loss, and it would misread any even order. The threshold is now 0.5 dB below the passband peak, and a
+fourth-order Chebyshev case was added to the tests.
+
+Dead integrator read as a crash
+-------------------------------
+
+With the planted fault, integrator 1 never reaches unity gain, and the post
+script stopped with an error, which the fault check does not count as a
+catch. A response that lacks the feature a figure is taken at now prints that
+figure as nan and exits normally, so the row fails. A damaged or missing raw
+file still stops the script with an error.

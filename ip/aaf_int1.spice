@@ -1,9 +1,9 @@
 .subckt aaf_int1 in fb v2 v1 x cx nbias vdd vss
 
 * pair (in, fb)
-xmp1 x in tail1 vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=10 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ gm 13.7 uS at 1.7 uA (gm/Id 8), 25 um2 for offset
+xmp1 x in tail1 vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=10 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ gm 14 uS at 1.75 uA (gm/Id 8), 25 um2 for offset
 xmn1 v1 fb tail1 vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=10 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ as xmp1
-xmt1a tail1 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a unit of the bias diode, 4 make 3.4 uA
+xmt1a tail1 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a unit of the bias diode, four make the 3.5 uA tail
 xmt1b tail1 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xmt1a
 xmt1c tail1 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xmt1a
 xmt1d tail1 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xmt1a

@@ -11,7 +11,7 @@ xsf v3 out nsf vdd vss aaf_sf
 
 * estimated wire loads
 cwin in vss 20f
-cwv1 v1 vss 30f $ six gates and c1's top plate
+cwv1 v1 vss 30f $ wire to four gates and c1's top plate
 cwv2 v2 vss 20f
 cwv3 v3 vss 30f
 cwx1 x1 vss 120f $ c1's m3 bottom plate, 3650 um2 over the substrate

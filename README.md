@@ -59,9 +59,9 @@ The excess phase row is taken on the schematic, while the specification asks for
 | pin | direction | function |
 |---|---|---|
 | in | input | signal around VCM (1.0 V), driven through 10 kOhm |
-| out | output | into the 2 pF sampling load, about 0.45 V below VCM (0.56 V at tt) |
+| out | output | into the 2 pF sampling load, one follower Vgs below VCM (0.558 V at tt from the offset bench without mismatch) |
 | en | static input | high turns the filter on; low turns every current off |
-| trim3..trim0 | static input | bias trim, code 8 (1000) nominal; a set bit shorts its resistor segment, raising the edge by about 2.5% a step |
+| trim3..trim0 | static input | bias trim, code 8 (1000) nominal; a set bit shorts its resistor segment, raising the edge by about 2.6% a step (ac bench at tt on the schematic, run at codes 8 and 9) |
 | vdd, vss | supply | 1.62 to 1.98 V |
 
 ## Use
