@@ -4,33 +4,36 @@ vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})
 vtrim0 trim0 0 0
 vtrim1 trim1 0 0
 vtrim2 trim2 0 0
-vtrim3 trim3 0 {vdd}
-xbias vdd trim0 trim1 trim2 trim3 nbias nsf vdd 0 aaf_bias
+vtrim3 trim3 0 0
+vtrim4 trim4 0 {vdd}
+xbias vdd trim0 trim1 trim2 trim3 trim4 nbias nsf vdd 0 aaf_bias
 
 * tail and replica pair
-xtail1 common nbias 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtail2 common nbias 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtail3 common nbias 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtail4 common nbias 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpair1 drain1 input common 0 sky130_fd_pr__nfet_01v8_lvt w=2.5 l=10 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xpair2 drain2 input common 0 sky130_fd_pr__nfet_01v8_lvt w=2.5 l=10 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xtail1 common nbias 0 0 sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xtail2 common nbias 0 0 sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xtail3 common nbias 0 0 sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xtail4 common nbias 0 0 sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xpair1a drain1 input common 0 sky130_fd_pr__nfet_01v8_lvt w=1.25 l=7.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xpair1b drain1 input common 0 sky130_fd_pr__nfet_01v8_lvt w=1.25 l=7.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xpair2a drain2 input common 0 sky130_fd_pr__nfet_01v8_lvt w=1.25 l=7.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xpair2b drain2 input common 0 sky130_fd_pr__nfet_01v8_lvt w=1.25 l=7.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
 vinput input 0 {vcm}
 vdrain1 drain1 0 0.75
 vdrain2 drain2 0 0.75
 
 * follower sink
-xsink1 sink nsf 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsink2 sink nsf 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsink3 sink nsf 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsink4 sink nsf 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsink1 sink nsf 0 0 sky130_fd_pr__nfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xsink2 sink nsf 0 0 sky130_fd_pr__nfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xsink3 sink nsf 0 0 sky130_fd_pr__nfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xsink4 sink nsf 0 0 sky130_fd_pr__nfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
 vsink sink 0 0.5
 
 .control
 op
 let tail_ua = -(i(vdrain1) + i(vdrain2))*1e6
-let iu_ua = @m.xbias.xreference.msky130_fd_pr__nfet_01v8_lvt[id]*1e6
+let iu_ua = 2e6*@m.xbias.xreference1.msky130_fd_pr__nfet_01v8_lvt[id]
 let sink_ua = -i(vsink)*1e6
-let gm_pair_us = @m.xpair1.msky130_fd_pr__nfet_01v8_lvt[gm]*1e6
+let gm_pair_us = 2e6*@m.xpair1a.msky130_fd_pr__nfet_01v8_lvt[gm]
 let g_us = gm_pair_us/2
 let idd_ua = -i(vdd)*1e6
 let tail_vds_margin_mv = (v(common) - @m.xtail1.msky130_fd_pr__nfet_01v8[vdsat])*1000

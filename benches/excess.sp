@@ -1,31 +1,43 @@
 excess: integrator 1 opened, fb and v2 held at VCM
+.include ../ip/aaf_wires.spice
 .include trims.spice
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
 vcommon common 0 {vcm}
-xbias en trim0 trim1 trim2 trim3 nbias nsf vdd 0 aaf_bias
+xbias en trim0 trim1 trim2 trim3 trim4 nbias nsf vdd 0 aaf_bias
 
 * integrator 1 with the wire loads of aaf_top
 xint1 in common common v1 x1 x1 nbias vdd 0 aaf_int1
-cwv1 v1 0 30f
-cwx1 x1 0 120f
-cwnbias nbias 0 50f
+xwires in v1 v2 0 x2 0 nbias 0 0 0 aaf_wires
 
 * load: integrator 2, damped by its own output
 xint2 v1 v2 v2 x2 x2 nbias vdd 0 aaf_int2
-cwv2 v2 0 20f
-cwx2 x2 0 85f
 
-* load: the three feedback gates of integrator 1
-xgate1 vdd v1 tail1 0 sky130_fd_pr__nfet_01v8_lvt w=2.5 l=10 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xpartner1 vdd common tail1 0 sky130_fd_pr__nfet_01v8_lvt w=2.5 l=10 ad=0.725 as=0.725 pd=5.58 ps=5.58
-itail1 tail1 0 3.4u
-xgate2 vdd v1 tail2 0 sky130_fd_pr__nfet_01v8_lvt w=2.5 l=10 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xpartner2 vdd common tail2 0 sky130_fd_pr__nfet_01v8_lvt w=2.5 l=10 ad=0.725 as=0.725 pd=5.58 ps=5.58
-itail2 tail2 0 3.4u
-xgate3 vdd v1 tail3 0 sky130_fd_pr__nfet_01v8_lvt w=2.5 l=10 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xpartner3 vdd v2 tail3 0 sky130_fd_pr__nfet_01v8_lvt w=2.5 l=10 ad=0.725 as=0.725 pd=5.58 ps=5.58
-itail3 tail3 0 3.4u
+* load: the three feedback gates of integrator 1, each a pair device on its own tail
+xgate1a vdd v1 tail1 0 sky130_fd_pr__nfet_01v8_lvt w=1.25 l=7.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xgate1b vdd v1 tail1 0 sky130_fd_pr__nfet_01v8_lvt w=1.25 l=7.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xpartner1a vdd common tail1 0 sky130_fd_pr__nfet_01v8_lvt w=1.25 l=7.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xpartner1b vdd common tail1 0 sky130_fd_pr__nfet_01v8_lvt w=1.25 l=7.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xtail1a tail1 nbias 0 0 sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xtail1b tail1 nbias 0 0 sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xtail1c tail1 nbias 0 0 sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xtail1d tail1 nbias 0 0 sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xgate2a vdd v1 tail2 0 sky130_fd_pr__nfet_01v8_lvt w=1.25 l=7.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xgate2b vdd v1 tail2 0 sky130_fd_pr__nfet_01v8_lvt w=1.25 l=7.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xpartner2a vdd common tail2 0 sky130_fd_pr__nfet_01v8_lvt w=1.25 l=7.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xpartner2b vdd common tail2 0 sky130_fd_pr__nfet_01v8_lvt w=1.25 l=7.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xtail2a tail2 nbias 0 0 sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xtail2b tail2 nbias 0 0 sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xtail2c tail2 nbias 0 0 sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xtail2d tail2 nbias 0 0 sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xgate3a vdd v1 tail3 0 sky130_fd_pr__nfet_01v8_lvt w=1.25 l=7.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xgate3b vdd v1 tail3 0 sky130_fd_pr__nfet_01v8_lvt w=1.25 l=7.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xpartner3a vdd v2 tail3 0 sky130_fd_pr__nfet_01v8_lvt w=1.25 l=7.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xpartner3b vdd v2 tail3 0 sky130_fd_pr__nfet_01v8_lvt w=1.25 l=7.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xtail3a tail3 nbias 0 0 sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xtail3b tail3 nbias 0 0 sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xtail3c tail3 nbias 0 0 sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xtail3d tail3 nbias 0 0 sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * servo on the DC of in, its pole at 0.16 mHz
 eservo error 0 common v1 100

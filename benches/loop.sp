@@ -1,4 +1,5 @@
 loop: the three Miller loops, broken one at a time between cx and x
+.include ../ip/aaf_wires.spice
 .include trims.spice
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
@@ -7,21 +8,12 @@ rsource src in 10k
 cload out 0 2p
 
 * the filter of aaf_top with its loads
-xbias en trim0 trim1 trim2 trim3 nbias nsf vdd 0 aaf_bias
+xbias en trim0 trim1 trim2 trim3 trim4 nbias nsf vdd 0 aaf_bias
 xint1 in v1 v2 v1 x1 cx1 nbias vdd 0 aaf_int1
 xint2 v1 v3 v2 x2 cx2 nbias vdd 0 aaf_int2
 xint3 v2 v3 v3 x3 cx3 nbias vdd 0 aaf_int3
 xsf v3 out nsf vdd 0 aaf_sf
-cwin in 0 20f
-cwv1 v1 0 30f
-cwv2 v2 0 20f
-cwv3 v3 0 30f
-cwx1 cx1 0 120f
-cwx2 cx2 0 85f
-cwx3 cx3 0 120f
-cwnbias nbias 0 50f
-cwnsf nsf 0 10f
-cwout out 0 40f
+xwires in v1 v2 v3 cx2 cx3 nbias nsf out 0 aaf_wires
 
 * breaks: v(x) - v(cx) = vbreak, ibreak pushes into x
 vbreak1 x1 cx1 dc 0 ac 0

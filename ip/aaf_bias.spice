@@ -1,43 +1,118 @@
-.subckt aaf_bias en trim0 trim1 trim2 trim3 nbias nsf vdd vss
+* written by ip/aaf_bias.py, which holds the sizes: edit the script, not this file
+.subckt aaf_bias en trim0 trim1 trim2 trim3 trim4 nbias nsf vdd vss
 
 * enable inverter
 xinvert_up disable en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L = 1 for low leakage
 xinvert_down disable en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L = 1 for low leakage
 
-* beta multiplier
-xreference ngate ngate vss vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ unit W/L at 4x area: a pair's density at Iu
-xscaled1 pgate ngate top vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ K = 4
-xscaled2 pgate ngate top vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ K = 4
-xscaled3 pgate ngate top vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ K = 4
-xscaled4 pgate ngate top vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ K = 4
-xmirror pgate pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt: headroom for the scaled side at 1.62 V, -40 C
-xcopy_reference ngate pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched copy
+* reference
+xreference1 ngate ngate reference1_1 vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=7.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ the pair's finger at 9 times its area: 0.35% edge sigma (spread bench, 0.52% at 2 by 2)
+xreference2 reference1_1 ngate reference1_2 vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=7.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ as xreference1
+xreference3 reference1_2 ngate vss vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=7.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ as xreference1
+xreference4 ngate ngate reference2_1 vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=7.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ as xreference1
+xreference5 reference2_1 ngate reference2_2 vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=7.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ as xreference1
+xreference6 reference2_2 ngate vss vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=7.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ as xreference1
+xreference7 ngate ngate reference3_1 vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=7.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ as xreference1
+xreference8 reference3_1 ngate reference3_2 vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=7.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ as xreference1
+xreference9 reference3_2 ngate vss vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=7.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ as xreference1
 
-* degeneration resistor, 124.6 kOhm at code 8 from the ac edge at tt
-xfixed1 top fixed1 vss sky130_fd_pr__res_high_po w=0.69 l=51.15 $ 0.79 R in four pieces
-xfixed2 fixed1 fixed2 vss sky130_fd_pr__res_high_po w=0.69 l=51.15 $ 0.79 R in four pieces
-xfixed3 fixed2 fixed3 vss sky130_fd_pr__res_high_po w=0.69 l=51.15 $ 0.79 R in four pieces
-xfixed4 fixed3 tap8 vss sky130_fd_pr__res_high_po w=0.69 l=51.15 $ 0.79 R in four pieces
-xsegment8 tap8 tap4 vss sky130_fd_pr__res_high_po w=0.69 l=62.37 $ 8 x 0.03 R
-xsegment4 tap4 tap2 vss sky130_fd_pr__res_high_po w=0.69 l=30.68 $ 4 x 0.03 R
-xsegment2 tap2 tap1 vss sky130_fd_pr__res_high_po w=0.69 l=14.83 $ 2 x 0.03 R
-xsegment1 tap1 vss vss sky130_fd_pr__res_high_po w=0.69 l=6.91 $ 1 x 0.03 R
+* k device, four references
+xscaled1 pgate ngate scaled1_1 vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=7.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ K = 4
+xscaled2 scaled1_1 ngate scaled1_2 vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=7.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ as xscaled1
+xscaled3 scaled1_2 ngate top vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=7.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ as xscaled1
+xscaled4 pgate ngate scaled2_1 vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=7.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ as xscaled1
+xscaled5 scaled2_1 ngate scaled2_2 vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=7.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ as xscaled1
+xscaled6 scaled2_2 ngate top vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=7.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ as xscaled1
+xscaled7 pgate ngate scaled3_1 vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=7.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ as xscaled1
+xscaled8 scaled3_1 ngate scaled3_2 vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=7.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ as xscaled1
+xscaled9 scaled3_2 ngate top vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=7.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ as xscaled1
+xscaled10 pgate ngate scaled4_1 vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=7.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ as xscaled1
+xscaled11 scaled4_1 ngate scaled4_2 vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=7.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ as xscaled1
+xscaled12 scaled4_2 ngate top vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=7.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ as xscaled1
+xscaled13 pgate ngate scaled5_1 vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=7.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ as xscaled1
+xscaled14 scaled5_1 ngate scaled5_2 vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=7.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ as xscaled1
+xscaled15 scaled5_2 ngate top vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=7.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ as xscaled1
+xscaled16 pgate ngate scaled6_1 vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=7.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ as xscaled1
+xscaled17 scaled6_1 ngate scaled6_2 vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=7.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ as xscaled1
+xscaled18 scaled6_2 ngate top vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=7.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ as xscaled1
+xscaled19 pgate ngate scaled7_1 vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=7.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ as xscaled1
+xscaled20 scaled7_1 ngate scaled7_2 vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=7.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ as xscaled1
+xscaled21 scaled7_2 ngate top vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=7.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ as xscaled1
+xscaled22 pgate ngate scaled8_1 vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=7.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ as xscaled1
+xscaled23 scaled8_1 ngate scaled8_2 vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=7.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ as xscaled1
+xscaled24 scaled8_2 ngate top vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=7.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ as xscaled1
+xscaled25 pgate ngate scaled9_1 vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=7.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ as xscaled1
+xscaled26 scaled9_1 ngate scaled9_2 vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=7.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ as xscaled1
+xscaled27 scaled9_2 ngate top vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=7.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ as xscaled1
+xscaled28 pgate ngate scaled10_1 vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=7.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ as xscaled1
+xscaled29 scaled10_1 ngate scaled10_2 vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=7.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ as xscaled1
+xscaled30 scaled10_2 ngate top vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=7.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ as xscaled1
+xscaled31 pgate ngate scaled11_1 vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=7.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ as xscaled1
+xscaled32 scaled11_1 ngate scaled11_2 vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=7.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ as xscaled1
+xscaled33 scaled11_2 ngate top vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=7.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ as xscaled1
+xscaled34 pgate ngate scaled12_1 vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=7.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ as xscaled1
+xscaled35 scaled12_1 ngate scaled12_2 vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=7.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ as xscaled1
+xscaled36 scaled12_2 ngate top vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=7.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ as xscaled1
+
+* pmos mirror
+xmirror1 pgate pgate mirror1_1 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ W=4 L=20, 2 by 2: low gm/Id and 320 um2 against the 0.57% edge sigma of one W=4 L=20 (spread bench)
+xmirror2 mirror1_1 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xmirror1
+xmirror3 pgate pgate mirror2_1 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xmirror1
+xmirror4 mirror2_1 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xmirror1
+xcopy_reference1 ngate pgate copy_reference1_1 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xmirror1
+xcopy_reference2 copy_reference1_1 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xcopy_reference1
+xcopy_reference3 ngate pgate copy_reference2_1 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xcopy_reference1
+xcopy_reference4 copy_reference2_1 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xcopy_reference1
+
+* degeneration resistor, 129.0 kOhm at code 16 from the ac edge at tt
+xfixed1 top fixed1 vss sky130_fd_pr__res_high_po w=0.69 l=40.59 $ 0.61 R in four pieces
+xfixed2 fixed1 fixed2 vss sky130_fd_pr__res_high_po w=0.69 l=40.59 $ as xfixed1
+xfixed3 fixed2 fixed3 vss sky130_fd_pr__res_high_po w=0.69 l=40.59 $ as xfixed1
+xfixed4 fixed3 tap16 vss sky130_fd_pr__res_high_po w=0.69 l=40.59 $ as xfixed1
+xsegment16 tap16 tap8 vss sky130_fd_pr__res_high_po w=0.69 l=112.65 $ 16 x 0.026 R
+xsegment8 tap8 tap4 vss sky130_fd_pr__res_high_po w=0.69 l=55.77 $ 8 x 0.026 R
+xsegment4 tap4 tap2 vss sky130_fd_pr__res_high_po w=0.69 l=27.33 $ 4 x 0.026 R
+xsegment2 tap2 tap1 vss sky130_fd_pr__res_high_po w=0.69 l=13.11 $ 2 x 0.026 R
+xsegment1 tap1 vss vss sky130_fd_pr__res_high_po w=0.69 l=6.00 $ 1 x 0.026 R
 
 * trim switches
-xshort8 tap8 trim3 tap4 vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ about 50 ohm at ss: 1.3% of the 1x segment
-xshort4 tap4 trim2 tap2 vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ about 50 ohm at ss: 1.3% of the 1x segment
-xshort2 tap2 trim1 tap1 vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ about 50 ohm at ss: 1.3% of the 1x segment
-xshort1 tap1 trim0 vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ about 50 ohm at ss: 1.3% of the 1x segment
+xshort16 tap16 trim4 tap8 vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ about 50 ohm at ss: 1.5% of the 1x segment
+xshort8 tap8 trim3 tap4 vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ as xshort16
+xshort4 tap4 trim2 tap2 vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ as xshort16
+xshort2 tap2 trim1 tap1 vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ as xshort16
+xshort1 tap1 trim0 vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ as xshort16
 
 * output lines
-xcopy_bias nbias pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched copy
-xdiode_bias nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ the tail unit, four make a tail
-xcopy_follower nsf pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched copy
-xdiode_follower nsf nsf vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ the sink unit, four make the sink
+xcopy_bias1 nbias pgate copy_bias1_1 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xmirror1
+xcopy_bias2 copy_bias1_1 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xcopy_bias1
+xcopy_bias3 nbias pgate copy_bias2_1 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xcopy_bias1
+xcopy_bias4 copy_bias2_1 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xcopy_bias1
+xdiode_bias1 nbias nbias diode_bias1_1 vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ the tail unit at 9 times its area: 0.25% edge sigma (spread bench, 0.37% at 2 by 2)
+xdiode_bias2 diode_bias1_1 nbias diode_bias1_2 vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as xdiode_bias1
+xdiode_bias3 diode_bias1_2 nbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as xdiode_bias1
+xdiode_bias4 nbias nbias diode_bias2_1 vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as xdiode_bias1
+xdiode_bias5 diode_bias2_1 nbias diode_bias2_2 vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as xdiode_bias1
+xdiode_bias6 diode_bias2_2 nbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as xdiode_bias1
+xdiode_bias7 nbias nbias diode_bias3_1 vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as xdiode_bias1
+xdiode_bias8 diode_bias3_1 nbias diode_bias3_2 vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as xdiode_bias1
+xdiode_bias9 diode_bias3_2 nbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as xdiode_bias1
+xcopy_follower1 nsf pgate copy_follower1_1 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xmirror1
+xcopy_follower2 copy_follower1_1 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xcopy_follower1
+xcopy_follower3 nsf pgate copy_follower2_1 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xcopy_follower1
+xcopy_follower4 copy_follower2_1 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xcopy_follower1
+xdiode_follower1 nsf nsf diode_follower1_1 vss sky130_fd_pr__nfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ the follower's sink unit, arrayed as xdiode_bias1
+xdiode_follower2 diode_follower1_1 nsf diode_follower1_2 vss sky130_fd_pr__nfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ as xdiode_follower1
+xdiode_follower3 diode_follower1_2 nsf vss vss sky130_fd_pr__nfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ as xdiode_follower1
+xdiode_follower4 nsf nsf diode_follower2_1 vss sky130_fd_pr__nfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ as xdiode_follower1
+xdiode_follower5 diode_follower2_1 nsf diode_follower2_2 vss sky130_fd_pr__nfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ as xdiode_follower1
+xdiode_follower6 diode_follower2_2 nsf vss vss sky130_fd_pr__nfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ as xdiode_follower1
+xdiode_follower7 nsf nsf diode_follower3_1 vss sky130_fd_pr__nfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ as xdiode_follower1
+xdiode_follower8 diode_follower3_1 nsf diode_follower3_2 vss sky130_fd_pr__nfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ as xdiode_follower1
+xdiode_follower9 diode_follower3_2 nsf vss vss sky130_fd_pr__nfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ as xdiode_follower1
 
 * start-up
 xpull_enable weak0 disable vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ cuts the pull-up while disabled
-xpull1 weak1 ngate weak0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ four at L = 20 in series: under 50 nA running
+xpull1 weak1 ngate weak0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ three at L = 20 in series: under 50 nA running
 xpull2 weak2 ngate weak1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ in series
 xpull3 kick ngate weak2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ in series
 xsense kick ngate vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ twice the reference's W/L: outpulls the pull-up

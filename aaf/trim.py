@@ -1,0 +1,134 @@
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from aaf import post
+
+TARGET_HZ = 250e3
+CODES = 32
+BENCHES = Path(__file__).resolve().parent.parent / "benches"
+
+# the kit's ngspice settings, which signoff gives its own runs
+INIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n"
+
+PRINTED = re.compile(r"^(\w+) = (\S+)$")
+
+
+def nearest_code(measure, target=TARGET_HZ, codes=CODES):
+    """Binary search for the code whose figure is nearest the target, the figure rising with code.
+
+    measure(code) is called at most once a code; returns the code and every figure measured.
+    """
+    measured = {}
+
+    def at(code):
+        if code not in measured:
+            value = measure(code)
+            if not math.isfinite(value):
+                raise ValueError(f"code {code} measured {value}")
+            measured[code] = value
+        return measured[code]
+
+    low, high = 0, codes - 1
+    if at(low) >= at(high):
+        raise ValueError(f"the figure does not rise from code {low} to code {high}")
+    if at(high) <= target:
+        return high, measured
+    if at(low) >= target:
+        return low, measured
+
+    # at(low) < target <= at(high)
+    while high - low > 1:
+        middle = (low + high) // 2
+        if at(middle) < target:
+            low = middle
+        else:
+            high = middle
+    code = low if target - at(low) < at(high) - target else high
+    return code, measured
+
+
+def deck(bench, code, header, netlist):
+    """The bench's own deck at a trim code, with the corner's models and cells."""
+    lines = (BENCHES / f"{bench}.sp").read_text().splitlines()
+    text = [f"{lines[0]}, trim code {code}", f".include {header}", f".include {netlist}"]
+    for line in lines[1:]:
+        if line.startswith(".include "):
+            line = f".include {BENCHES / line.split()[1]}"
+        text.append(line)
+        if line.strip() == ".control":
+            text += [f"alterparam code = {code}", "reset"]
+    return "\n".join(text) + "\n"
+
+
+def simulate(bench, code, folder, header, netlist):
+    """Runs a bench at a code in its own folder and returns what its deck printed."""
+    run = folder / f"{bench}_{code}"
+    run.mkdir(parents=True, exist_ok=True)
+    (run / ".spiceinit").write_text(INIT)
+    (run / "deck.sp").write_text(deck(bench, code, header, netlist))
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=run, capture_output=True, text=True)
+    (run / "run.log").write_text(result.stdout + result.stderr)
+    errors = [line for line in (result.stdout + result.stderr).splitlines()
+              if line.lower().startswith("error")]
+    if result.returncode != 0 or errors:
+        raise RuntimeError(f"{bench} at code {code}: ngspice failed "
+                           f"({errors[0] if errors else f'exit {result.returncode}'})")
+
+    printed = {}
+    for line in result.stdout.splitlines():
+        match = PRINTED.match(line.strip())
+        if match:
+            printed[match.group(1)] = float(match.group(2))
+    return run, printed
+
+
+def search(folder, header, netlist, log):
+    printed = {}
+
+    def edge(code):
+        run, printed[code] = simulate("ac", code, folder, header, netlist)
+        figures = dict(post.ac(run))
+        print(f"code {code}: edge {figures['edge_khz']:.2f} kHz", file=log)
+        return figures["edge_khz"] * 1e3
+
+    code, edges = nearest_code(edge)
+    _, supply = simulate("iq", code, folder, header, netlist)
+    for name, figures in (("tail_margin_mv", printed[code]), ("idd_ua", supply)):
+        if name not in figures:
+            raise RuntimeError(f"the bench at code {code} printed no {name}")
+    return [
+        ("code", code),
+        ("edge_khz", edges[code] / 1e3),
+        ("error_pct", abs(edges[code] / TARGET_HZ - 1) * 100),
+        ("tail_margin_mv", printed[code]["tail_margin_mv"]),
+        ("idd_ua", supply["idd_ua"]),
+        ("runs", len(edges)),
+    ]
+
+
+def main():
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    except KeyError as missing:
+        print(f"aaf.trim: {missing.args[0]} is not set", file=sys.stderr)
+        return 2
+
+    try:
+        with open(folder / "trim.log", "w") as log:
+            figures = search(folder, header, netlist, log)
+    except (RuntimeError, ValueError, OSError) as error:
+        print(f"aaf.trim: {error}", file=sys.stderr)
+        return 1
+    print((folder / "trim.log").read_text(), end="")
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,125 @@
+import sys
+from pathlib import Path
+
+# resistor at code 16 and its trim, as shares of it
+CODE16_OHM = 129e3
+FIXED = 0.61
+STEP = 0.026
+
+# arrays of series by parallel fingers
+REFERENCE_GRID = 3
+PMOS_GRID = 2
+DIODE_GRID = 3
+
+FINGER = "sky130_fd_pr__nfet_01v8_lvt w=1.25 l=7.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08"
+TAIL_UNIT = "sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58"
+SINK_UNIT = "sky130_fd_pr__nfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58"
+PMOS_UNIT = "sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58"
+SWITCH = "sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58"
+SMALL_PMOS = "sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42"
+SMALL_NMOS = "sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42"
+PULL_UP = "sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42"
+
+# res_high_po at w=0.69 from the kit's model: a head of 345.8 ohm um and 325 ohm/sq of body
+HEAD_OHM = 345.8312 / (0.689 + 0.1558)
+BODY_OHM_PER_UM = 325 / 0.689
+
+
+def length_um(ohm):
+    return (ohm - HEAD_OHM) / BODY_OHM_PER_UM - 0.247
+
+
+def grid(name, drain, gate, source, body, device, series, parallel, note):
+    """Series-parallel array with the unit's W/L at series x parallel times its area."""
+    lines = []
+    count = 0
+    for column in range(1, parallel + 1):
+        for row in range(1, series + 1):
+            count += 1
+            top = drain if row == 1 else f"{name}{column}_{row - 1}"
+            bottom = source if row == series else f"{name}{column}_{row}"
+            comment = note if count == 1 else f"as x{name}1"
+            lines.append(f"x{name}{count} {top} {gate} {bottom} {body} {device} $ {comment}")
+    return lines
+
+
+def netlist():
+    area = REFERENCE_GRID ** 2
+    lines = [
+        "* written by ip/aaf_bias.py, which holds the sizes: edit the script, not this file",
+        ".subckt aaf_bias en trim0 trim1 trim2 trim3 trim4 nbias nsf vdd vss",
+        "",
+        "* enable inverter",
+        f"xinvert_up disable en vdd vdd {SMALL_PMOS} $ L = 1 for low leakage",
+        f"xinvert_down disable en vss vss {SMALL_NMOS} $ L = 1 for low leakage",
+        "",
+        "* reference",
+    ]
+    lines += grid("reference", "ngate", "ngate", "vss", "vss", FINGER, REFERENCE_GRID,
+                  REFERENCE_GRID,
+                  f"the pair's finger at {area} times its area: 0.35% edge sigma "
+                  "(spread bench, 0.52% at 2 by 2)")
+    lines += ["", "* k device, four references"]
+    lines += grid("scaled", "pgate", "ngate", "top", "vss", FINGER, REFERENCE_GRID,
+                  4 * REFERENCE_GRID, "K = 4")
+
+    lines += ["", "* pmos mirror"]
+    pmos_note = (f"W=4 L=20, {PMOS_GRID} by {PMOS_GRID}: low gm/Id and 320 um2 against the "
+                 "0.57% edge sigma of one W=4 L=20 (spread bench)")
+    lines += grid("mirror", "pgate", "pgate", "vdd", "vdd", PMOS_UNIT, PMOS_GRID, PMOS_GRID,
+                  pmos_note)
+    lines += grid("copy_reference", "ngate", "pgate", "vdd", "vdd", PMOS_UNIT, PMOS_GRID,
+                  PMOS_GRID, "as xmirror1")
+
+    code16 = CODE16_OHM
+    lines += ["", f"* degeneration resistor, {code16 / 1e3:.1f} kOhm at code 16 from the ac edge at tt"]
+    nodes = ["top", "fixed1", "fixed2", "fixed3", "tap16"]
+    for piece in range(4):
+        comment = f"{FIXED} R in four pieces" if piece == 0 else "as xfixed1"
+        lines.append(f"xfixed{piece + 1} {nodes[piece]} {nodes[piece + 1]} vss "
+                     f"sky130_fd_pr__res_high_po w=0.69 l={length_um(FIXED * code16 / 4):.2f} $ {comment}")
+    taps = ["tap16", "tap8", "tap4", "tap2", "tap1", "vss"]
+    for index, steps in enumerate((16, 8, 4, 2, 1)):
+        lines.append(f"xsegment{steps} {taps[index]} {taps[index + 1]} vss sky130_fd_pr__res_high_po "
+                     f"w=0.69 l={length_um(steps * STEP * code16):.2f} $ {steps} x {STEP} R")
+
+    lines += ["", "* trim switches"]
+    for index, steps in enumerate((16, 8, 4, 2, 1)):
+        comment = "about 50 ohm at ss: 1.5% of the 1x segment" if steps == 16 else "as xshort16"
+        lines.append(f"xshort{steps} {taps[index]} trim{4 - index} {taps[index + 1]} vss {SWITCH} $ {comment}")
+
+    lines += ["", "* output lines"]
+    lines += grid("copy_bias", "nbias", "pgate", "vdd", "vdd", PMOS_UNIT, PMOS_GRID, PMOS_GRID,
+                  "as xmirror1")
+    lines += grid("diode_bias", "nbias", "nbias", "vss", "vss", TAIL_UNIT, DIODE_GRID, DIODE_GRID,
+                  f"the tail unit at {DIODE_GRID ** 2} times its area: 0.25% edge sigma "
+                  "(spread bench, 0.37% at 2 by 2)")
+    lines += grid("copy_follower", "nsf", "pgate", "vdd", "vdd", PMOS_UNIT, PMOS_GRID, PMOS_GRID,
+                  "as xmirror1")
+    lines += grid("diode_follower", "nsf", "nsf", "vss", "vss", SINK_UNIT, DIODE_GRID, DIODE_GRID,
+                  "the follower's sink unit, arrayed as xdiode_bias1")
+
+    lines += [
+        "",
+        "* start-up",
+        f"xpull_enable weak0 disable vdd vdd {PULL_UP} $ cuts the pull-up while disabled",
+        f"xpull1 weak1 ngate weak0 vdd {PULL_UP} $ three at L = 20 in series: under 50 nA running",
+        f"xpull2 weak2 ngate weak1 vdd {PULL_UP} $ in series",
+        f"xpull3 kick ngate weak2 vdd {PULL_UP} $ in series",
+        "xsense kick ngate vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 "
+        "$ twice the reference's W/L: outpulls the pull-up",
+        "xkick pgate kick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 "
+        "$ small: only has to start the mirror",
+        "",
+        "* hold off while disabled",
+        f"xhold_pgate pgate en vdd vdd {SMALL_PMOS} $ L = 1 for low leakage",
+    ]
+    for net in ("ngate", "nbias", "nsf", "kick"):
+        lines.append(f"xhold_{net} {net} disable vss vss {SMALL_NMOS} $ L = 1 for low leakage")
+    lines += ["", ".ends aaf_bias", ""]
+    return "\n".join(lines)
+
+
+if __name__ == "__main__":
+    target = Path(sys.argv[1]) if len(sys.argv) > 1 else Path(__file__).with_suffix(".spice")
+    target.write_text(netlist())

@@ -1,0 +1,404 @@
+# device sizes
+set pair_w 1.25
+set pair_l 7.5
+set tail_w 10
+set tail_l 4
+set mirror_w 15
+set mirror_l 6
+set cap_side 27
+set caps 5
+
+# floor plan
+set gap 2.0
+set ring_margin 2.0
+set bus_width 0.5
+set bus_pitch 1.2
+
+set output build/layout/aaf_int1
+set bus_span [dict create]
+file mkdir [file dirname $output]
+snap internal
+load aaf_int1 -silent
+
+# The kit's procedures read the box in internal units, so microns are
+# switched on only to measure.
+proc extent {layers} {
+    units microns
+    select clear
+    if {$layers eq "all"} {
+        select top cell
+    } else {
+        select area $layers
+    }
+    set values [select bbox]
+    select clear
+    units internal
+    return $values
+}
+
+proc grid {value} {
+    return [expr {round($value * 200) / 200.0}]
+}
+
+proc area {x0 y0 x1 y1} {
+    box values [grid $x0]um [grid $y0]um [grid $x1]um [grid $y1]um
+}
+
+proc rect {layer x0 y0 x1 y1} {
+    area $x0 $y0 $x1 $y1
+    paint $layer
+}
+
+# the kit's via procedures paint the cut and its metal surrounds
+proc via {kind x y} {
+    set half [dict get {mcon 0.085 via1 0.13 via2 0.14 via3 0.16} $kind]
+    set x [grid $x]
+    set y [grid $y]
+    box values [expr {$x - $half}]um [expr {$y - $half}]um \
+        [expr {$x + $half}]um [expr {$y + $half}]um
+    sky130::${kind}_draw
+}
+
+proc vertical {layer x y0 y1 {width 0.36}} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {min($y0, $y1)}] \
+        [expr {$x + $half}] [expr {max($y0, $y1)}]
+}
+
+proc horizontal {layer y x0 x1 width} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {min($x0, $x1)}] [expr {$y - $half}] \
+        [expr {max($x0, $x1)}] [expr {$y + $half}]
+}
+
+proc pin {name layer x0 y0 x1 y1 index} {
+    area $x0 $y0 $x1 $y1
+    label $name c $layer
+    port $name make $index
+}
+
+# Each bus remembers the stubs that land on it, to be drawn once it spans them.
+proc reach {net x} {
+    global bus_span
+    if {[dict exists $bus_span $net]} {
+        lassign [dict get $bus_span $net] x0 x1
+        dict set bus_span $net [list [expr {min($x0, $x)}] [expr {max($x1, $x)}]]
+    } else {
+        dict set bus_span $net [list $x $x]
+    }
+}
+
+# generated cells
+# A device cell keeps the generator's own origin; the caller places it by
+# the lower left corner of its diffusion.
+proc device {name generator parameters} {
+    cellname create $name
+    pushstack $name
+    box values 0 0 0 0
+    set parameters [dict merge [sky130::${generator}_defaults] $parameters]
+    sky130::${generator}_draw $parameters
+    area {*}[extent all]
+    set diffusion [extent ndiff,pdiff]
+    set contact [extent pc]
+    popstack
+    set l [dict get $parameters l]
+    set pitch [expr {$l + 2 * [dict get $sky130::ruleset gate_to_diffcont]}]
+    lassign $diffusion x0 y0 x1 y1
+    return [dict create name $name x0 $x0 y0 $y0 width [expr {$x1 - $x0}] \
+        height [expr {$y1 - $y0}] l $l pitch $pitch nf [dict get $parameters nf] \
+        gate_y [expr {([lindex $contact 1] + [lindex $contact 3]) / 2.0 - $y0}]]
+}
+
+proc place {cell x y} {
+    getcell [dict get $cell name] child [dict get $cell x0]um [dict get $cell y0]um \
+        parent [grid $x]um [grid $y]um
+    dict set cell x $x
+    dict set cell y $y
+    return $cell
+}
+
+proc contact_x {cell index} {
+    set pitch [dict get $cell pitch]
+    set edge [expr {([dict get $cell width] - [dict get $cell nf] * $pitch) / 2.0}]
+    return [expr {[dict get $cell x] + $edge + $index * $pitch}]
+}
+
+proc gate_x {cell index} {
+    return [expr {[contact_x $cell $index] + [dict get $cell pitch] / 2.0}]
+}
+
+proc ring {name plus contact substrate x0 y0 x1 y1} {
+    cellname create $name
+    pushstack $name
+    box values 0 0 0 0
+    set parameters [dict merge $sky130::ruleset [dict create plus_diff_type $plus \
+        plus_contact_type $contact sub_type $substrate]]
+    sky130::guard_ring [expr {$x1 - $x0}] [expr {$y1 - $y0}] $parameters
+    popstack
+    getcell $name child 0 0 parent [grid [expr {($x0 + $x1) / 2.0}]]um \
+        [grid [expr {($y0 + $y1) / 2.0}]]um
+}
+
+set nmos_pair [device aaf_int1_pair sky130_fd_pr__nfet_01v8_lvt \
+    [dict create w $pair_w l $pair_l nf 4 guard 0 topc 0 botc 1]]
+set nmos_tail [device aaf_int1_tail sky130_fd_pr__nfet_01v8 \
+    [dict create w $tail_w l $tail_l nf 4 guard 0 topc 0 botc 1]]
+set nmos_dummy [device aaf_int1_pair_dummy sky130_fd_pr__nfet_01v8_lvt \
+    [dict create w $pair_w l $pair_l nf 1 guard 0 topc 0 botc 1]]
+set mirror [device aaf_int1_mirror sky130_fd_pr__pfet_01v8_lvt \
+    [dict create w $mirror_w l $mirror_l nf 12 guard 0 topc 1 botc 0]]
+set mirror_dummy [device aaf_int1_mirror_dummy sky130_fd_pr__pfet_01v8_lvt \
+    [dict create w $mirror_w l $mirror_l nf 1 guard 0 topc 1 botc 0]]
+
+cellname create aaf_int1_cap
+pushstack aaf_int1_cap
+box values 0 0 0 0
+sky130::sky130_fd_pr__cap_mim_m3_1_draw \
+    [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] [dict create w $cap_side l $cap_side]]
+area {*}[extent all]
+lassign [extent m3] cap_x0 cap_y0 cap_x1 cap_y1
+lassign [extent mimcc] plate_x0 plate_y0 plate_x1
+popstack
+set cap_width [expr {$cap_x1 - $cap_x0}]
+set cap_height [expr {$cap_y1 - $cap_y0}]
+set plate_x [expr {($plate_x0 + $plate_x1) / 2.0 - $cap_x0}]
+
+# nmos row
+# Each pair is A B B A with the tail on its shared sources; a unit's
+# diffusion nets run left to right, its gate nets likewise.
+set row {
+    dummy {vss vss} {vss}
+    pair {x tail1 v1 tail1 x} {in fb fb in}
+    tail {vss tail1 vss tail1 vss} {nbias nbias nbias nbias}
+    pair {x tail2 v1 tail2 x} {in fb fb in}
+    tail {vss tail2 vss tail2 vss} {nbias nbias nbias nbias}
+    tail {vss tail3 vss tail3 vss} {nbias nbias nbias nbias}
+    pair {x tail3 v1 tail3 x} {fb v2 v2 fb}
+    dummy {vss vss} {vss}
+}
+set x 0
+set nmos_top 0
+set placed {}
+foreach {kind diffusions gates} $row {
+    set cell [place [set nmos_$kind] $x 0]
+    lappend placed $cell $diffusions $gates
+    set x [expr {$x + [dict get $cell width] + $gap}]
+    set nmos_top [expr {max($nmos_top, [dict get $cell height])}]
+}
+set nmos_right [expr {$x - $gap}]
+set gate_y [dict get $nmos_pair gate_y]
+
+# channel and gate buses
+set ring_n_bottom [expr {$gate_y - $ring_margin}]
+set ring_n_top [expr {$nmos_top + $ring_margin}]
+set bus_y [dict create]
+set y $ring_n_top
+foreach net {tail v1 x} {
+    set y [expr {$y + $bus_pitch + ($net eq "tail" ? 0.3 : 0)}]
+    dict set bus_y $net $y
+}
+set channel_top [expr {$y + $bus_pitch + 0.3}]
+set y $ring_n_bottom
+foreach net {nbias in fb v2} {
+    set y [expr {$y - $bus_pitch - ($net eq "nbias" ? 0.3 : 0)}]
+    dict set bus_y $net $y
+}
+foreach net {tail1 tail2 tail3} {
+    dict set bus_y $net [dict get $bus_y tail]
+}
+# nmos wiring
+set nmos_stubs {}
+foreach {cell diffusions gates} $placed {
+    set middle [expr {[dict get $cell y] + [dict get $cell height] / 2.0}]
+    set index 0
+    foreach net $diffusions {
+        set cx [contact_x $cell $index]
+        if {$net eq "vss"} {
+            vertical m1 $cx $middle [expr {$ring_n_top + 0.2}]
+            via mcon $cx $ring_n_top
+        } else {
+            set bus [dict get $bus_y $net]
+            vertical m1 $cx $middle $bus
+            via via1 $cx $bus
+            reach $net $cx
+            lappend nmos_stubs $cx $net
+        }
+        incr index
+    }
+    set gy [expr {[dict get $cell y] + [dict get $cell gate_y]}]
+    set index 0
+    foreach net $gates {
+        set gx [gate_x $cell $index]
+        if {$net eq "vss"} {
+            vertical m1 $gx $gy [expr {$ring_n_bottom - 0.2}]
+            via mcon $gx $ring_n_bottom
+        } else {
+            set bus [dict get $bus_y $net]
+            vertical m1 $gx $gy $bus
+            via via1 $gx $bus
+            reach $net $gx
+        }
+        incr index
+    }
+}
+set ring_n_left [expr {-$ring_margin}]
+set ring_n_right [expr {$nmos_right + $ring_margin}]
+ring aaf_int1_ptap psd psc psub $ring_n_left $ring_n_bottom $ring_n_right $ring_n_top
+
+# pmos row
+# D F F D D F F D D F F D, with the drains of neighbouring fingers shared.
+set pmos_width [expr {[dict get $mirror width] + 2 * ([dict get $mirror_dummy width] + $gap)}]
+set ring_p_bottom [expr {$channel_top + 0.8}]
+set pmos_y [expr {$ring_p_bottom + $ring_margin}]
+set pmos_row [list \
+    $mirror_dummy {vdd vdd} {vdd} \
+    $mirror {x vdd v1 vdd x vdd v1 vdd x vdd v1 vdd x} {x x x x x x x x x x x x} \
+    $mirror_dummy {vdd vdd} {vdd}]
+
+# The mirror's m1 stubs come down the same channel as the pairs' stubs, so
+# the row slides sideways until no stub of one net meets a stub of another.
+proc clashes {x row stubs} {
+    foreach {cell diffusions gates} $row {
+        dict set cell x $x
+        set index 0
+        foreach net $diffusions {
+            set cx [contact_x $cell $index]
+            foreach {other other_net} $stubs {
+                if {$net ne "vdd" && $net ne $other_net && abs($cx - $other) < 0.6} {
+                    return 1
+                }
+            }
+            incr index
+        }
+        set x [expr {$x + [dict get $cell width] + $::gap}]
+    }
+    return 0
+}
+set x [expr {($nmos_right - $pmos_width) / 2.0}]
+set shift 0.0
+while {[clashes [expr {$x + $shift}] $pmos_row $nmos_stubs]} {
+    set shift [expr {$shift > 0 ? -$shift : 0.5 - $shift}]
+}
+set x [grid [expr {$x + $shift}]]
+set pmos_left $x
+set placed {}
+foreach {cell diffusions gates} $pmos_row {
+    set cell [place $cell $x $pmos_y]
+    lappend placed $cell $diffusions $gates
+    set x [expr {$x + [dict get $cell width] + $gap}]
+}
+set pmos_right [expr {$x - $gap}]
+set gate_y [expr {$pmos_y + [dict get $mirror gate_y]}]
+set ring_p_top [expr {$gate_y + $ring_margin + 1.0}]
+
+foreach {cell diffusions gates} $placed {
+    set middle [expr {[dict get $cell y] + [dict get $cell height] / 2.0}]
+    set index 0
+    foreach net $diffusions {
+        set cx [contact_x $cell $index]
+        if {$net eq "vdd"} {
+            vertical m1 $cx $middle [expr {$ring_p_bottom - 0.2}]
+            via mcon $cx $ring_p_bottom
+        } else {
+            set bus [dict get $bus_y $net]
+            vertical m1 $cx $middle $bus
+            via via1 $cx $bus
+            reach $net $cx
+        }
+        incr index
+    }
+    if {[lindex $gates 0] eq "vdd"} {
+        set gx [gate_x $cell 0]
+        vertical m1 $gx $gate_y [expr {$ring_p_top + 0.2}]
+        via mcon $gx $ring_p_top
+    }
+}
+
+# mirror gates on x
+# One bar joins the gate contacts; x climbs to it in m3 over the row.
+set mirror_cell [lindex $placed 3]
+set first [gate_x $mirror_cell 0]
+set last [gate_x $mirror_cell 11]
+set half [expr {[dict get $mirror l] / 2.0 - 0.2}]
+horizontal m1 $gate_y [expr {$first - $half}] [expr {$last + $half}] 0.23
+set x_riser [gate_x $mirror_cell 5]
+set riser_y [expr {$gate_y + 1.0}]
+vertical m1 $x_riser $gate_y $riser_y
+via via1 $x_riser $riser_y
+via via2 $x_riser $riser_y
+vertical m3 $x_riser $riser_y [dict get $bus_y x] 0.5
+via via2 $x_riser [dict get $bus_y x]
+reach x $x_riser
+
+set ring_p_left [expr {$pmos_left - $ring_margin}]
+set ring_p_right [expr {$pmos_right + $ring_margin}]
+ring aaf_int1_ntap nsd nsc nwell $ring_p_left $ring_p_bottom $ring_p_right $ring_p_top
+rect nwell [expr {$ring_p_left - 0.5}] [expr {$ring_p_bottom - 0.5}] \
+    [expr {$ring_p_right + 0.5}] [expr {$ring_p_top + 0.5}]
+
+# c1
+# The bottom plates share one m3 plate (cx); the top plates drop in m4 to
+# a v1 bar under the row, which meets the v1 bus through an m3 riser.
+set cap_gap 2.0
+set caps_width [expr {$caps * $cap_width + ($caps - 1) * $cap_gap}]
+set cap_left [expr {($nmos_right - $caps_width) / 2.0}]
+set v1_bar [expr {$ring_p_top + 2.0}]
+set cap_bottom [expr {$v1_bar + 1.5}]
+for {set index 0} {$index < $caps} {incr index} {
+    set left [expr {$cap_left + $index * ($cap_width + $cap_gap)}]
+    getcell aaf_int1_cap child ${cap_x0}um ${cap_y0}um \
+        parent [grid $left]um [grid $cap_bottom]um
+    vertical m4 [expr {$left + $plate_x}] [expr {$cap_bottom + 1.0}] $v1_bar 2.0
+}
+set cap_right [expr {$cap_left + $caps_width}]
+rect m3 $cap_left $cap_bottom $cap_right [expr {$cap_bottom + $cap_height}]
+horizontal m4 $v1_bar [expr {$cap_left + 10}] [expr {$cap_right - 10}] 1.0
+set v1_riser [gate_x $mirror_cell 6]
+vertical m3 $v1_riser [dict get $bus_y v1] $v1_bar 0.5
+via via2 $v1_riser [dict get $bus_y v1]
+via via3 $v1_riser $v1_bar
+reach v1 $v1_riser
+
+# buses
+# Port buses reach the cell's left edge; tails stay local to their pair.
+set left_edge [expr {$ring_n_left - 1.0}]
+dict for {net span} $bus_span {
+    lassign $span x0 x1
+    if {![string match tail* $net]} {
+        set x0 $left_edge
+    }
+    horizontal m2 [dict get $bus_y $net] [expr {$x0 - 0.3}] [expr {$x1 + 0.3}] $bus_width
+
+    # tails are labelled, not ports, so that benches can probe them
+    if {[string match tail* $net]} {
+        set y [dict get $bus_y $net]
+        area $x0 [expr {$y - 0.25}] [expr {$x0 + 0.5}] [expr {$y + 0.25}]
+        label $net c metal2
+    }
+}
+
+# ports
+set index 1
+foreach net {in fb v2 v1 x} {
+    set y [dict get $bus_y $net]
+    pin $net metal2 $left_edge [expr {$y - 0.25}] [expr {$left_edge + 1.0}] \
+        [expr {$y + 0.25}] $index
+    incr index
+}
+pin cx metal3 $cap_left $cap_bottom [expr {$cap_left + 1.0}] [expr {$cap_bottom + 1.0}] $index
+incr index
+set y [dict get $bus_y nbias]
+pin nbias metal2 $left_edge [expr {$y - 0.25}] [expr {$left_edge + 1.0}] \
+    [expr {$y + 0.25}] $index
+incr index
+foreach {net x y} [list vdd $ring_p_left [expr {($ring_p_bottom + $ring_p_top) / 2.0}] \
+        vss $ring_n_left [expr {($ring_n_bottom + $ring_n_top) / 2.0}]] {
+    via mcon $x $y
+    rect m1 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+    pin $net metal1 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}] $index
+    incr index
+}
+
+puts "aaf_int1: [extent all] um"
+gds write $output.gds
+quit -noprompt
