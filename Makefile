@@ -3,9 +3,9 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SETUP := build/setup.done
 
-.PHONY: all check test signoff bias plots layout clean
+.PHONY: all check test signoff bias plots layout crossings clean
 
-all: $(SETUP)
+all: $(SETUP) layout
 	$(SIGNOFF) sim signoff/aaf.toml ac --corner tt
 	$(SIGNOFF) sim signoff/aaf.toml tran --corner tt
 
@@ -21,12 +21,21 @@ test: $(SETUP)
 signoff: $(SETUP) layout
 	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
-bias: $(SETUP)
+bias: $(SETUP) layout
 	$(SIGNOFF) sim signoff/aaf.toml bias --corner tt
 
-plots: $(SETUP)
-	$(SIGNOFF) sim signoff/aaf.toml ac --corner tt
+plots: $(SETUP) layout
+	$(SIGNOFF) sim signoff/aaf.toml ac --corner tt --samples 0
 	PYTHONPATH=. $(PYTHON) doc/plots.py build/signoff/aaf.sim.ac/spec/ac/tt/ac.raw doc/response.png
+	$(PYTHON_EXE) doc/layout_png.py
+
+# each block's shortest bench at the crossings of the specification's ranges, outside CI
+CROSSINGS := ss_high_hot ff_high_hot ss_low_cold ff_low_cold ff_low_hot_low_supply
+CROSSING_BENCHES := ac excess loop bias startup thd trim
+crossings: $(SETUP) layout
+	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+		$(SIGNOFF) sim benches/crossings.toml $$bench --corner $$corner --samples 0 | grep -v '^row '; \
+	done; done | tee build/crossings.log
 
 layout:
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/aaf_int1.tcl

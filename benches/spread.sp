@@ -19,9 +19,9 @@ let level = peak - 0.5
 meas ac edge when vdb(out)=$&level fall=last
 set nominal = "$&edge"
 
-* reference, nine fingers of 1.543 mV
+* reference, nine fingers of 1.782 mV
 foreach k 1 2 3 4 5 6 7 8 9
-  alter @m.xtop.xbias.xreference{$k}.{$lvt}[delvto] = 0.514m
+  alter @m.xtop.xbias.xreference{$k}.{$lvt}[delvto] = 0.594m
 end
 ac dec 100 10k 400k
 meas ac peak max vdb(out)
@@ -35,7 +35,7 @@ end
 
 * k device, thirty-six fingers
 foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36
-  alter @m.xtop.xbias.xscaled{$k}.{$lvt}[delvto] = 0.257m
+  alter @m.xtop.xbias.xscaled{$k}.{$lvt}[delvto] = 0.297m
 end
 ac dec 100 10k 400k
 meas ac peak max vdb(out)
@@ -63,9 +63,9 @@ foreach device xmirror xcopy_reference xcopy_bias
   end
 end
 
-* nbias diode, nine units of 0.750 mV
+* nbias diode, nine units of 0.531 mV
 foreach k 1 2 3 4 5 6 7 8 9
-  alter @m.xtop.xbias.xdiode_bias{$k}.{$nfet}[delvto] = 0.250m
+  alter @m.xtop.xbias.xdiode_bias{$k}.{$nfet}[delvto] = 0.177m
 end
 ac dec 100 10k 400k
 meas ac peak max vdb(out)
@@ -77,9 +77,9 @@ foreach k 1 2 3 4 5 6 7 8 9
   alter @m.xtop.xbias.xdiode_bias{$k}.{$nfet}[delvto] = 0
 end
 
-* one tail of integrator 1, four units
+* the tail of integrator 2, four units
 foreach k a b c d
-  alter @m.xtop.xint1.xmt1{$k}.{$nfet}[delvto] = 0.375m
+  alter @m.xtop.xint2.xmt1{$k}.{$nfet}[delvto] = 0.265m
 end
 ac dec 100 10k 400k
 meas ac peak max vdb(out)
@@ -88,7 +88,7 @@ meas ac edge when vdb(out)=$&level fall=last
 let shift = 100*(edge/$nominal - 1)
 set tail = "$&shift"
 foreach k a b c d
-  alter @m.xtop.xint1.xmt1{$k}.{$nfet}[delvto] = 0
+  alter @m.xtop.xint2.xmt1{$k}.{$nfet}[delvto] = 0
 end
 
 let shared_pct = sqrt(($reference)^2 + ($scaled)^2 + ($xmirror)^2 + ($xcopy_reference)^2 + ($xcopy_bias)^2 + ($diode)^2)

@@ -2,7 +2,8 @@ thd: 80 mVpp at 50 kHz through the whole filter
 .include filter.spice
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
-vsource src 0 sin({vcm} 40m 50k)
+.param amplitude = 40m
+vsource src 0 sin({vcm} {amplitude} 50k)
 
 .control
 tran 20n 150u 0 20n

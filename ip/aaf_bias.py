@@ -57,15 +57,15 @@ def netlist():
     ]
     lines += grid("reference", "ngate", "ngate", "vss", "vss", FINGER, REFERENCE_GRID,
                   REFERENCE_GRID,
-                  f"the pair's finger at {area} times its area: 0.35% edge sigma "
-                  "(spread bench, 0.52% at 2 by 2)")
+                  f"the pair's finger at {area} times its area: 0.46% of edge sigma "
+                  "(spread bench), the largest share left")
     lines += ["", "* k device, four references"]
     lines += grid("scaled", "pgate", "ngate", "top", "vss", FINGER, REFERENCE_GRID,
                   4 * REFERENCE_GRID, "K = 4")
 
     lines += ["", "* pmos mirror"]
-    pmos_note = (f"W=4 L=20, {PMOS_GRID} by {PMOS_GRID}: low gm/Id and 320 um2 against the "
-                 "0.57% edge sigma of one W=4 L=20 (spread bench)")
+    pmos_note = (f"W=4 L=20, {PMOS_GRID} by {PMOS_GRID}: low gm/Id at 320 um2, 0.31% of edge "
+                 "sigma (spread bench) against 0.57% for one W=4 L=20")
     lines += grid("mirror", "pgate", "pgate", "vdd", "vdd", PMOS_UNIT, PMOS_GRID, PMOS_GRID,
                   pmos_note)
     lines += grid("copy_reference", "ngate", "pgate", "vdd", "vdd", PMOS_UNIT, PMOS_GRID,
@@ -92,8 +92,8 @@ def netlist():
     lines += grid("copy_bias", "nbias", "pgate", "vdd", "vdd", PMOS_UNIT, PMOS_GRID, PMOS_GRID,
                   "as xmirror1")
     lines += grid("diode_bias", "nbias", "nbias", "vss", "vss", TAIL_UNIT, DIODE_GRID, DIODE_GRID,
-                  f"the tail unit at {DIODE_GRID ** 2} times its area: 0.25% edge sigma "
-                  "(spread bench, 0.37% at 2 by 2)")
+                  f"the tail unit at {DIODE_GRID ** 2} times its area: 0.21% of edge sigma "
+                  "(spread bench)")
     lines += grid("copy_follower", "nsf", "pgate", "vdd", "vdd", PMOS_UNIT, PMOS_GRID, PMOS_GRID,
                   "as xmirror1")
     lines += grid("diode_follower", "nsf", "nsf", "vss", "vss", SINK_UNIT, DIODE_GRID, DIODE_GRID,
@@ -107,7 +107,7 @@ def netlist():
         f"xpull2 weak2 ngate weak1 vdd {PULL_UP} $ in series",
         f"xpull3 kick ngate weak2 vdd {PULL_UP} $ in series",
         "xsense kick ngate vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 "
-        "$ twice the reference's W/L: outpulls the pull-up",
+        "$ 1.5 times the reference's W/L: outpulls the pull-up",
         "xkick pgate kick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 "
         "$ small: only has to start the mirror",
         "",

@@ -6,7 +6,7 @@ xinvert_up disable en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.
 xinvert_down disable en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L = 1 for low leakage
 
 * reference
-xreference1 ngate ngate reference1_1 vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=7.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ the pair's finger at 9 times its area: 0.35% edge sigma (spread bench, 0.52% at 2 by 2)
+xreference1 ngate ngate reference1_1 vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=7.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ the pair's finger at 9 times its area: 0.46% of edge sigma (spread bench), the largest share left
 xreference2 reference1_1 ngate reference1_2 vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=7.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ as xreference1
 xreference3 reference1_2 ngate vss vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=7.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ as xreference1
 xreference4 ngate ngate reference2_1 vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=7.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ as xreference1
@@ -55,7 +55,7 @@ xscaled35 scaled12_1 ngate scaled12_2 vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=7
 xscaled36 scaled12_2 ngate top vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=7.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ as xscaled1
 
 * pmos mirror
-xmirror1 pgate pgate mirror1_1 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ W=4 L=20, 2 by 2: low gm/Id and 320 um2 against the 0.57% edge sigma of one W=4 L=20 (spread bench)
+xmirror1 pgate pgate mirror1_1 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ W=4 L=20, 2 by 2: low gm/Id at 320 um2, 0.31% of edge sigma (spread bench) against 0.57% for one W=4 L=20
 xmirror2 mirror1_1 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xmirror1
 xmirror3 pgate pgate mirror2_1 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xmirror1
 xmirror4 mirror2_1 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xmirror1
@@ -87,7 +87,7 @@ xcopy_bias1 nbias pgate copy_bias1_1 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad
 xcopy_bias2 copy_bias1_1 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xcopy_bias1
 xcopy_bias3 nbias pgate copy_bias2_1 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xcopy_bias1
 xcopy_bias4 copy_bias2_1 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xcopy_bias1
-xdiode_bias1 nbias nbias diode_bias1_1 vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ the tail unit at 9 times its area: 0.25% edge sigma (spread bench, 0.37% at 2 by 2)
+xdiode_bias1 nbias nbias diode_bias1_1 vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ the tail unit at 9 times its area: 0.21% of edge sigma (spread bench)
 xdiode_bias2 diode_bias1_1 nbias diode_bias1_2 vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as xdiode_bias1
 xdiode_bias3 diode_bias1_2 nbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as xdiode_bias1
 xdiode_bias4 nbias nbias diode_bias2_1 vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as xdiode_bias1
@@ -115,7 +115,7 @@ xpull_enable weak0 disable vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218
 xpull1 weak1 ngate weak0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ three at L = 20 in series: under 50 nA running
 xpull2 weak2 ngate weak1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ in series
 xpull3 kick ngate weak2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ in series
-xsense kick ngate vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ twice the reference's W/L: outpulls the pull-up
+xsense kick ngate vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1.5 times the reference's W/L: outpulls the pull-up
 xkick pgate kick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small: only has to start the mirror
 
 * hold off while disabled

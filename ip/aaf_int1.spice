@@ -1,11 +1,11 @@
 .subckt aaf_int1 in fb v2 v1 x cx nbias vdd vss
 
 * pair (in, fb)
-xmp1a x in tail1 vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=7.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ the bias reference's finger, two a device: 25 um2 for offset, gm/Id 8
+xmp1a x in tail1 vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=7.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ the bias reference's finger, two a device: W/L 1/3 at gm/Id 9.8 (tt) leaves the tail 144 mV when trimmed at slow and 85 C
 xmp1b x in tail1 vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=7.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ as xmp1a
 xmn1a v1 fb tail1 vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=7.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ as xmp1a
 xmn1b v1 fb tail1 vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=7.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ as xmp1a
-xmt1a tail1 nbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ the unit of the nbias diode, four make the tail; W/L 1.25 keeps 50 mV above vdsat at trim code 31
+xmt1a tail1 nbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ the unit of the nbias diode, four make the tail: W/L 2.5 for a low vdsat when trimmed
 xmt1b tail1 nbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as xmt1a
 xmt1c tail1 nbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as xmt1a
 xmt1d tail1 nbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as xmt1a
@@ -31,7 +31,7 @@ xmt3c tail3 nbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.5
 xmt3d tail3 nbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as xmt1a
 
 * mirror, one unit a pair
-xmd1a x x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=6 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ two fingers of W=15 L=6: L=6 halves gds against L=4 for DC gain, gm near 21 uS keeps the lag of Cy small
+xmd1a x x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=6 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ two fingers of W=15 L=6: L=6 halves gds against L=4 for DC gain, the width holds the diode's gm against the lag of Cy
 xmd1b x x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=6 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ as xmd1a
 xmf1a v1 x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=6 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ equal to the diode, so k = 1
 xmf1b v1 x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=6 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ as xmf1a

@@ -10,6 +10,6 @@ cwx2 x2 vss 85f $ c2's bottom plate, 2500 um2
 cwx3 x3 vss 120f $ c3's bottom plate, 3650 um2 over the substrate
 cwnbias nbias vss 50f
 cwnsf nsf vss 10f
-cwout out vss 40f $ wire and the follower's p-well junction to its deep n-well
+cwout out vss 20f $ wire only: the follower's p-well junction is in aaf_sf
 
 .ends aaf_wires
