@@ -5,11 +5,15 @@ The architecture was reviewed before any design work by readers who had only
 the specification and the plan. Each finding below was shown with a failing
 case, and the plan was fixed before the circuits were drawn up. Rows R1 to R8
 come from that review. Rows S1 and S2 come from a second reading of the plan,
-made without simulation, and were checked here against the circuit.
+made without simulation, and were checked here against the circuit. Rows D1
+to D5 come from a review of the revised plan against the first cut's
+netlists and figures.
 
-Figures marked *run* come from ``signoff run signoff/aaf.toml`` or from
-``signoff sim signoff/aaf.toml BENCH --corner tt`` on the schematic, with trim
-code 8. Nothing in this table comes from an extracted layout or the model yet.
+Figures marked *run* come from ``signoff run signoff/aaf.toml`` or
+``signoff run signoff/aaf_int1.toml``, or from ``signoff sim
+signoff/aaf.toml BENCH --corner C``, with integrator 1 as its extracted
+layout, the other cells as schematics and trim code 16, unless the row says
+schematic. Nothing in this table comes from the model yet.
 
 .. list-table::
    :header-rows: 1
@@ -32,52 +36,64 @@ code 8. Nothing in this table comes from an extracted layout or the model yet.
        pole is at 0.16 mHz, and loads v1 with integrator 2, replicas of the
        three feedback gates and the wire loads of aaf_top.
      - Exists. pytest reads 30 degrees on 2g/(jwC + g) and 0 on 2g/(jwC).
-       Run at tt: unity gain at 295.2 kHz, excess phase -0.07 degrees.
+       Run at tt: unity gain at 282.9 kHz, excess phase -0.36 degrees.
    * - R2
      - The bias resistor set the pairs at half the intended gm, which puts
        the edge near 118 kHz and out of reach of the trim.
      - blocker
-     - A unit is half a pair device. M1 is four units in one device
-       (W=2.5 L=20), M2 four such devices, and each pair device runs at
-       2 Iu, so gm of M1 equals the unit g. R comes from simulation.
-     - Exists. ``make bias`` at tt: pair device gm 13.97 uS, so g =
-       6.99 uS, with R = 124.6 kOhm at code 8 and Iu = 0.90 uA. The ac
-       bench puts the edge at 237.5 kHz at tt.
+     - A unit is half a pair device. M1 is an array of the pair's finger
+       at a finger's W/L (three by three), M2 four such arrays, and each
+       pair device (two fingers) runs at 2 Iu, so gm of M1 equals the unit
+       g. R comes from simulation.
+     - Exists. ``make bias`` at tt: pair device gm 13.99 uS, so g =
+       7.00 uS, with R = 129 kOhm at code 16 and Iu = 0.75 uA. The ac
+       bench puts the edge at 237.8 kHz at tt.
    * - R3
      - High passives at 85 C and low passives at -40 C take the edge to
        0.762 and 1.358 times its typical value, a spread that no centre
        fits into the window.
      - major
-     - None in the circuit. Both crossings are to be run outside CI,
-       listed as out of reach before trim, and shown back inside the
-       window with trim codes 12 and 3.
-     - Not run yet (pending row ``crossings``).
+     - None in the circuit. The crossings are run outside CI and written
+       down as out of reach before trim, and the trim bench brings each
+       back.
+     - Exists (doc/crossings.rst, ``make crossings``). Code 16: 179.9 and
+       182.3 kHz with high passives at 85 C, 323.5 and 329.5 kHz with low
+       passives at -40 C. The trim bench picks codes 28, 28, 3 and 2 there,
+       all within 1.3% of 250 kHz.
    * - R4
      - Excess phase moves the edge by about 6% a degree, so a centre set
        without it uses up the corner margin.
      - major
-     - The edge is centred from the transistor-level ac bench at tt. The
-       mirror was widened (W=20 L=4) so that Cy against the diode's gm
-       lags less, and the signed excess phase is printed.
-     - Exists in part. Run: excess phase -0.07, +0.09 and -0.49 degrees at
-       tt, slow and fast, a spread of 0.57 degrees against the 0.25 that
-       the plan aims at. The comparison with 1.5963 g / (2 pi C1) from
-       block fits waits on the model bench (pending row ``model``).
+     - The edge is centred from the ac bench at tt with integrator 1
+       extracted. The mirror is two fingers of W=15 L=6, wide enough that
+       Cy against the diode's gm lags little, and the signed excess phase
+       is printed.
+     - Exists in part. Run: excess phase -0.36, -0.16 and -0.61 degrees at
+       tt, slow and fast, a spread of 0.45 degrees against the 0.25 that
+       the plan aims at, so that aim is not met. The edge sits 5.2% above
+       187.5 kHz at slow and 5.3% below 312.5 kHz at fast. The comparison
+       with 1.5963 g / (2 pi C1) from block fits waits on the model bench
+       (pending row ``model``).
    * - R5
      - Threshold mismatch between M1 and M2 moves every gm together, about
        2.6% sigma of the edge with small devices, and no CI run sees it.
      - major
-     - M1 is 50 um2 and M2 200 um2 of gate.
-     - Not run yet: the make target with 30 samples of the ac bench at slow
-       and fast is pending (row ``edge_mismatch``).
+     - M1 is 84 um2 and M2 338 um2 of gate, the PMOS copies 320 um2 each
+       and the nbias diode 360 um2, all built so that no ratio changes
+       (rows D3 and D4). The spread bench gives each shared device's share
+       of the edge's sigma at tt.
+     - Exists. Project row edge_mismatch: 30 samples at slow and fast, run:
+       192.6 to 203.7 kHz and 292.3 to 301.6 kHz. Sigma at tt 0.93%
+       (30 samples), against 2.3% for the first cut.
    * - R6
      - The offset budget left out the bias's effect on the follower and
        under-sized the follower.
      - major
-     - Follower of 48 um2, mirror devices of 80 um2, large bias devices.
-       The offset bench prints v3 - in and v3 - out beside the output.
-     - Exists. Run at tt, 30 samples: output sigma 3.46 mV against the
-       limit of 5 mV.
+     - Follower of 432 um2, mirror devices of 180 um2, large bias
+       devices. The offset bench prints v3 - in and v3 - out beside the
+       output.
+     - Exists. Run at tt, 30 samples: output sigma 2.92 mV against the
+       limit of 5 mV, of which out - v3 gives 0.73 mV.
    * - R7
      - The standard PMOS mirror left node X without headroom at ss and
        -40 C, and the pair's Vgs was underestimated.
@@ -86,9 +102,9 @@ code 8. Nothing in this table comes from an extracted layout or the model yet.
        prints the tail margin (tail drain above the tail's vdsat) and the
        X margin (x - tail - vdsat of the pair), and the project's row
        tail_headroom holds the first to 50 mV.
-     - Exists. Run: tail margin 157, 202 and 88 mV and X margin 740, 461
-       and 996 mV at tt, slow and fast. THD at slow 0.10%. The THD run at
-       134 mVpp is not made yet.
+     - Exists. Run: tail margin 253, 258 and 233 mV and X margin 750, 463
+       and 1014 mV at tt, slow and fast. THD at 80 mVpp at most 0.125%.
+       Project row thd_range at 134 mVpp: 0.14, 0.21 and 0.11%.
    * - R8
      - A configuration of kind analog cannot include the locked limits of
        kind models, so the extracted excess-phase row would have been an
@@ -96,7 +112,11 @@ code 8. Nothing in this table comes from an extracted layout or the model yet.
      - major
      - Once drawn, aaf_int1 gets its layout key in signoff/aaf.toml, and
        its analog configuration its own locked limits.
-     - Not built yet (pending rows ``int1_layout`` and ``layout_fault``).
+     - Exists. ``signoff run signoff/aaf_int1.toml``: SIGNOFF PASS (no DRC
+       error, LVS match, excess phase 0.36, 0.16 and 0.61 degrees). The
+       excess deck of signoff/aaf.toml simulates the extracted netlist, the
+       circuit fault (a pair's antiphase drain on x in schematic and layout)
+       fails its excess-phase row, and the layout fault fails LVS.
    * - S1
      - The start-up row passes with the bias at half its gm or less,
        because the gain of a 20 kHz tone hardly depends on gm.
@@ -104,7 +124,7 @@ code 8. Nothing in this table comes from an extracted layout or the model yet.
      - The startup bench also compares the supply current over 50 to
        150 us with its operating point, in the project's row
        startup_bias (at most 3%).
-     - Exists. Run: at most 0.05% over the three corners.
+     - Exists. Run: at most 0.005% over the three corners.
    * - S2
      - No bench held en low or raised it with the supply already up, so a
        start-up that only the supply ramp kicks, or current left flowing
@@ -114,11 +134,67 @@ code 8. Nothing in this table comes from an extracted layout or the model yet.
        60 us. Project rows: enable_off (at most 100 nA with en low),
        enable_on (supply current within 3% of its operating point) and
        enable_gain (the 20 kHz tone within 0.5 dB).
-     - Exists. Run: 3.3 to 4.4 nA with en low, and at most 0.05% from
+     - Exists. Run: 1.6 to 5.3 nA with en low, and at most 0.005% from
        the operating point once enabled.
+   * - D1
+     - The trim range was sized for an edge that follows 1/R. The edge goes
+       as about R^-0.84, so a fixed part of 0.67 R with steps of 0.022 R
+       trims the 332 kHz crossing only to 258 kHz, 3.25% off.
+     - major
+     - Five bits, a fixed part of 0.61 R and steps of 0.026 R (R at code
+       16). A sweep of the codes at tt gives 175 kHz at code 0 and 370 kHz
+       at code 31, 0.74 to 1.55 times the code-16 edge, which covers the
+       crossings' 0.76 and 1.39.
+     - Exists. Project row trim_error at every corner at -40 and 85 C, run:
+       at most 0.81%. At the crossings (doc/crossings.rst) at most 1.27%.
+   * - D2
+     - The trimmed state left the tails in triode: code 31 doubles the
+       tail at (ss, passives high, 1.62 V, 85 C) while tail_headroom is
+       taken at code 16 alone.
+     - major
+     - The tail unit is W=10 L=4 (W/L 2.5, five times the first cut's),
+       and the pair device's W/L is 1/3 instead of 1/4, because the pair's
+       overdrive, not the tail, took the headroom (doc/failures.rst, "Tail
+       in triode when trimmed hot"). The trim bench prints the tail margin
+       and supply current at its code.
+     - Exists. Project row trim_headroom at every corner at -40 and 85 C,
+       run: at least 144 mV (slow, 85 C, code 28, 37.7 uA).
+   * - D3
+     - A larger nbias or nsf diode of another size than the tail unit
+       changes the mirror ratio, and a PMOS copy grown alone carries 0.94
+       to 0.95 of its diode's current.
+     - major
+     - The nbias diode is three by three of the tail unit and the nsf diode
+       three by three of the sink unit, and the four PMOS devices are the
+       same two-by-two array. ip/aaf_bias.py builds each diode from the
+       unit that its copies use.
+     - Exists. ``make bias``: tail current over Iu 3.84, 3.75 and 3.93 at
+       tt, slow and fast (0.96, 0.94 and 0.98 of four). Row edge_mismatch
+       as for R5.
+   * - D4
+     - Fingers of another size than the schematic's, and a MIM side over
+       30 um, move the edge by model rather than by parasitics.
+     - minor
+     - The schematic uses the layout's fingers (pairs W=1.25 L=7.5, tails
+       W=10 L=4, mirror W=15 L=6), the bias arrays use the pair's finger,
+       and C1 is five MIM units of 27 um.
+     - Exists. LVS of aaf_int1 matches with sizes within 1%. Run at tt:
+       edge 240.5 kHz on the schematic and 237.8 kHz with integrator 1
+       extracted, of which most comes from 331 fF between v1 and cx around
+       the MIM units.
+   * - D5
+     - A model with the tanh alone cannot carry the linearity record, and
+       the tanh cannot be fitted in the opened integrator.
+     - major
+     - The tanh is fitted from a DC sweep with the output held by a
+       source, the model has an output-range limit, and a project row holds
+       its THD within a factor of 1.5 of the transistor thd bench.
+     - Not built: this comes with the model (pending rows ``model`` and
+       ``aaf:spec:model_agreement``).
 
 The reviewers also found sound, and nothing here has contradicted: the
 signal-flow graph and its unity DC gain, the absence of a right-half-plane
 zero, the stability of each Miller loop (run: phase margins of at least
-111 degrees), the 1 MHz attenuation (run: at least 36.3 dB) and the CPU time
-of CI (a whole run takes under a minute on 8 cores).
+95 degrees), the 1 MHz attenuation (run: at least 33.2 dB) and the CPU time
+of CI (a whole run of both configurations takes about a minute and a quarter
+on 8 cores).

@@ -22,16 +22,35 @@ Deep n-well diode in the follower
 The kit's sky130_fd_pr__model__parasitic__diode_pw2dn, placed from out to
 vdd as the follower's p-well junction, drew about 1.9 uA into the follower's
 source node in ngspice while the diode itself reported 1.3 pA, and the
-follower's gain fell from 0.988 to 0.958. The cause was not found. The
-diode was taken out of the schematic, and its junction capacitance is
-carried in the estimated load cwout of aaf_top until the follower is
-extracted.
+follower's gain fell from 0.988 to 0.958. The kit's subcircuit gives the
+diode a series resistance of 9e-10 ohm divided by its area, and ngspice
+takes the area in um2, so a 604 um2 well puts 7e11 S between out and the
+diode's inner node. The follower's 1e-4 S at out then lies below the last
+bit of that node's matrix entry, and the solution carries a current at out
+that belongs to no device. The 1.3 pA was only ngspice's gmin across the
+junction. In the follower alone this current was 28 nA at 1 um2, 4.1 uA at
+100 um2 and 5.8 uA at 432 um2 (gain 0.935), and at 604 um2 neither the
+follower nor the whole filter found an operating point. The junction is now
+a diode on the kit's card without its series resistance, on the kit's corner
+parameter, over a p-well of 604 um2 and 164 um. It gives 204 fF at tt, as
+the kit's device and the hand figure do, leaves the follower's gain at 0.993,
+and moved the edge by at most 0.06 kHz and the ripple and attenuation by at
+most 0.02 dB at any corner. Its corner parameter takes a random draw, which
+changes the follower's fixed-seed mismatch samples: the offset sigma went
+from 2.23 to 2.27 mV, and with tt constants in the card it stays at 2.23 mV.
+cwout in aaf_wires is now wire only, 20 fF. The figures come from decks of a
+lone diode and of aaf_sf alone with nsf held at 0.638 V, and from the ac
+bench at tt, fast and slow and the offset bench at tt through signoff sim,
+with the follower at W=72 L=6 and the pairs at W=1.25 L=10.
 
 Follower gain
 -------------
 
 With L=1 the follower's output conductance took its gain to 0.988
-(-0.1 dB). L=2 at W=24 keeps the gm for the 5 MHz pole and halves the loss.
+(-0.1 dB). L=2 at W=24 kept the gm for the 5 MHz pole and halved the loss.
+With the integrators' loss cut, the follower still took 0.07 dB of the DC
+gain at L=4 (ac bench at tt). It is now W=72 L=6 over a sink of L=8 units,
+which leaves a gain of 0.993 and a pole near 4.3 MHz on 2.2 pF.
 
 Integrator lag from Cy
 ----------------------
@@ -75,3 +94,68 @@ script stopped with an error, which the fault check does not count as a
 catch. A response that lacks the feature a figure is taken at now prints that
 figure as nan and exits normally, so the row fails. A damaged or missing raw
 file still stops the script with an error.
+
+Tail in triode when trimmed hot
+-------------------------------
+
+With pair devices of W/L 1/4 (two fingers of W=1.25 L=10) and tail units of
+W=5 L=4, the trim bench at the slow corner and 85 C picked code 29 for
+252 kHz, and the tail drain sat 5.5 mV below the tail's vdsat while the
+filter drew 54.6 uA. The tail's vdsat was only 0.135 V; the pair's overdrive
+of 0.43 V (gm/Id 4.4) had pulled the tail node down to 0.13 V, since the
+trim raises the current about as gm squared where mobility is lowest. Tail
+units of W=20 L=4 alone reached 58.6 mV but drew 52.7 uA and took the ripple
+at fast to 0.88 dB. Pair devices of W/L 1/2 reached 224 mV at 24.8 uA but ran
+at gm/Id 12.3 at tt and 16.2 at slow, out of strong inversion. The pair
+finger is now W=1.25 L=7.5 (W/L 1/3, gm/Id 9.8 at tt) with tail units of
+W=10 L=4: the trim bench at slow and 85 C picks code 28 with 144 mV of
+margin and 37.7 uA. All figures are from the trim and ac benches through
+signoff sim.
+
+Tail units resized without their diode
+--------------------------------------
+
+In one intermediate netlist the tail units were W=5 L=4 while the nbias
+diode was still one W=2 L=4 unit, so every tail carried about 2.5 times its
+current. The extracted integrator 1 read 4.29, 1.09 and 7.93 degrees of
+excess phase at tt, slow and fast (signoff run signoff/aaf_int1.toml), and
+the schematic the same. ip/aaf_bias.py now builds the nbias diode from the
+same tail unit that the integrators use, and the sink's diode from the sink
+unit.
+
+Short between v1 and x after resizing
+-------------------------------------
+
+With the pair finger at L=7.5 and the tail at W=10, the layout script's
+mirror row landed a v1 stub in m1 on the same x as a pair's x stub, and LVS
+reported "the ports v1 and x are shorted" (signoff extract). Both stubs run
+through the channel between the rows. The script now slides the mirror row
+sideways, half a micron at a time, until no stub of one net meets a stub of
+another.
+
+DC gain against excess phase
+----------------------------
+
+The DC gain was -0.36 dB at slow, from the integrators' loss: the feedback
+device's and the x-side pair device's gds against g. Longer mirror devices
+cut the loss but add lag, which the loss's own lead had hidden (ac and
+excess benches, schematic, pair fingers W=1.25 L=10, follower W=72 L=6). At
+slow and fast, two mirror fingers of W=25 L=6 gave -0.32 and -0.29 dB with
+-0.70 degrees at fast, two of W=15 L=6 gave -0.30 and -0.27 dB with -0.78
+degrees, and two of W=15 L=8 gave -0.28 and -0.25 dB with -1.13 degrees,
+over the 1 degree that the schematic is held to. The mirror is two fingers
+of W=15 L=6. The shorter pair finger (W=1.25 L=7.5) then cut the current and
+the gds with it, and the run gives -0.27, -0.29 and -0.25 dB at tt, slow and
+fast with integrator 1 extracted. The aim of -0.25 dB at every corner is met
+at fast only.
+
+C1 larger after extraction
+--------------------------
+
+The extracted integrator 1 carries 331 fF between v1 and cx around its five
+MIM units, on top of the 7.29 pF that the kit's model gives them for area
+alone. With the resistor at 125 kOhm the edge at tt was 246.6 kHz on the
+schematic and 244.4 kHz extracted, and the ripple at fast rose from 0.74 to
+0.80 dB. The resistor at code 16 is now 129 kOhm, set from the extracted
+edges, which puts the edge at 237.8 kHz at tt (240.5 kHz on the schematic).
+All figures are from the ac bench through signoff sim.

@@ -13,30 +13,38 @@ Every integrator is a two-input Miller integrator (F. Matsumoto, *Configuration 
         |  (v1,v2) | C1 7.3p |           | C2 5p  |  |           | C3 7.3p|  |  +----+
         +--[1 unit]+---------+           +--------+  |           +--------+  |
                                                       +------ to int1      v3 back to int2, int3
- aaf_bias: constant-gm beta multiplier on res_high_po, start-up, en, trim[3:0] -> nbias (tails), nsf (follower sink)
+ aaf_bias: constant-gm beta multiplier on res_high_po, start-up, en, trim[4:0] -> nbias (tails), nsf (follower sink)
 ```
 
 The ladder equations are C1 s v1 = 2g (in - v1) + g (v1 - v2), C2 s v2 = g (v1 - v3) and C3 s v3 = g (v2 - v3). Every pair compares two signals, so at DC all three outputs sit at the input's level and the gain is one. The unit g is set by the bias, whose reference device has the current density of a pair device, so g follows 1/R of the bias resistor and the edge follows 1/(R C).
 
+Every pair device is two fingers of nfet_01v8_lvt W 1.25 L 7.5, and the bias reference and its K device are arrays of the same finger (three in series by three in parallel, and four such), so pairs and reference share one model bin and one current density. A pair device runs at gm/Id of 9.8 per volt at tt. Mismatch in a device that every pair shares moves every gm together, so those devices carry the area: the reference arrays, the PMOS copies (two by two of W 4 L 20) and the nbias diode (three by three of the tail unit). The spread bench shifts each of them by its own one-sigma threshold and reads the edge; the reference still gives the largest share, 0.46% of the edge. ip/aaf_bias.spice is typed out by ip/aaf_bias.py, which holds its sizes.
+
+The bias resistor is a fixed part of 0.61 R and five binary segments of 0.026 R (R is the resistance at code 16), each shorted by an NMOS switch that its trim bit drives. Because the pairs move toward weak inversion as R grows, the edge does not follow 1/R: the ac bench at tt gives 175 kHz at code 0, 237.8 kHz at code 16 and 370 kHz at code 31, with steps of 1.8% near code 0, 2.4% near code 16 and 3.4% near code 31. The trim bench (`python3 -m aaf.trim`) searches the 32 codes for the edge nearest 250 kHz, by bisection on the ac bench, and prints the code, its edge and error, the tail headroom, and the supply current from the iq bench at that code.
+
+Integrator 1 is drawn by layout/aaf_int1.tcl, a Magic script that places the kit's device generators and paints its own wires: the three pairs interdigitated ABBA with their tails beside them and dummies at both ends in a substrate ring, the six mirror devices in one common-centroid row (D F F D D F F D D F F D) in an n-well ring, and C1 as five MIM units of 27 um on one shared bottom plate. Every port is a label on metal, and x and cx stay apart inside the cell. The cell is 14,051 um2. signoff/aaf_int1.toml checks its DRC and LVS and runs the excess-phase row on its extracted netlist, and signoff/aaf.toml uses the same extracted netlist in every filter row. The estimated wire loads between the cells are in ip/aaf_wires.spice, which aaf_top and the opened benches share.
+
+![integrator 1](doc/int1_layout.png)
+
 ## Results
 
-From `signoff run signoff/aaf.toml` on 2026-12-24, every block simulated as its schematic (no layout is extracted yet and the model is not built), trim code 8, VCM 1.0 V. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, resistors and capacitors high) and fast (ff, 1.98 V, 85 C, resistors and capacitors low). The verdict is SIGNOFF OPEN: every row that was measured is met, and the items in signoff/pending are not built yet.
+From `signoff run signoff/aaf.toml` and `signoff run signoff/aaf_int1.toml` on 2026-12-24, with integrator 1 as its extracted layout (capacitance only) and the other cells as schematics, trim code 16 and VCM 1.0 V. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, resistors and capacitors high) and fast (ff, 1.98 V, 85 C, resistors and capacitors low). aaf_int1 ends SIGNOFF PASS (no DRC error, LVS match, excess phase met). aaf ends SIGNOFF OPEN: every row that was measured is met, and model_agreement waits on the model, which is not built.
 
 | row | limit | tt | slow | fast |
 |---|---|---|---|---|
-| ripple-band edge (kHz) | 187.5 to 312.5 | 237.5 | 198.8 | 291.4 |
-| passband ripple (dB) | at most 1.0 | 0.59 | 0.56 | 0.67 |
-| DC gain (dB) | -0.5 to 0.5 | -0.34 | -0.36 | -0.34 |
-| attenuation at 1 MHz (dB) | at least 30 | 43.0 | 49.4 | 36.3 |
-| least attenuation, 1 to 20 MHz (dB) | at least 30 | 43.0 | 49.4 | 36.3 |
-| excess phase of integrator 1 (degrees, magnitude) | at most 2 | 0.07 | 0.09 | 0.49 |
-| THD, 80 mVpp at 50 kHz (%) | at most 1 | 0.10 | 0.10 | 0.22 |
-| supply current (uA) | at most 30 | 24.8 | | |
-| output offset sigma, 30 samples (mV) | at most 5 | 3.46 | | |
-| 1 MHz tone below 20 kHz tone, transient (dB) | at least 30 | 43.0 | 49.5 | 36.3 |
-| Miller loop phase margins (degrees) | at least 60 | 151, 154, 113 | 149, 156, 111 | 158, 152, 116 |
-| 20 kHz gain after a 10 us supply ramp (dB) | -0.5 to 0.5 | -0.37 | -0.40 | -0.36 |
-| output noise, 10 Hz to 250 kHz (uV, stretch) | at most 150 | 109 | | |
+| ripple-band edge (kHz) | 187.5 to 312.5 | 237.8 | 197.2 | 295.8 |
+| passband ripple (dB) | at most 1.0 | 0.73 | 0.68 | 0.80 |
+| DC gain (dB) | -0.5 to 0.5 | -0.27 | -0.29 | -0.25 |
+| attenuation at 1 MHz (dB) | at least 30 | 38.6 | 42.8 | 33.2 |
+| least attenuation, 1 to 20 MHz (dB) | at least 30 | 38.6 | 42.8 | 33.2 |
+| excess phase of integrator 1, extracted (degrees, magnitude) | at most 2 | 0.36 | 0.16 | 0.61 |
+| THD, 80 mVpp at 50 kHz (%) | at most 1 | 0.084 | 0.125 | 0.064 |
+| supply current (uA) | at most 30 | 20.6 | | |
+| output offset sigma, 30 samples (mV) | at most 5 | 2.92 | | |
+| 1 MHz tone below 20 kHz tone, transient (dB) | at least 30 | 38.5 | 42.8 | 33.1 |
+| Miller loop phase margins (degrees) | at least 60 | 147, 141, 95 | 148, 145, 95 | 148, 136, 96 |
+| 20 kHz gain after a 10 us supply ramp (dB) | -0.5 to 0.5 | -0.30 | -0.34 | -0.27 |
+| output noise, 10 Hz to 250 kHz (uV, stretch) | at most 150 | 67.7 | | |
 | model's edge against the transistors (%) | at most 3 | not built | | |
 | dynamic range (dB, stretch) | at least 50 | not built | | |
 
@@ -44,13 +52,39 @@ The project's own rows, from the same run:
 
 | row | limit | tt | slow | fast |
 |---|---|---|---|---|
-| supply current after the ramp against its operating point (%) | at most 3 | 0.01 | 0.01 | 0.05 |
-| supply current with en low (nA) | at most 100 | 4.4 | 3.6 | 3.3 |
-| supply current after en rises against its operating point (%) | at most 3 | 0.01 | 0.01 | 0.05 |
-| 20 kHz gain after en rises (dB) | -0.5 to 0.5 | -0.37 | -0.40 | -0.36 |
-| integrator 1 tail headroom above vdsat (mV) | at least 50 | 157 | 202 | 88 |
+| supply current after the ramp against its operating point (%) | at most 3 | 0.003 | 0.003 | 0.004 |
+| supply current with en low (nA) | at most 100 | 5.3 | 3.9 | 1.6 |
+| supply current after en rises against its operating point (%) | at most 3 | 0.003 | 0.003 | 0.005 |
+| 20 kHz gain after en rises (dB) | -0.5 to 0.5 | -0.30 | -0.34 | -0.27 |
+| integrator 1 tail headroom above vdsat (mV) | at least 50 | 253 | 258 | 233 |
+| edge of each of 30 mismatch samples (kHz) | 187.5 to 312.5 | | 192.6 to 203.7 | 292.3 to 301.6 |
+| THD, 134 mVpp at 50 kHz (%) | at most 1 | 0.14 | 0.21 | 0.11 |
+| edge at the trimmed code against 250 kHz, -40 and 85 C (%) | at most 3 | 0.54, 0.08 | 0.02, 0.35 | 0.19, 0.81 |
+| tail headroom at the trimmed code, -40 and 85 C (mV) | at least 50 | 268, 214 | 224, 144 | 309, 274 |
 
-The excess phase row is taken on the schematic, while the specification asks for the extracted layout, which is not drawn yet. The crossings of the specification's ranges have not been run. doc/response.png shows the response at tt from `make plots` (ac bench, schematic).
+The edge's mismatch sigma over 30 samples is 0.93% at tt (233.6 to 243.3 kHz, from `signoff sim signoff/aaf.toml ac --corner tt --samples 30`), 1.24% at slow and 0.67% at fast. The trim bench picked these codes, with the supply current from the iq bench at each:
+
+| corner | code at -40 C | supply current (uA) | code at 85 C | supply current (uA) |
+|---|---|---|---|---|
+| tt | 16 | 16.6 | 20 | 28.4 |
+| slow | 25 | 21.0 | 28 | 37.7 |
+| fast | 2 | 13.0 | 8 | 21.6 |
+
+Raising gm by trim raises the current about as gm squared, so a part trimmed at the slow corner and 85 C draws 37.7 uA. The specification's 30 uA holds at the typical corner and 27 C, where the filter draws 20.6 uA at code 16 and 22.5 uA at the code that the trim bench picks there (code 18).
+
+The layout moved these rows. The schematic figures come from `signoff sim signoff/aaf.toml BENCH --corner C --schematic`, the extracted ones from the run above.
+
+| row | tt schematic | tt extracted | slow schematic | slow extracted | fast schematic | fast extracted |
+|---|---|---|---|---|---|---|
+| ripple-band edge (kHz) | 240.5 | 237.8 | 199.2 | 197.2 | 299.4 | 295.8 |
+| passband ripple (dB) | 0.68 | 0.73 | 0.63 | 0.68 | 0.74 | 0.80 |
+| attenuation at 1 MHz (dB) | 39.0 | 38.6 | 44.0 | 42.8 | 33.1 | 33.2 |
+| excess phase of integrator 1 (degrees, signed) | -0.32 | -0.36 | -0.13 | -0.16 | -0.57 | -0.61 |
+| Miller loop 1 phase margin (degrees) | 145 | 147 | 146 | 148 | 146 | 148 |
+
+Most of the edge's fall comes from 331 fF that Magic extracts between v1 and cx around the five MIM units, 4.5% of C1. The resistor at code 16 was set from the extracted edge at tt.
+
+At the crossings of the specification's ranges (doc/crossings.rst, `make crossings`), the edge at code 16 leaves the window where the passives' process spread and their temperature coefficient add: 179.9 and 182.3 kHz with high passives at 85 C, 323.5 and 329.5 kHz with low passives at -40 C. This is out of reach before trim, because the passives' process spread alone (1.68) exceeds the window (1.667). The trim bench brings each crossing within 1.3% of 250 kHz. doc/response.png shows the response at tt from `make plots` (ac bench, extracted integrator 1).
 
 ![response at tt](doc/response.png)
 
@@ -59,31 +93,34 @@ The excess phase row is taken on the schematic, while the specification asks for
 | pin | direction | function |
 |---|---|---|
 | in | input | signal around VCM (1.0 V), driven through 10 kOhm |
-| out | output | into the 2 pF sampling load, one follower Vgs below VCM (0.558 V at tt from the offset bench without mismatch) |
+| out | output | into the 2 pF sampling load, one follower Vgs below VCM (0.582 V at tt from the offset bench without mismatch) |
 | en | static input | high turns the filter on; low turns every current off |
-| trim3..trim0 | static input | bias trim, code 8 (1000) nominal; a set bit shorts its resistor segment, raising the edge by about 2.6% a step (ac bench at tt on the schematic, run at codes 8 and 9) |
+| trim4..trim0 | static input | bias trim, code 16 (10000) nominal; a set bit shorts its resistor segment, raising the edge by 1.8 to 3.4% a step |
 | vdd, vss | supply | 1.62 to 1.98 V |
+
+A trim code is chosen by measuring the edge (or the response at one frequency near it) and taking the code nearest 250 kHz, as the trim bench does.
 
 ## Use
 
-The project needs ngspice 45, the SKY130 kit (sky130A) under `PDK_ROOT`, GNU make, Python 3.11 with pip, and `signoff`, the sign-off command installed on these machines, which judges every row against the locked limits. Only a SIGNOFF PASS is signed off. A fresh machine needs two commands from the repository root:
+The project needs ngspice 45, Magic and Netgen, KLayout with its Python module (`$PYTHON_EXE`) for the layout picture, the SKY130 kit (sky130A) under `PDK_ROOT`, GNU make, Python 3.11 with pip, and `signoff`, the sign-off command installed on these machines, which judges every row against the locked limits. Only a SIGNOFF PASS is signed off. A fresh machine needs two commands from the repository root:
 
-    make          # the main job: the whole filter at tt, ac and transient benches
+    make          # the main job: integrator 1's layout, then the whole filter at tt, ac and transient benches
     make check    # the tests: pytest on the measurement package, then signoff run on every configuration
 
-Both first install the Python packages in requirements.txt. CI runs `.ci/run`, which prints signoff/pending and then runs `make check`. `make bias` prints the bias figures (unit gm, currents, tail headroom) at tt, and `make plots` redraws doc/response.png.
+Both first install the Python packages in requirements.txt. CI runs `.ci/run`, which prints signoff/pending and then runs `make check`. `make layout` builds build/layout/aaf_int1.gds, `make bias` prints the bias figures (unit gm, currents, tail headroom) at tt, `make crossings` runs each block's shortest bench at the crossings into build/crossings.log (about 4 minutes), and `make plots` redraws doc/response.png and doc/int1_layout.png.
 
 ## Files
 
 | folder | contents |
 |---|---|
-| ip/ | one hand-written SPICE cell a file: aaf_bias, aaf_int1, aaf_int2, aaf_int3, aaf_sf, and the composition aaf_top with its estimated wire loads |
-| benches/ | plain ngspice decks, one a bench, named as the rows name them |
-| aaf/ | the measurement package that the benches' post scripts run |
-| tests/ | pytest tests of the package with known answers, their decks in tests/cases/, and the planted fault in tests/faults/ |
-| signoff/ | aaf.toml, the locked limits it includes, and pending, the open items |
-| doc/ | the design review table, the design failures, and the plot script |
+| ip/ | one SPICE cell a file: aaf_bias (typed out by aaf_bias.py), the hand-written aaf_int1, aaf_int2, aaf_int3 and aaf_sf, and the compositions aaf_top and aaf_wires, the estimated wire loads |
+| layout/ | aaf_int1.tcl, the Magic script that draws integrator 1 |
+| benches/ | plain ngspice decks, one a bench, named as the rows name them, and crossings.toml, the configuration that `make crossings` runs |
+| aaf/ | the measurement package that the benches' post scripts run, and the trim search |
+| tests/ | pytest tests of the package with known answers, their decks in tests/cases/, and the planted faults in tests/faults/ |
+| signoff/ | aaf.toml and aaf_int1.toml, the locked limits they include, and pending, the open items |
+| doc/ | the design review table, the design failures, the crossings record, and the plot scripts |
 
 The measurement package reads ngspice's raw files with its own short numpy reader, which checks the header's point and variable counts against the data and refuses a file cut short or garbled. spicelib was not used because it is GPL-3.0 and pulls in matplotlib and scipy, while the short reader keeps the package to numpy and names the fault it finds.
 
-The planted fault moves the antiphase drain of one of integrator 1's (in, fb) pairs from the output to x. The fault check applies it to a copy and expects the excess phase row to fail.
+Two faults are planted. One moves the antiphase drain of integrator 1's first (in, fb) pair from the output to x, in the schematic and the layout alike, and the fault check expects the excess-phase row of signoff/aaf.toml to fail. The other wires the drain shared by two feedback fingers of integrator 1's mirror row to x in the layout script, and the fault check expects LVS in signoff/aaf_int1.toml to fail.
