@@ -88,6 +88,20 @@ proc reach {net x} {
     }
 }
 
+# A stub runs from a device terminal to its net's bus, or to the ring for the supply.
+proc stub {x y net supply ring} {
+    global bus_y
+    if {$net eq $supply} {
+        vertical m1 $x $y [expr {$ring > $y ? $ring + 0.2 : $ring - 0.2}]
+        via mcon $x $ring
+    } else {
+        set bus [dict get $bus_y $net]
+        vertical m1 $x $y $bus
+        via via1 $x $bus
+        reach $net $x
+    }
+}
+
 # generated cells
 # A device cell keeps the generator's own origin; the caller places it by
 # the lower left corner of its diffusion.
@@ -213,14 +227,8 @@ foreach {cell diffusions gates} $placed {
     set index 0
     foreach net $diffusions {
         set cx [contact_x $cell $index]
-        if {$net eq "vss"} {
-            vertical m1 $cx $middle [expr {$ring_n_top + 0.2}]
-            via mcon $cx $ring_n_top
-        } else {
-            set bus [dict get $bus_y $net]
-            vertical m1 $cx $middle $bus
-            via via1 $cx $bus
-            reach $net $cx
+        stub $cx $middle $net vss $ring_n_top
+        if {$net ne "vss"} {
             lappend nmos_stubs $cx $net
         }
         incr index
@@ -228,16 +236,7 @@ foreach {cell diffusions gates} $placed {
     set gy [expr {[dict get $cell y] + [dict get $cell gate_y]}]
     set index 0
     foreach net $gates {
-        set gx [gate_x $cell $index]
-        if {$net eq "vss"} {
-            vertical m1 $gx $gy [expr {$ring_n_bottom - 0.2}]
-            via mcon $gx $ring_n_bottom
-        } else {
-            set bus [dict get $bus_y $net]
-            vertical m1 $gx $gy $bus
-            via via1 $gx $bus
-            reach $net $gx
-        }
+        stub [gate_x $cell $index] $gy $net vss $ring_n_bottom
         incr index
     }
 }
@@ -295,16 +294,7 @@ foreach {cell diffusions gates} $placed {
     set middle [expr {[dict get $cell y] + [dict get $cell height] / 2.0}]
     set index 0
     foreach net $diffusions {
-        set cx [contact_x $cell $index]
-        if {$net eq "vdd"} {
-            vertical m1 $cx $middle [expr {$ring_p_bottom - 0.2}]
-            via mcon $cx $ring_p_bottom
-        } else {
-            set bus [dict get $bus_y $net]
-            vertical m1 $cx $middle $bus
-            via via1 $cx $bus
-            reach $net $cx
-        }
+        stub [contact_x $cell $index] $middle $net vdd $ring_p_bottom
         incr index
     }
     if {[lindex $gates 0] eq "vdd"} {

@@ -72,24 +72,26 @@ def test_deck_sets_the_code_and_the_corner(tmp_path, monkeypatch):
     assert lines[control + 1:control + 3] == ["alterparam code = 21", "reset"]
 
 
-def test_simulate_reads_what_the_deck_prints(tmp_path, monkeypatch):
+@pytest.fixture
+def corner(tmp_path, monkeypatch):
     monkeypatch.setattr(trim, "BENCHES", CASES)
     header = tmp_path / "header.spice"
     header.write_text(".param vdd=1.8\n")
     netlist = tmp_path / "cells.spice"
     netlist.write_text("* no cells\n")
-    _, printed = trim.simulate("trimmed", 20, tmp_path, header, netlist)
+    return tmp_path, header, netlist
+
+
+def test_simulate_reads_what_the_deck_prints(corner):
+    _, printed = trim.simulate("trimmed", 20, *corner)
     assert printed["level"] == pytest.approx(1.8 * 20 / 31)
 
 
-def test_simulate_fails_on_a_broken_deck(tmp_path, monkeypatch):
-    monkeypatch.setattr(trim, "BENCHES", CASES)
-    header = tmp_path / "header.spice"
+def test_simulate_fails_on_a_broken_deck(corner):
+    folder, header, netlist = corner
     header.write_text(".param vdd=1.8\nxmissing a b no_such_cell\n")
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text("* no cells\n")
     with pytest.raises(RuntimeError, match="ngspice failed"):
-        trim.simulate("trimmed", 20, tmp_path, header, netlist)
+        trim.simulate("trimmed", 20, folder, header, netlist)
 
 
 def test_main_needs_its_corner(tmp_path):
