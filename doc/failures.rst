@@ -41,7 +41,11 @@ from 2.23 to 2.27 mV, and with tt constants in the card it stays at 2.23 mV.
 cwout in aaf_wires is now wire only, 20 fF. The figures come from decks of a
 lone diode and of aaf_sf alone with nsf held at 0.638 V, and from the ac
 bench at tt, fast and slow and the offset bench at tt through signoff sim,
-with the follower at W=72 L=6 and the pairs at W=1.25 L=10.
+with the follower at W=72 L=6 and the pairs at W=1.25 L=10. Magic extracts
+p-well over deep n-well as a capacitor of 120 aF/um2 with no perimeter term
+(about 72 fF for this well) and writes no diode, so once the follower is
+drawn its LVS will need this diode taken out in favour of that capacitor or
+the capacitor corrected. The follower is not drawn yet.
 
 Follower gain
 -------------
