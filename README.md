@@ -58,11 +58,12 @@ The project's own rows, from the same run:
 | 20 kHz gain after en rises (dB) | -0.5 to 0.5 | -0.30 | -0.34 | -0.27 |
 | integrator 1 tail headroom above vdsat (mV) | at least 50 | 253 | 258 | 233 |
 | edge of each of 30 mismatch samples (kHz) | 187.5 to 312.5 | | 192.6 to 203.7 | 292.3 to 301.6 |
+| edge's sigma over 30 mismatch samples (%) | printed | 0.93 | 1.24 | 0.67 |
 | THD, 134 mVpp at 50 kHz (%) | at most 1 | 0.14 | 0.21 | 0.11 |
 | edge at the trimmed code against 250 kHz, -40 and 85 C (%) | at most 3 | 0.54, 0.08 | 0.02, 0.35 | 0.19, 0.81 |
 | tail headroom at the trimmed code, -40 and 85 C (mV) | at least 50 | 268, 214 | 224, 144 | 309, 274 |
 
-The edge's mismatch sigma over 30 samples is 0.93% at tt (233.6 to 243.3 kHz, from `signoff sim signoff/aaf.toml ac --corner tt --samples 30`), 1.24% at slow and 0.67% at fast. The trim bench picked these codes, with the supply current from the iq bench at each:
+The edge's sigma at tt comes from `signoff sim signoff/aaf.toml ac --corner tt --samples 30` (233.6 to 243.3 kHz), and at slow and fast from the edge_mismatch samples of the run. The trim bench picked these codes, with the supply current from the iq bench at each:
 
 | corner | code at -40 C | supply current (uA) | code at 85 C | supply current (uA) |
 |---|---|---|---|---|
@@ -113,7 +114,7 @@ Both first install the Python packages in requirements.txt. CI runs `.ci/run`, w
 
 | folder | contents |
 |---|---|
-| ip/ | one SPICE cell a file: aaf_bias (typed out by aaf_bias.py), the hand-written aaf_int1, aaf_int2, aaf_int3 and aaf_sf, and the compositions aaf_top and aaf_wires, the estimated wire loads |
+| ip/ | one SPICE cell a file: aaf_bias (typed out by aaf_bias.py, which holds its sizes), aaf_int1, aaf_int2, aaf_int3 and aaf_sf, and the compositions aaf_top and aaf_wires (the estimated wire loads) |
 | layout/ | aaf_int1.tcl, the Magic script that draws integrator 1 |
 | benches/ | plain ngspice decks, one a bench, named as the rows name them, and crossings.toml, the configuration that `make crossings` runs |
 | aaf/ | the measurement package that the benches' post scripts run, and the trim search |
