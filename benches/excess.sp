@@ -6,7 +6,7 @@ ven en 0 {vdd}
 vcommon common 0 {vcm}
 xbias en trim0 trim1 trim2 trim3 trim4 nbias nsf vdd 0 aaf_bias
 
-* integrator 1 with the wire loads of aaf_top
+* integrator 1 with the wire loads between the cells
 xint1 in common common v1 x1 x1 nbias vdd 0 aaf_int1
 xwires in v1 v2 0 x2 0 nbias 0 0 0 aaf_wires
 

@@ -38,18 +38,18 @@ Results
      - ff low hot
      - Limit where one applies
    * - ripple-band edge, kHz (ac)
-     - 179.9
-     - 182.3
-     - 323.5
-     - 329.5
-     - 293.0
+     - 180.8
+     - 182.9
+     - 322.7
+     - 328.1
+     - 291.9
      - 187.5 to 312.5
    * - passband ripple, dB (ac)
-     - 0.68
-     - 0.70
-     - 0.76
-     - 0.79
-     - 0.79
+     - 0.65
+     - 0.66
+     - 0.72
+     - 0.75
+     - 0.75
      - at most 1
    * - DC gain, dB (ac)
      - -0.28
@@ -59,46 +59,46 @@ Results
      - -0.27
      - -0.5 to 0.5
    * - attenuation at 1 MHz, dB (ac)
-     - 43.0
-     - 43.3
-     - 31.2
-     - 30.9
-     - 33.4
+     - 42.6
+     - 43.1
+     - 31.0
+     - 30.8
+     - 33.2
      - at least 30
    * - tail headroom, mV (ac)
-     - 236
-     - 293
+     - 228
+     - 285
+     - 214
+     - 267
      - 221
-     - 273
-     - 232
      - at least 50
    * - excess phase of integrator 1, degrees (excess)
-     - -0.21
+     - -0.22
      - -0.29
-     - -0.41
-     - -0.52
-     - -0.56
+     - -0.42
+     - -0.53
+     - -0.58
      - magnitude at most 2
    * - Miller loop phase margins, degrees (loop)
-     - 149, 144, 97
-     - 144, 140, 93
-     - 152, 142, 98
-     - 146, 136, 93
-     - 149, 136, 96
+     - 149, 145, 97
+     - 144, 141, 93
+     - 152, 144, 97
+     - 146, 138, 93
+     - 150, 138, 96
      - at least 60
    * - unit gm g, uS (bias)
-     - 5.94
-     - 5.99
-     - 8.45
-     - 8.56
-     - 7.61
+     - 6.17
+     - 6.22
+     - 8.78
+     - 8.90
+     - 7.90
      -
    * - tail current, uA (bias)
+     - 2.96
      - 2.75
-     - 2.56
-     - 3.06
-     - 2.89
-     - 4.08
+     - 3.28
+     - 3.09
+     - 4.41
      -
    * - 20 kHz gain after a 10 us supply ramp, dB (startup)
      - -0.33
@@ -108,25 +108,25 @@ Results
      - -0.29
      - -0.5 to 0.5
    * - supply current after the ramp, uA (startup)
-     - 19.7
-     - 18.4
-     - 21.8
-     - 20.6
-     - 29.1
+     - 21.2
+     - 19.8
+     - 23.4
+     - 22.1
+     - 31.4
      -
    * - THD at 80 mVpp, % (thd)
-     - 0.104
-     - 0.093
-     - 0.082
-     - 0.074
-     - 0.069
+     - 0.106
+     - 0.090
+     - 0.083
+     - 0.073
+     - 0.073
      - at most 1
    * - THD at 134 mVpp, % (thd)
-     - 0.179
-     - 0.157
-     - 0.140
-     - 0.126
-     - 0.118
+     - 0.183
+     - 0.153
+     - 0.141
+     - 0.124
+     - 0.125
      - at most 1
    * - trim code at the crossing (trim)
      - 28
@@ -136,38 +136,38 @@ Results
      - 8
      -
    * - edge at that code, kHz (trim)
-     - 249.1
-     - 251.6
-     - 249.9
-     - 250.5
-     - 248.7
+     - 251.1
+     - 252.6
+     - 249.0
+     - 249.5
+     - 247.6
      - within 3% of 250
    * - tail headroom at that code, mV (trim)
-     - 144
-     - 211
-     - 259
-     - 309
-     - 274
+     - 130
+     - 199
+     - 254
+     - 305
+     - 265
      - at least 50
    * - supply current at that code, uA (trim)
-     - 37.7
-     - 34.4
-     - 13.9
-     - 13.0
-     - 21.2
+     - 40.9
+     - 37.2
+     - 14.8
+     - 13.8
+     - 22.8
      -
 
 The trim rows carry their own temperatures (-40 and 85 C), so the trim bench
 ran at both temperatures of each crossing's process and passives. The table
 gives the run at the crossing's own temperature. The other five runs picked
-codes 25, 24, 8, 8 and 3 with edges within 1.3% of 250 kHz and at least
-215 mV of tail headroom.
+codes 25, 24, 8, 8 and 3 with edges within 1% of 250 kHz and at least
+205 mV of tail headroom.
 
 Out of reach before trim
 ------------------------
 
-The edge at code 16 leaves the window at four crossings: 179.9 and 182.3 kHz
-with high passives at 85 C, and 323.5 and 329.5 kHz with low passives at
+The edge at code 16 leaves the window at four crossings: 180.8 and 182.9 kHz
+with high passives at 85 C, and 322.7 and 328.1 kHz with low passives at
 -40 C. The edge follows the unit gm over C, and the bias sets gm as about the
 inverse of the resistor, so the edge moves with the product of the resistor
 and the capacitor. Their process corners alone span 1.68 (the resistor's
@@ -175,9 +175,9 @@ and the capacitor. Their process corners alone span 1.68 (the resistor's
 window's 312.5 / 187.5 = 1.667, and the resistor's temperature coefficient of
 0.51e-3/K adds 3% at each end. No centre puts both ends inside the window, so
 these crossings are out of reach by analysis before trim, and no row holds
-them at code 16. The trim bench brings every crossing back within 1.3% of
-250 kHz, with at least 144 mV of tail headroom, as the table shows.
+them at code 16. The trim bench brings every crossing back within 1.1% of
+250 kHz, with at least 130 mV of tail headroom, as the table shows.
 
 Everything else met its limit at every crossing. The attenuation at 1 MHz
-falls to 30.9 dB at ff low cold, where the untrimmed edge is 329.5 kHz; at
-the trimmed code the edge is back at 250.5 kHz.
+falls to 30.8 dB at ff low cold, where the untrimmed edge is 328.1 kHz; at
+the trimmed code the edge is back at 249.5 kHz.

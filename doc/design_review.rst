@@ -36,7 +36,7 @@ schematic. Nothing in this table comes from the model yet.
        pole is at 0.16 mHz, and loads v1 with integrator 2, replicas of the
        three feedback gates and the wire loads of aaf_top.
      - Exists. pytest reads 30 degrees on 2g/(jwC + g) and 0 on 2g/(jwC).
-       Run at tt: unity gain at 282.9 kHz, excess phase -0.36 degrees.
+       Run at tt: unity gain at 294.0 kHz, excess phase -0.37 degrees.
    * - R2
      - The bias resistor set the pairs at half the intended gm, which puts
        the edge near 118 kHz and out of reach of the trim.
@@ -45,9 +45,9 @@ schematic. Nothing in this table comes from the model yet.
        at a finger's W/L (three by three), M2 four such arrays, and each
        pair device (two fingers) runs at 2 Iu, so gm of M1 equals the unit
        g. R comes from simulation.
-     - Exists. ``make bias`` at tt: pair device gm 13.99 uS, so g =
-       7.00 uS, with R = 129 kOhm at code 16 and Iu = 0.75 uA. The ac
-       bench puts the edge at 237.8 kHz at tt.
+     - Exists. ``make bias`` at tt: pair device gm 14.54 uS, so g =
+       7.27 uS, with R = 123.5 kOhm at code 16 and Iu = 0.80 uA. The ac
+       bench puts the edge at 238.2 kHz at tt.
    * - R3
      - High passives at 85 C and low passives at -40 C take the edge to
        0.762 and 1.358 times its typical value, a spread that no centre
@@ -56,10 +56,10 @@ schematic. Nothing in this table comes from the model yet.
      - None in the circuit. The crossings are run outside CI and written
        down as out of reach before trim, and the trim bench brings each
        back.
-     - Exists (doc/crossings.rst, ``make crossings``). Code 16: 179.9 and
-       182.3 kHz with high passives at 85 C, 323.5 and 329.5 kHz with low
+     - Exists (doc/crossings.rst, ``make crossings``). Code 16: 180.8 and
+       182.9 kHz with high passives at 85 C, 322.7 and 328.1 kHz with low
        passives at -40 C. The trim bench picks codes 28, 28, 3 and 2 there,
-       all within 1.3% of 250 kHz.
+       all within 1.1% of 250 kHz.
    * - R4
      - Excess phase moves the edge by about 6% a degree, so a centre set
        without it uses up the corner margin.
@@ -68,10 +68,10 @@ schematic. Nothing in this table comes from the model yet.
        extracted. The mirror is two fingers of W=15 L=6, wide enough that
        Cy against the diode's gm lags little, and the signed excess phase
        is printed.
-     - Exists in part. Run: excess phase -0.36, -0.16 and -0.61 degrees at
-       tt, slow and fast, a spread of 0.45 degrees against the 0.25 that
-       the plan aims at, so that aim is not met. The edge sits 5.2% above
-       187.5 kHz at slow and 5.3% below 312.5 kHz at fast. The comparison
+     - Exists in part. Run: excess phase -0.37, -0.16 and -0.63 degrees at
+       tt, slow and fast, a spread of 0.47 degrees against the 0.25 that
+       the plan aims at, so that aim is not met. The edge sits 5.9% above
+       187.5 kHz at slow and 5.7% below 312.5 kHz at fast. The comparison
        with 1.5963 g / (2 pi C1) from block fits waits on the model bench
        (pending row ``model``).
    * - R5
@@ -83,7 +83,7 @@ schematic. Nothing in this table comes from the model yet.
        (rows D3 and D4). The spread bench gives each shared device's share
        of the edge's sigma at tt.
      - Exists. Project row edge_mismatch: 30 samples at slow and fast, run:
-       192.6 to 203.7 kHz and 292.3 to 301.6 kHz. Sigma at tt 0.93%
+       193.7 to 204.6 kHz and 291.2 to 299.9 kHz. Sigma at tt 0.90%
        (30 samples), against 2.3% for the first cut.
    * - R6
      - The offset budget left out the bias's effect on the follower and
@@ -92,7 +92,7 @@ schematic. Nothing in this table comes from the model yet.
      - Follower of 432 um2, mirror devices of 180 um2, large bias
        devices. The offset bench prints v3 - in and v3 - out beside the
        output.
-     - Exists. Run at tt, 30 samples: output sigma 2.92 mV against the
+     - Exists. Run at tt, 30 samples: output sigma 2.93 mV against the
        limit of 5 mV, of which out - v3 gives 0.73 mV.
    * - R7
      - The standard PMOS mirror left node X without headroom at ss and
@@ -102,8 +102,8 @@ schematic. Nothing in this table comes from the model yet.
        prints the tail margin (tail drain above the tail's vdsat) and the
        X margin (x - tail - vdsat of the pair), and the project's row
        tail_headroom holds the first to 50 mV.
-     - Exists. Run: tail margin 253, 258 and 233 mV and X margin 750, 463
-       and 1014 mV at tt, slow and fast. THD at 80 mVpp at most 0.125%.
+     - Exists. Run: tail margin 246, 253 and 222 mV and X margin 745, 460
+       and 1007 mV at tt, slow and fast. THD at 80 mVpp at most 0.123%.
        Project row thd_range at 134 mVpp: 0.14, 0.21 and 0.11%.
    * - R8
      - A configuration of kind analog cannot include the locked limits of
@@ -113,7 +113,7 @@ schematic. Nothing in this table comes from the model yet.
      - Once drawn, aaf_int1 gets its layout key in signoff/aaf.toml, and
        its analog configuration its own locked limits.
      - Exists. ``signoff run signoff/aaf_int1.toml``: SIGNOFF PASS (no DRC
-       error, LVS match, excess phase 0.36, 0.16 and 0.61 degrees). The
+       error, LVS match, excess phase 0.37, 0.16 and 0.63 degrees). The
        excess deck of signoff/aaf.toml simulates the extracted netlist, the
        circuit fault (a pair's antiphase drain on x in schematic and layout)
        fails its excess-phase row, and the layout fault fails LVS.
@@ -134,7 +134,7 @@ schematic. Nothing in this table comes from the model yet.
        60 us. Project rows: enable_off (at most 100 nA with en low),
        enable_on (supply current within 3% of its operating point) and
        enable_gain (the 20 kHz tone within 0.5 dB).
-     - Exists. Run: 1.6 to 5.3 nA with en low, and at most 0.005% from
+     - Exists. Run: 1.5 to 5.2 nA with en low, and at most 0.005% from
        the operating point once enabled.
    * - D1
      - The trim range was sized for an edge that follows 1/R. The edge goes
@@ -142,11 +142,11 @@ schematic. Nothing in this table comes from the model yet.
        trims the 332 kHz crossing only to 258 kHz, 3.25% off.
      - major
      - Five bits, a fixed part of 0.61 R and steps of 0.026 R (R at code
-       16). A sweep of the codes at tt gives 175 kHz at code 0 and 370 kHz
-       at code 31, 0.74 to 1.55 times the code-16 edge, which covers the
+       16). A sweep of the codes at tt gives 175 kHz at code 0 and 371 kHz
+       at code 31, 0.74 to 1.56 times the code-16 edge, which covers the
        crossings' 0.76 and 1.39.
      - Exists. Project row trim_error at every corner at -40 and 85 C, run:
-       at most 0.81%. At the crossings (doc/crossings.rst) at most 1.27%.
+       at most 0.69%. At the crossings (doc/crossings.rst) at most 1.04%.
    * - D2
      - The trimmed state left the tails in triode: code 31 doubles the
        tail at (ss, passives high, 1.62 V, 85 C) while tail_headroom is
@@ -158,7 +158,7 @@ schematic. Nothing in this table comes from the model yet.
        in triode when trimmed hot"). The trim bench prints the tail margin
        and supply current at its code.
      - Exists. Project row trim_headroom at every corner at -40 and 85 C,
-       run: at least 144 mV (slow, 85 C, code 28, 37.7 uA).
+       run: at least 130 mV (slow, 85 C, code 28, 40.9 uA).
    * - D3
      - A larger nbias or nsf diode of another size than the tail unit
        changes the mirror ratio, and a PMOS copy grown alone carries 0.94
@@ -168,8 +168,8 @@ schematic. Nothing in this table comes from the model yet.
        three by three of the sink unit, and the four PMOS devices are the
        same two-by-two array. ip/aaf_bias.py builds each diode from the
        unit that its copies use.
-     - Exists. ``make bias``: tail current over Iu 3.84, 3.75 and 3.93 at
-       tt, slow and fast (0.96, 0.94 and 0.98 of four). Row edge_mismatch
+     - Exists. ``make bias``: tail current over Iu 3.86, 3.76 and 3.96 at
+       tt, slow and fast (0.96, 0.94 and 0.99 of four). Row edge_mismatch
        as for R5.
    * - D4
      - Fingers of another size than the schematic's, and a MIM side over
@@ -179,9 +179,10 @@ schematic. Nothing in this table comes from the model yet.
        W=10 L=4, mirror W=15 L=6), the bias arrays use the pair's finger,
        and C1 is five MIM units of 27 um.
      - Exists. LVS of aaf_int1 matches with sizes within 1%. Run at tt:
-       edge 240.5 kHz on the schematic and 237.8 kHz with integrator 1
+       edge 240.7 kHz on the schematic and 238.2 kHz with integrator 1
        extracted, of which most comes from 331 fF between v1 and cx around
-       the MIM units.
+       the MIM units. Integrators 2 and 3 carry the same share as an
+       estimated load.
    * - D5
      - A model with the tanh alone cannot carry the linearity record, and
        the tanh cannot be fitted in the opened integrator.
@@ -195,6 +196,6 @@ schematic. Nothing in this table comes from the model yet.
 The reviewers also found sound, and nothing here has contradicted: the
 signal-flow graph and its unity DC gain, the absence of a right-half-plane
 zero, the stability of each Miller loop (run: phase margins of at least
-95 degrees), the 1 MHz attenuation (run: at least 33.2 dB) and the CPU time
+95 degrees), the 1 MHz attenuation (run: at least 32.9 dB) and the CPU time
 of CI (a whole run of both configurations takes about a minute and a quarter
 on 8 cores).

@@ -111,9 +111,9 @@ trim raises the current about as gm squared where mobility is lowest. Tail
 units of W=20 L=4 alone reached 58.6 mV but drew 52.7 uA and took the ripple
 at fast to 0.88 dB. Pair devices of W/L 1/2 reached 224 mV at 24.8 uA but ran
 at gm/Id 12.3 at tt and 16.2 at slow, out of strong inversion. The pair
-finger is now W=1.25 L=7.5 (W/L 1/3, gm/Id 9.8 at tt) with tail units of
-W=10 L=4: the trim bench at slow and 85 C picks code 28 with 144 mV of
-margin and 37.7 uA. All figures are from the trim and ac benches through
+finger is now W=1.25 L=7.5 (W/L 1/3, gm/Id 9.4 at tt) with tail units of
+W=10 L=4: the trim bench at slow and 85 C picks code 28 with 130 mV of
+margin and 40.9 uA. All figures are from the trim and ac benches through
 signoff sim.
 
 Tail units resized without their diode
@@ -149,9 +149,9 @@ slow and fast, two mirror fingers of W=25 L=6 gave -0.32 and -0.29 dB with
 degrees, and two of W=15 L=8 gave -0.28 and -0.25 dB with -1.13 degrees,
 over the 1 degree that the schematic is held to. The mirror is two fingers
 of W=15 L=6. The shorter pair finger (W=1.25 L=7.5) then cut the current and
-the gds with it, and the run gives -0.27, -0.29 and -0.25 dB at tt, slow and
-fast with integrator 1 extracted. The aim of -0.25 dB at every corner is met
-at fast only.
+the gds with it, and the run gives -0.27, -0.29 and -0.26 dB at tt, slow and
+fast with integrator 1 extracted. The aim of -0.25 dB or better at every
+corner is not met; fast comes closest.
 
 C1 larger after extraction
 --------------------------
@@ -160,6 +160,12 @@ The extracted integrator 1 carries 331 fF between v1 and cx around its five
 MIM units, on top of the 7.29 pF that the kit's model gives them for area
 alone. With the resistor at 125 kOhm the edge at tt was 246.6 kHz on the
 schematic and 244.4 kHz extracted, and the ripple at fast rose from 0.74 to
-0.80 dB. The resistor at code 16 is now 129 kOhm, set from the extracted
-edges, which puts the edge at 237.8 kHz at tt (240.5 kHz on the schematic).
-All figures are from the ac bench through signoff sim.
+0.80 dB. The resistor was first raised to 129 kOhm for 237.8 kHz at tt.
+Integrators 2 and 3, still schematics, lacked the same share of their
+capacitors, so they would have moved the edge down once more when drawn.
+ip/aaf_wires.spice now gives them estimated loads scaled from integrator
+1's extraction (245 fF across c2 and 331 fF across c3, and their bottom
+plates' 45 and 66 fF), which took the edge at tt to 229.5 kHz. The resistor
+at code 16 is now 123.5 kOhm, which puts it at 238.2 kHz (240.7 kHz with
+integrator 1 as its schematic). All figures are from the ac bench through
+signoff sim.

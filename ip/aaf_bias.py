@@ -2,7 +2,7 @@ import sys
 from pathlib import Path
 
 # resistor at code 16 and its trim, as shares of it
-CODE16_OHM = 129e3
+CODE16_OHM = 123.5e3
 FIXED = 0.61
 STEP = 0.026
 
@@ -57,14 +57,14 @@ def netlist():
     ]
     lines += grid("reference", "ngate", "ngate", "vss", "vss", FINGER, REFERENCE_GRID,
                   REFERENCE_GRID,
-                  f"the pair's finger at {area} times its area: 0.46% of edge sigma "
+                  f"the pair's finger at {area} times its area: 0.45% of edge sigma "
                   "(spread bench), the largest share left")
     lines += ["", "* k device, four references"]
     lines += grid("scaled", "pgate", "ngate", "top", "vss", FINGER, REFERENCE_GRID,
                   4 * REFERENCE_GRID, "K = 4")
 
     lines += ["", "* pmos mirror"]
-    pmos_note = (f"W=4 L=20, {PMOS_GRID} by {PMOS_GRID}: low gm/Id at 320 um2, 0.31% of edge "
+    pmos_note = (f"W=4 L=20, {PMOS_GRID} by {PMOS_GRID}: low gm/Id at 320 um2, 0.30% of edge "
                  "sigma (spread bench) against 0.57% for one W=4 L=20")
     lines += grid("mirror", "pgate", "pgate", "vdd", "vdd", PMOS_UNIT, PMOS_GRID, PMOS_GRID,
                   pmos_note)
@@ -92,7 +92,7 @@ def netlist():
     lines += grid("copy_bias", "nbias", "pgate", "vdd", "vdd", PMOS_UNIT, PMOS_GRID, PMOS_GRID,
                   "as xmirror1")
     lines += grid("diode_bias", "nbias", "nbias", "vss", "vss", TAIL_UNIT, DIODE_GRID, DIODE_GRID,
-                  f"the tail unit at {DIODE_GRID ** 2} times its area: 0.21% of edge sigma "
+                  f"the tail unit at {DIODE_GRID ** 2} times its area: 0.20% of edge sigma "
                   "(spread bench)")
     lines += grid("copy_follower", "nsf", "pgate", "vdd", "vdd", PMOS_UNIT, PMOS_GRID, PMOS_GRID,
                   "as xmirror1")

@@ -6,7 +6,7 @@ xinvert_up disable en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.
 xinvert_down disable en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L = 1 for low leakage
 
 * reference
-xreference1 ngate ngate reference1_1 vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=7.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ the pair's finger at 9 times its area: 0.46% of edge sigma (spread bench), the largest share left
+xreference1 ngate ngate reference1_1 vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=7.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ the pair's finger at 9 times its area: 0.45% of edge sigma (spread bench), the largest share left
 xreference2 reference1_1 ngate reference1_2 vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=7.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ as xreference1
 xreference3 reference1_2 ngate vss vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=7.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ as xreference1
 xreference4 ngate ngate reference2_1 vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=7.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ as xreference1
@@ -55,7 +55,7 @@ xscaled35 scaled12_1 ngate scaled12_2 vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=7
 xscaled36 scaled12_2 ngate top vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=7.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ as xscaled1
 
 * pmos mirror
-xmirror1 pgate pgate mirror1_1 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ W=4 L=20, 2 by 2: low gm/Id at 320 um2, 0.31% of edge sigma (spread bench) against 0.57% for one W=4 L=20
+xmirror1 pgate pgate mirror1_1 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ W=4 L=20, 2 by 2: low gm/Id at 320 um2, 0.30% of edge sigma (spread bench) against 0.57% for one W=4 L=20
 xmirror2 mirror1_1 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xmirror1
 xmirror3 pgate pgate mirror2_1 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xmirror1
 xmirror4 mirror2_1 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xmirror1
@@ -64,16 +64,16 @@ xcopy_reference2 copy_reference1_1 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4
 xcopy_reference3 ngate pgate copy_reference2_1 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xcopy_reference1
 xcopy_reference4 copy_reference2_1 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xcopy_reference1
 
-* degeneration resistor, 129.0 kOhm at code 16 from the ac edge at tt
-xfixed1 top fixed1 vss sky130_fd_pr__res_high_po w=0.69 l=40.59 $ 0.61 R in four pieces
-xfixed2 fixed1 fixed2 vss sky130_fd_pr__res_high_po w=0.69 l=40.59 $ as xfixed1
-xfixed3 fixed2 fixed3 vss sky130_fd_pr__res_high_po w=0.69 l=40.59 $ as xfixed1
-xfixed4 fixed3 tap16 vss sky130_fd_pr__res_high_po w=0.69 l=40.59 $ as xfixed1
-xsegment16 tap16 tap8 vss sky130_fd_pr__res_high_po w=0.69 l=112.65 $ 16 x 0.026 R
-xsegment8 tap8 tap4 vss sky130_fd_pr__res_high_po w=0.69 l=55.77 $ 8 x 0.026 R
-xsegment4 tap4 tap2 vss sky130_fd_pr__res_high_po w=0.69 l=27.33 $ 4 x 0.026 R
-xsegment2 tap2 tap1 vss sky130_fd_pr__res_high_po w=0.69 l=13.11 $ 2 x 0.026 R
-xsegment1 tap1 vss vss sky130_fd_pr__res_high_po w=0.69 l=6.00 $ 1 x 0.026 R
+* degeneration resistor, 123.5 kOhm at code 16 from the ac edge at tt
+xfixed1 top fixed1 vss sky130_fd_pr__res_high_po w=0.69 l=38.81 $ 0.61 R in four pieces
+xfixed2 fixed1 fixed2 vss sky130_fd_pr__res_high_po w=0.69 l=38.81 $ as xfixed1
+xfixed3 fixed2 fixed3 vss sky130_fd_pr__res_high_po w=0.69 l=38.81 $ as xfixed1
+xfixed4 fixed3 tap16 vss sky130_fd_pr__res_high_po w=0.69 l=38.81 $ as xfixed1
+xsegment16 tap16 tap8 vss sky130_fd_pr__res_high_po w=0.69 l=107.80 $ 16 x 0.026 R
+xsegment8 tap8 tap4 vss sky130_fd_pr__res_high_po w=0.69 l=53.34 $ 8 x 0.026 R
+xsegment4 tap4 tap2 vss sky130_fd_pr__res_high_po w=0.69 l=26.11 $ 4 x 0.026 R
+xsegment2 tap2 tap1 vss sky130_fd_pr__res_high_po w=0.69 l=12.50 $ 2 x 0.026 R
+xsegment1 tap1 vss vss sky130_fd_pr__res_high_po w=0.69 l=5.69 $ 1 x 0.026 R
 
 * trim switches
 xshort16 tap16 trim4 tap8 vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ about 50 ohm at ss: 1.5% of the 1x segment
@@ -87,7 +87,7 @@ xcopy_bias1 nbias pgate copy_bias1_1 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad
 xcopy_bias2 copy_bias1_1 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xcopy_bias1
 xcopy_bias3 nbias pgate copy_bias2_1 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xcopy_bias1
 xcopy_bias4 copy_bias2_1 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xcopy_bias1
-xdiode_bias1 nbias nbias diode_bias1_1 vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ the tail unit at 9 times its area: 0.21% of edge sigma (spread bench)
+xdiode_bias1 nbias nbias diode_bias1_1 vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ the tail unit at 9 times its area: 0.20% of edge sigma (spread bench)
 xdiode_bias2 diode_bias1_1 nbias diode_bias1_2 vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as xdiode_bias1
 xdiode_bias3 diode_bias1_2 nbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as xdiode_bias1
 xdiode_bias4 nbias nbias diode_bias2_1 vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as xdiode_bias1

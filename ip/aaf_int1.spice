@@ -1,7 +1,7 @@
 .subckt aaf_int1 in fb v2 v1 x cx nbias vdd vss
 
 * pair (in, fb)
-xmp1a x in tail1 vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=7.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ the bias reference's finger, two a device: W/L 1/3 at gm/Id 9.8 (tt) leaves the tail 144 mV when trimmed at slow and 85 C
+xmp1a x in tail1 vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=7.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ the bias reference's finger, two a device: W/L 1/3 at gm/Id 9.4 (tt) leaves the tail 130 mV when trimmed at slow and 85 C
 xmp1b x in tail1 vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=7.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ as xmp1a
 xmn1a v1 fb tail1 vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=7.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ as xmp1a
 xmn1b v1 fb tail1 vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=7.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ as xmp1a

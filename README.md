@@ -18,9 +18,9 @@ Every integrator is a two-input Miller integrator (F. Matsumoto, *Configuration 
 
 The ladder equations are C1 s v1 = 2g (in - v1) + g (v1 - v2), C2 s v2 = g (v1 - v3) and C3 s v3 = g (v2 - v3). Every pair compares two signals, so at DC all three outputs sit at the input's level and the gain is one. The unit g is set by the bias, whose reference device has the current density of a pair device, so g follows 1/R of the bias resistor and the edge follows 1/(R C).
 
-Every pair device is two fingers of nfet_01v8_lvt W 1.25 L 7.5, and the bias reference and its K device are arrays of the same finger (three in series by three in parallel, and four such), so pairs and reference share one model bin and one current density. A pair device runs at gm/Id of 9.8 per volt at tt. Mismatch in a device that every pair shares moves every gm together, so those devices carry the area: the reference arrays, the PMOS copies (two by two of W 4 L 20) and the nbias diode (three by three of the tail unit). The spread bench shifts each of them by its own one-sigma threshold and reads the edge; the reference still gives the largest share, 0.46% of the edge. ip/aaf_bias.spice is typed out by ip/aaf_bias.py, which holds its sizes.
+Every pair device is two fingers of nfet_01v8_lvt W 1.25 L 7.5, and the bias reference and its K device are arrays of the same finger (three in series by three in parallel, and four such), so pairs and reference share one model bin and one current density. A pair device runs at gm/Id of 9.4 per volt at tt (bias bench). Mismatch in a device that every pair shares moves every gm together, so those devices carry the area: the reference arrays, the PMOS copies (two by two of W 4 L 20) and the nbias diode (three by three of the tail unit). The spread bench shifts each of them by its own one-sigma threshold and reads the edge; the reference still gives the largest share, 0.45% of the edge. ip/aaf_bias.spice is typed out by ip/aaf_bias.py, which holds its sizes.
 
-The bias resistor is a fixed part of 0.61 R and five binary segments of 0.026 R (R is the resistance at code 16), each shorted by an NMOS switch that its trim bit drives. Because the pairs move toward weak inversion as R grows, the edge does not follow 1/R: the ac bench at tt gives 175 kHz at code 0, 237.8 kHz at code 16 and 370 kHz at code 31, with steps of 1.8% near code 0, 2.4% near code 16 and 3.4% near code 31. The trim bench (`python3 -m aaf.trim`) searches the 32 codes for the edge nearest 250 kHz, by bisection on the ac bench, and prints the code, its edge and error, the tail headroom, and the supply current from the iq bench at that code.
+The bias resistor is a fixed part of 0.61 R and five binary segments of 0.026 R (R is the resistance at code 16), each shorted by an NMOS switch that its trim bit drives. Because the pairs move toward weak inversion as R grows, the edge does not follow 1/R: the ac bench at tt gives 175 kHz at code 0, 238.2 kHz at code 16 and 371 kHz at code 31, with steps of 1.5% near code 0, 2.3% near code 16 and 3.9% near code 31. The trim bench (`python3 -m aaf.trim`) searches the 32 codes for the edge nearest 250 kHz, by bisection on the ac bench, and prints the code, its edge and error, the tail headroom, and the supply current from the iq bench at that code.
 
 Integrator 1 is drawn by layout/aaf_int1.tcl, a Magic script that places the kit's device generators and paints its own wires: the three pairs interdigitated ABBA with their tails beside them and dummies at both ends in a substrate ring, the six mirror devices in one common-centroid row (D F F D D F F D D F F D) in an n-well ring, and C1 as five MIM units of 27 um on one shared bottom plate. Every port is a label on metal, and x and cx stay apart inside the cell. The cell is 14,051 um2. signoff/aaf_int1.toml checks its DRC and LVS and runs the excess-phase row on its extracted netlist, and signoff/aaf.toml uses the same extracted netlist in every filter row. The estimated wire loads between the cells are in ip/aaf_wires.spice, which aaf_top and the opened benches share.
 
@@ -28,23 +28,23 @@ Integrator 1 is drawn by layout/aaf_int1.tcl, a Magic script that places the kit
 
 ## Results
 
-From `signoff run signoff/aaf.toml` and `signoff run signoff/aaf_int1.toml` on 2026-12-24, with integrator 1 as its extracted layout (capacitance only) and the other cells as schematics, trim code 16 and VCM 1.0 V. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, resistors and capacitors high) and fast (ff, 1.98 V, 85 C, resistors and capacitors low). aaf_int1 ends SIGNOFF PASS (no DRC error, LVS match, excess phase met). aaf ends SIGNOFF OPEN: every row that was measured is met, and model_agreement waits on the model, which is not built.
+From `signoff run signoff/aaf.toml` and `signoff run signoff/aaf_int1.toml` on 2026-12-24, with integrator 1 as its extracted layout (capacitance only) and the other cells as schematics with estimated wire loads, trim code 16 and VCM 1.0 V. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, resistors and capacitors high) and fast (ff, 1.98 V, 85 C, resistors and capacitors low). aaf_int1 ends SIGNOFF PASS (no DRC error, LVS match, excess phase met). aaf ends SIGNOFF OPEN: every row that was measured is met, and model_agreement waits on the model, which is not built.
 
 | row | limit | tt | slow | fast |
 |---|---|---|---|---|
-| ripple-band edge (kHz) | 187.5 to 312.5 | 237.8 | 197.2 | 295.8 |
-| passband ripple (dB) | at most 1.0 | 0.73 | 0.68 | 0.80 |
-| DC gain (dB) | -0.5 to 0.5 | -0.27 | -0.29 | -0.25 |
-| attenuation at 1 MHz (dB) | at least 30 | 38.6 | 42.8 | 33.2 |
-| least attenuation, 1 to 20 MHz (dB) | at least 30 | 38.6 | 42.8 | 33.2 |
-| excess phase of integrator 1, extracted (degrees, magnitude) | at most 2 | 0.36 | 0.16 | 0.61 |
-| THD, 80 mVpp at 50 kHz (%) | at most 1 | 0.084 | 0.125 | 0.064 |
-| supply current (uA) | at most 30 | 20.6 | | |
-| output offset sigma, 30 samples (mV) | at most 5 | 2.92 | | |
-| 1 MHz tone below 20 kHz tone, transient (dB) | at least 30 | 38.5 | 42.8 | 33.1 |
-| Miller loop phase margins (degrees) | at least 60 | 147, 141, 95 | 148, 145, 95 | 148, 136, 96 |
-| 20 kHz gain after a 10 us supply ramp (dB) | -0.5 to 0.5 | -0.30 | -0.34 | -0.27 |
-| output noise, 10 Hz to 250 kHz (uV, stretch) | at most 150 | 67.7 | | |
+| ripple-band edge (kHz) | 187.5 to 312.5 | 238.2 | 198.5 | 294.8 |
+| passband ripple (dB) | at most 1.0 | 0.69 | 0.64 | 0.75 |
+| DC gain (dB) | -0.5 to 0.5 | -0.27 | -0.29 | -0.26 |
+| attenuation at 1 MHz (dB) | at least 30 | 38.3 | 42.5 | 32.9 |
+| least attenuation, 1 to 20 MHz (dB) | at least 30 | 38.3 | 42.5 | 32.9 |
+| excess phase of integrator 1, extracted (degrees, magnitude) | at most 2 | 0.37 | 0.16 | 0.63 |
+| THD, 80 mVpp at 50 kHz (%) | at most 1 | 0.084 | 0.123 | 0.067 |
+| supply current (uA) | at most 30 | 22.1 | | |
+| output offset sigma, 30 samples (mV) | at most 5 | 2.93 | | |
+| 1 MHz tone below 20 kHz tone, transient (dB) | at least 30 | 38.3 | 42.5 | 32.9 |
+| Miller loop phase margins (degrees) | at least 60 | 148, 142, 95 | 148, 147, 95 | 149, 138, 96 |
+| 20 kHz gain after a 10 us supply ramp (dB) | -0.5 to 0.5 | -0.30 | -0.33 | -0.27 |
+| output noise, 10 Hz to 250 kHz (uV, stretch) | at most 150 | 66.8 | | |
 | model's edge against the transistors (%) | at most 3 | not built | | |
 | dynamic range (dB, stretch) | at least 50 | not built | | |
 
@@ -52,40 +52,40 @@ The project's own rows, from the same run:
 
 | row | limit | tt | slow | fast |
 |---|---|---|---|---|
-| supply current after the ramp against its operating point (%) | at most 3 | 0.003 | 0.003 | 0.004 |
-| supply current with en low (nA) | at most 100 | 5.3 | 3.9 | 1.6 |
-| supply current after en rises against its operating point (%) | at most 3 | 0.003 | 0.003 | 0.005 |
-| 20 kHz gain after en rises (dB) | -0.5 to 0.5 | -0.30 | -0.34 | -0.27 |
-| integrator 1 tail headroom above vdsat (mV) | at least 50 | 253 | 258 | 233 |
-| edge of each of 30 mismatch samples (kHz) | 187.5 to 312.5 | | 192.6 to 203.7 | 292.3 to 301.6 |
-| edge's sigma over 30 mismatch samples (%) | printed | 0.93 | 1.24 | 0.67 |
+| supply current after the ramp against its operating point (%) | at most 3 | 0.004 | 0.003 | 0.005 |
+| supply current with en low (nA) | at most 100 | 5.2 | 3.9 | 1.5 |
+| supply current after en rises against its operating point (%) | at most 3 | 0.004 | 0.004 | 0.005 |
+| 20 kHz gain after en rises (dB) | -0.5 to 0.5 | -0.30 | -0.33 | -0.27 |
+| integrator 1 tail headroom above vdsat (mV) | at least 50 | 246 | 253 | 222 |
+| edge of each of 30 mismatch samples (kHz) | 187.5 to 312.5 | | 193.7 to 204.6 | 291.2 to 299.9 |
+| edge's sigma over 30 mismatch samples (%) | printed | 0.90 | 1.21 | 0.63 |
 | THD, 134 mVpp at 50 kHz (%) | at most 1 | 0.14 | 0.21 | 0.11 |
-| edge at the trimmed code against 250 kHz, -40 and 85 C (%) | at most 3 | 0.54, 0.08 | 0.02, 0.35 | 0.19, 0.81 |
-| tail headroom at the trimmed code, -40 and 85 C (mV) | at least 50 | 268, 214 | 224, 144 | 309, 274 |
+| edge at the trimmed code against 250 kHz, -40 and 85 C (%) | at most 3 | 0.69, 0.02 | 0.69, 0.43 | 0.21, 0.33 |
+| tail headroom at the trimmed code, -40 and 85 C (mV) | at least 50 | 263, 203 | 218, 130 | 305, 266 |
 
-The edge's sigma at tt comes from `signoff sim signoff/aaf.toml ac --corner tt --samples 30` (233.6 to 243.3 kHz), and at slow and fast from the edge_mismatch samples of the run. The trim bench picked these codes, with the supply current from the iq bench at each:
+The edge's sigma at tt comes from `signoff sim signoff/aaf.toml ac --corner tt --samples 30` (234.0 to 243.5 kHz), and at slow and fast from the edge_mismatch samples of the run. The trim bench picked these codes, with the supply current from the iq bench at each:
 
 | corner | code at -40 C | supply current (uA) | code at 85 C | supply current (uA) |
 |---|---|---|---|---|
-| tt | 16 | 16.6 | 20 | 28.4 |
-| slow | 25 | 21.0 | 28 | 37.7 |
-| fast | 2 | 13.0 | 8 | 21.6 |
+| tt | 16 | 17.7 | 20 | 30.6 |
+| slow | 25 | 22.5 | 28 | 40.9 |
+| fast | 2 | 13.8 | 8 | 23.2 |
 
-Raising gm by trim raises the current about as gm squared, so a part trimmed at the slow corner and 85 C draws 37.7 uA. The specification's 30 uA holds at the typical corner and 27 C, where the filter draws 20.6 uA at code 16 and 22.5 uA at the code that the trim bench picks there (code 18).
+Raising gm by trim raises the current about as gm squared, so a part trimmed at the slow corner and 85 C draws 40.9 uA. The specification's 30 uA holds at the typical corner and 27 C, where the filter draws 22.1 uA at code 16 and 24.1 uA at the code that the trim bench picks there (code 18).
 
 The layout moved these rows. The schematic figures come from `signoff sim signoff/aaf.toml BENCH --corner C --schematic`, the extracted ones from the run above.
 
 | row | tt schematic | tt extracted | slow schematic | slow extracted | fast schematic | fast extracted |
 |---|---|---|---|---|---|---|
-| ripple-band edge (kHz) | 240.5 | 237.8 | 199.2 | 197.2 | 299.4 | 295.8 |
-| passband ripple (dB) | 0.68 | 0.73 | 0.63 | 0.68 | 0.74 | 0.80 |
-| attenuation at 1 MHz (dB) | 39.0 | 38.6 | 44.0 | 42.8 | 33.1 | 33.2 |
-| excess phase of integrator 1 (degrees, signed) | -0.32 | -0.36 | -0.13 | -0.16 | -0.57 | -0.61 |
-| Miller loop 1 phase margin (degrees) | 145 | 147 | 146 | 148 | 146 | 148 |
+| ripple-band edge (kHz) | 240.7 | 238.2 | 200.3 | 198.5 | 298.0 | 294.8 |
+| passband ripple (dB) | 0.63 | 0.69 | 0.59 | 0.64 | 0.69 | 0.75 |
+| attenuation at 1 MHz (dB) | 38.7 | 38.3 | 43.6 | 42.5 | 32.8 | 32.9 |
+| excess phase of integrator 1 (degrees, signed) | -0.33 | -0.37 | -0.13 | -0.16 | -0.60 | -0.63 |
+| Miller loop 1 phase margin (degrees) | 146 | 148 | 146 | 148 | 147 | 149 |
 
-Most of the edge's fall comes from 331 fF that Magic extracts between v1 and cx around the five MIM units, 4.5% of C1. The resistor at code 16 was set from the extracted edge at tt.
+Most of the edge's fall comes from 331 fF that Magic extracts between v1 and cx around the five MIM units, 4.5% of C1. Integrators 2 and 3 carry the same share as an estimated load in ip/aaf_wires.spice, so that they do not move the edge again once drawn. The resistor at code 16 was set from the edge at tt with those loads and integrator 1 extracted.
 
-At the crossings of the specification's ranges (doc/crossings.rst, `make crossings`), the edge at code 16 leaves the window where the passives' process spread and their temperature coefficient add: 179.9 and 182.3 kHz with high passives at 85 C, 323.5 and 329.5 kHz with low passives at -40 C. This is out of reach before trim, because the passives' process spread alone (1.68) exceeds the window (1.667). The trim bench brings each crossing within 1.3% of 250 kHz. doc/response.png shows the response at tt from `make plots` (ac bench, extracted integrator 1).
+At the crossings of the specification's ranges (doc/crossings.rst, `make crossings`), the edge at code 16 leaves the window where the passives' process spread and their temperature coefficient add: 180.8 and 182.9 kHz with high passives at 85 C, 322.7 and 328.1 kHz with low passives at -40 C. This is out of reach before trim, because the passives' process spread alone (1.68) exceeds the window (1.667). The trim bench brings each crossing within 1.1% of 250 kHz. doc/response.png shows the response at tt from `make plots` (ac bench, extracted integrator 1).
 
 ![response at tt](doc/response.png)
 
@@ -94,9 +94,9 @@ At the crossings of the specification's ranges (doc/crossings.rst, `make crossin
 | pin | direction | function |
 |---|---|---|
 | in | input | signal around VCM (1.0 V), driven through 10 kOhm |
-| out | output | into the 2 pF sampling load, one follower Vgs below VCM (0.582 V at tt from the offset bench without mismatch) |
+| out | output | into the 2 pF sampling load, one follower Vgs below VCM (0.579 V at tt from the offset bench without mismatch) |
 | en | static input | high turns the filter on; low turns every current off |
-| trim4..trim0 | static input | bias trim, code 16 (10000) nominal; a set bit shorts its resistor segment, raising the edge by 1.8 to 3.4% a step |
+| trim4..trim0 | static input | bias trim, code 16 (10000) nominal; a set bit shorts its resistor segment, raising the edge by 1.5 to 3.9% a step |
 | vdd, vss | supply | 1.62 to 1.98 V |
 
 A trim code is chosen by measuring the edge (or the response at one frequency near it) and taking the code nearest 250 kHz, as the trim bench does.
