@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SETUP := build/setup.done
 
-.PHONY: all check test signoff bias plots layout crossings clean
+.PHONY: all check test signoff bias plots layout model crossings clean
 
 all: $(SETUP) layout
 	$(SIGNOFF) sim signoff/aaf.toml ac --corner tt
@@ -18,7 +18,7 @@ $(SETUP): requirements.txt
 test: $(SETUP)
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(SETUP) layout
+signoff: $(SETUP) layout model
 	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 bias: $(SETUP) layout
@@ -36,6 +36,12 @@ crossings: $(SETUP) layout
 	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
 		$(SIGNOFF) sim benches/crossings.toml $$bench --corner $$corner --samples 0 | grep -v '^row '; \
 	done; done | tee build/crossings.log
+
+model: build/model/aaf_integrator.osdi
+
+build/model/aaf_integrator.osdi: model/aaf_integrator.va
+	mkdir -p $(@D)
+	openvaf $< -o $@
 
 layout:
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/aaf_int1.tcl

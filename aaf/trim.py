@@ -1,20 +1,13 @@
 import math
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
 from aaf import post
+from aaf.bench import deck as bench_deck, run
 
 TARGET_HZ = 250e3
 CODES = 32
-BENCHES = Path(__file__).resolve().parent.parent / "benches"
-
-# the kit's ngspice settings, which signoff gives its own runs
-INIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n"
-
-PRINTED = re.compile(r"^(\w+) = (\S+)$")
 
 
 def nearest_code(measure, target=TARGET_HZ, codes=CODES):
@@ -51,39 +44,11 @@ def nearest_code(measure, target=TARGET_HZ, codes=CODES):
     return code, measured
 
 
-def deck(bench, code, header, netlist):
-    """The bench's own deck at a trim code, with the corner's models and cells."""
-    lines = (BENCHES / f"{bench}.sp").read_text().splitlines()
-    text = [f"{lines[0]}, trim code {code}", f".include {header}", f".include {netlist}"]
-    for line in lines[1:]:
-        if line.startswith(".include "):
-            line = f".include {BENCHES / line.split()[1]}"
-        text.append(line)
-        if line.strip() == ".control":
-            text += [f"alterparam code = {code}", "reset"]
-    return "\n".join(text) + "\n"
-
-
 def simulate(bench, code, folder, header, netlist):
     """Runs a bench at a code in its own folder and returns what its deck printed."""
-    run = folder / f"{bench}_{code}"
-    run.mkdir(parents=True, exist_ok=True)
-    (run / ".spiceinit").write_text(INIT)
-    (run / "deck.sp").write_text(deck(bench, code, header, netlist))
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=run, capture_output=True, text=True)
-    (run / "run.log").write_text(result.stdout + result.stderr)
-    errors = [line for line in (result.stdout + result.stderr).splitlines()
-              if line.lower().startswith("error")]
-    if result.returncode != 0 or errors:
-        raise RuntimeError(f"{bench} at code {code}: ngspice failed "
-                           f"({errors[0] if errors else f'exit {result.returncode}'})")
-
-    printed = {}
-    for line in result.stdout.splitlines():
-        match = PRINTED.match(line.strip())
-        if match:
-            printed[match.group(1)] = float(match.group(2))
-    return run, printed
+    text = bench_deck(bench, header, netlist, code=code, title=None)
+    first, rest = text.split("\n", 1)
+    return run(f"{bench}_{code}", f"{first}, trim code {code}\n{rest}", folder)
 
 
 def search(folder, header, netlist, log):

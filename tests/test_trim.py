@@ -4,7 +4,7 @@ import sys
 
 import pytest
 
-from aaf import trim
+from aaf import bench, trim
 from conftest import CASES, ROOT
 
 
@@ -63,9 +63,9 @@ def test_nearest_code_refuses_a_missing_figure():
 def test_deck_sets_the_code_and_the_corner(tmp_path, monkeypatch):
     (tmp_path / "probe.sp").write_text(
         "probe: a bench\n.include filter.spice\nv1 a 0 1\n.control\nop\n.endc\n.end\n")
-    monkeypatch.setattr(trim, "BENCHES", tmp_path)
-    lines = trim.deck("probe", 21, "/corner/header.spice", "/corner/cells.spice").splitlines()
-    assert lines[:3] == ["probe: a bench, trim code 21", ".include /corner/header.spice",
+    monkeypatch.setattr(bench, "BENCHES", tmp_path)
+    lines = bench.deck("probe", "/corner/header.spice", "/corner/cells.spice", code=21).splitlines()
+    assert lines[:3] == ["probe: a bench", ".include /corner/header.spice",
                          ".include /corner/cells.spice"]
     assert f".include {tmp_path / 'filter.spice'}" in lines
     control = lines.index(".control")
@@ -74,7 +74,7 @@ def test_deck_sets_the_code_and_the_corner(tmp_path, monkeypatch):
 
 @pytest.fixture
 def corner(tmp_path, monkeypatch):
-    monkeypatch.setattr(trim, "BENCHES", CASES)
+    monkeypatch.setattr(bench, "BENCHES", CASES)
     header = tmp_path / "header.spice"
     header.write_text(".param vdd=1.8\n")
     netlist = tmp_path / "cells.spice"

@@ -1,0 +1,55 @@
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+BENCHES = ROOT / "benches"
+OSDI = ROOT / "build" / "model" / "aaf_integrator.osdi"
+
+# the kit's ngspice settings, which signoff gives its own runs
+INIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n"
+
+PRINTED = re.compile(r"^(\w+) = (\S+)$")
+FAILED = re.compile(r"^\s*error|no such command|unknown model type|unable to find definition"
+                    r"|interrupted due to error|timestep too small", re.IGNORECASE)
+
+
+def deck(bench, header, netlist, code=None, includes=(), title=None):
+    """A bench's own deck with the corner's models and cells, at a trim code if one is given."""
+    lines = (BENCHES / f"{bench}.sp").read_text().splitlines()
+    text = [title or lines[0], f".include {header}", f".include {netlist}"]
+    text += [f".include {include}" for include in includes]
+    for line in lines[1:]:
+        if line.startswith(".include "):
+            line = f".include {BENCHES / line.split()[1]}"
+        text.append(line)
+        if line.strip() == ".control" and code is not None:
+            text += [f"alterparam code = {code}", "reset"]
+    return "\n".join(text) + "\n"
+
+
+def run(name, text, folder, osdi=False):
+    """Runs a deck in its own folder and returns the folder and what the deck printed."""
+    run = Path(folder) / name
+    run.mkdir(parents=True, exist_ok=True)
+    init = INIT
+    if osdi:
+        if not OSDI.is_file():
+            raise RuntimeError(f"{OSDI} is not built (make model)")
+        init += f"osdi {OSDI}\n"
+    (run / ".spiceinit").write_text(init)
+    (run / "deck.sp").write_text(text)
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=run, capture_output=True, text=True)
+    output = result.stdout + result.stderr
+    (run / "run.log").write_text(output)
+    errors = [line for line in output.splitlines() if FAILED.search(line)]
+    if result.returncode != 0 or errors:
+        raise RuntimeError(f"{name}: ngspice failed "
+                           f"({errors[0] if errors else f'exit {result.returncode}'})")
+
+    printed = {}
+    for line in result.stdout.splitlines():
+        match = PRINTED.match(line.strip())
+        if match:
+            printed[match.group(1)] = float(match.group(2))
+    return run, printed

@@ -1,0 +1,315 @@
+import math
+import os
+import sys
+from dataclasses import dataclass, fields
+from pathlib import Path
+
+import numpy as np
+from scipy import optimize
+
+from aaf import phase, post, raw, response
+from aaf.bench import deck, run
+
+# integrator: opened bench, its output, its driven input, weight of the driven input
+INTEGRATORS = {
+    1: ("excess", "v(v1)", "v(in)", 2),
+    2: ("open2", "v(v2)", "v(v1)", 1),
+    3: ("open3", "v(v3)", "v(v2)", 1),
+}
+
+STEP = 5e-3
+CORE = 0.15
+SMALL = 10e-3
+THD_AMPLITUDE = 40e-3
+LIMIT_PCT = 1
+
+
+@dataclass
+class Fit:
+    n: float
+    gm: float
+    itail: float
+    kcm: float
+    vcm_low: float
+    edge_cm: float
+    c: float
+    pole: float
+    level: float
+    i0: float
+    gout: float
+    gcurve: float
+    vlow: float
+    edge_low: float
+    vhigh: float
+    edge_high: float
+
+    def card(self, name):
+        values = " ".join(f"{field.name}={getattr(self, field.name):.6g}" for field in fields(self))
+        return f".model {name} aaf_integrator {values}"
+
+
+def odd_part(difference, current):
+    if not np.allclose(difference, -difference[::-1], atol=1e-9):
+        raise ValueError("the difference sweep is not symmetric about zero")
+    return (current - current[::-1]) / 2
+
+
+def slope(x, y, centre, half):
+    inside = np.abs(x - centre) <= half + 1e-12
+    if np.count_nonzero(inside) < 3:
+        raise ValueError(f"fewer than three points within {half:g} of {centre:g}")
+    return np.polyfit(x[inside] - centre, y[inside], 1)[0]
+
+
+def fit_tanh(difference, current, n):
+    """Per-pair gm from the slope at zero, and the tail current of n tanh-limited pairs."""
+    odd = odd_part(difference, current)
+    gm = slope(difference, odd, 0, SMALL) / n
+    if gm <= 0:
+        raise ValueError(f"gm {gm:g} S is not positive")
+
+    def misfit(log_tail):
+        tail = math.exp(log_tail)
+        return np.sum((odd - n * tail * np.tanh(gm * difference / tail)) ** 2)
+
+    guess = math.log(gm * 0.2)
+    best = optimize.minimize_scalar(misfit, bounds=(guess - 4, guess + 4), method="bounded")
+    return gm, math.exp(best.x)
+
+
+def saturated(common, vcm_low, edge):
+    return 1 / (1 + np.exp((vcm_low - common) / edge))
+
+
+def fit_common(common, high, low, level, n, gm):
+    """The tails' change with the pairs' common mode, and where they leave saturation."""
+    transconductance = (high - low) / (2 * 5e-3) / n
+    at_level = np.interp(level, common, transconductance)
+    if abs(at_level / gm - 1) > 0.02:
+        raise ValueError(f"gm {at_level:g} S in the common-mode sweep against {gm:g} S")
+    ratio = transconductance / at_level
+    local = slope(common, ratio, level, 0.05)
+
+    # the slope at the level stays the measured one
+    def tails(common, vcm_low, edge):
+        kcm = local - (1 - saturated(level, vcm_low, edge)) / edge
+        return (1 + kcm * (common - level)) * saturated(common, vcm_low, edge) / saturated(level, vcm_low, edge)
+
+    falling = (common <= level - 0.1) & (ratio > 0.05)
+    if np.count_nonzero(falling) < 5:
+        raise ValueError("the tails do not leave saturation inside the common-mode sweep")
+    guess = (common[falling][np.argmin(np.abs(ratio[falling] - 0.5))], 0.05)
+    (vcm_low, edge), _ = optimize.curve_fit(tails, common[falling], ratio[falling], p0=guess)
+    kcm = local - (1 - saturated(level, vcm_low, edge)) / edge
+    return kcm, vcm_low, abs(edge)
+
+
+def exponential_edge(level, excess, tail):
+    """The level where the excess current reaches a tail current, and its slope in volts."""
+    usable = (excess > 0.03 * tail) & (excess < 3 * tail)
+    if np.count_nonzero(usable) < 3:
+        raise ValueError("the output range's edge is not inside the level sweep")
+    rate, offset = np.polyfit(level[usable], np.log(excess[usable] / tail), 1)
+    return -offset / rate, 1 / abs(rate)
+
+
+def fit_level(levels, current, level, tail):
+    """Output current about the operating level, and the range where devices stay saturated."""
+    inside = np.abs(levels - level) <= CORE + 1e-12
+    coefficients = np.polyfit(levels[inside] - level, current[inside], 3)[::-1]
+    i0, first, second = coefficients[:3]
+    core = i0 + first * (levels - level) + second * (levels - level) ** 2
+
+    above = levels > level + CORE
+    below = levels < level - CORE
+    vhigh, edge_high = exponential_edge(levels[above], (core - current)[above], tail)
+    vlow, edge_low = exponential_edge(levels[below], (current - core)[below], tail)
+    return dict(i0=i0, gout=-first, gcurve=-second, vlow=vlow, edge_low=edge_low,
+                vhigh=vhigh, edge_high=edge_high)
+
+
+def fit_ac(frequency, gain, n, gm, gout):
+    """Integrating capacitance and parasitic pole from the response about unity gain."""
+    frequency, gain = phase.sweep(frequency, gain)
+    falls = np.flatnonzero((np.abs(gain[:-1]) >= 1) & (np.abs(gain[1:]) < 1))
+    if falls.size == 0:
+        raise ValueError("the opened integrator never falls through unity")
+    unity = frequency[falls[0]]
+    band = (frequency >= unity / 3) & (frequency <= unity * 3)
+    omega = 2 * np.pi * frequency[band]
+
+    def misfit(logs):
+        capacitance, pole = np.exp(logs)
+        model = n * gm / ((1j * omega * capacitance + gout) * (1 + 1j * omega / (2 * np.pi * pole)))
+        ratio = np.log(model / gain[band])
+        return np.concatenate([ratio.real, ratio.imag])
+
+    start = np.log([n * gm / (2 * np.pi * unity), 30 * unity])
+    result = optimize.least_squares(misfit, start)
+    if not result.success:
+        raise ValueError(f"the ac fit did not converge: {result.message}")
+    capacitance, pole = np.exp(result.x)
+    return capacitance, pole, float(np.max(np.abs(result.fun)))
+
+
+def dc_sweep(folder, name):
+    plot = raw.read_plot(folder / name, "dc")
+    return plot["v(v-sweep)"].real, plot["i(vhold)"].real
+
+
+def fit_integrator(number, folder, header, netlist, level, code, log):
+    opened, output, driven, n = INTEGRATORS[number]
+    held, _ = run(f"held{number}", deck(f"held{number}", header, netlist, code=code), folder)
+    difference, current = dc_sweep(held, f"held{number}_difference.raw")
+    gm, tail = fit_tanh(difference, current, n)
+
+    common, high = dc_sweep(held, f"held{number}_common_high.raw")
+    _, low = dc_sweep(held, f"held{number}_common_low.raw")
+    kcm, vcm_low, edge_cm = fit_common(common, high, low, level, n, gm)
+
+    levels, current = dc_sweep(held, f"held{number}_level.raw")
+    static = fit_level(levels, current, level, tail)
+
+    folder_ac, _ = run(opened, deck(opened, header, netlist, code=code), folder)
+    plot = raw.read_plot(folder_ac / f"{opened}.raw", "ac")
+    gain = plot[output] / plot[driven]
+    capacitance, pole, residual = fit_ac(plot["frequency"].real, gain, n, gm, static["gout"])
+
+    fit = Fit(n=n, gm=gm, itail=tail, kcm=kcm, vcm_low=vcm_low, edge_cm=edge_cm, c=capacitance, pole=pole, level=level, **static)
+    print(f"integrator {number}: gm {gm * 1e6:.3f} uS a pair, tail {tail * 1e6:.3f} uA, "
+          f"kcm {kcm:.4f}/V, tails half at {vcm_low:.3f} V, C {capacitance * 1e12:.3f} pF, pole {pole / 1e6:.2f} MHz, "
+          f"gout {static['gout'] * 1e9:.1f} nS, range {static['vlow']:.3f} to "
+          f"{static['vhigh']:.3f} V; ac misfit {residual:.4f}", file=log)
+    return fit
+
+
+def fit_filter(folder, header, netlist, level, code=None, log=sys.stdout):
+    fits = {number: fit_integrator(number, folder, header, netlist, level, code, log)
+            for number in INTEGRATORS}
+    cards = folder / "fit.spice"
+    cards.write_text("".join(fits[number].card(f"integrator{number}") + "\n" for number in fits))
+    return cards
+
+
+def model_deck(bench, header, netlist, cards, code=None, amplitude=None):
+    text = deck(bench, header, netlist, code=code, includes=[cards])
+    if amplitude is not None:
+        text = text.replace(".control\n", f".control\nalterparam amplitude = {amplitude}\nreset\n", 1)
+    return text
+
+
+def model_edge(folder, header, netlist, cards, code=None, name="model_ac"):
+    place, _ = run(name, model_deck("model_ac", header, netlist, cards, code), folder, osdi=True)
+    return dict(post.ac(place))
+
+
+def model_thd(folder, header, netlist, cards, amplitude, name):
+    place, _ = run(name, model_deck("model_thd", header, netlist, cards, amplitude=amplitude),
+                   folder, osdi=True)
+    return dict(post.thd(place))
+
+
+def limit_amplitude(folder, header, netlist, cards, log):
+    """Input amplitude of the 50 kHz tone whose THD on the model is 1%, by bisection in log."""
+    measured = {}
+
+    def thd(amplitude):
+        figures = model_thd(folder, header, netlist, cards, amplitude, f"model_thd_{amplitude * 1e3:.2f}m")
+        measured[amplitude] = figures
+        print(f"amplitude {amplitude * 1e3:.2f} mV: THD {figures['thd_pct']:.4f}%", file=log)
+        return figures["thd_pct"]
+
+    low = THD_AMPLITUDE
+    if thd(low) >= LIMIT_PCT:
+        raise ValueError(f"THD is {LIMIT_PCT}% already at {low * 1e3:g} mV")
+    high = low * 2
+    while thd(high) < LIMIT_PCT:
+        low, high = high, high * 2
+        if high > 1.0:
+            raise ValueError("THD stays under 1% up to 1 V")
+    for _ in range(6):
+        middle = math.sqrt(low * high)
+        if thd(middle) < LIMIT_PCT:
+            low = middle
+        else:
+            high = middle
+
+    # between the last two, THD taken as a power of amplitude
+    below, above = measured[low]["thd_pct"], measured[high]["thd_pct"]
+    power = math.log(above / below) / math.log(high / low)
+    amplitude = low * (LIMIT_PCT / below) ** (1 / power)
+    output = np.interp(math.log(amplitude), [math.log(low), math.log(high)],
+                       [measured[low]["out_amplitude_mv"], measured[high]["out_amplitude_mv"]])
+    return amplitude, output / 1e3
+
+
+def transistor(bench, folder, header, netlist):
+    place, printed = run(bench, deck(bench, header, netlist), folder)
+    return place, printed
+
+
+def netlist_kind(netlist):
+    text = Path(netlist).read_text()
+    if "aaf_int1, extracted" in text:
+        return "the extracted integrator 1 and schematic integrators 2 and 3"
+    return "the schematic integrators"
+
+
+def measure(folder, header, netlist, level, log):
+    cards = fit_filter(folder, header, netlist, level, log=log)
+
+    edge = model_edge(folder, header, netlist, cards)["edge_khz"]
+    place, _ = transistor("ac", folder, header, netlist)
+    reference = dict(post.ac(place))["edge_khz"]
+
+    distortion = model_thd(folder, header, netlist, cards, THD_AMPLITUDE, "model_thd")["thd_pct"]
+    place, _ = transistor("thd", folder, header, netlist)
+    reference_distortion = dict(post.thd(place))["thd_pct"]
+
+    amplitude, output = limit_amplitude(folder, header, netlist, cards, log)
+    _, noise = transistor("noise", folder, header, netlist)
+    if "vn_uv" not in noise:
+        raise RuntimeError("the noise bench printed no vn_uv")
+    dynamic_range = response.decibels(output / math.sqrt(2) / (noise["vn_uv"] * 1e-6))
+
+    return [
+        ("edge_khz", edge),
+        ("transistor_edge_khz", reference),
+        ("edge_error_pct", abs(edge / reference - 1) * 100),
+        ("thd_pct", distortion),
+        ("transistor_thd_pct", reference_distortion),
+        ("thd_ratio", distortion / reference_distortion),
+        ("limit_amplitude_mv", amplitude * 1e3),
+        ("noise_uv", noise["vn_uv"]),
+        ("dr_db", dynamic_range),
+    ]
+
+
+def main():
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+        level = float(os.environ["SIGNOFF_VCM"])
+    except KeyError as missing:
+        print(f"aaf.model: {missing.args[0]} is not set", file=sys.stderr)
+        return 2
+
+    try:
+        with open(folder / "model.log", "w") as log:
+            print(f"figures from the model, fitted at this corner on {netlist_kind(netlist)}; "
+                  "transistor_* figures from the same netlist", file=log)
+            figures = measure(folder, header, netlist, level, log)
+    except (RuntimeError, ValueError, OSError, raw.RawError) as error:
+        print(f"aaf.model: {error}", file=sys.stderr)
+        return 1
+    print((folder / "model.log").read_text(), end="")
+    for name, value in figures:
+        if not math.isfinite(value):
+            print(f"aaf.model: {name} is {value}", file=sys.stderr)
+            return 1
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,37 @@
+open2: integrator 2 opened, v3 held at VCM
+.include ../ip/aaf_wires.spice
+.include trims.spice
+vdd vdd 0 {vdd}
+ven en 0 {vdd}
+vcommon common 0 {vcm}
+xbias en trim0 trim1 trim2 trim3 trim4 nbias nsf vdd 0 aaf_bias
+
+* integrator 2 with the wire loads between the cells
+xint2 v1 common v2 x2 x2 nbias vdd 0 aaf_int2
+xwires 0 v1 v2 0 x2 0 nbias 0 0 0 aaf_wires
+
+* load: integrator 3, damped by its own output
+xint3 v2 v3 v3 x3 x3 nbias vdd 0 aaf_int3
+
+* load: integrator 1's v2 gates, a pair device on its own tail
+xgatea vdd v2 tail 0 sky130_fd_pr__nfet_01v8_lvt w=1.25 l=7.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xgateb vdd v2 tail 0 sky130_fd_pr__nfet_01v8_lvt w=1.25 l=7.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xpartnera vdd common tail 0 sky130_fd_pr__nfet_01v8_lvt w=1.25 l=7.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xpartnerb vdd common tail 0 sky130_fd_pr__nfet_01v8_lvt w=1.25 l=7.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xtaila tail nbias 0 0 sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xtailb tail nbias 0 0 sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xtailc tail nbias 0 0 sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xtaild tail nbias 0 0 sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* servo on the DC of v1, its pole at 0.16 mHz
+eservo error 0 common v2 100
+rservo error slow 1g
+cservo slow 0 1
+eshift shifted common slow 0 1
+vsignal v1 shifted dc 0 ac 1
+
+.control
+ac dec 100 10k 3meg
+write open2.raw v(v2) v(v1)
+.endc
+.end
