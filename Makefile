@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SETUP := build/setup.done
 
-.PHONY: all check test signoff bias plots layout model crossings clean
+.PHONY: all check test signoff bias plots supply-plots layout model crossings clean
 
 all: $(SETUP) layout
 	$(SIGNOFF) sim signoff/aaf.toml ac --corner tt
@@ -28,6 +28,12 @@ plots: $(SETUP) layout
 	$(SIGNOFF) sim signoff/aaf.toml ac --corner tt --samples 0
 	PYTHONPATH=. $(PYTHON) doc/plots.py build/signoff/aaf.sim.ac/spec/ac/tt/ac.raw doc/response.png
 	$(PYTHON_EXE) doc/layout_png.py
+
+# each signoff sim empties its folder, so one command runs all three corners
+supply-plots: $(SETUP) layout
+	$(SIGNOFF) sim signoff/aaf.toml psrr --corner tt,slow,fast --samples 0 -j 3
+	$(SIGNOFF) sim signoff/aaf.toml settle --corner tt,slow,fast --samples 0 -j 3
+	PYTHONPATH=. $(PYTHON) doc/supply_plots.py
 
 # each block's shortest bench at the crossings of the specification's ranges, outside CI
 CROSSINGS := ss_high_hot ff_high_hot ss_low_cold ff_low_cold ff_low_hot_low_supply

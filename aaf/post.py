@@ -115,8 +115,51 @@ def enable(folder):
     ]
 
 
+def psrr(folder):
+    plot = raw.read_plot(folder / "psrr.raw", "ac")
+    frequency = plot["frequency"].real
+    gain = plot["v(out)"] / plot["v(vdd)"]
+    sorted_frequency, level = response.curve(frequency, gain)
+    at_peak, highest = response.peak(frequency, gain)
+    return [
+        ("psrr_1k_db", response.gain_at(sorted_frequency, level, 1e3)),
+        ("psrr_100k_db", response.gain_at(sorted_frequency, level, 100e3)),
+        ("psrr_1m_db", response.gain_at(sorted_frequency, level, 1e6)),
+        ("psrr_peak_db", highest),
+        ("psrr_peak_khz", at_peak / 1e3),
+    ]
+
+
+def settling_error(folder):
+    plot = raw.read_plot(folder / "settle.raw", "transient")
+    time, output, sampled = plot["time"], plot["v(out)"], plot["v(sampled)"]
+    foot, middle = supply.rising_edge(time, plot["v(sample_n)"])
+
+    # the reference must hold to the 0.01 mV that the figures resolve
+    start = foot - 1e-6
+    reference = supply.average(time, output, start, foot)
+    drift = np.interp(foot, time, output) - np.interp(start, time, output)
+    if abs(drift) > 1e-5:
+        raise ValueError(f"the output moves {drift * 1e3:.3g} mV in the "
+                         "microsecond before the switch closes")
+    return time - middle, sampled - reference
+
+
+def settle(folder):
+    acquisition, error = settling_error(folder)
+    figures = []
+    for nanoseconds in (100, 250, 500, 1000):
+        if nanoseconds * 1e-9 > acquisition[-1]:
+            raise ValueError(f"the transient ends before {nanoseconds} ns "
+                             "of acquisition")
+        value = np.interp(nanoseconds * 1e-9, acquisition, error)
+        figures.append((f"settle_{nanoseconds}ns_mv", value * 1e3))
+    return figures
+
+
 BENCHES = {"ac": ac, "tran": tran, "thd": thd, "excess": excess,
-           "loop": loop, "startup": startup, "enable": enable}
+           "loop": loop, "startup": startup, "enable": enable,
+           "psrr": psrr, "settle": settle}
 FIGURES = {"ac": ["edge_khz", "ripple_db", "dc_gain_db", "atten_1mhz_db", "stop_atten_db"],
            "excess": ["phase_deg", "phase_abs_deg", "unity_khz"]}
 

@@ -60,3 +60,16 @@ def stopband_db(frequency, gain, low=1e6, high=20e6):
     band = np.concatenate(([gain_at(frequency, level, low)], level[inside],
                            [gain_at(frequency, level, high)]))
     return level[0] - band.max()
+
+
+def peak(frequency, gain):
+    frequency, level = curve(frequency, gain)
+    top = int(np.argmax(level))
+    if top in (0, frequency.size - 1):
+        return frequency[top], level[top]
+
+    # parabola through the highest point and its neighbours, in log frequency
+    x = np.log10(frequency[top - 1:top + 2])
+    a, b, c = np.polyfit(x - x[1], level[top - 1:top + 2], 2)
+    offset = -b / (2 * a)
+    return 10 ** (x[1] + offset), c - b * b / (4 * a)

@@ -170,6 +170,121 @@ def test_enable(tmp_path):
     assert figures["gain_db"] == pytest.approx(20 * np.log10(0.95), abs=0.001)
 
 
+SWEEP = 10 * 10 ** (np.arange(316) / 50)
+
+
+def resonance(frequency, peak_db, centre, quality):
+    s = 2j * np.pi * frequency / (2 * np.pi * centre)
+    return 10 ** (peak_db / 20) * (s / quality) / (1 + s / quality + s * s)
+
+
+def level_db(gain, frequency):
+    return 20 * np.log10(abs(gain(np.array([frequency]))[0]))
+
+
+def test_psrr_one_pole(tmp_path):
+    def gain(frequency):
+        return 0.03 / (1 + 1j * frequency / 50e3)
+    supply = np.full(SWEEP.size, 0.5 + 0j)
+    write_raw(tmp_path / "psrr.raw", "AC Analysis",
+              {"frequency": SWEEP + 0j, "v(out)": supply * gain(SWEEP),
+               "v(vdd)": supply})
+    figures = figures_of("psrr", tmp_path)
+    assert list(figures) == ["psrr_1k_db", "psrr_100k_db", "psrr_1m_db",
+                             "psrr_peak_db", "psrr_peak_khz"]
+    for name, frequency in [("psrr_1k_db", 1e3), ("psrr_100k_db", 100e3),
+                            ("psrr_1m_db", 1e6)]:
+        assert figures[name] == pytest.approx(level_db(gain, frequency), abs=0.001)
+    assert figures["psrr_peak_db"] == pytest.approx(20 * np.log10(0.03), abs=0.001)
+    assert figures["psrr_peak_khz"] == pytest.approx(0.01)
+
+
+def test_psrr_resonance_between_points(tmp_path):
+    def gain(frequency):
+        return resonance(frequency, 4.7, 247e3, 1.5)
+    write_raw(tmp_path / "psrr.raw", "AC Analysis",
+              {"frequency": SWEEP + 0j, "v(out)": gain(SWEEP),
+               "v(vdd)": np.ones(SWEEP.size, complex)})
+    figures = figures_of("psrr", tmp_path)
+    assert figures["psrr_1k_db"] == pytest.approx(level_db(gain, 1e3), abs=0.01)
+    assert figures["psrr_100k_db"] == pytest.approx(level_db(gain, 100e3), abs=0.01)
+    assert figures["psrr_1m_db"] == pytest.approx(level_db(gain, 1e6), abs=0.01)
+    assert figures["psrr_peak_db"] == pytest.approx(4.7, abs=0.005)
+    assert figures["psrr_peak_khz"] == pytest.approx(247, rel=0.002)
+
+
+def test_psrr_sweep_short_of_1mhz(tmp_path):
+    frequency = SWEEP[SWEEP < 900e3]
+    write_raw(tmp_path / "psrr.raw", "AC Analysis",
+              {"frequency": frequency + 0j,
+               "v(out)": resonance(frequency, 4.7, 247e3, 1.5),
+               "v(vdd)": np.ones(frequency.size, complex)})
+    code, figures, error = post("psrr", tmp_path)
+    assert code != 0 and not figures and "1e+06 Hz" in error
+
+
+def sampling(time, tau=100e-9, drift=0.0):
+    reference = 0.579
+    gate = np.interp(time, [0, 20.01e-6, 20.012e-6, 1], [0, 0, 1.8, 1.8])
+    after = np.clip(time - 20.011e-6, 0, None)
+    sampled = np.where(time < 20.011e-6, 0.0,
+                       reference - 0.5 * np.exp(-after / tau))
+    output = np.where(time < 20.011e-6, reference + drift * (time - 20.011e-6),
+                      sampled)
+    return {"time": time, "v(out)": output, "v(sampled)": sampled,
+            "v(sample_n)": gate}
+
+
+def settle_time():
+    return 18e-6 + uneven_time(3.11e-6, step=0.5e-9)
+
+
+def test_settle_exponential(tmp_path):
+    write_raw(tmp_path / "settle.raw", "Transient Analysis", sampling(settle_time()))
+    figures = figures_of("settle", tmp_path)
+    assert list(figures) == ["settle_100ns_mv", "settle_250ns_mv",
+                             "settle_500ns_mv", "settle_1000ns_mv"]
+    for acquisition in (100, 250, 500, 1000):
+        known = -500 * np.exp(-acquisition / 100)
+        assert figures[f"settle_{acquisition}ns_mv"] == pytest.approx(
+            known, rel=1e-3, abs=1e-3)
+
+
+@pytest.mark.parametrize("drift", [20.0, -20.0])
+def test_settle_drifting_output(tmp_path, drift):
+    write_raw(tmp_path / "settle.raw", "Transient Analysis",
+              sampling(settle_time(), drift=drift))
+    code, figures, error = post("settle", tmp_path)
+    assert code != 0 and not figures and "before the switch closes" in error
+
+
+def test_settle_acquisition_past_the_end(tmp_path):
+    time = settle_time()
+    write_raw(tmp_path / "settle.raw", "Transient Analysis",
+              sampling(time[time < 20.9e-6]))
+    code, figures, error = post("settle", tmp_path)
+    assert code != 0 and not figures and "1000 ns" in error
+
+
+def test_settle_garbled_header(tmp_path):
+    write_raw(tmp_path / "settle.raw", "Transient Analysis", sampling(settle_time()))
+    data = (tmp_path / "settle.raw").read_bytes()
+    (tmp_path / "settle.raw").write_bytes(data.replace(b"No. Points:", b"No. Pints:", 1))
+    code, figures, error = post("settle", tmp_path)
+    assert code != 0 and not figures and "garbled" in error
+
+
+def test_psrr_cut_raw_file(tmp_path):
+    write_raw(tmp_path / "psrr.raw", "AC Analysis",
+              {"frequency": SWEEP + 0j,
+               "v(out)": resonance(SWEEP, 4.7, 247e3, 1.5),
+               "v(vdd)": np.ones(SWEEP.size, complex)})
+    data = (tmp_path / "psrr.raw").read_bytes()
+    (tmp_path / "psrr.raw").write_bytes(data[:-16])
+    code, figures, error = post("psrr", tmp_path)
+    assert code != 0 and not figures and "cut short" in error
+
+
 def test_signoff_dir_default(excess_folder):
     environment = dict(os.environ, SIGNOFF_DIR=str(excess_folder))
     code, figures, error = post("excess", environment=environment)
@@ -185,7 +300,7 @@ def test_no_folder():
 
 
 @pytest.mark.parametrize("bench", ["ac", "tran", "thd", "excess", "loop",
-                                   "startup", "enable"])
+                                   "startup", "enable", "psrr", "settle"])
 def test_missing_raw_file(tmp_path, bench):
     code, figures, error = post(bench, tmp_path)
     assert code != 0 and not figures

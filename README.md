@@ -89,6 +89,30 @@ At the crossings of the specification's ranges (doc/crossings.rst, `make crossin
 
 ![response at tt](doc/response.png)
 
+### Supply rejection and settling
+
+Two benches have no limit and feed the datasheet's curves: psrr, the gain from vdd to out with the input held at VCM through its 10 kOhm, and settle, the output settling into the SAR's 2 pF sampling capacitor. In settle the fixed load of filter.spice becomes that capacitor, reset to 0 V by an nfet (W 1, L 0.15) and connected to out 10 ns after the reset opens by a transmission gate (nfet W 2, pfet W 4, L 0.15), all with 2 ns edges. Acquisition time counts from the middle of the gate's edge, and the error is the capacitor's voltage less the output's mean over the microsecond before the switch closes. The figures come from `make supply-plots` on 2026-12-24, with integrator 1 extracted as in the rows above.
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| gain from vdd to out at 1 kHz (dB) | -31.4 | -30.7 | -31.9 |
+| gain from vdd to out at 100 kHz (dB) | -1.99 | -0.60 | -3.61 |
+| gain from vdd to out at 1 MHz (dB) | -0.19 | -0.28 | -0.16 |
+| peak gain from vdd to out (dB) | 5.08 | 5.04 | 5.11 |
+| frequency of the peak (kHz) | 244.7 | 204.3 | 302.0 |
+| sampling capacitor's error after 100 ns (mV) | 30.6 | 28.3 | 34.3 |
+| sampling capacitor's error after 250 ns (mV) | 7.95 | 14.23 | 2.64 |
+| sampling capacitor's error after 500 ns (mV) | -3.10 | -4.55 | -1.96 |
+| sampling capacitor's error after 1000 ns (mV) | -2.17 | -3.13 | -1.46 |
+
+Every integrator's capacitor has its bottom plate on x, which the diode-connected PMOS holds one source-gate voltage below vdd, so the ladder takes vdd as its reference and out follows vdd by 1 - H, where H is the filter's response from in. The rejection at low frequency is set by the shortfall of the DC gain (1 - H is -30 dB at DC), vdd passes at 0 dB above the edge, and near the edge the two add to the peak, as 1 - H of an ideal 0.5 dB Chebyshev peaks at +5.14 dB at 1.035 times its edge. In copies of the psrr run with each integrator's supply pin moved in turn to a quiet source, x3 alone carries vdd above the edge (C3 sits on v3), the three x nodes share the peak, and the rest of the filter stays below -31 dB up to 1 MHz.
+
+Closing the switch shares the output's charge with the empty capacitor, and out falls to 0.19 V at tt. The follower's gate capacitance, 2.0 pF at tt, lies almost wholly between v3 and out, because its source and p-well are both on out, so v3 falls 244 mV with it. The capacitor overshoots within the first 100 ns, and the ladder then settles from the kick at its own poles, more slowly than a microsecond, so the error is still negative at 1 us.
+
+![gain from vdd to out](doc/psrr.png)
+
+![settling into the sampling capacitor](doc/settle.png)
+
 ## Ports
 
 | pin | direction | function |
@@ -108,7 +132,7 @@ The project needs ngspice 45, Magic and Netgen, KLayout with its Python module (
     make          # the main job: integrator 1's layout, then the whole filter at tt, ac and transient benches
     make check    # the tests: pytest on the measurement package, then signoff run on every configuration
 
-Both first install the Python packages in requirements.txt. CI runs `.ci/run`, which prints signoff/pending and then runs `make check`. `make layout` builds build/layout/aaf_int1.gds, `make bias` prints the bias figures (unit gm, currents, tail headroom) at tt, `make crossings` runs each block's shortest bench at the crossings into build/crossings.log (about 4 minutes), and `make plots` redraws doc/response.png and doc/int1_layout.png.
+Both first install the Python packages in requirements.txt. CI runs `.ci/run`, which prints signoff/pending and then runs `make check`. `make layout` builds build/layout/aaf_int1.gds, `make bias` prints the bias figures (unit gm, currents, tail headroom) at tt, `make crossings` runs each block's shortest bench at the crossings into build/crossings.log (about 4 minutes), `make plots` redraws doc/response.png and doc/int1_layout.png, and `make supply-plots` runs the psrr and settle benches at the three corners and redraws doc/psrr.png and doc/settle.png (about a minute).
 
 ## Files
 
