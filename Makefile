@@ -5,7 +5,7 @@ SETUP := build/setup.done
 
 .PHONY: all check test signoff bias plots supply-plots layout model crossings clean
 
-all: $(SETUP) layout
+all: $(SETUP) layout model
 	$(SIGNOFF) sim signoff/aaf.toml ac --corner tt
 	$(SIGNOFF) sim signoff/aaf.toml tran --corner tt
 
@@ -21,16 +21,16 @@ test: $(SETUP)
 signoff: $(SETUP) layout model
 	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
-bias: $(SETUP) layout
+bias: $(SETUP) layout model
 	$(SIGNOFF) sim signoff/aaf.toml bias --corner tt
 
-plots: $(SETUP) layout
+plots: $(SETUP) layout model
 	$(SIGNOFF) sim signoff/aaf.toml ac --corner tt --samples 0
 	PYTHONPATH=. $(PYTHON) doc/plots.py build/signoff/aaf.sim.ac/spec/ac/tt/ac.raw doc/response.png
 	$(PYTHON_EXE) doc/layout_png.py
 
 # each signoff sim empties its folder, so one command runs all three corners
-supply-plots: $(SETUP) layout
+supply-plots: $(SETUP) layout model
 	$(SIGNOFF) sim signoff/aaf.toml psrr --corner tt,slow,fast --samples 0 -j 3
 	$(SIGNOFF) sim signoff/aaf.toml settle --corner tt,slow,fast --samples 0 -j 3
 	PYTHONPATH=. $(PYTHON) doc/supply_plots.py
@@ -38,7 +38,7 @@ supply-plots: $(SETUP) layout
 # each block's shortest bench at the crossings of the specification's ranges, outside CI
 CROSSINGS := ss_high_hot ff_high_hot ss_low_cold ff_low_cold ff_low_hot_low_supply
 CROSSING_BENCHES := ac excess loop bias startup thd trim
-crossings: $(SETUP) layout
+crossings: $(SETUP) layout model
 	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
 		$(SIGNOFF) sim benches/crossings.toml $$bench --corner $$corner --samples 0 | grep -v '^row '; \
 	done; done | tee build/crossings.log
