@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 from scipy import optimize
 
-from aaf import phase, post, raw, response
+from aaf import phase, post, raw, response, spectrum
 from aaf.bench import deck, run
 
 # integrator: opened bench, its output, its driven input, weight of the driven input
@@ -191,10 +191,11 @@ def fit_filter(folder, header, netlist, level, code=None, log=sys.stdout):
     return cards
 
 
-def model_deck(bench, header, netlist, cards, code=None, amplitude=None):
+def model_deck(bench, header, netlist, cards, code=None, **parameters):
     text = deck(bench, header, netlist, code=code, includes=[cards])
-    if amplitude is not None:
-        text = text.replace(".control\n", f".control\nalterparam amplitude = {amplitude}\nreset\n", 1)
+    if parameters:
+        lines = "".join(f"alterparam {name} = {value:.9g}\n" for name, value in parameters.items())
+        text = text.replace(".control\n", f".control\n{lines}reset\n", 1)
     return text
 
 
@@ -203,10 +204,24 @@ def model_edge(folder, header, netlist, cards, code=None, name="model_ac"):
     return dict(post.ac(place))
 
 
-def model_thd(folder, header, netlist, cards, amplitude, name):
-    place, _ = run(name, model_deck("model_thd", header, netlist, cards, amplitude=amplitude),
-                   folder, osdi=True)
-    return dict(post.thd(place))
+def tone_figures(place, frequency):
+    plot = raw.read_plot(place / "thd.raw", "transient")
+    time, output = plot["time"], plot["v(out)"]
+    stop = time[-1]
+    start = stop - 100e-6
+    amplitudes = np.abs(spectrum.harmonics(time, output, frequency, start, stop, 9))
+    return {
+        "thd_pct": spectrum.thd_percent(time, output, frequency, start, stop),
+        "h2_pct": 100 * amplitudes[1] / amplitudes[0],
+        "h3_pct": 100 * amplitudes[2] / amplitudes[0],
+        "out_amplitude_mv": amplitudes[0] * 1e3,
+    }
+
+
+def model_thd(folder, header, netlist, cards, amplitude, name, frequency=50e3):
+    text = model_deck("model_thd", header, netlist, cards, amplitude=amplitude, frequency=frequency)
+    place, _ = run(name, text, folder, osdi=True)
+    return tone_figures(place, frequency)
 
 
 def limit_amplitude(folder, header, netlist, cards, log):

@@ -1,0 +1,160 @@
+import csv
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from aaf import model, post, raw, trim
+from aaf.bench import deck, run
+
+AMPLITUDES_MV = [5, 10, 20, 40, 60, 80, 100, 120, 160, 200, 240, 280, 320, 400, 480]
+TRANSISTOR_AMPLITUDES_MV = [40, 80, 160, 320]
+FREQUENCIES_KHZ = [10, 20, 50, 100, 150, 200, 250]
+SAMPLES = 16384
+SAMPLE_STEP = 50e-9
+PERIODS = 41
+
+
+def write_rows(path, rows):
+    with open(path, "w", newline="") as file:
+        writer = csv.DictWriter(file, fieldnames=list(rows[0]))
+        writer.writeheader()
+        writer.writerows(rows)
+
+
+def transistor_thd(folder, header, netlist, amplitude):
+    text = deck("thd", header, netlist)
+    text = text.replace(".control\n", f".control\nalterparam amplitude = {amplitude:.9g}\nreset\n", 1)
+    place, _ = run(f"thd_{amplitude * 1e3:.0f}m", text, folder)
+    return model.tone_figures(place, 50e3)
+
+
+def linearity(folder, header, netlist, level, log):
+    cards = model.fit_filter(folder, header, netlist, level, log=log)
+    rows = []
+    past = 0
+    for millivolts in AMPLITUDES_MV:
+        figures = model.model_thd(folder, header, netlist, cards, millivolts * 1e-3,
+                                  f"amplitude_{millivolts}m")
+        row = {"sweep": "amplitude", "input_mvpp": 2 * millivolts, "frequency_khz": 50,
+               **{name: f"{value:.5g}" for name, value in figures.items()}, "transistor_thd_pct": ""}
+        if millivolts in TRANSISTOR_AMPLITUDES_MV:
+            row["transistor_thd_pct"] = f"{transistor_thd(folder, header, netlist, millivolts * 1e-3)['thd_pct']:.5g}"
+        rows.append(row)
+        past += figures["thd_pct"] > model.LIMIT_PCT
+        if past == 2:
+            break
+    if past == 0:
+        raise ValueError(f"THD stays under {model.LIMIT_PCT}% up to {AMPLITUDES_MV[-1]} mV")
+
+    for kilohertz in FREQUENCIES_KHZ:
+        figures = model.model_thd(folder, header, netlist, cards, model.THD_AMPLITUDE,
+                                  f"frequency_{kilohertz}k", frequency=kilohertz * 1e3)
+        rows.append({"sweep": "frequency", "input_mvpp": 2 * model.THD_AMPLITUDE * 1e3,
+                     "frequency_khz": kilohertz,
+                     **{name: f"{value:.5g}" for name, value in figures.items()},
+                     "transistor_thd_pct": ""})
+    write_rows(folder / "linearity.csv", rows)
+
+    amplitude, _ = model.limit_amplitude(folder, header, netlist, cards, log)
+    worst = max(float(row["thd_pct"]) for row in rows if row["sweep"] == "frequency")
+    return [("limit_input_mvpp", 2 * amplitude * 1e3), ("worst_thd_80mvpp_pct", worst)]
+
+
+def spectrum_of(place):
+    plot = raw.read_plot(place / "spectrum.raw", "transient")
+    time, output = plot["time"].real, plot["v(out)"].real
+    start = time[-1] - SAMPLES * SAMPLE_STEP
+    if start < time[0] - 1e-12:
+        raise ValueError("the transient is shorter than the record")
+    samples = np.interp(start + SAMPLE_STEP * np.arange(SAMPLES), time, output)
+    bins = np.abs(np.fft.rfft(samples - samples.mean())) / (SAMPLES / 2)
+    frequency = np.arange(bins.size) / (SAMPLES * SAMPLE_STEP)
+    if np.argmax(bins) != PERIODS:
+        raise ValueError(f"the largest bin is {np.argmax(bins)}, not the tone's {PERIODS}")
+    return frequency, bins
+
+
+def spectrum_figures(frequency, bins):
+    relative = 20 * np.log10(np.maximum(bins / bins[PERIODS], 1e-15))
+    harmonics = [PERIODS * order for order in range(2, 10) if PERIODS * order < bins.size]
+    thd = 100 * math.sqrt(sum(bins[index] ** 2 for index in harmonics)) / bins[PERIODS]
+    spurs = np.delete(relative, [0, PERIODS])
+    return relative, thd, -float(np.max(spurs))
+
+
+def spectrum(folder, header, netlist, level, log):
+    cards = model.fit_filter(folder, header, netlist, level, log=log)
+    amplitude, _ = model.limit_amplitude(folder, header, netlist, cards, log)
+    figures = []
+    for label, value in (("80mvpp", model.THD_AMPLITUDE), ("limit", amplitude)):
+        text = model.model_deck("model_spectrum", header, netlist, cards, amplitude=value)
+        place, _ = run(f"spectrum_{label}", text, folder, osdi=True)
+        frequency, bins = spectrum_of(place)
+        relative, thd, sfdr = spectrum_figures(frequency, bins)
+        write_rows(folder / f"spectrum_{label}.csv",
+                   [{"frequency_hz": f"{f:.6g}", "dbc": f"{d:.2f}"} for f, d in zip(frequency, relative)])
+        figures += [(f"thd_{label}_pct", thd), (f"sfdr_{label}_db", sfdr)]
+    figures.append(("limit_input_mvpp", 2 * amplitude * 1e3))
+    return figures
+
+
+def trim_curve(folder, header, netlist, level, log):
+    model_edges = {}
+    for code in range(trim.CODES):
+        cards = model.fit_filter(folder / f"code_{code}", header, netlist, level, code=code, log=log)
+        model_edges[code] = model.model_edge(folder / f"code_{code}", header, netlist, cards, code=code)["edge_khz"]
+        print(f"code {code}: model edge {model_edges[code]:.2f} kHz", file=log)
+
+    transistor_edges = {}
+
+    def edge(code):
+        place, _ = trim.simulate("ac", code, folder, header, netlist)
+        transistor_edges[code] = dict(post.ac(place))["edge_khz"]
+        return transistor_edges[code] * 1e3
+
+    transistor_code, _ = trim.nearest_code(edge)
+    model_code = min(model_edges, key=lambda code: abs(model_edges[code] * 1e3 - trim.TARGET_HZ))
+    write_rows(folder / "trim_curve.csv", [
+        {"code": code, "model_edge_khz": f"{model_edges[code]:.4g}",
+         "transistor_edge_khz": f"{transistor_edges[code]:.4g}" if code in transistor_edges else ""}
+        for code in model_edges])
+    errors = [abs(model_edges[code] / transistor_edges[code] - 1) * 100 for code in transistor_edges]
+    return [("model_code", model_code), ("transistor_code", transistor_code),
+            ("worst_error_pct", max(errors)), ("codes_compared", len(errors)),
+            ("code0_khz", model_edges[0]), ("code31_khz", model_edges[trim.CODES - 1])]
+
+
+RECORDS = {"linearity": linearity, "spectrum": spectrum, "trim": trim_curve}
+
+
+def main(arguments):
+    if len(arguments) != 1 or arguments[0] not in RECORDS:
+        print(f"usage: python3 -m aaf.records {{{','.join(RECORDS)}}}", file=sys.stderr)
+        return 2
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+        level = float(os.environ["SIGNOFF_VCM"])
+    except KeyError as missing:
+        print(f"aaf.records: {missing.args[0]} is not set", file=sys.stderr)
+        return 2
+
+    try:
+        with open(folder / "record.log", "w") as log:
+            print(f"figures from the model, fitted at this corner on {model.netlist_kind(netlist)}; "
+                  "transistor_* figures from the same netlist", file=log)
+            figures = RECORDS[arguments[0]](folder, header, netlist, level, log)
+    except (RuntimeError, ValueError, OSError, raw.RawError) as error:
+        print(f"aaf.records: {error}", file=sys.stderr)
+        return 1
+    print((folder / "record.log").read_text(), end="")
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
