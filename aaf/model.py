@@ -100,6 +100,11 @@ def fit_common(common, high, low, level, n, gm):
         raise ValueError("the tails do not leave saturation inside the common-mode sweep")
     guess = (common[falling][np.argmin(np.abs(ratio[falling] - 0.5))], 0.05)
     (vcm_low, edge), _ = optimize.curve_fit(tails, common[falling], ratio[falling], p0=guess)
+
+    # Tails that stay saturated fit as well with a half point anywhere below the sweep.
+    if vcm_low < common[falling].min():
+        raise ValueError(f"the tails do not leave saturation inside the common-mode sweep "
+                         f"(half at {vcm_low:.3f} V)")
     kcm = local - (1 - saturated(level, vcm_low, edge)) / edge
     return kcm, vcm_low, abs(edge)
 
