@@ -207,6 +207,12 @@ def test_model_held_current(integrator_folder):
     np.testing.assert_allclose(current, pairs(difference) + CARD["i0"], rtol=1e-3, atol=1e-11)
 
 
+def test_model_second_input(integrator_folder):
+    plot = raw.read_plot(integrator_folder / "integrator_difference.raw", "dc")
+    expected = pairs(plot["v(v-sweep)"].real, n=1) + CARD["i0"]
+    np.testing.assert_allclose(plot["i(vsecond)"].real, expected, rtol=1e-3, atol=1e-11)
+
+
 def test_model_tails(integrator_folder):
     common, high = model.dc_sweep(integrator_folder, "integrator_common_high.raw")
     expected = CARD["n"] * CARD["itail"] * tails(common) * np.tanh(CARD["gm"] * 5e-3 / CARD["itail"])

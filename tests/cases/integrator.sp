@@ -12,6 +12,10 @@ nheld inp inn tied tied held integrator
 vtied tied 0 0.95
 vhold held 0 0.95
 
+* held, driven on the second input, of weight 1, with the first tied
+nsecond tied tied inp inn second integrator
+vsecond second 0 0.95
+
 * opened, loaded only by its own c
 vinput input 0 dc 0.95 ac 1
 vreference reference 0 0.95
@@ -22,7 +26,7 @@ set num_threads=1
 
 * input difference
 dc vdifference -0.3 0.3 2m
-write integrator_difference.raw i(vhold)
+write integrator_difference.raw i(vhold) i(vsecond)
 
 * output level
 dc vhold 0.2 1.8 5m
@@ -36,6 +40,7 @@ alter vdifference dc = -5m
 dc vcommon 0.3 1.5 10m
 write integrator_common_low.raw i(vhold)
 
+* opened response
 alter vdifference dc = 0
 ac dec 100 1k 1g
 write integrator_ac.raw v(opened) v(input)
