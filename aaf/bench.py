@@ -14,8 +14,11 @@ FAILED = re.compile(r"^\s*error|no such command|unknown model type|unable to fin
                     r"|interrupted due to error|timestep too small", re.IGNORECASE)
 
 
-def deck(bench, header, netlist, code=None, includes=(), title=None):
-    """A bench's own deck with the corner's models and cells, at a trim code if one is given."""
+def deck(bench, header, netlist, code=None, includes=(), title=None, parameters=None):
+    """A bench's own deck with the corner's models and cells, its trim code and parameters altered."""
+    altered = dict(parameters or {})
+    if code is not None:
+        altered = {"code": code, **altered}
     lines = (BENCHES / f"{bench}.sp").read_text().splitlines()
     text = [title or lines[0], f".include {header}", f".include {netlist}"]
     text += [f".include {include}" for include in includes]
@@ -23,8 +26,10 @@ def deck(bench, header, netlist, code=None, includes=(), title=None):
         if line.startswith(".include "):
             line = f".include {BENCHES / line.split()[1]}"
         text.append(line)
-        if line.strip() == ".control" and code is not None:
-            text += [f"alterparam code = {code}", "reset"]
+        if line.strip() == ".control" and altered:
+            text += [f"alterparam {name} = {value:.9g}" if isinstance(value, float)
+                     else f"alterparam {name} = {value}" for name, value in altered.items()]
+            text.append("reset")
     return "\n".join(text) + "\n"
 
 

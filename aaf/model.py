@@ -18,6 +18,7 @@ INTEGRATORS = {
 }
 
 STEP = 5e-3
+SHIFTS = [-0.2, -0.1, 0.0, 0.1, 0.2]
 CORE = 0.15
 SMALL = 10e-3
 THD_AMPLITUDE = 40e-3
@@ -33,6 +34,8 @@ class Fit:
     vcm_low: float
     edge_cm: float
     c: float
+    kc: float
+    kc2: float
     pole: float
     level: float
     i0: float
@@ -175,14 +178,25 @@ def fit_integrator(number, folder, header, netlist, level, code, log):
     levels, current = dc_sweep(held, f"held{number}_level.raw")
     static = fit_level(levels, current, level, tail)
 
-    folder_ac, _ = run(opened, deck(opened, header, netlist, code=code), folder)
-    plot = raw.read_plot(folder_ac / f"{opened}.raw", "ac")
-    gain = plot[output] / plot[driven]
-    capacitance, pole, residual = fit_ac(plot["frequency"].real, gain, n, gm, static["gout"])
+    capacitances = []
+    for shift in SHIFTS:
+        parameters = {"target": level + shift}
+        folder_ac, _ = run(f"{opened}_{shift * 1e3:+.0f}m",
+                           deck(opened, header, netlist, code=code, parameters=parameters), folder)
+        plot = raw.read_plot(folder_ac / f"{opened}.raw", "ac")
+        gain = plot[output] / plot[driven]
+        conductance = -slope(levels, current, level + shift, 2 * STEP)
+        fitted = fit_ac(plot["frequency"].real, gain, n, gm, conductance)
+        capacitances.append(fitted[0])
+        if shift == 0:
+            capacitance, pole, residual = fitted
+    kc2, kc, _ = np.polyfit(SHIFTS, np.array(capacitances) / capacitance - 1, 2)
 
-    fit = Fit(n=n, gm=gm, itail=tail, kcm=kcm, vcm_low=vcm_low, edge_cm=edge_cm, c=capacitance, pole=pole, level=level, **static)
+    fit = Fit(n=n, gm=gm, itail=tail, kcm=kcm, vcm_low=vcm_low, edge_cm=edge_cm, c=capacitance,
+              kc=kc, kc2=kc2, pole=pole, level=level, **static)
     print(f"integrator {number}: gm {gm * 1e6:.3f} uS a pair, tail {tail * 1e6:.3f} uA, "
-          f"kcm {kcm:.4f}/V, tails half at {vcm_low:.3f} V, C {capacitance * 1e12:.3f} pF, pole {pole / 1e6:.2f} MHz, "
+          f"kcm {kcm:.4f}/V, tails half at {vcm_low:.3f} V, C {capacitance * 1e12:.3f} pF "
+          f"({kc * 100:+.2f}%/V, {kc2 * 100:+.2f}%/V2), pole {pole / 1e6:.2f} MHz, "
           f"gout {static['gout'] * 1e9:.1f} nS, range {static['vlow']:.3f} to "
           f"{static['vhigh']:.3f} V; ac misfit {residual:.4f}", file=log)
     return fit
@@ -197,11 +211,8 @@ def fit_filter(folder, header, netlist, level, code=None, log=sys.stdout):
 
 
 def model_deck(bench, header, netlist, cards, code=None, **parameters):
-    text = deck(bench, header, netlist, code=code, includes=[cards])
-    if parameters:
-        lines = "".join(f"alterparam {name} = {value:.9g}\n" for name, value in parameters.items())
-        text = text.replace(".control\n", f".control\n{lines}reset\n", 1)
-    return text
+    return deck(bench, header, netlist, code=code, includes=[cards],
+                parameters={name: float(value) for name, value in parameters.items()})
 
 
 def model_edge(folder, header, netlist, cards, code=None, name="model_ac"):

@@ -23,8 +23,10 @@ xtailb tail nbias 0 0 sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps
 xtailc tail nbias 0 0 sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xtaild tail nbias 0 0 sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* servo on the DC of v1, its pole at 0.16 mHz
-eservo error 0 common v2 100
+* servo on the DC of v1, its pole at 0.16 mHz, holding v2 at target
+.param target = {vcm}
+vtarget target 0 {target}
+eservo error 0 target v2 100
 rservo error slow 1g
 cservo slow 0 1
 eshift shifted common slow 0 1

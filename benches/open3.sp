@@ -31,8 +31,10 @@ xtail3b tail3 nbias 0 0 sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 
 xtail3c tail3 nbias 0 0 sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xtail3d tail3 nbias 0 0 sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* servo on the DC of v2, its pole at 0.16 mHz
-eservo error 0 common v3 100
+* servo on the DC of v2, its pole at 0.16 mHz, holding v3 at target
+.param target = {vcm}
+vtarget target 0 {target}
+eservo error 0 target v3 100
 rservo error slow 1g
 cservo slow 0 1
 eshift shifted common slow 0 1

@@ -15,6 +15,8 @@ module aaf_integrator(inp1, inn1, inp2, inn2, out);
     parameter real vcm_low = 0.5;
     parameter real edge_cm = 50m from (0:inf);
     parameter real c = 15p from (0:inf);
+    parameter real kc = 0;
+    parameter real kc2 = 0;
     parameter real pole = 10M from (0:inf);
     parameter real level = 1;
     parameter real i0 = 0;
@@ -60,7 +62,7 @@ module aaf_integrator(inp1, inn1, inp2, inn2, out);
         I(out) <+ itail * limexp((V(out) - vhigh) / edge_high);
         I(out) <+ -itail * limexp((vlow - V(out)) / edge_low);
 
-        // integrating capacitance
-        I(out) <+ c * ddt(V(out));
+        // integrating capacitance, which follows the output level
+        I(out) <+ ddt(c * (swing + kc * pow(swing, 2) / 2 + kc2 * pow(swing, 3) / 3));
     end
 endmodule

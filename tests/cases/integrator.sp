@@ -1,6 +1,6 @@
 aaf_integrator held and opened, with made-up parameters
 .model integrator aaf_integrator n=2 gm=12u itail=2.5u kcm=0.12 vcm_low=0.42 edge_cm=35m
-+ c=10p pole=8meg level=0.95 i0=40n gout=250n gcurve=60n
++ c=10p kc=-0.04 kc2=0.15 pole=8meg level=0.95 i0=40n gout=250n gcurve=60n
 + vlow=0.38 edge_low=30m vhigh=1.6 edge_high=40m
 
 * held, the difference split evenly about the common mode so that the tails stay at itail
