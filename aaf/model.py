@@ -298,6 +298,8 @@ def measure(folder, header, netlist, level, log):
     reference_distortion = dict(post.thd(place))["thd_pct"]
 
     amplitude, output = limit_amplitude(folder, header, netlist, cards, log)
+    place, _ = run("thd_at_limit", deck("thd", header, netlist, parameters={"amplitude": amplitude}), folder)
+    distortion_at_limit = dict(post.thd(place))["thd_pct"]
     _, noise = transistor("noise", folder, header, netlist)
     if "vn_uv" not in noise:
         raise RuntimeError("the noise bench printed no vn_uv")
@@ -311,6 +313,7 @@ def measure(folder, header, netlist, level, log):
         ("transistor_thd_pct", reference_distortion),
         ("thd_ratio", distortion / reference_distortion),
         ("limit_amplitude_mv", amplitude * 1e3),
+        ("transistor_thd_at_limit_pct", distortion_at_limit),
         ("noise_uv", noise["vn_uv"]),
         ("dr_db", dynamic_range),
     ]

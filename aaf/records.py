@@ -10,7 +10,7 @@ from aaf import model, post, raw, trim
 from aaf.bench import deck, run
 
 AMPLITUDES_MV = [5, 10, 20, 40, 60, 80, 100, 120, 160, 200, 240, 280, 320, 400, 480]
-TRANSISTOR_AMPLITUDES_MV = [40, 80, 160, 320]
+TRANSISTOR_AMPLITUDES_MV = [10, 40, 80, 160, 240, 320]
 FREQUENCIES_KHZ = [10, 20, 50, 100, 150, 200, 250]
 SAMPLES = 16384
 SAMPLE_STEP = 50e-9
@@ -25,8 +25,7 @@ def write_rows(path, rows):
 
 
 def transistor_thd(folder, header, netlist, amplitude):
-    text = deck("thd", header, netlist)
-    text = text.replace(".control\n", f".control\nalterparam amplitude = {amplitude:.9g}\nreset\n", 1)
+    text = deck("thd", header, netlist, parameters={"amplitude": amplitude})
     place, _ = run(f"thd_{amplitude * 1e3:.0f}m", text, folder)
     return model.tone_figures(place, 50e3)
 
