@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SETUP := build/setup.done
 
-.PHONY: all check test signoff bias plots supply-plots layout model crossings clean
+.PHONY: all check test signoff bias plots supply-plots records layout model crossings clean
 
 all: $(SETUP) layout model
 	$(SIGNOFF) sim signoff/aaf.toml ac --corner tt
@@ -24,16 +24,28 @@ signoff: $(SETUP) layout model
 bias: $(SETUP) layout model
 	$(SIGNOFF) sim signoff/aaf.toml bias --corner tt
 
+# each signoff sim empties its folder, so one command runs all three corners
 plots: $(SETUP) layout model
-	$(SIGNOFF) sim signoff/aaf.toml ac --corner tt --samples 0
-	PYTHONPATH=. $(PYTHON) doc/plots.py build/signoff/aaf.sim.ac/spec/ac/tt/ac.raw doc/response.png
+	$(SIGNOFF) sim signoff/aaf.toml ac --corner tt,slow,fast --samples 0 -j 3
+	rm -rf build/plots && mkdir -p build/plots
+	for corner in tt:27 slow:-40 fast:85; do \
+		$(SIGNOFF) sim signoff/aaf.toml trim --corner $${corner%%:*} --samples 0 --at temp=$${corner#*:} | grep -v '^row ' && \
+		cp -r build/signoff/aaf.sim.trim/spec/trim/$${corner%%:*}_temp_* build/plots/trim_$${corner%%:*} || exit 1; \
+	done
+	PYTHONPATH=. $(PYTHON) doc/plots.py doc/response.png
 	$(PYTHON_EXE) doc/layout_png.py
 
-# each signoff sim empties its folder, so one command runs all three corners
 supply-plots: $(SETUP) layout model
 	$(SIGNOFF) sim signoff/aaf.toml psrr --corner tt,slow,fast --samples 0 -j 3
 	$(SIGNOFF) sim signoff/aaf.toml settle --corner tt,slow,fast --samples 0 -j 3
 	PYTHONPATH=. $(PYTHON) doc/supply_plots.py
+
+# the model's records, too long for CI
+records: $(SETUP) layout model
+	$(SIGNOFF) sim benches/records.toml linearity --corner tt,slow,fast --samples 0 -j 3
+	$(SIGNOFF) sim benches/records.toml spectrum --corner tt,slow,fast --samples 0 -j 3
+	$(SIGNOFF) sim benches/records.toml trim_curve --corner tt,slow,fast --samples 0 -j 3
+	PYTHONPATH=. $(PYTHON) doc/records.py doc
 
 # each block's shortest bench at the crossings of the specification's ranges, outside CI
 CROSSINGS := ss_high_hot ff_high_hot ss_low_cold ff_low_cold ff_low_hot_low_supply

@@ -150,6 +150,7 @@ def main(arguments):
         print(f"aaf.records: {error}", file=sys.stderr)
         return 1
     print((folder / "record.log").read_text(), end="")
+    write_rows(folder / "figures.csv", [{"name": name, "value": f"{value:.6g}"} for name, value in figures])
     for name, value in figures:
         print(f"{name} = {value:.6g}")
     return 0

@@ -6,14 +6,14 @@ the specification and the plan. Each finding below was shown with a failing
 case, and the plan was fixed before the circuits were drawn up. Rows R1 to R8
 come from that review. Rows S1 and S2 come from a second reading of the plan,
 made without simulation, and were checked here against the circuit. Rows D1
-to D5 come from a review of the revised plan against the first cut's
+to D6 come from a review of the revised plan against the first cut's
 netlists and figures.
 
 Figures marked *run* come from ``signoff run signoff/aaf.toml`` or
 ``signoff run signoff/aaf_int1.toml``, or from ``signoff sim
 signoff/aaf.toml BENCH --corner C``, with integrator 1 as its extracted
 layout, the other cells as schematics and trim code 16, unless the row says
-schematic. Nothing in this table comes from the model yet.
+schematic. Figures from the model say so.
 
 .. list-table::
    :header-rows: 1
@@ -71,9 +71,10 @@ schematic. Nothing in this table comes from the model yet.
      - Exists in part. Run: excess phase -0.37, -0.16 and -0.63 degrees at
        tt, slow and fast, a spread of 0.47 degrees against the 0.25 that
        the plan aims at, so that aim is not met. The edge sits 5.9% above
-       187.5 kHz at slow and 5.7% below 312.5 kHz at fast. The comparison
-       with 1.5963 g / (2 pi C1) from block fits waits on the model bench
-       (pending row ``model``).
+       187.5 kHz at slow and 5.7% below 312.5 kHz at fast. The model bench,
+       which fits each integrator's gm, capacitance and pole at the
+       corner, puts the edge within 1.10% of the transistors at every
+       corner (row model_agreement).
    * - R5
      - Threshold mismatch between M1 and M2 moves every gm together, about
        2.6% sigma of the edge with small devices, and no CI run sees it.
@@ -189,9 +190,34 @@ schematic. Nothing in this table comes from the model yet.
      - major
      - The tanh is fitted from a DC sweep with the output held by a
        source, the model has an output-range limit, and a project row holds
-       its THD within a factor of 1.5 of the transistor thd bench.
-     - Not built: this comes with the model (pending rows ``model`` and
-       ``aaf:spec:model_agreement``).
+       its THD within a factor of 1.5 of the transistor thd bench. The tanh
+       with a static output current still gave too little THD
+       (doc/failures.rst, "Model THD short of the transistors'"), so the
+       model's capacitance also follows the output level, fitted from the
+       opened benches at five levels.
+     - Exists. Model bench (``signoff sim signoff/aaf.toml model --corner
+       tt,slow,fast``), run: THD at 80 mVpp on the model over the
+       transistors' 0.96, 0.95 and 0.95 (project row model_thd), edge
+       within 1.10% of the transistors (row model_agreement). At the
+       model's 1%-THD amplitude the transistors give THD_AT_LIMIT, so the
+       dynamic range that the model gives is optimistic by DR_GAP
+       (doc/datasheet.rst).
+   * - D6
+     - The output's settling into the converter's switched 2 pF was put at
+       -0.2 mV at tt and -0.8 mV at slow after 250 ns. The settle bench,
+       with the capacitor reset to 0 V and a transmission gate, gives
+       +7.95, +14.23 and +2.64 mV at tt, slow and fast after 250 ns, and
+       -2.17, -3.13 and -1.46 mV after 1 us. The follower's gate
+       capacitance (2.0 pF at tt) lies between v3 and out, so the charge
+       that the empty capacitor takes from out kicks v3 down by 244 mV, and
+       the ladder recovers at its own poles.
+     - major
+     - None yet. The datasheet gives the error against acquisition time.
+       A remedy (a follower whose gate does not carry out's step back to
+       v3, or a precharged sampling capacitor) changes the architecture and
+       needs its own review.
+     - Open. ``make supply-plots`` (settle bench at tt, slow and fast),
+       run on 2026-12-24.
 
 The reviewers also found sound, and nothing here has contradicted: the
 signal-flow graph and its unity DC gain, the absence of a right-half-plane

@@ -169,3 +169,43 @@ plates' 45 and 66 fF), which took the edge at tt to 229.5 kHz. The resistor
 at code 16 is now 123.5 kOhm, which puts it at 238.2 kHz (240.7 kHz with
 integrator 1 as its schematic). All figures are from the ac bench through
 signoff sim.
+
+Model THD short of the transistors'
+-----------------------------------
+
+The first model gave each pair a tanh of its input difference and the output
+a static current with conductance and curvature about its level, all fitted
+from the held benches. Its THD at 80 mVpp and 50 kHz was 0.72, 0.80 and 0.60
+times the transistors' at tt, slow and fast (model bench), under the factor
+of 1.5 either way that the project's row model_thd allows at fast. Tails that
+follow the pairs' common mode and fall off where they leave saturation
+changed the small-signal THD hardly at all. The static currents of model and
+transistors agreed along the node voltages of a transistor thd run,
+so the missing distortion was dynamic: the capacitance at each integrator's
+output changes with its level (drain junctions, the gates of the pairs that
+it drives, the extracted parasitics around C1). The model's capacitance now
+follows the output level by a linear and a quadratic term, fitted from the
+opened ac benches at five output levels 100 mV apart (integrator 1: -4.45%
+and +16% a volt squared at tt). The ratio is now 0.96, 0.95 and 0.95.
+
+Output range outside a fixed sweep
+----------------------------------
+
+The held benches first swept the held output from 0.2 to 1.8 V. At the fast
+corner (1.98 V) the upper edge of the output range lay above 1.8 V, and the
+fit refused the sweep because the edge was not inside it. The sweep now runs
+to the supply at every corner.
+
+Settling into the switched sampling capacitor
+---------------------------------------------
+
+Into the converter's 2 pF capacitor, reset to 0 V and switched onto out, the
+error after 250 ns is +7.95, +14.23 and +2.64 mV at tt, slow and fast, and
+-2.17, -3.13 and -1.46 mV after 1 us (settle bench, ``make supply-plots``),
+against the -0.2 mV that the design review expected at tt. The charge that
+the empty capacitor takes pulls out down to 0.19 V at tt, and the follower's
+gate capacitance of 2.0 pF, which lies between v3 and out because the
+follower's source and p-well are both on out, kicks v3 down by 244 mV. The
+ladder then recovers at its own poles. No fix is in the design yet. The
+datasheet gives the error against acquisition time, and row D6 of the design
+review holds the finding.

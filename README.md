@@ -26,9 +26,13 @@ Integrator 1 is drawn by layout/aaf_int1.tcl, a Magic script that places the kit
 
 ![integrator 1](doc/int1_layout.png)
 
+The Verilog-A integrator model (model/aaf_integrator.va, compiled by OpenVAF with `make model`) carries the records that are too long for CI. Each of its two pairs gives n itail tanh(gm vd / itail), with n = 2 for integrator 1's input pair, and each tail follows the pairs' common mode and falls off where it leaves saturation. The output has a static current with conductance and curvature about its level, a range limit where the mirror and tail leave saturation, a parasitic pole, and an integrating capacitance that follows the output level. The model bench (`python3 -m aaf.model`, bench model in signoff/aaf.toml) fits every parameter at the corner from the transistors of the same netlist: gm and tail from a DC sweep of the input difference with the output held by a source (held1 to held3), the tails from a sweep of the common mode, the output current and range from a sweep of the held output's level, and capacitance and pole from the opened ac response (the excess bench for integrator 1, open2 and open3) at five output levels. It then runs the model filter (benches/model_filter.spice: the three model integrators with the real bias, follower, 10 kOhm source and 2 pF load) and the transistor ac, thd and noise benches, and prints the edge on both, the THD at 80 mVpp on both, the model's 1%-THD amplitude, the transistors' THD at that amplitude, and the dynamic range. Every figure it prints names the model and the netlist of its fit. `make records` runs the long records on the model at the three corners (THD against amplitude and frequency, a spectrum of 2^14 points, the edge at every trim code against the trim search's transistor runs) and writes doc/records.rst and its plots.
+
+doc/datasheet.rst is the IP's datasheet: ports, operating conditions, electrical characteristics over the corners, trim, start-up, supply rejection, settling into the converter's switched sampling capacitor, and typical curves.
+
 ## Results
 
-From `signoff run signoff/aaf.toml` and `signoff run signoff/aaf_int1.toml` on 2026-12-24, with integrator 1 as its extracted layout (capacitance only) and the other cells as schematics with estimated wire loads, trim code 16 and VCM 1.0 V. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, resistors and capacitors high) and fast (ff, 1.98 V, 85 C, resistors and capacitors low). aaf_int1 ends SIGNOFF PASS (no DRC error, LVS match, excess phase met). aaf ends SIGNOFF OPEN: every row that was measured is met, and model_agreement waits on the model, which is not built.
+From `signoff run signoff/aaf.toml` and `signoff run signoff/aaf_int1.toml` on 2026-12-24, with integrator 1 as its extracted layout (capacitance only) and the other cells as schematics with estimated wire loads, trim code 16 and VCM 1.0 V. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, resistors and capacitors high) and fast (ff, 1.98 V, 85 C, resistors and capacitors low). aaf_int1 ends SIGNOFF PASS (no DRC error, LVS match, excess phase met). aaf ends AAF_VERDICT. The model rows come from the model bench, whose fit takes integrator 1 extracted and the other integrators as schematics.
 
 | row | limit | tt | slow | fast |
 |---|---|---|---|---|
@@ -45,8 +49,8 @@ From `signoff run signoff/aaf.toml` and `signoff run signoff/aaf_int1.toml` on 2
 | Miller loop phase margins (degrees) | at least 60 | 148, 142, 95 | 148, 147, 95 | 149, 138, 96 |
 | 20 kHz gain after a 10 us supply ramp (dB) | -0.5 to 0.5 | -0.30 | -0.33 | -0.27 |
 | output noise, 10 Hz to 250 kHz (uV, stretch) | at most 150 | 66.8 | | |
-| model's edge against the transistors (%) | at most 3 | not built | | |
-| dynamic range (dB, stretch) | at least 50 | not built | | |
+| model's edge against the transistors (%) | at most 3 | 1.09 | 0.94 | 1.10 |
+| dynamic range, model (dB, stretch) | at least 50 | 70.2 | 67.7 | 70.0 |
 
 The project's own rows, from the same run:
 
@@ -62,16 +66,9 @@ The project's own rows, from the same run:
 | THD, 134 mVpp at 50 kHz (%) | at most 1 | 0.14 | 0.21 | 0.11 |
 | edge at the trimmed code against 250 kHz, -40 and 85 C (%) | at most 3 | 0.69, 0.02 | 0.69, 0.43 | 0.21, 0.33 |
 | tail headroom at the trimmed code, -40 and 85 C (mV) | at least 50 | 263, 203 | 218, 130 | 305, 266 |
+| model's THD over the transistors', 80 mVpp at 50 kHz | 0.667 to 1.5 | 0.96 | 0.95 | 0.95 |
 
-The edge's sigma at tt comes from `signoff sim signoff/aaf.toml ac --corner tt --samples 30` (234.0 to 243.5 kHz), and at slow and fast from the edge_mismatch samples of the run. The trim bench picked these codes, with the supply current from the iq bench at each:
-
-| corner | code at -40 C | supply current (uA) | code at 85 C | supply current (uA) |
-|---|---|---|---|---|
-| tt | 16 | 17.7 | 20 | 30.6 |
-| slow | 25 | 22.5 | 28 | 40.9 |
-| fast | 2 | 13.8 | 8 | 23.2 |
-
-Raising gm by trim raises the current about as gm squared, so a part trimmed at the slow corner and 85 C draws 40.9 uA. The specification's 30 uA holds at the typical corner and 27 C, where the filter draws 22.1 uA at code 16 and 24.1 uA at the code that the trim bench picks there (code 18).
+The edge's sigma at tt comes from `signoff sim signoff/aaf.toml ac --corner tt --samples 30` (234.0 to 243.5 kHz), and at slow and fast from the edge_mismatch samples of the run. The datasheet lists the codes that the trim bench picks and the supply current at each. The dynamic range is the model's 1%-THD amplitude of a 50 kHz tone over the transistors' noise; at that amplitude the transistors give LIMIT_THD_TEXT, so the model overstates the range there (datasheet, Linearity and noise).
 
 The layout moved these rows. The schematic figures come from `signoff sim signoff/aaf.toml BENCH --corner C --schematic`, the extracted ones from the run above.
 
@@ -85,33 +82,9 @@ The layout moved these rows. The schematic figures come from `signoff sim signof
 
 Most of the edge's fall comes from 331 fF that Magic extracts between v1 and cx around the five MIM units, 4.5% of C1. Integrators 2 and 3 carry the same share as an estimated load in ip/aaf_wires.spice, so that they do not move the edge again once drawn. The resistor at code 16 was set from the edge at tt with those loads and integrator 1 extracted.
 
-At the crossings of the specification's ranges (doc/crossings.rst, `make crossings`), the edge at code 16 leaves the window where the passives' process spread and their temperature coefficient add: 180.8 and 182.9 kHz with high passives at 85 C, 322.7 and 328.1 kHz with low passives at -40 C. This is out of reach before trim, because the passives' process spread alone (1.68) exceeds the window (1.667). The trim bench brings each crossing within 1.1% of 250 kHz. doc/response.png shows the response at tt from `make plots` (ac bench, extracted integrator 1).
+At the crossings of the specification's ranges (doc/crossings.rst, `make crossings`), the edge at code 16 leaves the window where the passives' process spread and their temperature coefficient add. This is out of reach before trim, because the passives' process spread alone (1.68) exceeds the window (1.667), and the trim brings each crossing back (datasheet, Trim).
 
-![response at tt](doc/response.png)
-
-### Supply rejection and settling
-
-Two benches have no limit and feed the datasheet's curves: psrr, the gain from vdd to out with the input held at VCM through its 10 kOhm, and settle, the output settling into the SAR's 2 pF sampling capacitor. In settle the fixed load of filter.spice becomes that capacitor, reset to 0 V by an nfet (W 1, L 0.15) and connected to out 10 ns after the reset opens by a transmission gate (nfet W 2, pfet W 4, L 0.15), all with 2 ns edges. Acquisition time counts from the middle of the gate's edge, and the error is the capacitor's voltage less the output's mean over the microsecond before the switch closes. The figures come from `make supply-plots` on 2026-12-24, with integrator 1 extracted as in the rows above.
-
-| figure | tt | slow | fast |
-|---|---|---|---|
-| gain from vdd to out at 1 kHz (dB) | -31.4 | -30.7 | -31.9 |
-| gain from vdd to out at 100 kHz (dB) | -1.99 | -0.60 | -3.61 |
-| gain from vdd to out at 1 MHz (dB) | -0.19 | -0.28 | -0.16 |
-| peak gain from vdd to out (dB) | 5.08 | 5.04 | 5.11 |
-| frequency of the peak (kHz) | 244.7 | 204.3 | 302.0 |
-| sampling capacitor's error after 100 ns (mV) | 30.6 | 28.3 | 34.3 |
-| sampling capacitor's error after 250 ns (mV) | 7.95 | 14.23 | 2.64 |
-| sampling capacitor's error after 500 ns (mV) | -3.10 | -4.55 | -1.96 |
-| sampling capacitor's error after 1000 ns (mV) | -2.17 | -3.13 | -1.46 |
-
-Every integrator's capacitor has its bottom plate on x, which the diode-connected PMOS holds one source-gate voltage below vdd, so the ladder takes vdd as its reference and out follows vdd by 1 - H, where H is the filter's response from in. The rejection at low frequency is set by the shortfall of the DC gain (1 - H is -30 dB at DC), vdd passes at 0 dB above the edge, and near the edge the two add to the peak, as 1 - H of an ideal 0.5 dB Chebyshev peaks at +5.14 dB at 1.035 times its edge. In copies of the psrr run with each integrator's supply pin moved in turn to a quiet source, x3 alone carries vdd above the edge (C3 sits on v3), the three x nodes share the peak, and the rest of the filter stays below -31 dB up to 1 MHz.
-
-Closing the switch shares the output's charge with the empty capacitor, and out falls to 0.19 V at tt. The follower's gate capacitance, 2.0 pF at tt, lies almost wholly between v3 and out, because its source and p-well are both on out, so v3 falls 244 mV with it. The capacitor overshoots within the first 100 ns, and the ladder then settles from the kick at its own poles, more slowly than a microsecond, so the error is still negative at 1 us.
-
-![gain from vdd to out](doc/psrr.png)
-
-![settling into the sampling capacitor](doc/settle.png)
+![response at the trimmed code and at code 16](doc/response.png)
 
 ## Ports
 
@@ -127,12 +100,12 @@ A trim code is chosen by measuring the edge (or the response at one frequency ne
 
 ## Use
 
-The project needs ngspice 45, Magic and Netgen, KLayout with its Python module (`$PYTHON_EXE`) for the layout picture, the SKY130 kit (sky130A) under `PDK_ROOT`, GNU make, Python 3.11 with pip, and `signoff`, the sign-off command installed on these machines, which judges every row against the locked limits. Only a SIGNOFF PASS is signed off. A fresh machine needs two commands from the repository root:
+The project needs ngspice 45, OpenVAF (for the model), Magic and Netgen, KLayout with its Python module (`$PYTHON_EXE`) for the layout picture, the SKY130 kit (sky130A) under `PDK_ROOT`, GNU make, Python 3.11 with pip, and `signoff`, the sign-off command installed on these machines, which judges every row against the locked limits. Only a SIGNOFF PASS is signed off. A fresh machine needs two commands from the repository root:
 
     make          # the main job: integrator 1's layout, then the whole filter at tt, ac and transient benches
     make check    # the tests: pytest on the measurement package, then signoff run on every configuration
 
-Both first install the Python packages in requirements.txt. CI runs `.ci/run`, which prints signoff/pending and then runs `make check`. `make layout` builds build/layout/aaf_int1.gds, `make bias` prints the bias figures (unit gm, currents, tail headroom) at tt, `make crossings` runs each block's shortest bench at the crossings into build/crossings.log (about 4 minutes), `make plots` redraws doc/response.png and doc/int1_layout.png, and `make supply-plots` runs the psrr and settle benches at the three corners and redraws doc/psrr.png and doc/settle.png (about a minute).
+Both first install the Python packages in requirements.txt. CI runs `.ci/run`, which prints signoff/pending and then runs `make check`. `make layout` builds build/layout/aaf_int1.gds, `make bias` prints the bias figures (unit gm, currents, tail headroom) at tt, `make crossings` runs each block's shortest bench at the crossings into build/crossings.log (about 4 minutes), `make plots` runs the ac bench at the three corners and the trim bench at each corner's own temperature and redraws doc/response.png and doc/int1_layout.png (about 3 minutes), `make supply-plots` runs the psrr and settle benches at the three corners and redraws doc/psrr.png and doc/settle.png (about a minute), and `make records` runs the model's long records and rewrites doc/records.rst, doc/linearity.png, doc/spectrum.png and doc/trim.png (about RECORDS_MINUTES minutes).
 
 ## Files
 
@@ -140,12 +113,13 @@ Both first install the Python packages in requirements.txt. CI runs `.ci/run`, w
 |---|---|
 | ip/ | one SPICE cell a file: aaf_bias (typed out by aaf_bias.py, which holds its sizes), aaf_int1, aaf_int2, aaf_int3 and aaf_sf, and the compositions aaf_top and aaf_wires (the estimated wire loads) |
 | layout/ | aaf_int1.tcl, the Magic script that draws integrator 1 |
-| benches/ | plain ngspice decks, one a bench, named as the rows name them, and crossings.toml, the configuration that `make crossings` runs |
-| aaf/ | the measurement package that the benches' post scripts run, and the trim search |
+| model/ | aaf_integrator.va, the Verilog-A integrator model |
+| benches/ | plain ngspice decks, one a bench, named as the rows name them; the model filter and its decks; crossings.toml and records.toml, the configurations that `make crossings` and `make records` run |
+| aaf/ | the measurement package that the benches' post scripts run, the trim search, the model bench and the long records |
 | tests/ | pytest tests of the package with known answers, their decks in tests/cases/, and the planted faults in tests/faults/ |
 | signoff/ | aaf.toml and aaf_int1.toml, the locked limits they include, and pending, the open items |
-| doc/ | the design review table, the design failures, the crossings record, and the plot scripts |
+| doc/ | the datasheet, the design review table, the design failures, the crossings record, the long records (written by records.py) and the plot scripts |
 
-The measurement package reads ngspice's raw files with its own short numpy reader, which checks the header's point and variable counts against the data and refuses a file cut short or garbled. spicelib was not used because it is GPL-3.0 and pulls in matplotlib and scipy, while the short reader keeps the package to numpy and names the fault it finds.
+The measurement package reads ngspice's raw files with its own short numpy reader, which checks the header's point and variable counts against the data and refuses a file cut short or garbled. spicelib was not used because it is GPL-3.0, and the short reader names the fault it finds.
 
-Two faults are planted. One moves the antiphase drain of integrator 1's first (in, fb) pair from the output to x, in the schematic and the layout alike, and the fault check expects the excess-phase row of signoff/aaf.toml to fail. The other wires the drain shared by two feedback fingers of integrator 1's mirror row to x in the layout script, and the fault check expects LVS in signoff/aaf_int1.toml to fail.
+Three faults are planted. One moves the antiphase drain of integrator 1's first (in, fb) pair from the output to x, in the schematic and the layout alike, and the fault check expects the excess-phase row of signoff/aaf.toml to fail. The other wires the drain shared by two feedback fingers of integrator 1's mirror row to x in the layout script, and the fault check expects LVS in signoff/aaf_int1.toml to fail. The third puts integrator 2's capacitor plate on ground instead of on its x node in the filter's top level, a slip from plain gm-C habit that integrator 2's own opened bench does not see. The transistors' edge moves to 346.5 kHz at tt while the model, fitted from the integrators' own benches, stays near 240 kHz, and the fault check expects model_agreement to fail.
