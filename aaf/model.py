@@ -10,11 +10,11 @@ from scipy import optimize
 from aaf import phase, post, raw, response, spectrum
 from aaf.bench import deck, run
 
-# integrator: opened bench, its output, its driven input, weight of the driven input
+# integrator: opened bench, its output, its driven input, weights of its two pairs, its mirror's diode
 INTEGRATORS = {
-    1: ("excess", "v(v1)", "v(in)", 2),
-    2: ("open2", "v(v2)", "v(v1)", 1),
-    3: ("open3", "v(v3)", "v(v2)", 1),
+    1: ("excess", "v(v1)", "v(in)", 2, 1, "v(x1)"),
+    2: ("open2", "v(v2)", "v(v1)", 1, 0, "v(x2)"),
+    3: ("open3", "v(v3)", "v(v2)", 1, 0, "v(x3)"),
 }
 
 STEP = 5e-3
@@ -28,6 +28,7 @@ LIMIT_PCT = 1
 @dataclass
 class Fit:
     n: float
+    second: float
     gm: float
     itail: float
     kcm: float
@@ -45,6 +46,8 @@ class Fit:
     edge_low: float
     vhigh: float
     edge_high: float
+    rdiode: float
+    cdiode: float
 
     def card(self, name):
         values = " ".join(f"{field.name}={getattr(self, field.name):.6g}" for field in fields(self))
@@ -112,6 +115,22 @@ def fit_common(common, high, low, level, n, gm):
     return kcm, vcm_low, abs(edge)
 
 
+def fit_diode(difference, current, diode, frequency, admittance):
+    """The diode's resistance to the pairs' current, and the capacitance whose current follows its node."""
+    # half of the output's current is the diode's change, with the tails held
+    near = np.abs(difference) <= SMALL + 1e-12
+    if np.count_nonzero(near) < 3:
+        raise ValueError(f"fewer than three points within {SMALL:g} of zero difference")
+    resistance = -np.polyfit(current[near] / 2, diode[near], 1)[0]
+    if resistance <= 0:
+        raise ValueError(f"the diode's node rises with its current ({resistance:g} ohm)")
+
+    capacitance = admittance.imag / (2 * np.pi * frequency)
+    if capacitance <= 0:
+        raise ValueError(f"the current that follows the diode is not capacitive ({capacitance:g} F)")
+    return resistance, capacitance
+
+
 def exponential_edge(level, excess, tail):
     """The level where the excess current reaches a tail current, and its slope in volts."""
     usable = (excess > 0.03 * tail) & (excess < 3 * tail)
@@ -166,7 +185,7 @@ def dc_sweep(folder, name):
 
 
 def fit_integrator(number, folder, header, netlist, level, code, log):
-    opened, output, driven, n = INTEGRATORS[number]
+    opened, output, driven, n, second, diode = INTEGRATORS[number]
     held, _ = run(f"held{number}", deck(f"held{number}", header, netlist, code=code), folder)
     difference, current = dc_sweep(held, f"held{number}_difference.raw")
     gm, tail = fit_tanh(difference, current, n)
@@ -174,6 +193,11 @@ def fit_integrator(number, folder, header, netlist, level, code, log):
     common, high = dc_sweep(held, f"held{number}_common_high.raw")
     _, low = dc_sweep(held, f"held{number}_common_low.raw")
     kcm, vcm_low, edge_cm = fit_common(common, high, low, level, n, gm)
+
+    node = raw.read_plot(held / f"held{number}_difference.raw", "dc")[diode].real
+    plot = raw.read_plot(held / f"held{number}_diode.raw", "ac")
+    admittance = plot["i(vhold)"][0] / plot[diode][0]
+    rdiode, cdiode = fit_diode(difference, current, node, plot["frequency"].real[0], admittance)
 
     levels, current = dc_sweep(held, f"held{number}_level.raw")
     static = fit_level(levels, current, level, tail)
@@ -192,13 +216,15 @@ def fit_integrator(number, folder, header, netlist, level, code, log):
             capacitance, pole, residual = fitted
     kc2, kc, _ = np.polyfit(SHIFTS, np.array(capacitances) / capacitance - 1, 2)
 
-    fit = Fit(n=n, gm=gm, itail=tail, kcm=kcm, vcm_low=vcm_low, edge_cm=edge_cm, c=capacitance,
-              kc=kc, kc2=kc2, pole=pole, level=level, **static)
+    fit = Fit(n=n, second=second, gm=gm, itail=tail, kcm=kcm, vcm_low=vcm_low, edge_cm=edge_cm,
+              c=capacitance, kc=kc, kc2=kc2, pole=pole, level=level, **static,
+              rdiode=rdiode, cdiode=cdiode)
     print(f"integrator {number}: gm {gm * 1e6:.3f} uS a pair, tail {tail * 1e6:.3f} uA, "
           f"kcm {kcm:.4f}/V, tails half at {vcm_low:.3f} V, C {capacitance * 1e12:.3f} pF "
           f"({kc * 100:+.2f}%/V, {kc2 * 100:+.2f}%/V2), pole {pole / 1e6:.2f} MHz, "
           f"gout {static['gout'] * 1e9:.1f} nS, range {static['vlow']:.3f} to "
-          f"{static['vhigh']:.3f} V; ac misfit {residual:.4f}", file=log)
+          f"{static['vhigh']:.3f} V, diode {rdiode / 1e3:.2f} kOhm with {cdiode * 1e12:.3f} pF on its node; "
+          f"ac misfit {residual:.4f}", file=log)
     return fit
 
 

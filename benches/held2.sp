@@ -9,13 +9,15 @@ vdifference in common dc 0
 vhold v2 0 {vcm}
 
 .control
-* input difference, for the tanh limit
+* input difference, for the tanh limit and the mirror's diode
 dc vdifference -0.3 0.3 2m
-write held2_difference.raw i(vhold)
+write held2_difference.raw i(vhold) v(x2)
 
 * output level, for the output conductance and range, up to the supply
 op
 let top = v(vdd)
+let lowered = v(common) - 0.3
+set lowered = "$&lowered"
 dc vhold 0.2 $&top 5m
 write held2_level.raw i(vhold)
 
@@ -26,5 +28,12 @@ write held2_common_high.raw i(vhold)
 alter vdifference dc = -5m
 dc vcommon 0.3 1.5 10m
 write held2_common_low.raw i(vhold)
+
+* common mode 0.3 V below the level, where the tails fall, for the current that follows the diode
+alter vdifference dc = 0
+alter vcommon dc = $lowered
+alter @vcommon[acmag] = 1
+ac lin 1 50k 50k
+write held2_diode.raw i(vhold) v(x2)
 .endc
 .end

@@ -9,6 +9,7 @@ module aaf_integrator(inp1, inn1, inp2, inn2, out);
     electrical lag;
 
     parameter real n = 1 from (0:inf);
+    parameter real second = 1 from [0:inf);
     parameter real gm = 15u from (0:inf);
     parameter real itail = 3u from (0:inf);
     parameter real kcm = 0;
@@ -26,6 +27,8 @@ module aaf_integrator(inp1, inn1, inp2, inn2, out);
     parameter real edge_low = 50m from (0:inf);
     parameter real vhigh = 1.6;
     parameter real edge_high = 50m from (0:inf);
+    parameter real rdiode = 0 from [0:inf);
+    parameter real cdiode = 0 from [0:inf);
 
     real common1, common2, tail1, tail2, drive, swing;
 
@@ -44,9 +47,9 @@ module aaf_integrator(inp1, inn1, inp2, inn2, out);
         tail2 = itail * (1 + kcm * (common2 - level))
               * saturated(common2, vcm_low, edge_cm) / saturated(level, vcm_low, edge_cm);
 
-        // pairs of weight n and 1
+        // pairs of weight n and second
         drive = n * tail1 * tanh(gm * V(inp1, inn1) / itail)
-              + tail2 * tanh(gm * V(inp2, inn2) / itail);
+              + second * tail2 * tanh(gm * V(inp2, inn2) / itail);
 
         // parasitic pole
         I(lag) <+ V(lag) - drive;
@@ -64,5 +67,9 @@ module aaf_integrator(inp1, inn1, inp2, inn2, out);
 
         // integrating capacitance, which follows the output level
         I(out) <+ ddt(c * (swing + kc * pow(swing, 2) / 2 + kc2 * pow(swing, 3) / 3));
+
+        // Half of each tail flows through the mirror's diode, so its node moves as the tails
+        // fall, and the capacitor's bottom plate and the mirror's gates there pass that to the output.
+        I(out) <+ ddt(cdiode * rdiode * (n * tail1 + second * tail2) / 2);
     end
 endmodule

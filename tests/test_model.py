@@ -11,9 +11,9 @@ from aaf import bench, model, phase, raw
 from conftest import CASES, ROOT
 
 # a made-up integrator, the same as the card in cases/integrator.sp
-CARD = dict(n=2, gm=12e-6, itail=2.5e-6, kcm=0.12, vcm_low=0.42, edge_cm=35e-3,
+CARD = dict(n=2, second=1, gm=12e-6, itail=2.5e-6, kcm=0.12, vcm_low=0.42, edge_cm=35e-3,
             c=10e-12, kc=-0.04, kc2=0.15, pole=8e6, level=0.95, i0=40e-9, gout=250e-9, gcurve=60e-9,
-            vlow=0.38, edge_low=30e-3, vhigh=1.6, edge_high=40e-3)
+            vlow=0.38, edge_low=30e-3, vhigh=1.6, edge_high=40e-3, rdiode=0, cdiode=0)
 STATIC = ["i0", "gout", "gcurve", "vlow", "edge_low", "vhigh", "edge_high"]
 
 DIFFERENCE = np.round(np.arange(-150, 151) * 2e-3, 12)
