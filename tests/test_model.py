@@ -96,6 +96,27 @@ def test_fit_common_refuses_tails_that_stay_saturated():
         model.fit_common(*common_sweep(vcm_low=-0.5), CARD["level"], CARD["n"], CARD["gm"])
 
 
+def test_fit_diode():
+    current = pairs(DIFFERENCE) + 40e-9
+    node = 1.2 - 18e3 * current / 2 + 0.3 * DIFFERENCE ** 2
+    admittance = -0.4e-6 + 2j * math.pi * 50e3 * 15e-12
+    resistance, capacitance = model.fit_diode(DIFFERENCE, current, node, 50e3, admittance)
+    assert resistance == pytest.approx(18e3, rel=0.005)
+    assert capacitance == pytest.approx(15e-12, rel=1e-9)
+
+
+def test_fit_diode_refuses_a_node_that_rises_with_its_current():
+    current = pairs(DIFFERENCE)
+    with pytest.raises(ValueError, match="rises with its current"):
+        model.fit_diode(DIFFERENCE, current, 1.2 + 18e3 * current / 2, 50e3, 1j * 1e-6)
+
+
+def test_fit_diode_refuses_a_current_that_is_not_capacitive():
+    current = pairs(DIFFERENCE)
+    with pytest.raises(ValueError, match="not capacitive"):
+        model.fit_diode(DIFFERENCE, current, 1.2 - 18e3 * current / 2, 50e3, 1e-6 - 1j * 1e-6)
+
+
 def check_static(fitted):
     assert fitted["i0"] == pytest.approx(CARD["i0"], rel=0.01)
     assert fitted["gout"] == pytest.approx(CARD["gout"], rel=0.01)
@@ -175,16 +196,19 @@ def test_netlist_kind(tmp_path):
     assert model.netlist_kind(schematic) == "the schematic integrators"
 
 
-@pytest.fixture(scope="module")
-def integrator_folder(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("integrator")
+def simulate_model(case, folder):
     osdi = folder / "aaf_integrator.osdi"
     subprocess.run(["openvaf", str(ROOT / "model" / "aaf_integrator.va"), "-o", str(osdi)],
                    check=True, capture_output=True, timeout=120)
     with pytest.MonkeyPatch.context() as patch:
         patch.setattr(bench, "OSDI", osdi)
-        place, _ = bench.run("run", (CASES / "integrator.sp").read_text(), folder, osdi=True)
+        place, _ = bench.run("run", (CASES / case).read_text(), folder, osdi=True)
     return place
+
+
+@pytest.fixture(scope="module")
+def integrator_folder(tmp_path_factory):
+    return simulate_model("integrator.sp", tmp_path_factory.mktemp("integrator"))
 
 
 def opened_gain(folder):
@@ -233,6 +257,26 @@ def test_model_opened_unity(integrator_folder):
     assert unity == pytest.approx(nominal, rel=0.005)
     expected = np.angle(opened(np.array([unity]), gout=opened_gout())[0], deg=True)
     assert angle == pytest.approx(expected, abs=0.1)
+
+
+@pytest.fixture(scope="module")
+def diode_folder(tmp_path_factory):
+    return simulate_model("diode.sp", tmp_path_factory.mktemp("diode"))
+
+
+def test_model_without_a_second_pair(diode_folder):
+    plot = raw.read_plot(diode_folder / "diode_op.raw")
+    assert plot["i(vfirst)"].real[0] == pytest.approx(CARD["i0"], rel=1e-3)
+    assert plot["i(vfull)"].real[0] == pytest.approx(CARD["i0"], rel=1e-3)
+
+
+@pytest.mark.parametrize("source, weight", [("i(vfull)", 3), ("i(vfirst)", 2)])
+def test_model_diode(diode_folder, source, weight):
+    plot = raw.read_plot(diode_folder / "diode_ac.raw", "ac")
+    omega = 2 * np.pi * plot["frequency"].real[0]
+    change = (tails(0.45 + 1e-6) - tails(0.45 - 1e-6)) / 2e-6
+    expected = -1j * omega * 15e-12 * 20e3 * weight * CARD["itail"] * change / 2
+    assert plot[source][0] == pytest.approx(expected, rel=1e-3)
 
 
 def test_fits_read_the_model_back(integrator_folder):
