@@ -109,12 +109,23 @@ Parameter                                Minimum    Typical    Maximum    Unit  
 ======================================== ========== ========== ========== ====== ====================================
 THD, 80 mVpp at 50 kHz                   0.067      0.084      0.123      %      signoff, extracted
 THD, 134 mVpp at 50 kHz                  0.11       0.14       0.21       %      signoff, extracted
-THD, 80 mVpp at 50 kHz                   0.063      0.080      0.117      %      signoff model bench, model
-Input at 1% THD, 50 kHz                  MODEL_LIMIT_MIN  MODEL_LIMIT_TYP  MODEL_LIMIT_MAX  mVpp   signoff model bench, model
-THD at that input                        TRANSISTOR_AT_LIMIT  %  signoff model bench, extracted
+THD, 80 mVpp at 50 kHz                   0.088      0.091      0.121      %      signoff model bench, model
+Input at 1% THD, 50 kHz                  441        536        536        mVpp   signoff model bench, model
+THD at the model's 1%-THD input          0.93       1.10       1.10       %      signoff model bench, extracted
+Input at 1% THD, 50 kHz                  453        511        511        mVpp   records (linearity), extracted
 Output noise, 10 Hz to 250 kHz           61.4       66.8       68.4       uV rms signoff, extracted
-Dynamic range                            DR_MIN     DR_TYP     DR_MAX     dB     signoff model bench, model
+Dynamic range                            67.5       68.6       68.6       dB     signoff model bench, model
 ======================================== ========== ========== ========== ====== ====================================
+
+The noise at tt comes from the noise bench, and at slow and fast from the
+transistor noise run of the model bench. The dynamic range is the output
+amplitude of the model's 1%-THD tone over that noise. The transistors' own
+1%-THD input is interpolated between the two transistor points of the
+linearity record that bracket 1% (doc/records.rst). It lies within 5% of the
+model's at every corner, so the dynamic range that the model gives is at most
+0.4 dB optimistic (at tt). THD at 80 mVpp is mostly second harmonic, and it
+rises with frequency to at most 0.33, 0.45 and 0.31% at tt, slow and fast
+between 10 and 250 kHz (model, linearity record).
 
 Supply
 ~~~~~~
@@ -254,7 +265,12 @@ of the current design (design review, row D6).
 Figure of merit
 ---------------
 
-FOM_TEXT
+The figure of merit P / (N fe DR), with P the supply power, N = 3 the
+filter's order, fe its ripple-band edge and DR its dynamic range as a power
+ratio, is 7.7 aJ at tt. It takes 39.8 uW (22.1 uA at 1.8 V), 238.2 kHz at
+code 16, and 68.6 dB from the model (signoff). With the transistors'
+1%-THD input from the linearity record in place of the model's, the dynamic
+range is 0.4 dB lower and the figure is 8.5 aJ.
 
 Typical curves
 --------------

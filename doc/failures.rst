@@ -186,7 +186,9 @@ output changes with its level (drain junctions, the gates of the pairs that
 it drives, the extracted parasitics around C1). The model's capacitance now
 follows the output level by a linear and a quadratic term, fitted from the
 opened ac benches at five output levels 100 mV apart (integrator 1: -4.45%
-and +16% a volt squared at tt). The ratio is now 0.96, 0.95 and 0.95.
+and +16% a volt squared at tt). With that term the ratio was 0.96, 0.95 and
+0.95. The note "Model optimistic at large signal" gives the model's present
+figures.
 
 Output range outside a fixed sweep
 ----------------------------------
@@ -209,3 +211,41 @@ follower's source and p-well are both on out, kicks v3 down by 244 mV. The
 ladder then recovers at its own poles. No fix is in the design yet. The
 datasheet gives the error against acquisition time, and row D6 of the design
 review holds the finding.
+
+Model optimistic at large signal
+--------------------------------
+
+With the capacitance term the model's 1%-THD input at tt was 645 mVpp, but
+the transistors gave 2.21% THD there (2.57% at fast, model bench). At the
+bottom of each cycle the pairs' common mode reaches about 0.7 V and every
+tail node falls to about 70 mV, so the tails stop holding their current.
+Half of each tail flows through the mirror's diode, so x rises as the tails
+fall (x1 swung by 15 mV, rich in H2 to H5), and the capacitor's bottom plate
+and the mirror's gates on x pass that to the output. The pairs stayed inside
+their tanh and no output came near its range limit. With the tail devices
+replaced by copies that hold their current, the transistors' THD at that
+amplitude fell to about 0.29%, close to the model's. These figures come from
+probe netlists outside the project. The model now adds the current
+C_x d(R_x I_tail / 2)/dt at each output, with R_x fitted from x against the
+output current in the held difference sweep and C_x from an ac point of the
+held bench with the inputs' common mode 0.3 V below the level. The
+transistors now give 1.10, 0.93 and 1.04% at the model's 1%-THD input at tt,
+slow and fast.
+
+R_x was first taken by regressing x against the model's tails over the
+common-mode sweep. At fast the tails' gm, to which the model's tails are
+fitted, falls more gently than their current, so that fit overstated R_x by
+about 47% (22.2 kOhm against 15.1 kOhm with the tails held), and the model's
+THD at 80 mVpp was 1.505 times the transistors', over the row's 1.5. The
+difference sweep, where the tails do not move, gives R_x now. The model's
+smooth tails still carry about half the transistors' H3 and above on x, so
+the model's THD at 640 mVpp is 1.65% against 2.2% at tt.
+
+A value read by ``$&`` in a control block
+-----------------------------------------
+
+A ``let`` vector cannot be read by ``$&`` once a later analysis has made a
+new plot current. ngspice answers "no such variable" and the ``alter`` that
+used it does nothing, so a held bench ran its ac point at the wrong common
+mode. The held benches copy the value into a ``set`` variable right after
+``op``.

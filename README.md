@@ -49,8 +49,8 @@ From `signoff run signoff/aaf.toml` and `signoff run signoff/aaf_int1.toml` on 2
 | Miller loop phase margins (degrees) | at least 60 | 148, 142, 95 | 148, 147, 95 | 149, 138, 96 |
 | 20 kHz gain after a 10 us supply ramp (dB) | -0.5 to 0.5 | -0.30 | -0.33 | -0.27 |
 | output noise, 10 Hz to 250 kHz (uV, stretch) | at most 150 | 66.8 | | |
-| model's edge against the transistors (%) | at most 3 | 1.09 | 0.94 | 1.10 |
-| dynamic range, model (dB, stretch) | at least 50 | 70.2 | 67.7 | 70.0 |
+| model's edge against the transistors (%) | at most 3 | 1.03 | 0.89 | 1.01 |
+| dynamic range, model (dB, stretch) | at least 50 | 68.6 | 67.5 | 68.0 |
 
 The project's own rows, from the same run:
 
@@ -66,9 +66,9 @@ The project's own rows, from the same run:
 | THD, 134 mVpp at 50 kHz (%) | at most 1 | 0.14 | 0.21 | 0.11 |
 | edge at the trimmed code against 250 kHz, -40 and 85 C (%) | at most 3 | 0.69, 0.02 | 0.69, 0.43 | 0.21, 0.33 |
 | tail headroom at the trimmed code, -40 and 85 C (mV) | at least 50 | 263, 203 | 218, 130 | 305, 266 |
-| model's THD over the transistors', 80 mVpp at 50 kHz | 0.667 to 1.5 | 0.96 | 0.95 | 0.95 |
+| model's THD over the transistors', 80 mVpp at 50 kHz | 0.667 to 1.5 | 1.09 | 0.99 | 1.32 |
 
-The edge's sigma at tt comes from `signoff sim signoff/aaf.toml ac --corner tt --samples 30` (234.0 to 243.5 kHz), and at slow and fast from the edge_mismatch samples of the run. The datasheet lists the codes that the trim bench picks and the supply current at each. The dynamic range is the model's 1%-THD amplitude of a 50 kHz tone over the transistors' noise; at that amplitude the transistors give LIMIT_THD_TEXT, so the model overstates the range there (datasheet, Linearity and noise).
+The edge's sigma at tt comes from `signoff sim signoff/aaf.toml ac --corner tt --samples 30` (234.0 to 243.5 kHz), and at slow and fast from the edge_mismatch samples of the run. The datasheet lists the codes that the trim bench picks and the supply current at each. The dynamic range is the output amplitude of the model's 1%-THD tone at 50 kHz over the transistors' noise, and the transistor thd bench at that tone's input gives 1.10, 0.93 and 1.04% at tt, slow and fast (model bench).
 
 The layout moved these rows. The schematic figures come from `signoff sim signoff/aaf.toml BENCH --corner C --schematic`, the extracted ones from the run above.
 
@@ -105,7 +105,7 @@ The project needs ngspice 45, OpenVAF (for the model), Magic and Netgen, KLayout
     make          # the main job: integrator 1's layout, then the whole filter at tt, ac and transient benches
     make check    # the tests: pytest on the measurement package, then signoff run on every configuration
 
-Both first install the Python packages in requirements.txt. CI runs `.ci/run`, which prints signoff/pending and then runs `make check`. `make layout` builds build/layout/aaf_int1.gds, `make bias` prints the bias figures (unit gm, currents, tail headroom) at tt, `make crossings` runs each block's shortest bench at the crossings into build/crossings.log (about 4 minutes), `make plots` runs the ac bench at the three corners and the trim bench at each corner's own temperature and redraws doc/response.png and doc/int1_layout.png (about 3 minutes), `make supply-plots` runs the psrr and settle benches at the three corners and redraws doc/psrr.png and doc/settle.png (about a minute), and `make records` runs the model's long records and rewrites doc/records.rst, doc/linearity.png, doc/spectrum.png and doc/trim.png (about RECORDS_MINUTES minutes).
+Both first install the Python packages in requirements.txt. CI runs `.ci/run`, which prints signoff/pending and then runs `make check`. `make layout` builds build/layout/aaf_int1.gds, `make bias` prints the bias figures (unit gm, currents, tail headroom) at tt, `make crossings` runs each block's shortest bench at the crossings into build/crossings.log (about 4 minutes), `make plots` runs the ac bench at the three corners and the trim bench at each corner's own temperature and redraws doc/response.png and doc/int1_layout.png (about 3 minutes), `make supply-plots` runs the psrr and settle benches at the three corners and redraws doc/psrr.png and doc/settle.png (about a minute), and `make records` runs the model's long records and rewrites doc/records.rst, doc/linearity.png, doc/spectrum.png and doc/trim.png (about half an hour on three cores).
 
 ## Files
 
