@@ -105,7 +105,7 @@ The project needs ngspice 45, OpenVAF (for the model), Magic and Netgen, KLayout
     make          # the main job: integrator 1's layout, then the whole filter at tt, ac and transient benches
     make check    # the tests: pytest on the measurement package, then signoff run on every configuration
 
-Both first install the Python packages in requirements.txt. CI runs `.ci/run`, which prints signoff/pending and then runs `make check`. `make layout` builds build/layout/aaf_int1.gds, `make bias` prints the bias figures (unit gm, currents, tail headroom) at tt, `make crossings` runs each block's shortest bench at the crossings into build/crossings.log (about 4 minutes), `make plots` runs the ac bench at the three corners and the trim bench at each corner's own temperature and redraws doc/response.png and doc/int1_layout.png (about 3 minutes), `make supply-plots` runs the psrr and settle benches at the three corners and redraws doc/psrr.png and doc/settle.png (about a minute), and `make records` runs the model's long records and rewrites doc/records.rst, doc/linearity.png, doc/spectrum.png and doc/trim.png (about half an hour on three cores).
+Both first install the Python packages in requirements.txt. CI runs `.ci/run`, which prints signoff/pending and then runs `make check`. `make layout` builds build/layout/aaf_int1.gds, `make bias` prints the bias figures (unit gm, currents, tail headroom) at tt, `make crossings` runs each block's shortest bench at the crossings into build/crossings.log (about 4 minutes), `make plots` runs the ac bench at the three corners and the trim bench at each corner's own temperature and redraws doc/response.png and doc/int1_layout.png (about half a minute), `make supply-plots` runs the psrr and settle benches at the three corners and redraws doc/psrr.png and doc/settle.png (about a minute), and `make records` runs the model's long records and rewrites doc/records.rst, doc/linearity.png, doc/spectrum.png and doc/trim.png (about half an hour on three cores).
 
 ## Files
 
