@@ -88,7 +88,7 @@ Response
 Parameter                                Minimum    Typical    Maximum    Unit   Source
 ======================================== ========== ========== ========== ====== ====================================
 Ripple-band edge, code 16                198.5      238.2      294.8      kHz    signoff, extracted
-Ripple-band edge, trimmed code           249.5      249.6      251.7      kHz    plots (trim bench), extracted
+Edge at the trimmed code, -40 to 85 C    249.5      249.6      251.7      kHz    plots (trim bench), extracted
 Passband ripple                          0.64       0.69       0.75       dB     signoff, extracted
 DC gain                                  -0.29      -0.27      -0.26      dB     signoff, extracted
 Attenuation at 1 MHz                     32.9       38.3       42.5       dB     signoff, extracted
@@ -198,8 +198,9 @@ fast   85 C        8      250.8        23.2
 
 TRIM_RECORD
 
-The code is held only as long as its conditions: the edge drifts with
-temperature at a fixed code, because R and the pairs' threshold move. A
+A code holds at the temperature where it was chosen. At tt the search picks
+code 16 at -40 C, 18 at 27 C and 20 at 85 C, so a code chosen at one end of
+the range leaves the edge about two steps (near 5%) off at the other. A
 start-up tuning loop against the microcontroller's clock, which would repeat
 the search in the field, is not built.
 
