@@ -196,7 +196,12 @@ fast   -40 C       2      249.5        13.8
 fast   85 C        8      250.8        23.2
 ====== =========== ====== ============ ==============
 
-TRIM_RECORD
+From code 0 to code 31 the transistor ac bench gives 175.2 to 371.0 kHz at
+tt, 145.4 to 307.7 kHz at slow and 218.9 to 459.5 kHz at fast (records,
+trim_curve, extracted), so 250 kHz lies inside the range at each corner with
+room for the crossings. The same record gives the model's edge at all 32
+codes (doc/records.rst). The model is meant for records, not for choosing a
+code, and the record lists where it strays.
 
 A code holds at the temperature where it was chosen. At tt the search picks
 code 16 at -40 C, 18 at 27 C and 20 at 85 C, so a code chosen at one end of

@@ -12,6 +12,7 @@ CORNERS = ("tt", "slow", "fast")
 RUNS = Path("build/signoff")
 LIMIT_PCT = 1.0
 FLOOR = -160
+AGREEMENT_PCT = 3
 
 
 def rows(path):
@@ -109,6 +110,32 @@ def trim(target):
     figure.savefig(target, dpi=80)
 
 
+def trim_errors(corner):
+    table = rows(folder("trim_curve", corner) / "trim_curve.csv")
+    return {int(row["code"]): 100 * (float(row["model_edge_khz"]) / float(row["transistor_edge_khz"]) - 1)
+            for row in table if row["transistor_edge_khz"]}
+
+
+def worst_code(corner):
+    errors = trim_errors(corner)
+    return max(errors, key=lambda code: abs(errors[code]))
+
+
+def trim_misses(codes):
+    """Sentences for every code where the model strays past 3% and every corner where the two picks differ."""
+    lines = []
+    for corner in CORNERS:
+        for code, error in sorted(trim_errors(corner).items()):
+            if abs(error) > AGREEMENT_PCT:
+                lines.append(f"At {corner}, code {code}, the model's edge is {error:+.2f}% off the "
+                             f"transistors', more than the {AGREEMENT_PCT:g}% that the model is held to at code 16.")
+        if codes[corner]["model_code"] != codes[corner]["transistor_code"]:
+            lines.append(f"At {corner} the model picks code {codes[corner]['model_code']:.0f} and the "
+                         f"transistor search code {codes[corner]['transistor_code']:.0f}.")
+    return [" ".join(lines) if lines else "The model picks the search's code at every corner, "
+            f"and stays within {AGREEMENT_PCT:g}% of the transistors at every code compared."]
+
+
 def table(header, body):
     widths = [max(len(str(cell)) for cell in column) for column in zip(header, *body)]
     rule = "  ".join("=" * width for width in widths)
@@ -169,10 +196,12 @@ def report(target, transistor_limits):
     ]
     text += table(
         ["Corner", "Code 0 (kHz)", "Code 31 (kHz)", "Model's code", "Search's code",
-         "Codes compared", "Worst model error (%)"],
+         "Codes compared", "Worst model error (%)", "at code"],
         [[corner, f"{codes[corner]['code0_khz']:.1f}", f"{codes[corner]['code31_khz']:.1f}",
           f"{codes[corner]['model_code']:.0f}", f"{codes[corner]['transistor_code']:.0f}",
-          f"{codes[corner]['codes_compared']:.0f}", f"{codes[corner]['worst_error_pct']:.2f}"] for corner in CORNERS])
+          f"{codes[corner]['codes_compared']:.0f}", f"{abs(trim_errors(corner)[worst_code(corner)]):.2f}",
+          worst_code(corner)] for corner in CORNERS])
+    text += [""] + trim_misses(codes)
     target.write_text("\n".join(text) + "\n")
 
 
