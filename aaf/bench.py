@@ -1,6 +1,11 @@
+import math
+import os
 import re
 import subprocess
+import sys
 from pathlib import Path
+
+from aaf import raw
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
@@ -58,3 +63,34 @@ def run(name, text, folder, osdi=False):
         if match:
             printed[match.group(1)] = float(match.group(2))
     return run, printed
+
+
+def command(program, log_name, measure, netlist_kind):
+    """A command bench's frame: its corner from signoff, its log, and one printed line a figure.
+
+    measure(folder, header, netlist, level, log) returns (name, value) pairs; returns the exit status.
+    """
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+        level = float(os.environ["SIGNOFF_VCM"])
+    except KeyError as missing:
+        print(f"{program}: {missing.args[0]} is not set", file=sys.stderr)
+        return 2
+
+    try:
+        with open(folder / log_name, "w") as log:
+            print(f"figures from the model, fitted at this corner on {netlist_kind(netlist)}; "
+                  "transistor_* figures from the same netlist", file=log)
+            figures = measure(folder, header, netlist, level, log)
+    except (RuntimeError, ValueError, OSError, raw.RawError) as error:
+        print(f"{program}: {error}", file=sys.stderr)
+        return 1
+    print((folder / log_name).read_text(), end="")
+
+    for name, value in figures:
+        if not math.isfinite(value):
+            print(f"{program}: {name} is {value}", file=sys.stderr)
+            return 1
+        print(f"{name} = {value:.6g}")
+    return 0

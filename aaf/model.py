@@ -1,5 +1,4 @@
 import math
-import os
 import sys
 from dataclasses import dataclass, fields
 from pathlib import Path
@@ -7,7 +6,7 @@ from pathlib import Path
 import numpy as np
 from scipy import optimize
 
-from aaf import phase, post, raw, response, spectrum
+from aaf import bench, phase, post, raw, response, spectrum
 from aaf.bench import deck, run
 
 # integrator: opened bench, its output, its driven input, weights of its two pairs, its mirror's diode
@@ -346,29 +345,7 @@ def measure(folder, header, netlist, level, log):
 
 
 def main():
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-        level = float(os.environ["SIGNOFF_VCM"])
-    except KeyError as missing:
-        print(f"aaf.model: {missing.args[0]} is not set", file=sys.stderr)
-        return 2
-
-    try:
-        with open(folder / "model.log", "w") as log:
-            print(f"figures from the model, fitted at this corner on {netlist_kind(netlist)}; "
-                  "transistor_* figures from the same netlist", file=log)
-            figures = measure(folder, header, netlist, level, log)
-    except (RuntimeError, ValueError, OSError, raw.RawError) as error:
-        print(f"aaf.model: {error}", file=sys.stderr)
-        return 1
-    print((folder / "model.log").read_text(), end="")
-    for name, value in figures:
-        if not math.isfinite(value):
-            print(f"aaf.model: {name} is {value}", file=sys.stderr)
-            return 1
-        print(f"{name} = {value:.6g}")
-    return 0
+    return bench.command("aaf.model", "model.log", measure, netlist_kind)
 
 
 if __name__ == "__main__":

@@ -1,12 +1,10 @@
 import csv
 import math
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
-from aaf import model, post, raw, trim
+from aaf import bench, model, post, raw, trim
 from aaf.bench import deck, run
 
 AMPLITUDES_MV = [5, 10, 20, 40, 60, 80, 100, 120, 160, 200, 240, 280, 320, 400, 480]
@@ -133,27 +131,13 @@ def main(arguments):
     if len(arguments) != 1 or arguments[0] not in RECORDS:
         print(f"usage: python3 -m aaf.records {{{','.join(RECORDS)}}}", file=sys.stderr)
         return 2
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-        level = float(os.environ["SIGNOFF_VCM"])
-    except KeyError as missing:
-        print(f"aaf.records: {missing.args[0]} is not set", file=sys.stderr)
-        return 2
 
-    try:
-        with open(folder / "record.log", "w") as log:
-            print(f"figures from the model, fitted at this corner on {model.netlist_kind(netlist)}; "
-                  "transistor_* figures from the same netlist", file=log)
-            figures = RECORDS[arguments[0]](folder, header, netlist, level, log)
-    except (RuntimeError, ValueError, OSError, raw.RawError) as error:
-        print(f"aaf.records: {error}", file=sys.stderr)
-        return 1
-    print((folder / "record.log").read_text(), end="")
-    write_rows(folder / "figures.csv", [{"name": name, "value": f"{value:.6g}"} for name, value in figures])
-    for name, value in figures:
-        print(f"{name} = {value:.6g}")
-    return 0
+    def record(folder, header, netlist, level, log):
+        figures = RECORDS[arguments[0]](folder, header, netlist, level, log)
+        write_rows(folder / "figures.csv", [{"name": name, "value": f"{value:.6g}"} for name, value in figures])
+        return figures
+
+    return bench.command("aaf.records", "record.log", record, model.netlist_kind)
 
 
 if __name__ == "__main__":
