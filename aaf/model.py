@@ -47,6 +47,7 @@ class Fit:
     edge_high: float
     rdiode: float
     cdiode: float
+    kdiode: float = 0
 
     def card(self, name):
         values = " ".join(f"{field.name}={getattr(self, field.name):.6g}" for field in fields(self))
@@ -130,6 +131,20 @@ def fit_diode(difference, current, diode, frequency, admittance):
     return resistance, capacitance
 
 
+def tail_slope(kcm, vcm_low, edge_cm, level):
+    """The model's tails' relative change with common mode at the level, in 1/V."""
+    return kcm + (1 - saturated(level, vcm_low, edge_cm)) / edge_cm
+
+
+def fit_carried(common, node, level, rdiode, weight, tail, gm_slope):
+    """How much faster than their gm the tails' current, which the diode carries, moves with
+    common mode: the relative slope beyond the gm's, in 1/V."""
+    carried = -slope(common, node, level, 0.05) / rdiode
+    if carried <= 0:
+        raise ValueError(f"the diode's current falls as the common mode rises ({carried:g} S)")
+    return 2 * carried / (weight * tail) - gm_slope
+
+
 def exponential_edge(level, excess, tail):
     """The level where the excess current reaches a tail current, and its slope in volts."""
     usable = (excess > 0.03 * tail) & (excess < 3 * tail)
@@ -154,8 +169,12 @@ def fit_level(levels, current, level, tail):
                 vhigh=vhigh, edge_high=edge_high)
 
 
-def fit_ac(frequency, gain, n, gm, gout):
-    """Integrating capacitance and parasitic pole from the response about unity gain."""
+def fit_ac(frequency, gain, n, gm, gout, follow=0):
+    """Integrating capacitance and parasitic pole from the response about unity gain.
+
+    follow is the capacitance through which the model's diode term passes the driven input
+    to the output; the pole must not take that share up.
+    """
     frequency, gain = phase.sweep(frequency, gain)
     falls = np.flatnonzero((np.abs(gain[:-1]) >= 1) & (np.abs(gain[1:]) < 1))
     if falls.size == 0:
@@ -166,7 +185,8 @@ def fit_ac(frequency, gain, n, gm, gout):
 
     def misfit(logs):
         capacitance, pole = np.exp(logs)
-        model = n * gm / ((1j * omega * capacitance + gout) * (1 + 1j * omega / (2 * np.pi * pole)))
+        model = ((n * gm / (1 + 1j * omega / (2 * np.pi * pole)) - 1j * omega * follow)
+                 / (1j * omega * capacitance + gout))
         ratio = np.log(model / gain[band])
         return np.concatenate([ratio.real, ratio.imag])
 
@@ -192,11 +212,20 @@ def fit_integrator(number, folder, header, netlist, level, code, log):
     common, high = dc_sweep(held, f"held{number}_common_high.raw")
     _, low = dc_sweep(held, f"held{number}_common_low.raw")
     kcm, vcm_low, edge_cm = fit_common(common, high, low, level, n, gm)
+    gm_slope = tail_slope(kcm, vcm_low, edge_cm, level)
 
     node = raw.read_plot(held / f"held{number}_difference.raw", "dc")[diode].real
     plot = raw.read_plot(held / f"held{number}_diode.raw", "ac")
     admittance = plot["i(vhold)"][0] / plot[diode][0]
     rdiode, cdiode = fit_diode(difference, current, node, plot["frequency"].real[0], admittance)
+
+    # the diode's node at zero difference, between the two common-mode sweeps
+    node = sum(raw.read_plot(held / f"held{number}_common_{side}.raw", "dc")[diode].real
+               for side in ("high", "low")) / 2
+    kdiode = fit_carried(common, node, level, rdiode, n + second, tail, gm_slope)
+
+    # the diode's share of the opened response, which the pole must leave to it
+    follow = cdiode * rdiode * n * tail * (gm_slope + kdiode) / 4
 
     levels, current = dc_sweep(held, f"held{number}_level.raw")
     static = fit_level(levels, current, level, tail)
@@ -209,7 +238,7 @@ def fit_integrator(number, folder, header, netlist, level, code, log):
         plot = raw.read_plot(folder_ac / f"{opened}.raw", "ac")
         gain = plot[output] / plot[driven]
         conductance = -slope(levels, current, level + shift, 2 * STEP)
-        fitted = fit_ac(plot["frequency"].real, gain, n, gm, conductance)
+        fitted = fit_ac(plot["frequency"].real, gain, n, gm, conductance, follow)
         capacitances.append(fitted[0])
         if shift == 0:
             capacitance, pole, residual = fitted
@@ -217,12 +246,13 @@ def fit_integrator(number, folder, header, netlist, level, code, log):
 
     fit = Fit(n=n, second=second, gm=gm, itail=tail, kcm=kcm, vcm_low=vcm_low, edge_cm=edge_cm,
               c=capacitance, kc=kc, kc2=kc2, pole=pole, level=level, **static,
-              rdiode=rdiode, cdiode=cdiode)
+              rdiode=rdiode, cdiode=cdiode, kdiode=kdiode)
     print(f"integrator {number}: gm {gm * 1e6:.3f} uS a pair, tail {tail * 1e6:.3f} uA, "
           f"kcm {kcm:.4f}/V, tails half at {vcm_low:.3f} V, C {capacitance * 1e12:.3f} pF "
           f"({kc * 100:+.2f}%/V, {kc2 * 100:+.2f}%/V2), pole {pole / 1e6:.2f} MHz, "
           f"gout {static['gout'] * 1e9:.1f} nS, range {static['vlow']:.3f} to "
-          f"{static['vhigh']:.3f} V, diode {rdiode / 1e3:.2f} kOhm with {cdiode * 1e12:.3f} pF on its node; "
+          f"{static['vhigh']:.3f} V, diode {rdiode / 1e3:.2f} kOhm with {cdiode * 1e12:.3f} pF on its node, "
+          f"carrying the tails {kdiode:+.3f}/V faster than their gm; "
           f"ac misfit {residual:.4f}", file=log)
     return fit
 

@@ -21,13 +21,13 @@ set lowered = "$&lowered"
 dc vhold 0.2 $&top 5m
 write held1_level.raw i(vhold)
 
-* common mode of the inputs, for the tails
+* common mode of the inputs, for the tails and the current that the diode carries
 alter vdifference dc = 5m
 dc vcommon 0.3 1.5 10m
-write held1_common_high.raw i(vhold)
+write held1_common_high.raw i(vhold) v(x1)
 alter vdifference dc = -5m
 dc vcommon 0.3 1.5 10m
-write held1_common_low.raw i(vhold)
+write held1_common_low.raw i(vhold) v(x1)
 
 * common mode 0.3 V below the level, where the tails fall, for the current that follows the diode
 alter vdifference dc = 0

@@ -29,6 +29,7 @@ module aaf_integrator(inp1, inn1, inp2, inn2, out);
     parameter real edge_high = 50m from (0:inf);
     parameter real rdiode = 0 from [0:inf);
     parameter real cdiode = 0 from [0:inf);
+    parameter real kdiode = 0;
 
     real common1, common2, tail1, tail2, drive, swing;
 
@@ -70,6 +71,9 @@ module aaf_integrator(inp1, inn1, inp2, inn2, out);
 
         // Half of each tail flows through the mirror's diode, so its node moves as the tails
         // fall, and the capacitor's bottom plate and the mirror's gates there pass that to the output.
-        I(out) <+ ddt(cdiode * rdiode * (n * tail1 + second * tail2) / 2);
+        // Near the edge of saturation the tails' current moves with common mode faster than
+        // their gm does, by kdiode.
+        I(out) <+ ddt(cdiode * rdiode * (n * tail1 * (1 + kdiode * (common1 - level))
+                                         + second * tail2 * (1 + kdiode * (common2 - level))) / 2);
     end
 endmodule

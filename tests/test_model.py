@@ -13,7 +13,7 @@ from conftest import CASES, ROOT
 # a made-up integrator, the same as the card in cases/integrator.sp
 CARD = dict(n=2, second=1, gm=12e-6, itail=2.5e-6, kcm=0.12, vcm_low=0.42, edge_cm=35e-3,
             c=10e-12, kc=-0.04, kc2=0.15, pole=8e6, level=0.95, i0=40e-9, gout=250e-9, gcurve=60e-9,
-            vlow=0.38, edge_low=30e-3, vhigh=1.6, edge_high=40e-3, rdiode=0, cdiode=0)
+            vlow=0.38, edge_low=30e-3, vhigh=1.6, edge_high=40e-3, rdiode=0, cdiode=0, kdiode=0)
 STATIC = ["i0", "gout", "gcurve", "vlow", "edge_low", "vhigh", "edge_high"]
 
 DIFFERENCE = np.round(np.arange(-150, 151) * 2e-3, 12)
@@ -41,9 +41,10 @@ def static(levels, **changes):
 
 
 def opened(frequency, n=CARD["n"], gm=CARD["gm"], c=CARD["c"], pole=CARD["pole"],
-           gout=CARD["gout"]):
+           gout=CARD["gout"], follow=0):
     omega = 2 * np.pi * frequency
-    return n * gm / ((1j * omega * c + gout) * (1 + 1j * omega / (2 * np.pi * pole)))
+    return ((n * gm / (1 + 1j * omega / (2 * np.pi * pole)) - 1j * omega * follow)
+            / (1j * omega * c + gout))
 
 
 def common_sweep(n=CARD["n"], vcm_low=CARD["vcm_low"]):
@@ -117,6 +118,31 @@ def test_fit_diode_refuses_a_current_that_is_not_capacitive():
         model.fit_diode(DIFFERENCE, current, 1.2 - 18e3 * current / 2, 50e3, 1e-6 - 1j * 1e-6)
 
 
+def test_tail_slope():
+    step = 1e-6
+    expected = (tails(CARD["level"] + step) - tails(CARD["level"] - step)) / (2 * step)
+    slope = model.tail_slope(CARD["kcm"], CARD["vcm_low"], CARD["edge_cm"], CARD["level"])
+    assert slope == pytest.approx(expected, rel=1e-6)
+
+
+def carried_node(kdiode, weight=3, resistance=18e3):
+    carried = weight * CARD["itail"] * tails(COMMON) * (1 + kdiode * (COMMON - CARD["level"])) / 2
+    return 1.3 - resistance * carried
+
+
+@pytest.mark.parametrize("kdiode", [0, 0.3, -0.05])
+def test_fit_carried(kdiode):
+    slope = model.tail_slope(CARD["kcm"], CARD["vcm_low"], CARD["edge_cm"], CARD["level"])
+    fitted = model.fit_carried(COMMON, carried_node(kdiode), CARD["level"], 18e3, 3,
+                               CARD["itail"], slope)
+    assert fitted == pytest.approx(kdiode, abs=2e-3)
+
+
+def test_fit_carried_refuses_a_current_that_falls_with_common_mode():
+    with pytest.raises(ValueError, match="falls as the common mode rises"):
+        model.fit_carried(COMMON, 2.6 - carried_node(0), CARD["level"], 18e3, 3, CARD["itail"], 0.1)
+
+
 def check_static(fitted):
     assert fitted["i0"] == pytest.approx(CARD["i0"], rel=0.01)
     assert fitted["gout"] == pytest.approx(CARD["gout"], rel=0.01)
@@ -146,6 +172,20 @@ def test_fit_ac():
     assert capacitance == pytest.approx(CARD["c"], rel=0.005)
     assert pole == pytest.approx(CARD["pole"], rel=0.005)
     assert misfit < 1e-6
+
+
+def test_fit_ac_leaves_the_diodes_share_to_it():
+    follow = 15e-12 * 20e3 * CARD["n"] * CARD["itail"] * 0.5 / 4
+    gain = opened(FREQUENCY, follow=follow)
+    capacitance, pole, misfit = model.fit_ac(FREQUENCY, gain, CARD["n"], CARD["gm"], CARD["gout"],
+                                             follow)
+    assert capacitance == pytest.approx(CARD["c"], rel=0.005)
+    assert pole == pytest.approx(CARD["pole"], rel=0.005)
+    assert misfit < 1e-6
+
+    # without it the pole takes the diode's share up
+    _, taken, _ = model.fit_ac(FREQUENCY, gain, CARD["n"], CARD["gm"], CARD["gout"])
+    assert taken < 0.9 * CARD["pole"]
 
 
 def test_fit_ac_refuses_a_response_that_stays_above_unity():
@@ -270,11 +310,16 @@ def test_model_without_a_second_pair(diode_folder):
     assert plot["i(vfull)"].real[0] == pytest.approx(CARD["i0"], rel=1e-3)
 
 
-@pytest.mark.parametrize("source, weight", [("i(vfull)", 3), ("i(vfirst)", 2)])
-def test_model_diode(diode_folder, source, weight):
+@pytest.mark.parametrize("source, weight, kdiode",
+                         [("i(vfull)", 3, 0), ("i(vfirst)", 2, 0), ("i(vcarried)", 3, 0.3)])
+def test_model_diode(diode_folder, source, weight, kdiode):
     plot = raw.read_plot(diode_folder / "diode_ac.raw", "ac")
     omega = 2 * np.pi * plot["frequency"].real[0]
-    change = (tails(0.45 + 1e-6) - tails(0.45 - 1e-6)) / 2e-6
+
+    def carried(common):
+        return tails(common) * (1 + kdiode * (common - CARD["level"]))
+
+    change = (carried(0.45 + 1e-6) - carried(0.45 - 1e-6)) / 2e-6
     expected = -1j * omega * 15e-12 * 20e3 * weight * CARD["itail"] * change / 2
     assert plot[source][0] == pytest.approx(expected, rel=1e-3)
 
