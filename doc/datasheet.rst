@@ -110,7 +110,7 @@ Parameter                                Minimum    Typical    Maximum    Unit  
 THD, 80 mVpp at 50 kHz                   0.067      0.084      0.123      %      signoff, extracted
 THD, 134 mVpp at 50 kHz                  0.11       0.14       0.21       %      signoff, extracted
 THD, 80 mVpp at 50 kHz                   0.088      0.091      0.121      %      signoff model bench, model
-Input at 1% THD, 50 kHz                  441        536        536        mVpp   signoff model bench, model
+Input at 1% THD, 50 kHz                  441        537        537        mVpp   signoff model bench, model
 THD at the model's 1%-THD input          0.93       1.10       1.10       %      signoff model bench, extracted
 Input at 1% THD, 50 kHz                  453        511        511        mVpp   records (linearity), extracted
 Output noise, 10 Hz to 250 kHz           61.4       66.8       68.4       uV rms signoff, extracted
@@ -121,10 +121,10 @@ The noise at tt comes from the noise bench, and at slow and fast from the
 transistor noise run of the model bench. The dynamic range is the output
 amplitude of the model's 1%-THD tone over that noise. The transistors' own
 1%-THD input is interpolated between the two transistor points of the
-linearity record that bracket 1% (doc/records.rst). It lies within 5% of the
-model's at every corner, so the dynamic range that the model gives is at most
+linearity record that bracket 1% (doc/records.rst). It lies at most 5% below
+the model's at every corner, so the dynamic range that the model gives is at most
 0.4 dB optimistic (at tt). THD at 80 mVpp is mostly second harmonic, and it
-rises with frequency to at most 0.33, 0.45 and 0.31% at tt, slow and fast
+rises with frequency to at most 0.32, 0.44 and 0.31% at tt, slow and fast
 between 10 and 250 kHz (model, linearity record).
 
 Supply

@@ -73,7 +73,7 @@ schematic. Figures from the model say so.
        the plan aims at, so that aim is not met. The edge sits 5.9% above
        187.5 kHz at slow and 5.7% below 312.5 kHz at fast. The model bench,
        which fits each integrator's gm, capacitance and pole at the
-       corner, puts the edge within 1.03% of the transistors at every
+       corner, puts the edge within 0.44% of the transistors at every
        corner (row model_agreement).
    * - R5
      - Threshold mismatch between M1 and M2 moves every gm together, about
@@ -198,7 +198,7 @@ schematic. Figures from the model say so.
      - Exists. Model bench (``signoff sim signoff/aaf.toml model --corner
        tt,slow,fast``), run: THD at 80 mVpp on the model over the
        transistors' 1.09, 0.99 and 1.32 at tt, slow and fast (project
-       row model_thd), edge within 1.03% of the transistors (row
+       row model_thd), edge within 0.44% of the transistors (row
        model_agreement). At the model's 1%-THD input the transistors give
        1.10, 0.93 and 1.04% THD, once the model also carries the current
        that the falling tails pass through x (doc/failures.rst, "Model

@@ -249,3 +249,25 @@ new plot current. ngspice answers "no such variable" and the ``alter`` that
 used it does nothing, so a held bench ran its ac point at the wrong common
 mode. The held benches copy the value into a ``set`` variable right after
 ``op``.
+
+Model edge astray at high trim codes
+------------------------------------
+
+The trim record put the model's edge 4.52% above the transistors' at fast,
+code 31 (480.3 against 459.5 kHz), and 1.55% at tt, code 31, while code 16
+agreed within about 1%. At fast, code 31, the tail devices run at a drain
+voltage of 0.162 V against a saturation voltage of 0.118 V, with 15 times
+code 16's output conductance, so their current follows the pairs' common
+mode. That current flows through x, and the capacitor's bottom plate passes
+it to the output. The model took the tails' change from their gm, which
+near the edge of saturation changes about 1.5 times more slowly than their
+current, and the opened fit counted the x path's share of the response a
+second time in the parasitic pole. In a scratch copy with each tail swapped
+for an ideal current source, the fitted pole of integrator 2 went from 6.3 to
+36.6 MHz and its ac misfit from 0.026 to 0.002. Fixing either half alone
+left 4.09% and 2.03% at fast, code 31. The model now takes the tails'
+current on x from x in the held common-mode sweeps (kdiode), and the opened
+fit carries the x path's share before it fits the pole. Fast, code 31, is now
+0.46% off, and the model bench's edge error at code 16 fell to about 0.4% at
+every corner. These figures come from runs of the model's fit at single codes
+and from the trim record at fast.

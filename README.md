@@ -26,7 +26,7 @@ Integrator 1 is drawn by layout/aaf_int1.tcl, a Magic script that places the kit
 
 ![integrator 1](doc/int1_layout.png)
 
-The Verilog-A integrator model (model/aaf_integrator.va, compiled by OpenVAF with `make model`) carries the records that are too long for CI. Each of its two pairs gives n itail tanh(gm vd / itail), with n = 2 for integrator 1's input pair, and each tail follows the pairs' common mode and falls off where it leaves saturation. The output has a static current with conductance and curvature about its level, a range limit where the mirror and tail leave saturation, a parasitic pole, and an integrating capacitance that follows the output level. The model bench (`python3 -m aaf.model`, bench model in signoff/aaf.toml) fits every parameter at the corner from the transistors of the same netlist: gm and tail from a DC sweep of the input difference with the output held by a source (held1 to held3), the tails from a sweep of the common mode, the output current and range from a sweep of the held output's level, and capacitance and pole from the opened ac response (the excess bench for integrator 1, open2 and open3) at five output levels. It then runs the model filter (benches/model_filter.spice: the three model integrators with the real bias, follower, 10 kOhm source and 2 pF load) and the transistor ac, thd and noise benches, and prints the edge on both, the THD at 80 mVpp on both, the model's 1%-THD amplitude, the transistors' THD at that amplitude, and the dynamic range. Every figure it prints names the model and the netlist of its fit. `make records` runs the long records on the model at the three corners (THD against amplitude and frequency, a spectrum of 2^14 points, the edge at every trim code against the trim search's transistor runs) and writes doc/records.rst and its plots.
+The Verilog-A integrator model (model/aaf_integrator.va, compiled by OpenVAF with `make model`) carries the records that are too long for CI. Each of its two pairs gives n itail tanh(gm vd / itail), with n = 2 for integrator 1's input pair, and each tail follows the pairs' common mode and falls off where it leaves saturation. The output has a static current with conductance and curvature about its level, a range limit where the mirror and tail leave saturation, a parasitic pole, and an integrating capacitance that follows the output level. Half of each tail flows through the mirror's diode, so x moves as the tails change with the common mode, and the capacitor's bottom plate and the mirror's gates on x pass that to the output. The model carries this current from the diode's resistance, the capacitance on x, and the rate at which the tails' current on x changes with the common mode. The model bench (`python3 -m aaf.model`, bench model in signoff/aaf.toml) fits every parameter at the corner from the transistors of the same netlist: gm and tail from a DC sweep of the input difference with the output held by a source (held1 to held3), the tails from a sweep of the common mode, the output current and range from a sweep of the held output's level, the diode's resistance and the tails' current on x from x in the same sweeps, the capacitance on x from an ac point with the common mode 0.3 V low, and capacitance and pole from the opened ac response (the excess bench for integrator 1, open2 and open3) at five output levels. It then runs the model filter (benches/model_filter.spice: the three model integrators with the real bias, follower, 10 kOhm source and 2 pF load) and the transistor ac, thd and noise benches, and prints the edge on both, the THD at 80 mVpp on both, the model's 1%-THD amplitude, the transistors' THD at that amplitude, and the dynamic range. Every figure it prints names the model and the netlist of its fit. `make records` runs the long records on the model at the three corners (THD against amplitude and frequency, a spectrum of 2^14 points, the edge at every trim code against the trim search's transistor runs) and writes doc/records.rst and its plots.
 
 doc/datasheet.rst is the IP's datasheet: ports, operating conditions, electrical characteristics over the corners, trim, start-up, supply rejection, settling into the converter's switched sampling capacitor, and typical curves.
 
@@ -49,7 +49,7 @@ From `signoff run signoff/aaf.toml` and `signoff run signoff/aaf_int1.toml` on 2
 | Miller loop phase margins (degrees) | at least 60 | 148, 142, 95 | 148, 147, 95 | 149, 138, 96 |
 | 20 kHz gain after a 10 us supply ramp (dB) | -0.5 to 0.5 | -0.30 | -0.33 | -0.27 |
 | output noise, 10 Hz to 250 kHz (uV, stretch) | at most 150 | 66.8 | | |
-| model's edge against the transistors (%) | at most 3 | 1.03 | 0.89 | 1.01 |
+| model's edge against the transistors (%) | at most 3 | 0.44 | 0.40 | 0.39 |
 | dynamic range, model (dB, stretch) | at least 50 | 68.6 | 67.5 | 68.0 |
 
 The project's own rows, from the same run:
