@@ -115,8 +115,8 @@ def trim_curve(folder, header, netlist, level, log):
     transistor_code, _ = trim.nearest_code(edge)
     model_code = min(model_edges, key=lambda code: abs(model_edges[code] * 1e3 - trim.TARGET_HZ))
     write_rows(folder / "trim_curve.csv", [
-        {"code": code, "model_edge_khz": f"{model_edges[code]:.4g}",
-         "transistor_edge_khz": f"{transistor_edges[code]:.4g}" if code in transistor_edges else ""}
+        {"code": code, "model_edge_khz": f"{model_edges[code]:.6g}",
+         "transistor_edge_khz": f"{transistor_edges[code]:.6g}" if code in transistor_edges else ""}
         for code in model_edges])
     errors = [abs(model_edges[code] / transistor_edges[code] - 1) * 100 for code in transistor_edges]
     return [("model_code", model_code), ("transistor_code", transistor_code),
