@@ -217,8 +217,9 @@ def test_card_names_every_parameter_once():
         assert float(value) == pytest.approx(CARD[name], rel=1e-6)
 
 
-def test_main_needs_its_corner(tmp_path):
-    result = subprocess.run([sys.executable, "-m", "aaf.model"], cwd=ROOT, capture_output=True,
+@pytest.mark.parametrize("command", [["aaf.model"], ["aaf.records", "linearity"], ["aaf.trim"]])
+def test_command_needs_its_corner(tmp_path, command):
+    result = subprocess.run([sys.executable, "-m", *command], cwd=ROOT, capture_output=True,
                             text=True, env={"PATH": "/usr/bin:/bin", "SIGNOFF_DIR": str(tmp_path)},
                             timeout=60)
     assert result.returncode == 2

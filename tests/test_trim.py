@@ -1,11 +1,9 @@
 import math
-import subprocess
-import sys
 
 import pytest
 
 from aaf import bench, trim
-from conftest import CASES, ROOT
+from conftest import CASES
 
 
 def rising(code):
@@ -92,11 +90,3 @@ def test_simulate_fails_on_a_broken_deck(corner):
     header.write_text(".param vdd=1.8\nxmissing a b no_such_cell\n")
     with pytest.raises(RuntimeError, match="ngspice failed"):
         trim.simulate("trimmed", 20, folder, header, netlist)
-
-
-def test_main_needs_its_corner(tmp_path):
-    result = subprocess.run([sys.executable, "-m", "aaf.trim"], cwd=ROOT, capture_output=True,
-                            text=True, env={"PATH": "/usr/bin:/bin", "SIGNOFF_DIR": str(tmp_path)},
-                            timeout=60)
-    assert result.returncode == 2
-    assert "SIGNOFF_HEADER" in result.stderr
