@@ -4,7 +4,8 @@ gable-leap anti-alias filter
 gable-leap is a third-order lowpass filter for SKY130 with a 0.5 dB Chebyshev
 response and a 250 kHz ripple-band edge. It sits between a signal source of
 10 kOhm and the 2 pF sampling capacitor of a microcontroller's SAR converter,
-and draws 22 uA from 1.8 V at the typical corner.
+and draws less than the specification's 30 uA from 1.8 V at the typical
+corner.
 
 Description
 -----------
@@ -28,8 +29,9 @@ bits set R.
 
 Each box gives the current into its capacitor, so the DC gain from in to v3
 is one and the output sits one follower gate-source voltage below the input's
-level. Integrator 1 is drawn and extracted (14,051 um2); the bias, integrators
-2 and 3 and the follower are schematics with estimated wire loads.
+level. Integrator 1 is drawn and extracted (14,051 um2 in ``signoff run
+signoff/aaf_int1.toml``). The bias, integrators 2 and 3 and the follower are
+schematics with estimated wire loads.
 
 Ports
 -----
@@ -258,7 +260,7 @@ Error after 1000 ns                    -2.17      -3.13      -1.46      mV     s
 ====================================== ========== ========== ========== ====== ====================================
 
 Closing the switch shares the output's charge with the empty capacitor, and
-out falls to 0.19 V at tt. The follower's gate capacitance (2.0 pF at tt)
+out falls to 0.19 V in the settle bench at tt. The follower's gate capacitance (2.0 pF at tt)
 lies almost wholly between v3 and out, because its source and p-well are both
 on out, so v3 is kicked down by 244 mV with it. The capacitor overshoots
 within the first 100 ns, and the ladder then settles from the kick at its own
