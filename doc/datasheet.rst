@@ -90,7 +90,7 @@ Response
 Parameter                                Minimum    Typical    Maximum    Unit   Source
 ======================================== ========== ========== ========== ====== ====================================
 Ripple-band edge, code 16                198.5      238.2      294.8      kHz    signoff, extracted
-Edge at the trimmed code, -40 to 85 C    249.5      249.6      251.7      kHz    plots (trim bench), extracted
+Edge at the trimmed code, -40 to 85 C    249.5      249.6      251.7      kHz    signoff and plots (trim), extracted
 Passband ripple                          0.64       0.69       0.75       dB     signoff, extracted
 DC gain                                  -0.29      -0.27      -0.26      dB     signoff, extracted
 Attenuation at 1 MHz                     32.9       38.3       42.5       dB     signoff, extracted
