@@ -7,7 +7,7 @@ from aaf import post
 from aaf.bench import deck as bench_deck, run
 
 TARGET_HZ = 250e3
-CODES = 32
+CODES = 64
 
 
 def nearest_code(measure, target=TARGET_HZ, codes=CODES):

@@ -1,12 +1,8 @@
 aaf_bias with a replica pair on its tail and a sink on its follower line
 
 vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})
-vtrim0 trim0 0 0
-vtrim1 trim1 0 0
-vtrim2 trim2 0 0
-vtrim3 trim3 0 0
-vtrim4 trim4 0 {vdd}
-xbias vdd trim0 trim1 trim2 trim3 trim4 nbias nsf vdd 0 aaf_bias
+.include trims.spice
+xbias vdd trim0 trim1 trim2 trim3 trim4 trim5 nbias nsf park vdd 0 aaf_bias
 
 * tail and replica pair
 xtail1 common nbias 0 0 sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58

@@ -3,8 +3,8 @@ held1: integrator 1 with its output held, fb and v2 at VCM
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
 vcommon common 0 {vcm}
-xbias en trim0 trim1 trim2 trim3 trim4 nbias nsf vdd 0 aaf_bias
-xint1 in common common v1 x1 x1 nbias vdd 0 aaf_int1
+xbias en trim0 trim1 trim2 trim3 trim4 trim5 nbias nsf park vdd 0 aaf_bias
+xint1 in common common v1 x1 x1 nbias park vdd 0 aaf_int1
 vdifference in common dc 0
 vhold v1 0 {vcm}
 

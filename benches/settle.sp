@@ -3,7 +3,7 @@ settle: the output settling into the SAR's 2 pF sampling capacitor, reset to 0 V
 .include trims.spice
 
 * filter.spice with its fixed 2 pF load made the switched sampling capacitor
-xtop in out en trim0 trim1 trim2 trim3 trim4 vdd 0 aaf_top
+xtop in out en trim0 trim1 trim2 trim3 trim4 trim5 vdd 0 aaf_top
 rsource src in 10k
 csample sampled 0 2p
 

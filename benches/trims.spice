@@ -1,7 +1,8 @@
-* trim code, 16 unless a bench alters it
-.param code = 16
+* trim code, 32 unless a bench alters it
+.param code = 32
 vtrim0 trim0 0 {vdd*(code - 2*floor(code/2))}
 vtrim1 trim1 0 {vdd*(floor(code/2) - 2*floor(code/4))}
 vtrim2 trim2 0 {vdd*(floor(code/4) - 2*floor(code/8))}
 vtrim3 trim3 0 {vdd*(floor(code/8) - 2*floor(code/16))}
-vtrim4 trim4 0 {vdd*floor(code/16)}
+vtrim4 trim4 0 {vdd*(floor(code/16) - 2*floor(code/32))}
+vtrim5 trim5 0 {vdd*floor(code/32)}

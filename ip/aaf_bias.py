@@ -1,10 +1,11 @@
 import sys
 from pathlib import Path
 
-# resistor at code 16 and its trim, as shares of it
-CODE16_OHM = 123.5e3
-FIXED = 0.61
-STEP = 0.026
+# resistor at code 32 and its trim, as shares of it
+MIDCODE_OHM = 123.5e3
+FIXED = 0.597
+STEP = 0.013
+BITS = 6
 
 # arrays of series by parallel fingers
 REFERENCE_GRID = 3
@@ -47,11 +48,11 @@ def netlist():
     area = REFERENCE_GRID ** 2
     lines = [
         "* written by ip/aaf_bias.py, which holds the sizes: edit the script, not this file",
-        ".subckt aaf_bias en trim0 trim1 trim2 trim3 trim4 nbias nsf vdd vss",
+        f".subckt aaf_bias en {' '.join(f'trim{bit}' for bit in range(BITS))} nbias nsf park vdd vss",
         "",
-        "* enable inverter",
-        f"xinvert_up disable en vdd vdd {SMALL_PMOS} $ L = 1 for low leakage",
-        f"xinvert_down disable en vss vss {SMALL_NMOS} $ L = 1 for low leakage",
+        "* enable inverter, whose output parks the signal nodes",
+        f"xinvert_up park en vdd vdd {SMALL_PMOS} $ L = 1 for low leakage",
+        f"xinvert_down park en vss vss {SMALL_NMOS} $ L = 1 for low leakage",
         "",
         "* reference",
     ]
@@ -71,22 +72,24 @@ def netlist():
     lines += grid("copy_reference", "ngate", "pgate", "vdd", "vdd", PMOS_UNIT, PMOS_GRID,
                   PMOS_GRID, "as xmirror1")
 
-    code16 = CODE16_OHM
-    lines += ["", f"* degeneration resistor, {code16 / 1e3:.1f} kOhm at code 16 from the ac edge at tt"]
-    nodes = ["top", "fixed1", "fixed2", "fixed3", "tap16"]
+    middle = MIDCODE_OHM
+    top_steps = 2 ** (BITS - 1)
+    lines += ["", f"* degeneration resistor, {middle / 1e3:.1f} kOhm at code {top_steps} from the ac edge at tt"]
+    nodes = ["top", "fixed1", "fixed2", "fixed3", f"tap{top_steps}"]
     for piece in range(4):
         comment = f"{FIXED} R in four pieces" if piece == 0 else "as xfixed1"
         lines.append(f"xfixed{piece + 1} {nodes[piece]} {nodes[piece + 1]} vss "
-                     f"sky130_fd_pr__res_high_po w=0.69 l={length_um(FIXED * code16 / 4):.2f} $ {comment}")
-    taps = ["tap16", "tap8", "tap4", "tap2", "tap1", "vss"]
-    for index, steps in enumerate((16, 8, 4, 2, 1)):
+                     f"sky130_fd_pr__res_high_po w=0.69 l={length_um(FIXED * middle / 4):.2f} $ {comment}")
+    segments = [2 ** bit for bit in reversed(range(BITS))]
+    taps = [f"tap{steps}" for steps in segments] + ["vss"]
+    for index, steps in enumerate(segments):
         lines.append(f"xsegment{steps} {taps[index]} {taps[index + 1]} vss sky130_fd_pr__res_high_po "
-                     f"w=0.69 l={length_um(steps * STEP * code16):.2f} $ {steps} x {STEP} R")
+                     f"w=0.69 l={length_um(steps * STEP * middle):.2f} $ {steps} x {STEP} R")
 
     lines += ["", "* trim switches"]
-    for index, steps in enumerate((16, 8, 4, 2, 1)):
-        comment = "about 50 ohm at ss: 1.5% of the 1x segment" if steps == 16 else "as xshort16"
-        lines.append(f"xshort{steps} {taps[index]} trim{4 - index} {taps[index + 1]} vss {SWITCH} $ {comment}")
+    for index, steps in enumerate(segments):
+        comment = "about 50 ohm at ss: 3% of the 1x segment" if index == 0 else f"as xshort{top_steps}"
+        lines.append(f"xshort{steps} {taps[index]} trim{BITS - 1 - index} {taps[index + 1]} vss {SWITCH} $ {comment}")
 
     lines += ["", "* output lines"]
     lines += grid("copy_bias", "nbias", "pgate", "vdd", "vdd", PMOS_UNIT, PMOS_GRID, PMOS_GRID,
@@ -102,7 +105,7 @@ def netlist():
     lines += [
         "",
         "* start-up",
-        f"xpull_enable weak0 disable vdd vdd {PULL_UP} $ cuts the pull-up while disabled",
+        f"xpull_enable weak0 park vdd vdd {PULL_UP} $ cuts the pull-up while disabled",
         f"xpull1 weak1 ngate weak0 vdd {PULL_UP} $ three at L = 20 in series: under 50 nA running",
         f"xpull2 weak2 ngate weak1 vdd {PULL_UP} $ in series",
         f"xpull3 kick ngate weak2 vdd {PULL_UP} $ in series",
@@ -115,7 +118,7 @@ def netlist():
         f"xhold_pgate pgate en vdd vdd {SMALL_PMOS} $ L = 1 for low leakage",
     ]
     for net in ("ngate", "nbias", "nsf", "kick"):
-        lines.append(f"xhold_{net} {net} disable vss vss {SMALL_NMOS} $ L = 1 for low leakage")
+        lines.append(f"xhold_{net} {net} park vss vss {SMALL_NMOS} $ L = 1 for low leakage")
     lines += ["", ".ends aaf_bias", ""]
     return "\n".join(lines)
 

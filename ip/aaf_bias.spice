@@ -1,9 +1,9 @@
 * written by ip/aaf_bias.py, which holds the sizes: edit the script, not this file
-.subckt aaf_bias en trim0 trim1 trim2 trim3 trim4 nbias nsf vdd vss
+.subckt aaf_bias en trim0 trim1 trim2 trim3 trim4 trim5 nbias nsf park vdd vss
 
-* enable inverter
-xinvert_up disable en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L = 1 for low leakage
-xinvert_down disable en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L = 1 for low leakage
+* enable inverter, whose output parks the signal nodes
+xinvert_up park en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L = 1 for low leakage
+xinvert_down park en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L = 1 for low leakage
 
 * reference
 xreference1 ngate ngate reference1_1 vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=7.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ the pair's finger at 9 times its area: 0.45% of edge sigma (spread bench), the largest share left
@@ -64,23 +64,25 @@ xcopy_reference2 copy_reference1_1 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4
 xcopy_reference3 ngate pgate copy_reference2_1 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xcopy_reference1
 xcopy_reference4 copy_reference2_1 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xcopy_reference1
 
-* degeneration resistor, 123.5 kOhm at code 16 from the ac edge at tt
-xfixed1 top fixed1 vss sky130_fd_pr__res_high_po w=0.69 l=38.81 $ 0.61 R in four pieces
-xfixed2 fixed1 fixed2 vss sky130_fd_pr__res_high_po w=0.69 l=38.81 $ as xfixed1
-xfixed3 fixed2 fixed3 vss sky130_fd_pr__res_high_po w=0.69 l=38.81 $ as xfixed1
-xfixed4 fixed3 tap16 vss sky130_fd_pr__res_high_po w=0.69 l=38.81 $ as xfixed1
-xsegment16 tap16 tap8 vss sky130_fd_pr__res_high_po w=0.69 l=107.80 $ 16 x 0.026 R
-xsegment8 tap8 tap4 vss sky130_fd_pr__res_high_po w=0.69 l=53.34 $ 8 x 0.026 R
-xsegment4 tap4 tap2 vss sky130_fd_pr__res_high_po w=0.69 l=26.11 $ 4 x 0.026 R
-xsegment2 tap2 tap1 vss sky130_fd_pr__res_high_po w=0.69 l=12.50 $ 2 x 0.026 R
-xsegment1 tap1 vss vss sky130_fd_pr__res_high_po w=0.69 l=5.69 $ 1 x 0.026 R
+* degeneration resistor, 123.5 kOhm at code 32 from the ac edge at tt
+xfixed1 top fixed1 vss sky130_fd_pr__res_high_po w=0.69 l=37.96 $ 0.597 R in four pieces
+xfixed2 fixed1 fixed2 vss sky130_fd_pr__res_high_po w=0.69 l=37.96 $ as xfixed1
+xfixed3 fixed2 fixed3 vss sky130_fd_pr__res_high_po w=0.69 l=37.96 $ as xfixed1
+xfixed4 fixed3 tap32 vss sky130_fd_pr__res_high_po w=0.69 l=37.96 $ as xfixed1
+xsegment32 tap32 tap16 vss sky130_fd_pr__res_high_po w=0.69 l=107.80 $ 32 x 0.013 R
+xsegment16 tap16 tap8 vss sky130_fd_pr__res_high_po w=0.69 l=53.34 $ 16 x 0.013 R
+xsegment8 tap8 tap4 vss sky130_fd_pr__res_high_po w=0.69 l=26.11 $ 8 x 0.013 R
+xsegment4 tap4 tap2 vss sky130_fd_pr__res_high_po w=0.69 l=12.50 $ 4 x 0.013 R
+xsegment2 tap2 tap1 vss sky130_fd_pr__res_high_po w=0.69 l=5.69 $ 2 x 0.013 R
+xsegment1 tap1 vss vss sky130_fd_pr__res_high_po w=0.69 l=2.29 $ 1 x 0.013 R
 
 * trim switches
-xshort16 tap16 trim4 tap8 vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ about 50 ohm at ss: 1.5% of the 1x segment
-xshort8 tap8 trim3 tap4 vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ as xshort16
-xshort4 tap4 trim2 tap2 vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ as xshort16
-xshort2 tap2 trim1 tap1 vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ as xshort16
-xshort1 tap1 trim0 vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ as xshort16
+xshort32 tap32 trim5 tap16 vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ about 50 ohm at ss: 3% of the 1x segment
+xshort16 tap16 trim4 tap8 vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ as xshort32
+xshort8 tap8 trim3 tap4 vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ as xshort32
+xshort4 tap4 trim2 tap2 vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ as xshort32
+xshort2 tap2 trim1 tap1 vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ as xshort32
+xshort1 tap1 trim0 vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ as xshort32
 
 * output lines
 xcopy_bias1 nbias pgate copy_bias1_1 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xmirror1
@@ -111,7 +113,7 @@ xdiode_follower8 diode_follower3_1 nsf diode_follower3_2 vss sky130_fd_pr__nfet_
 xdiode_follower9 diode_follower3_2 nsf vss vss sky130_fd_pr__nfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ as xdiode_follower1
 
 * start-up
-xpull_enable weak0 disable vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ cuts the pull-up while disabled
+xpull_enable weak0 park vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ cuts the pull-up while disabled
 xpull1 weak1 ngate weak0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ three at L = 20 in series: under 50 nA running
 xpull2 weak2 ngate weak1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ in series
 xpull3 kick ngate weak2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ in series
@@ -120,9 +122,9 @@ xkick pgate kick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 
 
 * hold off while disabled
 xhold_pgate pgate en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L = 1 for low leakage
-xhold_ngate ngate disable vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L = 1 for low leakage
-xhold_nbias nbias disable vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L = 1 for low leakage
-xhold_nsf nsf disable vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L = 1 for low leakage
-xhold_kick kick disable vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L = 1 for low leakage
+xhold_ngate ngate park vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L = 1 for low leakage
+xhold_nbias nbias park vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L = 1 for low leakage
+xhold_nsf nsf park vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L = 1 for low leakage
+xhold_kick kick park vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L = 1 for low leakage
 
 .ends aaf_bias

@@ -1,4 +1,4 @@
-.subckt aaf_int1 in fb v2 v1 x cx nbias vdd vss
+.subckt aaf_int1 in fb v2 v1 x cx nbias park vdd vss
 
 * pair (in, fb)
 xmp1a x in tail1 vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=7.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ the bias reference's finger, two a device: W/L 1/3 at gm/Id 9.4 (tt) leaves the tail 130 mV when trimmed at slow and 85 C
@@ -50,5 +50,8 @@ xc2 v1 cx sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ as xc1
 xc3 v1 cx sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ as xc1
 xc4 v1 cx sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ as xc1
 xc5 v1 cx sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ as xc1
+
+* parked while disabled
+xpark v1 park vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds v1 at vss while en is low, for leakage alone
 
 .ends aaf_int1

@@ -1,4 +1,4 @@
-.subckt aaf_int2 v1 v3 v2 x cx nbias vdd vss
+.subckt aaf_int2 v1 v3 v2 x cx nbias park vdd vss
 
 * pair (v1, v3)
 xmp1a x v1 tail1 vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=7.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ the bias reference's finger, two a device: W/L 1/3 at gm/Id 9.4 (tt) leaves the tail 130 mV when trimmed at slow and 85 C
@@ -21,5 +21,8 @@ xc1 v2 cx sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ a quarter of C2 = 5 pF at 2 fF/
 xc2 v2 cx sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ as xc1
 xc3 v2 cx sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ as xc1
 xc4 v2 cx sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ as xc1
+
+* parked while disabled
+xpark v2 park vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds v2 at vss while en is low, for leakage alone
 
 .ends aaf_int2

@@ -1,4 +1,4 @@
-.subckt aaf_sf in out nsf vdd vss
+.subckt aaf_sf in out nsf park vdd vss
 
 * follower in its own p-well over deep n-well
 xmf vdd in out out sky130_fd_pr__nfet_01v8_lvt w=72 l=6 ad=20.88 as=20.88 pd=144.58 ps=144.58 $ weak inversion, gm 85 uS at tt puts the pole near 4.3 MHz on 2.2 pF; L=6 for a gain of 0.993
@@ -19,5 +19,8 @@ xms1 out nsf vss vss sky130_fd_pr__nfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps
 xms2 out nsf vss vss sky130_fd_pr__nfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ as xms1
 xms3 out nsf vss vss sky130_fd_pr__nfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ as xms1
 xms4 out nsf vss vss sky130_fd_pr__nfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ as xms1
+
+* parked while disabled
+xpark out park vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ the follower is off with its gate parked, so leakage alone holds out
 
 .ends aaf_sf
