@@ -5,14 +5,14 @@ vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})
 xbias vdd trim0 trim1 trim2 trim3 trim4 trim5 nbias nsf park vdd 0 aaf_bias
 
 * tail and replica pair
-xtail1 common nbias 0 0 sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xtail2 common nbias 0 0 sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xtail3 common nbias 0 0 sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xtail4 common nbias 0 0 sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xpair1a drain1 input common 0 sky130_fd_pr__nfet_01v8_lvt w=1.25 l=7.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
-xpair1b drain1 input common 0 sky130_fd_pr__nfet_01v8_lvt w=1.25 l=7.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
-xpair2a drain2 input common 0 sky130_fd_pr__nfet_01v8_lvt w=1.25 l=7.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
-xpair2b drain2 input common 0 sky130_fd_pr__nfet_01v8_lvt w=1.25 l=7.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xtail1 common nbias 0 0 sky130_fd_pr__nfet_01v8 w=15 l=4 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xtail2 common nbias 0 0 sky130_fd_pr__nfet_01v8 w=15 l=4 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xtail3 common nbias 0 0 sky130_fd_pr__nfet_01v8 w=15 l=4 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xtail4 common nbias 0 0 sky130_fd_pr__nfet_01v8 w=15 l=4 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xpair1a drain1 input common 0 sky130_fd_pr__nfet_01v8_lvt w=1.25 l=9.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xpair1b drain1 input common 0 sky130_fd_pr__nfet_01v8_lvt w=1.25 l=9.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xpair2a drain2 input common 0 sky130_fd_pr__nfet_01v8_lvt w=1.25 l=9.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xpair2b drain2 input common 0 sky130_fd_pr__nfet_01v8_lvt w=1.25 l=9.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
 vinput input 0 {vcm}
 vdrain1 drain1 0 0.75
 vdrain2 drain2 0 0.75
@@ -32,9 +32,10 @@ let iu_ua = 3e6*@m.xbias.xreference1.msky130_fd_pr__nfet_01v8_lvt[id]
 let sink_ua = -i(vsink)*1e6
 let gm_pair_us = 2e6*@m.xpair1a.msky130_fd_pr__nfet_01v8_lvt[gm]
 let g_us = gm_pair_us/2
+let gm_id_pair = @m.xpair1a.msky130_fd_pr__nfet_01v8_lvt[gm]/@m.xpair1a.msky130_fd_pr__nfet_01v8_lvt[id]
 let idd_ua = -i(vdd)*1e6
 let tail_vds_margin_mv = (v(common) - @m.xtail1.msky130_fd_pr__nfet_01v8[vdsat])*1000
-print iu_ua tail_ua sink_ua gm_pair_us g_us idd_ua tail_vds_margin_mv
+print iu_ua tail_ua sink_ua gm_pair_us g_us gm_id_pair idd_ua tail_vds_margin_mv
 
 * the supply ramp
 tran 0.1u 50u

@@ -2,7 +2,7 @@ import sys
 from pathlib import Path
 
 # resistor at code 32 and its trim, as shares of it
-MIDCODE_OHM = 123.5e3
+MIDCODE_OHM = 116.5e3
 FIXED = 0.597
 STEP = 0.013
 BITS = 6
@@ -12,8 +12,8 @@ REFERENCE_GRID = 3
 PMOS_GRID = 2
 DIODE_GRID = 3
 
-FINGER = "sky130_fd_pr__nfet_01v8_lvt w=1.25 l=7.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08"
-TAIL_UNIT = "sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58"
+FINGER = "sky130_fd_pr__nfet_01v8_lvt w=1.25 l=9.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08"
+TAIL_UNIT = "sky130_fd_pr__nfet_01v8 w=15 l=4 ad=4.35 as=4.35 pd=30.58 ps=30.58"
 SINK_UNIT = "sky130_fd_pr__nfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58"
 PMOS_UNIT = "sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58"
 SWITCH = "sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58"

@@ -1,14 +1,14 @@
 .subckt aaf_int3 v2 fb v3 x cx nbias park vdd vss
 
 * pair (v2, fb)
-xmp1a x v2 tail1 vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=7.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ the bias reference's finger, two a device: W/L 1/3 at gm/Id 9.4 (tt) leaves the tail 130 mV when trimmed at slow and 85 C
-xmp1b x v2 tail1 vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=7.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ as xmp1a
-xmn1a v3 fb tail1 vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=7.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ as xmp1a
-xmn1b v3 fb tail1 vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=7.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ as xmp1a
-xmt1a tail1 nbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ the unit of the nbias diode, four make the tail: W/L 2.5 for a low vdsat when trimmed
-xmt1b tail1 nbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as xmt1a
-xmt1c tail1 nbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as xmt1a
-xmt1d tail1 nbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as xmt1a
+xmp1a x v2 tail1 vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=9.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ the bias reference's finger, two a device: L=9.5 puts the pair in strong inversion, gm/Id 7.5 at tt (bias bench)
+xmp1b x v2 tail1 vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=9.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ as xmp1a
+xmn1a v3 fb tail1 vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=9.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ as xmp1a
+xmn1b v3 fb tail1 vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=9.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ as xmp1a
+xmt1a tail1 nbias vss vss sky130_fd_pr__nfet_01v8 w=15 l=4 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ the unit of the nbias diode, four make the tail: W/L 3.75 keeps the tail saturated at the trimmed slow corner at 85 C
+xmt1b tail1 nbias vss vss sky130_fd_pr__nfet_01v8 w=15 l=4 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ as xmt1a
+xmt1c tail1 nbias vss vss sky130_fd_pr__nfet_01v8 w=15 l=4 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ as xmt1a
+xmt1d tail1 nbias vss vss sky130_fd_pr__nfet_01v8 w=15 l=4 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ as xmt1a
 
 * mirror
 xmd1a x x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=6 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ two fingers of W=15 L=6: L=6 halves gds against L=4 for DC gain, the width holds the diode's gm against the lag of Cy
