@@ -96,22 +96,37 @@ def enable(folder):
     plot = raw.read_plot(folder / "enable.raw", "transient")
     time, output, source = plot["time"], plot["v(out)"], plot["v(src)"]
     current = -plot["i(vdd)"]
-    foot, middle = supply.rising_edge(time, plot["v(en)"])
-    stop = time[-1]
-    start = stop - 100e-6
-    if start < middle:
-        raise ValueError("en rises within the last 100 us")
+    rises, falls = supply.edges(time, plot["v(en)"])
+    if len(rises) != 2 or len(falls) != 1 or not rises[0] < falls[0] < rises[1]:
+        raise ValueError("en must rise, fall and rise again once each")
+    first, pulse, second = rises[0], falls[0], rises[1]
 
-    off = supply.average(time, current, foot - 20e-6, foot)
-    on = supply.average(time, current, start, stop)
+    # off current in two windows, to show it has stopped falling
+    early = supply.average(time, current, first - 100e-6, first - 50e-6)
+    off = supply.average(time, current, first - 50e-6, first - 1e-6)
+    out_off = supply.average(time, output, first - 50e-6, first - 1e-6)
+
+    # settled after each rise
+    awake = (pulse - 101e-6, pulse - 1e-6)
+    final = (time[-1] - 100e-6, time[-1])
+    if awake[0] < first or final[0] < second:
+        raise ValueError("en stays high too briefly for a settled window")
+    on = supply.average(time, current, *awake)
     reference = operating_current(folder)
-    gain = spectrum.tone_gain(time, output, source, 20e3, start, stop)
+    gain = spectrum.tone_gain(time, output, source, 20e3, *awake)
+    wake = spectrum.settling_time(time, output, source, 20e3, first, awake, 0.1, 1e-6)
+    rewake = spectrum.settling_time(time, output, source, 20e3, second, final, 0.1, 1e-6)
     return [
         ("idd_off_na", off * 1e9),
+        ("idd_off_early_na", early * 1e9),
+        ("out_off_mv", out_off * 1e3),
         ("idd_ua", on * 1e6),
         ("idd_op_ua", reference * 1e6),
         ("idd_error_pct", supply.error_percent(on, reference)),
         ("gain_db", decibels(gain)),
+        ("wake_us", wake * 1e6),
+        ("wake_after_pulse_us", rewake * 1e6),
+        ("gain_after_pulse_db", decibels(spectrum.tone_gain(time, output, source, 20e3, *final))),
     ]
 
 

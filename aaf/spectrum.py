@@ -44,3 +44,25 @@ def tone_gain(time, output, source, frequency, start, stop):
 def rejection_db(time, output, source, low, high, start, stop):
     return (decibels(tone_gain(time, output, source, low, start, stop))
             - decibels(tone_gain(time, output, source, high, start, stop)))
+
+
+def settling_time(time, output, source, frequency, start, final, tolerance_db, step):
+    """Earliest window start after start from which every one-period gain is within tolerance.
+
+    final is the (start, stop) window that gives the settled gain; windows step by step
+    up to the last one that ends where final begins.
+    """
+    period = 1 / frequency
+    settled = decibels(tone_gain(time, output, source, frequency, *final))
+    starts = np.arange(start, final[0] - period + step / 2, step)
+    if starts.size == 0:
+        raise ValueError("no whole period fits before the settled window")
+    errors = np.array([abs(decibels(tone_gain(time, output, source, frequency,
+                                              moment, moment + period)) - settled)
+                       for moment in starts])
+    outside = np.flatnonzero(errors > tolerance_db)
+    if outside.size == 0:
+        return starts[0] - start
+    if outside[-1] == starts.size - 1:
+        raise ValueError("the gain is still outside its tolerance at the settled window")
+    return starts[outside[-1] + 1] - start

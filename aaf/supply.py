@@ -39,3 +39,20 @@ def error_percent(value, reference):
     if reference == 0:
         raise ValueError("a zero reference")
     return 100 * abs(value - reference) / abs(reference)
+
+
+def edges(time, signal):
+    """Times where the signal crosses half its highest value, rising and falling."""
+    time = np.asarray(time, float)
+    signal = np.asarray(signal, float)
+    half = signal.max() / 2
+    if not signal.min() < half:
+        raise ValueError("the signal never leaves its high level")
+    above = signal >= half
+    crossings = np.flatnonzero(above[1:] != above[:-1])
+    rises, falls = [], []
+    for index in crossings:
+        fraction = (half - signal[index]) / (signal[index + 1] - signal[index])
+        moment = time[index] + fraction * (time[index + 1] - time[index])
+        (rises if above[index + 1] else falls).append(moment)
+    return rises, falls

@@ -7,11 +7,11 @@ vcommon common 0 {vcm}
 xbias en trim0 trim1 trim2 trim3 trim4 trim5 nbias nsf park vdd 0 aaf_bias
 
 * integrator 1 with the wire loads between the cells
-xint1 in common common v1 x1 x1 nbias park vdd 0 aaf_int1
+xint1 in common common v1 x1 x1 nbias park en vdd 0 aaf_int1
 xwires in v1 v2 0 x2 0 nbias 0 0 0 aaf_wires
 
 * load: integrator 2, damped by its own output
-xint2 v1 v2 v2 x2 x2 nbias park vdd 0 aaf_int2
+xint2 v1 v2 v2 x2 x2 nbias park en vdd 0 aaf_int2
 
 * load: the three feedback gates of integrator 1, each a pair device on its own tail
 xgate1a vdd v1 tail1 0 sky130_fd_pr__nfet_01v8_lvt w=1.25 l=9.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08

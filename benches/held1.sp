@@ -4,7 +4,7 @@ vdd vdd 0 {vdd}
 ven en 0 {vdd}
 vcommon common 0 {vcm}
 xbias en trim0 trim1 trim2 trim3 trim4 trim5 nbias nsf park vdd 0 aaf_bias
-xint1 in common common v1 x1 x1 nbias park vdd 0 aaf_int1
+xint1 in common common v1 x1 x1 nbias park en vdd 0 aaf_int1
 vdifference in common dc 0
 vhold v1 0 {vcm}
 

@@ -4,7 +4,7 @@ vdd vdd 0 {vdd}
 ven en 0 {vdd}
 vcommon common 0 {vcm}
 xbias en trim0 trim1 trim2 trim3 trim4 trim5 nbias nsf park vdd 0 aaf_bias
-xint2 in common v2 x2 x2 nbias park vdd 0 aaf_int2
+xint2 in common v2 x2 x2 nbias park en vdd 0 aaf_int2
 vdifference in common dc 0
 vhold v2 0 {vcm}
 

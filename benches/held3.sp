@@ -4,7 +4,7 @@ vdd vdd 0 {vdd}
 ven en 0 {vdd}
 vcommon common 0 {vcm}
 xbias en trim0 trim1 trim2 trim3 trim4 trim5 nbias nsf park vdd 0 aaf_bias
-xint3 in common v3 x3 x3 nbias park vdd 0 aaf_int3
+xint3 in common v3 x3 x3 nbias park en vdd 0 aaf_int3
 vdifference in common dc 0
 vhold v3 0 {vcm}
 

@@ -1,4 +1,4 @@
-.subckt aaf_int2 v1 v3 v2 x cx nbias park vdd vss
+.subckt aaf_int2 v1 v3 v2 x cx nbias park en vdd vss
 
 * pair (v1, v3)
 xmp1a x v1 tail1 vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=9.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ the bias reference's finger, two a device: L=9.5 puts the pair in strong inversion, gm/Id 7.5 at tt (bias bench)
@@ -23,6 +23,7 @@ xc3 v2 cx sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ as xc1
 xc4 v2 cx sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ as xc1
 
 * parked while disabled
+xpark_x x en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds x at vdd while en is low, so the mirror is off and x does not creep up through the diode
 xpark v2 park vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds v2 at vss while en is low, for leakage alone
 
 .ends aaf_int2

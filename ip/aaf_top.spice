@@ -5,9 +5,9 @@
 xbias en trim0 trim1 trim2 trim3 trim4 trim5 nbias nsf park vdd vss aaf_bias
 
 * leapfrog, each fb on its own output
-xint1 in v1 v2 v1 x1 x1 nbias park vdd vss aaf_int1
-xint2 v1 v3 v2 x2 x2 nbias park vdd vss aaf_int2
-xint3 v2 v3 v3 x3 x3 nbias park vdd vss aaf_int3
+xint1 in v1 v2 v1 x1 x1 nbias park en vdd vss aaf_int1
+xint2 v1 v3 v2 x2 x2 nbias park en vdd vss aaf_int2
+xint3 v2 v3 v3 x3 x3 nbias park en vdd vss aaf_int3
 
 xsf v3 out nsf park vdd vss aaf_sf
 

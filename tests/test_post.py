@@ -146,28 +146,47 @@ def test_startup(tmp_path):
     assert figures["idd_error_pct"] == pytest.approx(100 / 21, rel=1e-3)
 
 
-def test_enable(tmp_path):
-    time = uneven_time(250e-6)
-    enable = np.interp(time, [0, 60e-6, 60.5e-6, 1], [0, 0, 1.8, 1.8])
+def enable_case(tmp_path, second=502e-6):
+    time = uneven_time(800e-6)
+    enable = np.interp(time, [0, 200e-6, 200.5e-6, 500e-6, 500.5e-6, second, second + 0.5e-6, 1],
+                       [0, 0, 1.8, 1.8, 0, 0, 1.8, 1.8])
     source = sine(time, 0.1, 20e3)
-    output = 1.0 + np.where(time < 60e-6, 0, 0.95 * source)
 
-    # a switch-on spike just after the edge
-    current = np.where(enable > 0.018, 19e-6, 3e-9)
-    current += np.where((time > 60e-6) & (time < 62e-6), 200e-6, 0)
-    current[time < 30e-6] = 1e-6
+    # the tone at a lower gain until one of its peaks, 237.5 us and 537.5 us, after each rise
+    gain = np.where(time < 200e-6, 0, np.where(time < 237.5e-6, 0.5, 0.95))
+    gain = np.where((time > 500e-6) & (time < 537.5e-6), 0.6, gain)
+    output = 0.5 + gain * source
+
+    current = np.where(enable > 0.9, 19e-6, np.where(time < 150e-6, 5e-9, 3e-9))
+    current += np.where((time > 200e-6) & (time < 202e-6), 200e-6, 0)
     write_raw(tmp_path / "enable.raw", "Transient Analysis",
               {"time": time, "v(out)": output, "v(src)": source,
                "i(vdd)": -current, "v(en)": enable})
     write_raw(tmp_path / "op.raw", "Operating Point", {"i(vdd)": [-20e-6]})
+
+
+def test_enable(tmp_path):
+    enable_case(tmp_path)
     figures = figures_of("enable", tmp_path)
-    assert list(figures) == ["idd_off_na", "idd_ua", "idd_op_ua",
-                             "idd_error_pct", "gain_db"]
+    assert list(figures) == ["idd_off_na", "idd_off_early_na", "out_off_mv", "idd_ua",
+                             "idd_op_ua", "idd_error_pct", "gain_db", "wake_us",
+                             "wake_after_pulse_us", "gain_after_pulse_db"]
     assert figures["idd_off_na"] == pytest.approx(3, rel=0.01)
+    assert figures["idd_off_early_na"] == pytest.approx(5, rel=0.01)
+    assert figures["out_off_mv"] == pytest.approx(500, rel=1e-3)
     assert figures["idd_ua"] == pytest.approx(19, rel=1e-4)
     assert figures["idd_op_ua"] == pytest.approx(20)
     assert figures["idd_error_pct"] == pytest.approx(5, rel=1e-3)
     assert figures["gain_db"] == pytest.approx(20 * np.log10(0.95), abs=0.001)
+    assert 35.75 <= figures["wake_us"] <= 37.25
+    assert 33.75 <= figures["wake_after_pulse_us"] <= 35.25
+    assert figures["gain_after_pulse_db"] == pytest.approx(20 * np.log10(0.95), abs=0.001)
+
+
+def test_enable_without_its_pulse(tmp_path):
+    enable_case(tmp_path, second=2)
+    code, figures, error = post("enable", tmp_path)
+    assert code != 0 and not figures and "once each" in error
 
 
 SWEEP = 10 * 10 ** (np.arange(316) / 50)

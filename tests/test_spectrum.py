@@ -93,3 +93,48 @@ def test_rising_edge():
 def test_error_percent():
     assert supply.error_percent(21, 20) == pytest.approx(5)
     assert supply.error_percent(19, 20) == pytest.approx(5)
+
+
+def test_edges_both_ways():
+    enable = np.interp(TIME, [0, 40e-6, 40.2e-6, 120e-6, 120.2e-6, 150e-6, 150.2e-6, 1],
+                       [0, 0, 1.8, 1.8, 0, 0, 1.8, 1.8])
+    rises, falls = supply.edges(TIME, enable)
+    assert rises == pytest.approx([40.1e-6, 150.1e-6], abs=1e-9)
+    assert falls == pytest.approx([120.1e-6], abs=1e-9)
+
+
+def test_edges_of_a_flat_line():
+    with pytest.raises(ValueError, match="never leaves"):
+        supply.edges(TIME, np.full_like(TIME, 1.8))
+
+
+def wake_case(step_at, before, after=0.95):
+    source = sine(0.1, 20e3)
+    gain = np.where(TIME < step_at, before, after)
+    return 1.0 + gain * source + 0.0 * TIME, source
+
+
+# A step at a zero crossing of the tone hardly moves the one-period gain, so the steps sit on peaks.
+@pytest.mark.parametrize("before", [0.5, 1.4])
+def test_settling_time_of_a_gain_step(before):
+    output, source = wake_case(37.5e-6, before)
+    settled = spectrum.settling_time(TIME, output, source, 20e3, 10e-6, (100e-6, 200e-6), 0.1, 1e-6)
+    assert 26e-6 <= settled <= 27.5e-6
+
+
+def test_settling_time_within_tolerance_from_the_start():
+    output, source = wake_case(60e-6, 0.95 * 10 ** (0.05 / 20))
+    settled = spectrum.settling_time(TIME, output, source, 20e3, 10e-6, (100e-6, 200e-6), 0.1, 1e-6)
+    assert settled == 0
+
+
+def test_settling_time_never_settled():
+    output, source = wake_case(99e-6, 0.5)
+    with pytest.raises(ValueError, match="still outside"):
+        spectrum.settling_time(TIME, output, source, 20e3, 10e-6, (100e-6, 200e-6), 0.1, 1e-6)
+
+
+def test_settling_time_without_room():
+    output, source = wake_case(60e-6, 0.5)
+    with pytest.raises(ValueError, match="no whole period"):
+        spectrum.settling_time(TIME, output, source, 20e3, 80e-6, (100e-6, 200e-6), 0.1, 1e-6)
