@@ -4,7 +4,7 @@ import sys
 
 import numpy as np
 
-from aaf import bench, model, post, raw, trim
+from aaf import bench, model, raw, trim
 from aaf.bench import deck, run
 
 AMPLITUDES_MV = [5, 10, 20, 40, 60, 80, 100, 120, 160, 200, 240, 280, 320, 400, 480]
@@ -69,12 +69,19 @@ def spectrum_of(place):
     samples = np.interp(start + SAMPLE_STEP * np.arange(SAMPLES), time, output)
     bins = np.abs(np.fft.rfft(samples - samples.mean())) / (SAMPLES / 2)
     frequency = np.arange(bins.size) / (SAMPLES * SAMPLE_STEP)
-    if np.argmax(bins) != PERIODS:
-        raise ValueError(f"the largest bin is {np.argmax(bins)}, not the tone's {PERIODS}")
     return frequency, bins
 
 
 def spectrum_figures(frequency, bins):
+    """Each bin in dBc, the THD from harmonics 2 to 9 in %, and the SFDR in dB, the tone in bin PERIODS."""
+    frequency, bins = np.asarray(frequency), np.asarray(bins)
+    if frequency.shape != bins.shape or bins.size <= PERIODS:
+        raise ValueError(f"{frequency.size} frequencies for {bins.size} bins, the tone in bin {PERIODS}")
+    if not np.all(np.isfinite(bins)) or np.any(bins < 0):
+        raise ValueError("the spectrum holds a bin that is negative or not finite")
+    if np.argmax(bins) != PERIODS:
+        raise ValueError(f"the largest bin is {np.argmax(bins)}, not the tone's {PERIODS}")
+
     relative = 20 * np.log10(np.maximum(bins / bins[PERIODS], 1e-15))
     harmonics = [PERIODS * order for order in range(2, 10) if PERIODS * order < bins.size]
     thd = 100 * math.sqrt(sum(bins[index] ** 2 for index in harmonics)) / bins[PERIODS]
@@ -98,7 +105,26 @@ def spectrum(folder, header, netlist, level, log):
     return figures
 
 
+def worst_error(model_edges, transistor_edges):
+    """The code where the model's edge is furthest from the transistors', and that distance in %."""
+    if not transistor_edges:
+        raise ValueError("no code has a transistor edge")
+    errors = {}
+    for code, edge in transistor_edges.items():
+        if code not in model_edges:
+            raise ValueError(f"code {code} has no model edge")
+        if not (math.isfinite(edge) and edge > 0 and math.isfinite(model_edges[code])):
+            raise ValueError(f"code {code}: model edge {model_edges[code]}, transistor edge {edge}")
+        errors[code] = abs(model_edges[code] / edge - 1) * 100
+    code = max(errors, key=errors.get)
+    return code, errors[code]
+
+
 def trim_curve(folder, header, netlist, level, log):
+    # the trim is picked at 27 C, so the whole curve is taken there
+    header = trim.at_temperature(header, trim.TRIM_TEMPERATURE)
+    print(f"model and transistors at {trim.TRIM_TEMPERATURE} C", file=log)
+
     model_edges = {}
     for code in range(trim.CODES):
         cards = model.fit_filter(folder / f"code_{code}", header, netlist, level, code=code, log=log)
@@ -108,8 +134,7 @@ def trim_curve(folder, header, netlist, level, log):
     transistor_edges = {}
 
     def edge(code):
-        place, _ = trim.simulate("ac", code, folder, header, netlist)
-        transistor_edges[code] = dict(post.ac(place))["edge_khz"]
+        transistor_edges[code] = trim.response(code, folder, header, netlist)["edge_khz"]
         return transistor_edges[code] * 1e3
 
     transistor_code, _ = trim.nearest_code(edge)
@@ -118,10 +143,11 @@ def trim_curve(folder, header, netlist, level, log):
         {"code": code, "model_edge_khz": f"{model_edges[code]:.6g}",
          "transistor_edge_khz": f"{transistor_edges[code]:.6g}" if code in transistor_edges else ""}
         for code in model_edges])
-    errors = [abs(model_edges[code] / transistor_edges[code] - 1) * 100 for code in transistor_edges]
+    worst_code, worst_pct = worst_error(model_edges, transistor_edges)
     return [("model_code", model_code), ("transistor_code", transistor_code),
-            ("worst_error_pct", max(errors)), ("codes_compared", len(errors)),
-            ("code0_khz", model_edges[0]), ("code31_khz", model_edges[trim.CODES - 1])]
+            ("worst_error_pct", worst_pct), ("worst_error_code", worst_code),
+            ("codes_compared", len(transistor_edges)),
+            ("lowest_code_khz", model_edges[0]), ("highest_code_khz", model_edges[trim.CODES - 1])]
 
 
 RECORDS = {"linearity": linearity, "spectrum": spectrum, "trim": trim_curve}
