@@ -1,7 +1,13 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
+JOBS ?= 3
+SIM_OPTIONS ?=
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SETUP := build/setup.done
+
+# a piped simulation fails its recipe, not only the last command of the pipe
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
 
 .PHONY: all check test signoff bias plots supply-plots records layout model crossings clean
 
@@ -26,34 +32,31 @@ bias: $(SETUP) layout model
 
 # each signoff sim empties its folder, so one command runs all three corners
 plots: $(SETUP) layout model
-	$(SIGNOFF) sim signoff/aaf.toml ac --corner tt,slow,fast --samples 0 -j 3
-	rm -rf build/plots && mkdir -p build/plots
-	for corner in tt:27 slow:-40 fast:85; do \
-		$(SIGNOFF) sim signoff/aaf.toml trim --corner $${corner%%:*} --samples 0 --at temp=$${corner#*:} | grep -v '^row ' && \
-		cp -r build/signoff/aaf.sim.trim/spec/trim/$${corner%%:*}_temp_* build/plots/trim_$${corner%%:*} || exit 1; \
-	done
+	$(SIGNOFF) sim signoff/aaf.toml ac --corner tt,slow,fast --samples 0 -j $(JOBS) $(SIM_OPTIONS)
+	$(SIGNOFF) sim signoff/aaf.toml trim --corner tt,slow,fast --samples 0 -j $(JOBS) $(SIM_OPTIONS) | grep -v '^row '
 	PYTHONPATH=. $(PYTHON) doc/plots.py doc/response.png
 	$(PYTHON_EXE) doc/layout_png.py
 
 supply-plots: $(SETUP) layout model
-	$(SIGNOFF) sim signoff/aaf.toml psrr --corner tt,slow,fast --samples 0 -j 3
-	$(SIGNOFF) sim signoff/aaf.toml settle --corner tt,slow,fast --samples 0 -j 3
+	$(SIGNOFF) sim signoff/aaf.toml psrr --corner tt,slow,fast --samples 0 -j $(JOBS) $(SIM_OPTIONS)
+	$(SIGNOFF) sim signoff/aaf.toml settle --corner tt,slow,fast --samples 0 -j $(JOBS) $(SIM_OPTIONS)
 	PYTHONPATH=. $(PYTHON) doc/supply_plots.py
 
 # the model's records, too long for CI
 records: $(SETUP) layout model
-	$(SIGNOFF) sim benches/records.toml linearity --corner tt,slow,fast --samples 0 -j 3
-	$(SIGNOFF) sim benches/records.toml spectrum --corner tt,slow,fast --samples 0 -j 3
-	$(SIGNOFF) sim benches/records.toml trim_curve --corner tt,slow,fast --samples 0 -j 3
+	$(SIGNOFF) sim benches/records.toml linearity --corner tt,slow,fast --samples 0 -j $(JOBS) $(SIM_OPTIONS)
+	$(SIGNOFF) sim benches/records.toml spectrum --corner tt,slow,fast --samples 0 -j $(JOBS) $(SIM_OPTIONS)
+	$(SIGNOFF) sim benches/records.toml trim_curve --corner tt,slow,fast --samples 0 -j $(JOBS) $(SIM_OPTIONS)
 	PYTHONPATH=. $(PYTHON) doc/records.py doc
 
 # each block's shortest bench at the crossings of the specification's ranges, outside CI
-CROSSINGS := ss_high_hot ff_high_hot ss_low_cold ff_low_cold ff_low_hot_low_supply
-CROSSING_BENCHES := ac excess loop bias startup thd trim
+# every run is kept in the log, and one that fails fails the target at the end
+CROSSINGS ?= ss_high_hot ff_high_hot ss_low_cold ff_low_cold ff_low_hot_low_supply
+CROSSING_BENCHES ?= ac excess loop bias startup thd trim
 crossings: $(SETUP) layout model
-	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
-		$(SIGNOFF) sim benches/crossings.toml $$bench --corner $$corner --samples 0 | grep -v '^row '; \
-	done; done | tee build/crossings.log
+	{ status=0; for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+		$(SIGNOFF) sim benches/crossings.toml $$bench --corner $$corner --samples 0 $(SIM_OPTIONS) | grep -v '^row ' || status=1; \
+	done; done; exit $$status; } | tee build/crossings.log
 
 model: build/model/aaf_integrator.osdi
 

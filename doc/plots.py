@@ -1,15 +1,18 @@
+import re
 import sys
 from pathlib import Path
 
 import matplotlib
 
-from aaf import raw, response
+from aaf import raw, response, trim
 
 matplotlib.use("Agg")
 from matplotlib import pyplot  # noqa: E402
 
 CORNERS = ("tt", "slow", "fast")
 RUNS = Path("build/signoff")
+PICKED = re.compile(r"^code = (\d+)$", re.MULTILINE)
+TEMPERATURE = re.compile(r"^\.temp\s+(\S+)\s*$", re.MULTILINE | re.IGNORECASE)
 
 
 def gain(place):
@@ -17,28 +20,39 @@ def gain(place):
     return plot["frequency"].real, response.decibels(plot["v(out)"] / plot["v(src)"])
 
 
-def trimmed(corner):
-    """The trim bench's ac run at the code it picked, the only code it also ran iq at."""
-    folder = Path("build/plots") / f"trim_{corner}"
-    picked = list(folder.glob("iq_*"))
+def trimmed(folder):
+    """The trim bench's ac run at the corner's own temperature, at the code that it picked at 27 C."""
+    picked = PICKED.findall((folder / "command.log").read_text())
     if len(picked) != 1:
-        raise RuntimeError(f"{folder} holds {len(picked)} iq runs, not one")
-    code = picked[0].name.split("_")[1]
-    return code, folder / f"ac_{code}"
+        raise RuntimeError(f"{folder / 'command.log'} prints a picked code {len(picked)} times, not once")
+    temperatures = TEMPERATURE.findall((folder / "header.spice").read_text())
+    if len(temperatures) != 1:
+        raise RuntimeError(f"{folder / 'header.spice'} sets .temp {len(temperatures)} times, not once")
+
+    temperature = float(temperatures[0])
+    runs = {trim.TRIM_TEMPERATURE: folder, **{end: folder / name for name, end in trim.RANGE_ENDS}}
+    if temperature not in runs:
+        raise RuntimeError(f"the trim bench runs no code at {temperature:g} C")
+    place = runs[temperature] / f"ac_{picked[0]}"
+    if not (place / "ac.raw").is_file():
+        raise RuntimeError(f"{place} holds no ac.raw")
+    return int(picked[0]), temperature, place
 
 
 def main(target):
+    middle = trim.default_code()
     figure, (whole, band) = pyplot.subplots(1, 2, figsize=(9, 3.6))
     for corner in CORNERS:
-        code, place = trimmed(corner)
+        code, temperature, place = trimmed(RUNS / "aaf.sim.trim/spec/trim" / corner)
+        label = f"{corner} at {temperature:g} C, code {code}"
         frequency, trimmed_gain = gain(place)
-        line, = whole.semilogx(frequency, trimmed_gain, label=f"{corner}, code {code}")
-        band.semilogx(frequency, trimmed_gain, color=line.get_color(), label=f"{corner}, code {code}")
+        line, = whole.semilogx(frequency, trimmed_gain, label=label)
+        band.semilogx(frequency, trimmed_gain, color=line.get_color(), label=label)
         frequency, middle_gain = gain(RUNS / "aaf.sim.ac/spec/ac" / corner)
         band.semilogx(frequency, middle_gain, "--", color=line.get_color(), linewidth=0.8,
-                      label=f"{corner}, code 16")
+                      label=f"{corner} at {temperature:g} C, code {middle}")
     whole.set_ylim(-90, 5)
-    whole.set_title("response at the trimmed code")
+    whole.set_title(f"response at the code picked at {trim.TRIM_TEMPERATURE} C")
     band.set_xlim(1e3, 400e3)
     band.set_ylim(-1.5, 0.5)
     band.axvline(250e3, color="grey", linewidth=0.8)
