@@ -82,12 +82,11 @@ def test_return_ratio_analytic():
     np.testing.assert_allclose(ratio, gain * input / (input + output), rtol=1e-9)
 
 
-def test_return_ratio_voltage_and_current_parts():
-    gain, output, input = 10.0, 1e3, 1e4
-    voltage_x, voltage_cx, current_break = double_injection(gain, output, input)
-    assert -voltage_cx / voltage_x == pytest.approx(gain + output / input)
-    current = -current_break
-    assert -current / (current + 1) == pytest.approx((gain + 1) * input / output)
+@pytest.mark.parametrize("gain, known", [(10.0, 100 / 11), (-10.0, -100 / 11), (0.0, 0.0)])
+def test_return_ratio_known_answer(gain, known):
+    # a loop gain of 10 into an input of 10 kOhm from an output of 1 kOhm returns 10 * 10 / 11
+    ratio = phase.return_ratio(*double_injection(gain, 1e3, 1e4))
+    assert ratio == pytest.approx(known, abs=1e-12)
 
 
 def two_pole_margin(gain, first, second):
