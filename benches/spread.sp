@@ -19,9 +19,9 @@ let level = peak - 0.5
 meas ac edge when vdb(out)=$&level fall=last
 set nominal = "$&edge"
 
-* reference, nine fingers of 1.782 mV
-foreach k 1 2 3 4 5 6 7 8 9
-  alter @m.xtop.xbias.xreference{$k}.{$lvt}[delvto] = 0.594m
+* reference, sixteen fingers of 1.583 mV
+foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
+  alter @m.xtop.xbias.xreference{$k}.{$lvt}[delvto] = 0.396m
 end
 ac dec 100 10k 400k
 meas ac peak max vdb(out)
@@ -29,13 +29,13 @@ let level = peak - 0.5
 meas ac edge when vdb(out)=$&level fall=last
 let shift = 100*(edge/$nominal - 1)
 set reference = "$&shift"
-foreach k 1 2 3 4 5 6 7 8 9
+foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
   alter @m.xtop.xbias.xreference{$k}.{$lvt}[delvto] = 0
 end
 
-* k device, thirty-six fingers
-foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36
-  alter @m.xtop.xbias.xscaled{$k}.{$lvt}[delvto] = 0.297m
+* k device, thirty-two fingers
+foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32
+  alter @m.xtop.xbias.xscaled{$k}.{$lvt}[delvto] = 0.280m
 end
 ac dec 100 10k 400k
 meas ac peak max vdb(out)
@@ -43,7 +43,7 @@ let level = peak - 0.5
 meas ac edge when vdb(out)=$&level fall=last
 let shift = 100*(edge/$nominal - 1)
 set scaled = "$&shift"
-foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36
+foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32
   alter @m.xtop.xbias.xscaled{$k}.{$lvt}[delvto] = 0
 end
 
@@ -63,9 +63,9 @@ foreach device xmirror xcopy_reference xcopy_bias
   end
 end
 
-* nbias diode, nine units of 0.531 mV
+* nbias diode, nine units of 0.434 mV
 foreach k 1 2 3 4 5 6 7 8 9
-  alter @m.xtop.xbias.xdiode_bias{$k}.{$nfet}[delvto] = 0.177m
+  alter @m.xtop.xbias.xdiode_bias{$k}.{$nfet}[delvto] = 0.1445m
 end
 ac dec 100 10k 400k
 meas ac peak max vdb(out)
@@ -79,7 +79,7 @@ end
 
 * the tail of integrator 2, four units
 foreach k a b c d
-  alter @m.xtop.xint2.xmt1{$k}.{$nfet}[delvto] = 0.265m
+  alter @m.xtop.xint2.xmt1{$k}.{$nfet}[delvto] = 0.217m
 end
 ac dec 100 10k 400k
 meas ac peak max vdb(out)

@@ -6,56 +6,59 @@ xinvert_up park en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.121
 xinvert_down park en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L = 1 for low leakage
 
 * reference
-xreference1 ngate ngate reference1_1 vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=9.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ the pair's finger at 9 times its area: 0.45% of edge sigma (spread bench), the largest share left
+xreference1 ngate ngate reference1_1 vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=9.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ the pair's finger at 16 times its area: 0.43% of edge sigma (spread bench at tt)
 xreference2 reference1_1 ngate reference1_2 vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=9.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ as xreference1
-xreference3 reference1_2 ngate vss vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=9.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ as xreference1
-xreference4 ngate ngate reference2_1 vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=9.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ as xreference1
-xreference5 reference2_1 ngate reference2_2 vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=9.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ as xreference1
-xreference6 reference2_2 ngate vss vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=9.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ as xreference1
-xreference7 ngate ngate reference3_1 vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=9.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ as xreference1
-xreference8 reference3_1 ngate reference3_2 vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=9.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ as xreference1
-xreference9 reference3_2 ngate vss vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=9.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ as xreference1
+xreference3 reference1_2 ngate reference1_3 vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=9.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ as xreference1
+xreference4 reference1_3 ngate vss vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=9.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ as xreference1
+xreference5 ngate ngate reference2_1 vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=9.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ as xreference1
+xreference6 reference2_1 ngate reference2_2 vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=9.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ as xreference1
+xreference7 reference2_2 ngate reference2_3 vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=9.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ as xreference1
+xreference8 reference2_3 ngate vss vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=9.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ as xreference1
+xreference9 ngate ngate reference3_1 vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=9.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ as xreference1
+xreference10 reference3_1 ngate reference3_2 vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=9.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ as xreference1
+xreference11 reference3_2 ngate reference3_3 vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=9.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ as xreference1
+xreference12 reference3_3 ngate vss vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=9.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ as xreference1
+xreference13 ngate ngate reference4_1 vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=9.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ as xreference1
+xreference14 reference4_1 ngate reference4_2 vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=9.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ as xreference1
+xreference15 reference4_2 ngate reference4_3 vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=9.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ as xreference1
+xreference16 reference4_3 ngate vss vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=9.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ as xreference1
 
-* k device, four references
-xscaled1 pgate ngate scaled1_1 vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=9.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ K = 4
+* k device, two references
+xscaled1 pgate ngate scaled1_1 vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=9.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ K = 2: gm R moves half as far as with K = 4 when the mobility shifts the inversion level
 xscaled2 scaled1_1 ngate scaled1_2 vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=9.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ as xscaled1
-xscaled3 scaled1_2 ngate top vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=9.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ as xscaled1
-xscaled4 pgate ngate scaled2_1 vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=9.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ as xscaled1
-xscaled5 scaled2_1 ngate scaled2_2 vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=9.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ as xscaled1
-xscaled6 scaled2_2 ngate top vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=9.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ as xscaled1
-xscaled7 pgate ngate scaled3_1 vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=9.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ as xscaled1
-xscaled8 scaled3_1 ngate scaled3_2 vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=9.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ as xscaled1
-xscaled9 scaled3_2 ngate top vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=9.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ as xscaled1
-xscaled10 pgate ngate scaled4_1 vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=9.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ as xscaled1
-xscaled11 scaled4_1 ngate scaled4_2 vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=9.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ as xscaled1
-xscaled12 scaled4_2 ngate top vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=9.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ as xscaled1
-xscaled13 pgate ngate scaled5_1 vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=9.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ as xscaled1
-xscaled14 scaled5_1 ngate scaled5_2 vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=9.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ as xscaled1
-xscaled15 scaled5_2 ngate top vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=9.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ as xscaled1
-xscaled16 pgate ngate scaled6_1 vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=9.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ as xscaled1
-xscaled17 scaled6_1 ngate scaled6_2 vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=9.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ as xscaled1
-xscaled18 scaled6_2 ngate top vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=9.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ as xscaled1
-xscaled19 pgate ngate scaled7_1 vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=9.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ as xscaled1
-xscaled20 scaled7_1 ngate scaled7_2 vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=9.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ as xscaled1
-xscaled21 scaled7_2 ngate top vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=9.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ as xscaled1
-xscaled22 pgate ngate scaled8_1 vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=9.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ as xscaled1
-xscaled23 scaled8_1 ngate scaled8_2 vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=9.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ as xscaled1
-xscaled24 scaled8_2 ngate top vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=9.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ as xscaled1
-xscaled25 pgate ngate scaled9_1 vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=9.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ as xscaled1
-xscaled26 scaled9_1 ngate scaled9_2 vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=9.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ as xscaled1
-xscaled27 scaled9_2 ngate top vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=9.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ as xscaled1
-xscaled28 pgate ngate scaled10_1 vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=9.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ as xscaled1
-xscaled29 scaled10_1 ngate scaled10_2 vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=9.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ as xscaled1
-xscaled30 scaled10_2 ngate top vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=9.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ as xscaled1
-xscaled31 pgate ngate scaled11_1 vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=9.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ as xscaled1
-xscaled32 scaled11_1 ngate scaled11_2 vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=9.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ as xscaled1
-xscaled33 scaled11_2 ngate top vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=9.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ as xscaled1
-xscaled34 pgate ngate scaled12_1 vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=9.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ as xscaled1
-xscaled35 scaled12_1 ngate scaled12_2 vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=9.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ as xscaled1
-xscaled36 scaled12_2 ngate top vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=9.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ as xscaled1
+xscaled3 scaled1_2 ngate scaled1_3 vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=9.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ as xscaled1
+xscaled4 scaled1_3 ngate top vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=9.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ as xscaled1
+xscaled5 pgate ngate scaled2_1 vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=9.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ as xscaled1
+xscaled6 scaled2_1 ngate scaled2_2 vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=9.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ as xscaled1
+xscaled7 scaled2_2 ngate scaled2_3 vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=9.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ as xscaled1
+xscaled8 scaled2_3 ngate top vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=9.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ as xscaled1
+xscaled9 pgate ngate scaled3_1 vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=9.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ as xscaled1
+xscaled10 scaled3_1 ngate scaled3_2 vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=9.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ as xscaled1
+xscaled11 scaled3_2 ngate scaled3_3 vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=9.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ as xscaled1
+xscaled12 scaled3_3 ngate top vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=9.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ as xscaled1
+xscaled13 pgate ngate scaled4_1 vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=9.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ as xscaled1
+xscaled14 scaled4_1 ngate scaled4_2 vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=9.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ as xscaled1
+xscaled15 scaled4_2 ngate scaled4_3 vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=9.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ as xscaled1
+xscaled16 scaled4_3 ngate top vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=9.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ as xscaled1
+xscaled17 pgate ngate scaled5_1 vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=9.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ as xscaled1
+xscaled18 scaled5_1 ngate scaled5_2 vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=9.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ as xscaled1
+xscaled19 scaled5_2 ngate scaled5_3 vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=9.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ as xscaled1
+xscaled20 scaled5_3 ngate top vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=9.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ as xscaled1
+xscaled21 pgate ngate scaled6_1 vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=9.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ as xscaled1
+xscaled22 scaled6_1 ngate scaled6_2 vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=9.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ as xscaled1
+xscaled23 scaled6_2 ngate scaled6_3 vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=9.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ as xscaled1
+xscaled24 scaled6_3 ngate top vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=9.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ as xscaled1
+xscaled25 pgate ngate scaled7_1 vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=9.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ as xscaled1
+xscaled26 scaled7_1 ngate scaled7_2 vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=9.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ as xscaled1
+xscaled27 scaled7_2 ngate scaled7_3 vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=9.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ as xscaled1
+xscaled28 scaled7_3 ngate top vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=9.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ as xscaled1
+xscaled29 pgate ngate scaled8_1 vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=9.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ as xscaled1
+xscaled30 scaled8_1 ngate scaled8_2 vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=9.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ as xscaled1
+xscaled31 scaled8_2 ngate scaled8_3 vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=9.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ as xscaled1
+xscaled32 scaled8_3 ngate top vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=9.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ as xscaled1
 
 * pmos mirror
-xmirror1 pgate pgate mirror1_1 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ W=4 L=20, 2 by 2: low gm/Id at 320 um2, 0.30% of edge sigma (spread bench) against 0.57% for one W=4 L=20
+xmirror1 pgate pgate mirror1_1 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ W=4 L=20, 2 by 2: low gm/Id at 320 um2, 0.42% of edge sigma for this one, the largest share (spread bench at tt)
 xmirror2 mirror1_1 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xmirror1
 xmirror3 pgate pgate mirror2_1 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xmirror1
 xmirror4 mirror2_1 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xmirror1
@@ -64,17 +67,17 @@ xcopy_reference2 copy_reference1_1 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4
 xcopy_reference3 ngate pgate copy_reference2_1 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xcopy_reference1
 xcopy_reference4 copy_reference2_1 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xcopy_reference1
 
-* degeneration resistor, 116.5 kOhm at code 32 from the ac edge at tt
-xfixed1 top fixed1 vss sky130_fd_pr__res_high_po w=0.69 l=35.75 $ 0.597 R in four pieces
-xfixed2 fixed1 fixed2 vss sky130_fd_pr__res_high_po w=0.69 l=35.75 $ as xfixed1
-xfixed3 fixed2 fixed3 vss sky130_fd_pr__res_high_po w=0.69 l=35.75 $ as xfixed1
-xfixed4 fixed3 tap32 vss sky130_fd_pr__res_high_po w=0.69 l=35.75 $ as xfixed1
-xsegment32 tap32 tap16 vss sky130_fd_pr__res_high_po w=0.69 l=101.63 $ 32 x 0.013 R
-xsegment16 tap16 tap8 vss sky130_fd_pr__res_high_po w=0.69 l=50.26 $ 16 x 0.013 R
-xsegment8 tap8 tap4 vss sky130_fd_pr__res_high_po w=0.69 l=24.57 $ 8 x 0.013 R
-xsegment4 tap4 tap2 vss sky130_fd_pr__res_high_po w=0.69 l=11.73 $ 4 x 0.013 R
-xsegment2 tap2 tap1 vss sky130_fd_pr__res_high_po w=0.69 l=5.31 $ 2 x 0.013 R
-xsegment1 tap1 vss vss sky130_fd_pr__res_high_po w=0.69 l=2.10 $ 1 x 0.013 R
+* degeneration resistor, 66.9 kOhm at code 32 from the ac edge at tt
+xfixed1 top fixed1 vss sky130_fd_pr__res_high_po w=0.69 l=20.05 $ 0.597 R in four pieces
+xfixed2 fixed1 fixed2 vss sky130_fd_pr__res_high_po w=0.69 l=20.05 $ as xfixed1
+xfixed3 fixed2 fixed3 vss sky130_fd_pr__res_high_po w=0.69 l=20.05 $ as xfixed1
+xfixed4 fixed3 tap32 vss sky130_fd_pr__res_high_po w=0.69 l=20.05 $ as xfixed1
+xsegment32 tap32 tap16 vss sky130_fd_pr__res_high_po w=0.69 l=57.89 $ 32 x 0.013 R
+xsegment16 tap16 tap8 vss sky130_fd_pr__res_high_po w=0.69 l=28.39 $ 16 x 0.013 R
+xsegment8 tap8 tap4 vss sky130_fd_pr__res_high_po w=0.69 l=13.64 $ 8 x 0.013 R
+xsegment4 tap4 tap2 vss sky130_fd_pr__res_high_po w=0.69 l=6.26 $ 4 x 0.013 R
+xsegment2 tap2 tap1 vss sky130_fd_pr__res_high_po w=0.69 l=2.57 $ 2 x 0.013 R
+xsegment1 tap1 vss vss sky130_fd_pr__res_high_po w=0.69 l=0.73 $ 1 x 0.013 R
 
 * trim switches
 xshort32 tap32 trim5 tap16 vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ about 50 ohm at ss: 3% of the 1x segment
@@ -89,7 +92,7 @@ xcopy_bias1 nbias pgate copy_bias1_1 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad
 xcopy_bias2 copy_bias1_1 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xcopy_bias1
 xcopy_bias3 nbias pgate copy_bias2_1 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xcopy_bias1
 xcopy_bias4 copy_bias2_1 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xcopy_bias1
-xdiode_bias1 nbias nbias diode_bias1_1 vss sky130_fd_pr__nfet_01v8 w=15 l=4 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ the tail unit at 9 times its area: 0.20% of edge sigma (spread bench)
+xdiode_bias1 nbias nbias diode_bias1_1 vss sky130_fd_pr__nfet_01v8 w=15 l=4 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ the tail unit at 9 times its area: 0.15% of edge sigma (spread bench at tt)
 xdiode_bias2 diode_bias1_1 nbias diode_bias1_2 vss sky130_fd_pr__nfet_01v8 w=15 l=4 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ as xdiode_bias1
 xdiode_bias3 diode_bias1_2 nbias vss vss sky130_fd_pr__nfet_01v8 w=15 l=4 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ as xdiode_bias1
 xdiode_bias4 nbias nbias diode_bias2_1 vss sky130_fd_pr__nfet_01v8 w=15 l=4 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ as xdiode_bias1
