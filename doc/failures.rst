@@ -271,3 +271,50 @@ fit carries the x path's share before it fits the pole. Fast, code 31, is now
 0.46% off, and the model bench's edge error at code 16 fell to about 0.4% at
 every corner. These figures come from runs of the model's fit at single codes
 and from the trim record at fast.
+
+Pairs in moderate inversion
+---------------------------
+
+The pair devices of two fingers of W=1.25 L=7.5 ran at gm/Id of 9.4 per volt
+at tt, 13.1 at slow and 7.1 at fast (bias bench), which is moderate
+inversion where the specification asks for strong. The finger's length went
+to 9.5 um, which with the resistor re-centred gives 7.5 at tt and draws 28 uA
+in all (iq bench, schematic). A length of 9 um gave 7.9, too close to the
+limit of 8, and 10 um pushed the supply current near 29 uA before the
+follower was counted. With the larger overdrive the W=10 L=4 tails kept only
+39 mV above saturation at the slow corner, 85 C and code 56 (ac bench,
+schematic), so the tail unit is W=15 L=4.
+
+Off current read while the nodes still charged
+----------------------------------------------
+
+The enable bench averaged the supply current with en low over a window in
+which it fell from 62 to 4 nA, because the floating signal nodes were still
+charging. Once en low parked v1 to v3 at vss, the current still fell as 1/t,
+from 78 nA at 40 us to 11.6 nA at 190 us at tt (enable bench, schematic):
+with the outputs low, each capacitor hung from x to ground, and x crept up
+toward vdd on the mirror diode's subthreshold current, which the feedback
+device copied. A pfet on en now holds each x at vdd while en is low, so the
+mirror is off. The current settles within tens of microseconds and reads
+0.18 nA at tt, against 0.16 nA at the operating point with en low. At fast
+and 85 C it reads 14.4 nA, of which 13 nA is the lvt feedback devices'
+leakage with their gate and source at vdd and the whole supply across them.
+
+Drift of a part trimmed once
+----------------------------
+
+With the pairs in strong inversion and a bias with K = 4, a code picked at
+27 C moved the edge by +5.9% at -40 C and -4.9% at 85 C at tt, and by +6.0%
+at -40 C at fast (ac bench, schematic), against the project's limit of 6%.
+The resistor's temperature coefficient accounts for 2.9% of the fall from
+-40 to 27 C at fast. The rest is the bias: a constant-gm cell holds gm R at
+2 (1 - 1/sqrt(K)) in strong inversion and at ln K in weak inversion, and as
+the mobility falls with temperature the inversion level rises and gm R slides
+toward the lower value. At fast, gm R still fell 2.3% from -40 to 27 C (bias
+bench). With K = 2 the two values lie closer together, and the tt swing from
+-40 to 85 C fell from 11.4% to 9.8%. The smaller K halves I R, so the
+reference and K arrays grew to 16 and 32 fingers and the resistor to 66.9
+kOhm at code 32. The trim bench now gives a drift of 4.8, 4.6 and 5.9% at tt,
+slow and fast (schematic). The last is only just inside the limit, and every
+kit resistor has a positive temperature coefficient, so no resistor can take
+the rest.
