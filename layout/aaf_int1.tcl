@@ -1,10 +1,12 @@
 # device sizes
 set pair_w 1.25
-set pair_l 7.5
-set tail_w 10
+set pair_l 9.5
+set tail_w 15
 set tail_l 4
 set mirror_w 15
 set mirror_l 6
+set park_w 0.42
+set park_l 1
 set cap_side 27
 set caps 5
 
@@ -153,16 +155,16 @@ proc ring {name plus contact substrate x0 y0 x1 y1} {
         [grid [expr {($y0 + $y1) / 2.0}]]um
 }
 
+# Each matched row is one diffusion that ends in a dummy finger, so no
+# matched finger sees a diffusion end.
 set nmos_pair [device aaf_int1_pair sky130_fd_pr__nfet_01v8_lvt \
-    [dict create w $pair_w l $pair_l nf 4 guard 0 topc 0 botc 1]]
+    [dict create w $pair_w l $pair_l nf 6 guard 0 topc 0 botc 1]]
 set nmos_tail [device aaf_int1_tail sky130_fd_pr__nfet_01v8 \
-    [dict create w $tail_w l $tail_l nf 4 guard 0 topc 0 botc 1]]
-set nmos_dummy [device aaf_int1_pair_dummy sky130_fd_pr__nfet_01v8_lvt \
-    [dict create w $pair_w l $pair_l nf 1 guard 0 topc 0 botc 1]]
+    [dict create w $tail_w l $tail_l nf 6 guard 0 topc 0 botc 1]]
+set nmos_park [device aaf_int1_park sky130_fd_pr__nfet_01v8 \
+    [dict create w $park_w l $park_l nf 1 guard 0 topc 0 botc 1]]
 set mirror [device aaf_int1_mirror sky130_fd_pr__pfet_01v8_lvt \
-    [dict create w $mirror_w l $mirror_l nf 12 guard 0 topc 1 botc 0]]
-set mirror_dummy [device aaf_int1_mirror_dummy sky130_fd_pr__pfet_01v8_lvt \
-    [dict create w $mirror_w l $mirror_l nf 1 guard 0 topc 1 botc 0]]
+    [dict create w $mirror_w l $mirror_l nf 14 guard 0 topc 1 botc 0]]
 
 cellname create aaf_int1_cap
 pushstack aaf_int1_cap
@@ -178,17 +180,20 @@ set cap_height [expr {$cap_y1 - $cap_y0}]
 set plate_x [expr {($plate_x0 + $plate_x1) / 2.0 - $cap_x0}]
 
 # nmos row
-# Each pair is A B B A with the tail on its shared sources; a unit's
-# diffusion nets run left to right, its gate nets likewise.
+# Each pair is D A B B A D on one diffusion: the in-phase fingers (drains
+# on x) outside, the antiphase fingers (drains on v1) sharing the middle
+# drain, both pairs of fingers one pitch in from a dummy. Each dummy has
+# its gate on vss and both contacts on x, so it carries no current at any
+# threshold. The tail beside its pair is D T T T T D, its dummies wholly
+# on vss. A unit's diffusion nets run left to right, its gate nets likewise.
 set row {
-    dummy {vss vss} {vss}
-    pair {x tail1 v1 tail1 x} {in fb fb in}
-    tail {vss tail1 vss tail1 vss} {nbias nbias nbias nbias}
-    pair {x tail2 v1 tail2 x} {in fb fb in}
-    tail {vss tail2 vss tail2 vss} {nbias nbias nbias nbias}
-    tail {vss tail3 vss tail3 vss} {nbias nbias nbias nbias}
-    pair {x tail3 v1 tail3 x} {fb v2 v2 fb}
-    dummy {vss vss} {vss}
+    pair {x x tail1 v1 tail1 x x} {vss in fb fb in vss}
+    tail {vss vss tail1 vss tail1 vss vss} {vss nbias nbias nbias nbias vss}
+    pair {x x tail2 v1 tail2 x x} {vss in fb fb in vss}
+    tail {vss vss tail2 vss tail2 vss vss} {vss nbias nbias nbias nbias vss}
+    tail {vss vss tail3 vss tail3 vss vss} {vss nbias nbias nbias nbias vss}
+    pair {x x tail3 v1 tail3 x x} {vss fb v2 v2 fb vss}
+    park {v1 vss} {park}
 }
 set x 0
 set nmos_top 0
@@ -213,7 +218,7 @@ foreach net {tail v1 x} {
 }
 set channel_top [expr {$y + $bus_pitch + 0.3}]
 set y $ring_n_bottom
-foreach net {nbias in fb v2} {
+foreach net {nbias in fb v2 park} {
     set y [expr {$y - $bus_pitch - ($net eq "nbias" ? 0.3 : 0)}]
     dict set bus_y $net $y
 }
@@ -245,17 +250,20 @@ set ring_n_right [expr {$nmos_right + $ring_margin}]
 ring aaf_int1_ptap psd psc psub $ring_n_left $ring_n_bottom $ring_n_right $ring_n_top
 
 # pmos row
-# D F F D D F F D D F F D, with the drains of neighbouring fingers shared.
-set pmos_width [expr {[dict get $mirror width] + 2 * ([dict get $mirror_dummy width] + $gap)}]
+# Twelve mirror fingers as D F F D D F F D D F F D (diode and feedback of
+# each unit, with the drains of neighbouring fingers shared) between two
+# dummies on the same diffusion. Each dummy has its gate on vdd and both
+# contacts on x.
+set pmos_width [dict get $mirror width]
 set ring_p_bottom [expr {$channel_top + 0.8}]
 set pmos_y [expr {$ring_p_bottom + $ring_margin}]
 set pmos_row [list \
-    $mirror_dummy {vdd vdd} {vdd} \
-    $mirror {x vdd v1 vdd x vdd v1 vdd x vdd v1 vdd x} {x x x x x x x x x x x x} \
-    $mirror_dummy {vdd vdd} {vdd}]
+    $mirror {x x vdd v1 vdd x vdd v1 vdd x vdd v1 vdd x x} \
+    {vdd x x x x x x x x x x x x vdd}]
 
 # The mirror's m1 stubs come down the same channel as the pairs' stubs, so
-# the row slides sideways until no stub of one net meets a stub of another.
+# the row slides sideways until no stub comes within a spacing of another,
+# even on its own net, where two stubs side by side would leave a notch.
 proc clashes {x row stubs} {
     foreach {cell diffusions gates} $row {
         dict set cell x $x
@@ -263,7 +271,7 @@ proc clashes {x row stubs} {
         foreach net $diffusions {
             set cx [contact_x $cell $index]
             foreach {other other_net} $stubs {
-                if {$net ne "vdd" && $net ne $other_net && abs($cx - $other) < 0.6} {
+                if {$net ne "vdd" && abs($cx - $other) < 0.6} {
                     return 1
                 }
             }
@@ -297,21 +305,25 @@ foreach {cell diffusions gates} $placed {
         stub [contact_x $cell $index] $middle $net vdd $ring_p_bottom
         incr index
     }
-    if {[lindex $gates 0] eq "vdd"} {
-        set gx [gate_x $cell 0]
-        vertical m1 $gx $gate_y [expr {$ring_p_top + 0.2}]
-        via mcon $gx $ring_p_top
+    set index 0
+    foreach net $gates {
+        if {$net eq "vdd"} {
+            set gx [gate_x $cell $index]
+            vertical m1 $gx $gate_y [expr {$ring_p_top + 0.2}]
+            via mcon $gx $ring_p_top
+        }
+        incr index
     }
 }
 
 # mirror gates on x
 # One bar joins the gate contacts; x climbs to it in m3 over the row.
-set mirror_cell [lindex $placed 3]
-set first [gate_x $mirror_cell 0]
-set last [gate_x $mirror_cell 11]
+set mirror_cell [lindex $placed 0]
+set first [gate_x $mirror_cell 1]
+set last [gate_x $mirror_cell 12]
 set half [expr {[dict get $mirror l] / 2.0 - 0.2}]
 horizontal m1 $gate_y [expr {$first - $half}] [expr {$last + $half}] 0.23
-set x_riser [gate_x $mirror_cell 5]
+set x_riser [gate_x $mirror_cell 6]
 set riser_y [expr {$gate_y + 1.0}]
 vertical m1 $x_riser $gate_y $riser_y
 via via1 $x_riser $riser_y
@@ -343,7 +355,7 @@ for {set index 0} {$index < $caps} {incr index} {
 set cap_right [expr {$cap_left + $caps_width}]
 rect m3 $cap_left $cap_bottom $cap_right [expr {$cap_bottom + $cap_height}]
 horizontal m4 $v1_bar [expr {$cap_left + 10}] [expr {$cap_right - 10}] 1.0
-set v1_riser [gate_x $mirror_cell 6]
+set v1_riser [gate_x $mirror_cell 7]
 vertical m3 $v1_riser [dict get $bus_y v1] $v1_bar 0.5
 via via2 $v1_riser [dict get $bus_y v1]
 via via3 $v1_riser $v1_bar
@@ -377,10 +389,12 @@ foreach net {in fb v2 v1 x} {
 }
 pin cx metal3 $cap_left $cap_bottom [expr {$cap_left + 1.0}] [expr {$cap_bottom + 1.0}] $index
 incr index
-set y [dict get $bus_y nbias]
-pin nbias metal2 $left_edge [expr {$y - 0.25}] [expr {$left_edge + 1.0}] \
-    [expr {$y + 0.25}] $index
-incr index
+foreach net {nbias park} {
+    set y [dict get $bus_y $net]
+    pin $net metal2 $left_edge [expr {$y - 0.25}] [expr {$left_edge + 1.0}] \
+        [expr {$y + 0.25}] $index
+    incr index
+}
 foreach {net x y} [list vdd $ring_p_left [expr {($ring_p_bottom + $ring_p_top) / 2.0}] \
         vss $ring_n_left [expr {($ring_n_bottom + $ring_n_top) / 2.0}]] {
     via mcon $x $y
