@@ -155,8 +155,8 @@ proc ring {name plus contact substrate x0 y0 x1 y1} {
         [grid [expr {($y0 + $y1) / 2.0}]]um
 }
 
-# Each matched row is one diffusion that ends in a dummy finger, so no
-# matched finger sees a diffusion end.
+# Every row is one diffusion with a dummy finger at each end, so each
+# matched finger has a gate on both sides and no diffusion end beside it.
 set nmos_pair [device aaf_int1_pair sky130_fd_pr__nfet_01v8_lvt \
     [dict create w $pair_w l $pair_l nf 6 guard 0 topc 0 botc 1]]
 set nmos_tail [device aaf_int1_tail sky130_fd_pr__nfet_01v8 \
@@ -180,12 +180,14 @@ set cap_height [expr {$cap_y1 - $cap_y0}]
 set plate_x [expr {($plate_x0 + $plate_x1) / 2.0 - $cap_x0}]
 
 # nmos row
-# Each pair is D A B B A D on one diffusion: the in-phase fingers (drains
-# on x) outside, the antiphase fingers (drains on v1) sharing the middle
-# drain, both pairs of fingers one pitch in from a dummy. Each dummy has
-# its gate on vss and both contacts on x, so it carries no current at any
-# threshold. The tail beside its pair is D T T T T D, its dummies wholly
-# on vss. A unit's diffusion nets run left to right, its gate nets likewise.
+# Each pair is D A B B A D on one diffusion, a common centroid: the
+# in-phase fingers A (drains on x) share their drains with the dummies D,
+# the antiphase fingers B (drains on v1) share the middle drain, and A and
+# B share the tail sources. Each pair dummy has its gate on vss and both
+# contacts on x, so it carries no current at any threshold; LVS keeps it,
+# so the schematic has it too. Each tail, beside its pair, is D T T T T D
+# with its dummies wholly on vss. A unit's diffusion nets run left to right,
+# its gate nets likewise.
 set row {
     pair {x x tail1 v1 tail1 x x} {vss in fb fb in vss}
     tail {vss vss tail1 vss tail1 vss vss} {vss nbias nbias nbias nbias vss}
@@ -225,6 +227,7 @@ foreach net {nbias in fb v2 park} {
 foreach net {tail1 tail2 tail3} {
     dict set bus_y $net [dict get $bus_y tail]
 }
+
 # nmos wiring
 set nmos_stubs {}
 foreach {cell diffusions gates} $placed {
@@ -250,11 +253,10 @@ set ring_n_right [expr {$nmos_right + $ring_margin}]
 ring aaf_int1_ptap psd psc psub $ring_n_left $ring_n_bottom $ring_n_right $ring_n_top
 
 # pmos row
-# Twelve mirror fingers as D F F D D F F D D F F D (diode and feedback of
-# each unit, with the drains of neighbouring fingers shared) between two
-# dummies on the same diffusion. Each dummy has its gate on vdd and both
-# contacts on x.
-set pmos_width [dict get $mirror width]
+# One diffusion: a dummy, the twelve fingers of the three mirror units as
+# diode and feedback fingers in D F F D D F F D D F F D, and a dummy. The
+# diodes share their drains on x, the feedback fingers theirs on v1. Each
+# dummy has its gate on vdd and both contacts on x, and is in the schematic.
 set ring_p_bottom [expr {$channel_top + 0.8}]
 set pmos_y [expr {$ring_p_bottom + $ring_margin}]
 set pmos_row [list \
@@ -270,7 +272,7 @@ proc clashes {x row stubs} {
         set index 0
         foreach net $diffusions {
             set cx [contact_x $cell $index]
-            foreach {other other_net} $stubs {
+            foreach {other -} $stubs {
                 if {$net ne "vdd" && abs($cx - $other) < 0.6} {
                     return 1
                 }
@@ -281,7 +283,7 @@ proc clashes {x row stubs} {
     }
     return 0
 }
-set x [expr {($nmos_right - $pmos_width) / 2.0}]
+set x 0.0
 set shift 0.0
 while {[clashes [expr {$x + $shift}] $pmos_row $nmos_stubs]} {
     set shift [expr {$shift > 0 ? -$shift : 0.5 - $shift}]
@@ -339,12 +341,16 @@ rect nwell [expr {$ring_p_left - 0.5}] [expr {$ring_p_bottom - 0.5}] \
     [expr {$ring_p_right + 0.5}] [expr {$ring_p_top + 0.5}]
 
 # c1
-# The bottom plates share one m3 plate (cx); the top plates drop in m4 to
-# a v1 bar under the row, which meets the v1 bus through an m3 riser.
+# C1 sits beside the mirror, above the channel. The bottom plates share one
+# m3 plate (cx); the top plates drop in m4 to a v1 bar under the units,
+# which meets the v1 bus through an m3 riser.
 set cap_gap 2.0
 set caps_width [expr {$caps * $cap_width + ($caps - 1) * $cap_gap}]
-set cap_left [expr {($nmos_right - $caps_width) / 2.0}]
-set v1_bar [expr {$ring_p_top + 2.0}]
+set cap_left [expr {$nmos_right - $caps_width}]
+if {$cap_left < $ring_p_right + $gap} {
+    error "c1 overlaps the mirror's ring"
+}
+set v1_bar [expr {$ring_p_bottom + 1.0}]
 set cap_bottom [expr {$v1_bar + 1.5}]
 for {set index 0} {$index < $caps} {incr index} {
     set left [expr {$cap_left + $index * ($cap_width + $cap_gap)}]
@@ -355,7 +361,7 @@ for {set index 0} {$index < $caps} {incr index} {
 set cap_right [expr {$cap_left + $caps_width}]
 rect m3 $cap_left $cap_bottom $cap_right [expr {$cap_bottom + $cap_height}]
 horizontal m4 $v1_bar [expr {$cap_left + 10}] [expr {$cap_right - 10}] 1.0
-set v1_riser [gate_x $mirror_cell 7]
+set v1_riser [expr {$cap_left + 12.0}]
 vertical m3 $v1_riser [dict get $bus_y v1] $v1_bar 0.5
 via via2 $v1_riser [dict get $bus_y v1]
 via via3 $v1_riser $v1_bar
