@@ -15,7 +15,7 @@ def main(source=SOURCE, target=TARGET):
     view.load_layer_props(os.path.expandvars(LAYERS))
     view.max_hier()
     view.zoom_fit()
-    view.save_image(target, 1200, 420)
+    view.save_image(target, 1400, 400)
 
 
 if __name__ == "__main__":
