@@ -155,8 +155,9 @@ proc ring {name plus contact substrate x0 y0 x1 y1} {
         [grid [expr {($y0 + $y1) / 2.0}]]um
 }
 
-# Every row is one diffusion with a dummy finger at each end, so each
-# matched finger has a gate on both sides and no diffusion end beside it.
+# Each pair, each tail and the mirror is one diffusion with a dummy finger
+# at each end, so every matched finger has a gate on both sides and no
+# diffusion end beside it.
 set nmos_pair [device aaf_int1_pair sky130_fd_pr__nfet_01v8_lvt \
     [dict create w $pair_w l $pair_l nf 6 guard 0 topc 0 botc 1]]
 set nmos_tail [device aaf_int1_tail sky130_fd_pr__nfet_01v8 \
@@ -186,8 +187,8 @@ set plate_x [expr {($plate_x0 + $plate_x1) / 2.0 - $cap_x0}]
 # B share the tail sources. Each pair dummy has its gate on vss and both
 # contacts on x, so it carries no current at any threshold; LVS keeps it,
 # so the schematic has it too. Each tail, beside its pair, is D T T T T D
-# with its dummies wholly on vss. A unit's diffusion nets run left to right,
-# its gate nets likewise.
+# with its dummies wholly on vss. The park switch, unmatched, ends the row.
+# A unit's diffusion nets run left to right, its gate nets likewise.
 set row {
     pair {x x tail1 v1 tail1 x x} {vss in fb fb in vss}
     tail {vss vss tail1 vss tail1 vss vss} {vss nbias nbias nbias nbias vss}
