@@ -1,10 +1,12 @@
 # device sizes
 set pair_w 1.25
-set pair_l 7.5
-set tail_w 10
+set pair_l 9.5
+set tail_w 15
 set tail_l 4
 set mirror_w 15
 set mirror_l 6
+set park_w 0.42
+set park_l 1
 set cap_side 27
 set caps 5
 
@@ -153,16 +155,17 @@ proc ring {name plus contact substrate x0 y0 x1 y1} {
         [grid [expr {($y0 + $y1) / 2.0}]]um
 }
 
+# Each pair, each tail and the mirror is one diffusion with a dummy finger
+# at each end, so every matched finger has a gate on both sides and no
+# diffusion end beside it.
 set nmos_pair [device aaf_int1_pair sky130_fd_pr__nfet_01v8_lvt \
-    [dict create w $pair_w l $pair_l nf 4 guard 0 topc 0 botc 1]]
+    [dict create w $pair_w l $pair_l nf 6 guard 0 topc 0 botc 1]]
 set nmos_tail [device aaf_int1_tail sky130_fd_pr__nfet_01v8 \
-    [dict create w $tail_w l $tail_l nf 4 guard 0 topc 0 botc 1]]
-set nmos_dummy [device aaf_int1_pair_dummy sky130_fd_pr__nfet_01v8_lvt \
-    [dict create w $pair_w l $pair_l nf 1 guard 0 topc 0 botc 1]]
+    [dict create w $tail_w l $tail_l nf 6 guard 0 topc 0 botc 1]]
+set nmos_park [device aaf_int1_park sky130_fd_pr__nfet_01v8 \
+    [dict create w $park_w l $park_l nf 1 guard 0 topc 0 botc 1]]
 set mirror [device aaf_int1_mirror sky130_fd_pr__pfet_01v8_lvt \
-    [dict create w $mirror_w l $mirror_l nf 12 guard 0 topc 1 botc 0]]
-set mirror_dummy [device aaf_int1_mirror_dummy sky130_fd_pr__pfet_01v8_lvt \
-    [dict create w $mirror_w l $mirror_l nf 1 guard 0 topc 1 botc 0]]
+    [dict create w $mirror_w l $mirror_l nf 14 guard 0 topc 1 botc 0]]
 
 cellname create aaf_int1_cap
 pushstack aaf_int1_cap
@@ -178,17 +181,22 @@ set cap_height [expr {$cap_y1 - $cap_y0}]
 set plate_x [expr {($plate_x0 + $plate_x1) / 2.0 - $cap_x0}]
 
 # nmos row
-# Each pair is A B B A with the tail on its shared sources; a unit's
-# diffusion nets run left to right, its gate nets likewise.
+# Each pair is D A B B A D on one diffusion, a common centroid: the
+# in-phase fingers A (drains on x) share their drains with the dummies D,
+# the antiphase fingers B (drains on v1) share the middle drain, and A and
+# B share the tail sources. Each pair dummy has its gate on vss and both
+# contacts on x, so it carries no current at any threshold; LVS keeps it,
+# so the schematic has it too. Each tail, beside its pair, is D T T T T D
+# with its dummies wholly on vss. The park switch, unmatched, ends the row.
+# A unit's diffusion nets run left to right, its gate nets likewise.
 set row {
-    dummy {vss vss} {vss}
-    pair {x tail1 v1 tail1 x} {in fb fb in}
-    tail {vss tail1 vss tail1 vss} {nbias nbias nbias nbias}
-    pair {x tail2 v1 tail2 x} {in fb fb in}
-    tail {vss tail2 vss tail2 vss} {nbias nbias nbias nbias}
-    tail {vss tail3 vss tail3 vss} {nbias nbias nbias nbias}
-    pair {x tail3 v1 tail3 x} {fb v2 v2 fb}
-    dummy {vss vss} {vss}
+    pair {x x tail1 v1 tail1 x x} {vss in fb fb in vss}
+    tail {vss vss tail1 vss tail1 vss vss} {vss nbias nbias nbias nbias vss}
+    pair {x x tail2 v1 tail2 x x} {vss in fb fb in vss}
+    tail {vss vss tail2 vss tail2 vss vss} {vss nbias nbias nbias nbias vss}
+    tail {vss vss tail3 vss tail3 vss vss} {vss nbias nbias nbias nbias vss}
+    pair {x x tail3 v1 tail3 x x} {vss fb v2 v2 fb vss}
+    park {v1 vss} {park}
 }
 set x 0
 set nmos_top 0
@@ -213,13 +221,14 @@ foreach net {tail v1 x} {
 }
 set channel_top [expr {$y + $bus_pitch + 0.3}]
 set y $ring_n_bottom
-foreach net {nbias in fb v2} {
+foreach net {nbias in fb v2 park} {
     set y [expr {$y - $bus_pitch - ($net eq "nbias" ? 0.3 : 0)}]
     dict set bus_y $net $y
 }
 foreach net {tail1 tail2 tail3} {
     dict set bus_y $net [dict get $bus_y tail]
 }
+
 # nmos wiring
 set nmos_stubs {}
 foreach {cell diffusions gates} $placed {
@@ -245,25 +254,27 @@ set ring_n_right [expr {$nmos_right + $ring_margin}]
 ring aaf_int1_ptap psd psc psub $ring_n_left $ring_n_bottom $ring_n_right $ring_n_top
 
 # pmos row
-# D F F D D F F D D F F D, with the drains of neighbouring fingers shared.
-set pmos_width [expr {[dict get $mirror width] + 2 * ([dict get $mirror_dummy width] + $gap)}]
+# One diffusion: a dummy, the twelve fingers of the three mirror units as
+# diode and feedback fingers in D F F D D F F D D F F D, and a dummy. The
+# diodes share their drains on x, the feedback fingers theirs on v1. Each
+# dummy has its gate on vdd and both contacts on x, and is in the schematic.
 set ring_p_bottom [expr {$channel_top + 0.8}]
 set pmos_y [expr {$ring_p_bottom + $ring_margin}]
 set pmos_row [list \
-    $mirror_dummy {vdd vdd} {vdd} \
-    $mirror {x vdd v1 vdd x vdd v1 vdd x vdd v1 vdd x} {x x x x x x x x x x x x} \
-    $mirror_dummy {vdd vdd} {vdd}]
+    $mirror {x x vdd v1 vdd x vdd v1 vdd x vdd v1 vdd x x} \
+    {vdd x x x x x x x x x x x x vdd}]
 
 # The mirror's m1 stubs come down the same channel as the pairs' stubs, so
-# the row slides sideways until no stub of one net meets a stub of another.
+# the row slides sideways until no stub comes within a spacing of another,
+# even on its own net, where two stubs side by side would leave a notch.
 proc clashes {x row stubs} {
     foreach {cell diffusions gates} $row {
         dict set cell x $x
         set index 0
         foreach net $diffusions {
             set cx [contact_x $cell $index]
-            foreach {other other_net} $stubs {
-                if {$net ne "vdd" && $net ne $other_net && abs($cx - $other) < 0.6} {
+            foreach {other -} $stubs {
+                if {$net ne "vdd" && abs($cx - $other) < 0.6} {
                     return 1
                 }
             }
@@ -273,7 +284,7 @@ proc clashes {x row stubs} {
     }
     return 0
 }
-set x [expr {($nmos_right - $pmos_width) / 2.0}]
+set x 0.0
 set shift 0.0
 while {[clashes [expr {$x + $shift}] $pmos_row $nmos_stubs]} {
     set shift [expr {$shift > 0 ? -$shift : 0.5 - $shift}]
@@ -297,21 +308,25 @@ foreach {cell diffusions gates} $placed {
         stub [contact_x $cell $index] $middle $net vdd $ring_p_bottom
         incr index
     }
-    if {[lindex $gates 0] eq "vdd"} {
-        set gx [gate_x $cell 0]
-        vertical m1 $gx $gate_y [expr {$ring_p_top + 0.2}]
-        via mcon $gx $ring_p_top
+    set index 0
+    foreach net $gates {
+        if {$net eq "vdd"} {
+            set gx [gate_x $cell $index]
+            vertical m1 $gx $gate_y [expr {$ring_p_top + 0.2}]
+            via mcon $gx $ring_p_top
+        }
+        incr index
     }
 }
 
 # mirror gates on x
 # One bar joins the gate contacts; x climbs to it in m3 over the row.
-set mirror_cell [lindex $placed 3]
-set first [gate_x $mirror_cell 0]
-set last [gate_x $mirror_cell 11]
+set mirror_cell [lindex $placed 0]
+set first [gate_x $mirror_cell 1]
+set last [gate_x $mirror_cell 12]
 set half [expr {[dict get $mirror l] / 2.0 - 0.2}]
 horizontal m1 $gate_y [expr {$first - $half}] [expr {$last + $half}] 0.23
-set x_riser [gate_x $mirror_cell 5]
+set x_riser [gate_x $mirror_cell 6]
 set riser_y [expr {$gate_y + 1.0}]
 vertical m1 $x_riser $gate_y $riser_y
 via via1 $x_riser $riser_y
@@ -327,12 +342,16 @@ rect nwell [expr {$ring_p_left - 0.5}] [expr {$ring_p_bottom - 0.5}] \
     [expr {$ring_p_right + 0.5}] [expr {$ring_p_top + 0.5}]
 
 # c1
-# The bottom plates share one m3 plate (cx); the top plates drop in m4 to
-# a v1 bar under the row, which meets the v1 bus through an m3 riser.
+# C1 sits beside the mirror, above the channel. The bottom plates share one
+# m3 plate (cx); the top plates drop in m4 to a v1 bar under the units,
+# which meets the v1 bus through an m3 riser.
 set cap_gap 2.0
 set caps_width [expr {$caps * $cap_width + ($caps - 1) * $cap_gap}]
-set cap_left [expr {($nmos_right - $caps_width) / 2.0}]
-set v1_bar [expr {$ring_p_top + 2.0}]
+set cap_left [expr {$nmos_right - $caps_width}]
+if {$cap_left < $ring_p_right + $gap} {
+    error "c1 overlaps the mirror's ring"
+}
+set v1_bar [expr {$ring_p_bottom + 1.0}]
 set cap_bottom [expr {$v1_bar + 1.5}]
 for {set index 0} {$index < $caps} {incr index} {
     set left [expr {$cap_left + $index * ($cap_width + $cap_gap)}]
@@ -343,7 +362,7 @@ for {set index 0} {$index < $caps} {incr index} {
 set cap_right [expr {$cap_left + $caps_width}]
 rect m3 $cap_left $cap_bottom $cap_right [expr {$cap_bottom + $cap_height}]
 horizontal m4 $v1_bar [expr {$cap_left + 10}] [expr {$cap_right - 10}] 1.0
-set v1_riser [gate_x $mirror_cell 6]
+set v1_riser [expr {$cap_left + 12.0}]
 vertical m3 $v1_riser [dict get $bus_y v1] $v1_bar 0.5
 via via2 $v1_riser [dict get $bus_y v1]
 via via3 $v1_riser $v1_bar
@@ -377,10 +396,12 @@ foreach net {in fb v2 v1 x} {
 }
 pin cx metal3 $cap_left $cap_bottom [expr {$cap_left + 1.0}] [expr {$cap_bottom + 1.0}] $index
 incr index
-set y [dict get $bus_y nbias]
-pin nbias metal2 $left_edge [expr {$y - 0.25}] [expr {$left_edge + 1.0}] \
-    [expr {$y + 0.25}] $index
-incr index
+foreach net {nbias park} {
+    set y [dict get $bus_y $net]
+    pin $net metal2 $left_edge [expr {$y - 0.25}] [expr {$left_edge + 1.0}] \
+        [expr {$y + 0.25}] $index
+    incr index
+}
 foreach {net x y} [list vdd $ring_p_left [expr {($ring_p_bottom + $ring_p_top) / 2.0}] \
         vss $ring_n_left [expr {($ring_n_bottom + $ring_n_top) / 2.0}]] {
     via mcon $x $y
