@@ -24,7 +24,7 @@ xc4 v3 cx sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ as xc1
 xc5 v3 cx sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ as xc1
 
 * parked while disabled
-xpark_x x en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds x at vdd while en is low, so the mirror is off and x does not creep up through the diode
+xpark_x x en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds x at vdd while en is low, so the mirror is off and x does not creep up through the diode
 xpark v3 park vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds v3 at vss while en is low, for leakage alone
 
 .ends aaf_int3

@@ -7,6 +7,8 @@ set mirror_w 15
 set mirror_l 6
 set park_w 0.42
 set park_l 1
+set release_w 0.42
+set release_l 2
 set cap_side 27
 set caps 5
 
@@ -166,6 +168,8 @@ set nmos_park [device aaf_int1_park sky130_fd_pr__nfet_01v8 \
     [dict create w $park_w l $park_l nf 1 guard 0 topc 0 botc 1]]
 set mirror [device aaf_int1_mirror sky130_fd_pr__pfet_01v8_lvt \
     [dict create w $mirror_w l $mirror_l nf 14 guard 0 topc 1 botc 0]]
+set pmos_release [device aaf_int1_release sky130_fd_pr__pfet_01v8 \
+    [dict create w $release_w l $release_l nf 1 guard 0 topc 1 botc 0]]
 
 cellname create aaf_int1_cap
 pushstack aaf_int1_cap
@@ -215,7 +219,7 @@ set ring_n_bottom [expr {$gate_y - $ring_margin}]
 set ring_n_top [expr {$nmos_top + $ring_margin}]
 set bus_y [dict create]
 set y $ring_n_top
-foreach net {tail v1 x} {
+foreach net {tail v1 x en} {
     set y [expr {$y + $bus_pitch + ($net eq "tail" ? 0.3 : 0)}]
     dict set bus_y $net $y
 }
@@ -260,9 +264,11 @@ ring aaf_int1_ptap psd psc psub $ring_n_left $ring_n_bottom $ring_n_right $ring_
 # dummy has its gate on vdd and both contacts on x, and is in the schematic.
 set ring_p_bottom [expr {$channel_top + 0.8}]
 set pmos_y [expr {$ring_p_bottom + $ring_margin}]
+# The switch that holds x at vdd while en is low ends the row, unmatched.
 set pmos_row [list \
     $mirror {x x vdd v1 vdd x vdd v1 vdd x vdd v1 vdd x x} \
-    {vdd x x x x x x x x x x x x vdd}]
+    {vdd x x x x x x x x x x x x vdd} \
+    $pmos_release {x vdd} {en}]
 
 # The mirror's m1 stubs come down the same channel as the pairs' stubs, so
 # the row slides sideways until no stub comes within a spacing of another,
@@ -310,10 +316,24 @@ foreach {cell diffusions gates} $placed {
     }
     set index 0
     foreach net $gates {
+        set gx [gate_x $cell $index]
         if {$net eq "vdd"} {
-            set gx [gate_x $cell $index]
             vertical m1 $gx $gate_y [expr {$ring_p_top + 0.2}]
             via mcon $gx $ring_p_top
+        } elseif {$net eq "en"} {
+            # At W 0.42 the gate contact's m1 spans the whole device, so en
+            # leaves it upward and drops to its bus in m3, clear of the
+            # diffusion stubs and the channel's m2 buses.
+            set gy [expr {[dict get $cell y] + [dict get $cell gate_y]}]
+            set over [expr {$gy + 0.8}]
+            set drop [expr {[dict get $cell x] + [dict get $cell width] + 1.0}]
+            vertical m1 $gx $gy $over
+            via via1 $gx $over
+            horizontal m2 $over $gx $drop 0.36
+            via via2 $drop $over
+            vertical m3 $drop $over [dict get $bus_y en] 0.5
+            via via2 $drop [dict get $bus_y en]
+            reach en $drop
         }
         incr index
     }
@@ -374,7 +394,7 @@ set left_edge [expr {$ring_n_left - 1.0}]
 dict for {net span} $bus_span {
     lassign $span x0 x1
     if {![string match tail* $net]} {
-        set x0 $left_edge
+        set x0 [expr {min($x0, $left_edge)}]
     }
     horizontal m2 [dict get $bus_y $net] [expr {$x0 - 0.3}] [expr {$x1 + 0.3}] $bus_width
 
@@ -396,7 +416,7 @@ foreach net {in fb v2 v1 x} {
 }
 pin cx metal3 $cap_left $cap_bottom [expr {$cap_left + 1.0}] [expr {$cap_bottom + 1.0}] $index
 incr index
-foreach net {nbias park} {
+foreach net {nbias park en} {
     set y [dict get $bus_y $net]
     pin $net metal2 $left_edge [expr {$y - 0.25}] [expr {$left_edge + 1.0}] \
         [expr {$y + 0.25}] $index
