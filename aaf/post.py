@@ -145,30 +145,97 @@ def psrr(folder):
     ]
 
 
-def settling_error(folder):
-    plot = raw.read_plot(folder / "settle.raw", "transient")
+ACQUISITIONS = 10
+PRECHARGE = 0.25
+DIRECTIONS = {"reset": False, "high": True}
+
+
+def rising_edges(time, signal):
+    time = np.asarray(time, float)
+    signal = np.asarray(signal, float)
+    low, high = signal.min(), signal.max()
+    if high <= low:
+        raise ValueError("the signal never moves")
+    half = (low + high) / 2
+    foot_level = low + 0.01 * (high - low)
+
+    feet, middles = [], []
+    for index in np.flatnonzero((signal[:-1] < half) & (signal[1:] >= half)):
+        fraction = (half - signal[index]) / (signal[index + 1] - signal[index])
+        middles.append(time[index] + fraction * (time[index + 1] - time[index]))
+        feet.append(time[np.flatnonzero(signal[:index + 1] <= foot_level)[-1]])
+    return np.array(feet), np.array(middles)
+
+
+def sampling_run(path, precharged):
+    plot = raw.read_plot(path, "transient")
     time, output, sampled = plot["time"], plot["v(out)"], plot["v(sampled)"]
-    foot, middle = supply.rising_edge(time, plot["v(sample_n)"])
+    gate = plot["v(sample_n)"]
+    feet, middles = rising_edges(time, gate)
+    if feet.size != ACQUISITIONS:
+        raise ValueError(f"{path.name}: {feet.size} acquisitions, not {ACQUISITIONS}")
 
     # the reference must hold to the 0.01 mV that the figures resolve
-    start = foot - 1e-6
-    reference = supply.average(time, output, start, foot)
-    drift = np.interp(foot, time, output) - np.interp(start, time, output)
+    start = feet[0] - 1e-6
+    reference = supply.average(time, output, start, feet[0])
+    drift = np.interp(feet[0], time, output) - np.interp(start, time, output)
     if abs(drift) > 1e-5:
-        raise ValueError(f"the output moves {drift * 1e3:.3g} mV in the "
-                         "microsecond before the switch closes")
-    return time - middle, sampled - reference
+        raise ValueError(f"{path.name}: the output moves {drift * 1e3:.3g} mV in the "
+                         "microsecond before the first acquisition")
+
+    expected = reference + PRECHARGE if precharged else 0.0
+    level = np.interp(feet[-1], time, sampled)
+    if abs(level - expected) > 0.01:
+        raise ValueError(f"{path.name}: the capacitor starts the last acquisition at "
+                         f"{level:.3f} V, not {expected:.3f} V")
+
+    # the last acquisition stays closed to the end, for the settling curve
+    tenth = middles[-1]
+    if time[-1] - tenth < 1e-6:
+        raise ValueError(f"{path.name}: the transient ends before 1000 ns of the "
+                         "last acquisition")
+    if gate[time > tenth].min() < (gate.min() + gate.max()) / 2:
+        raise ValueError(f"{path.name}: the switch opens during the last acquisition")
+
+    shift = supply.average(time, output, middles[-2], tenth) - reference
+    return time - tenth, sampled - reference, shift
+
+
+def output_impedance(path):
+    plot = raw.read_plot(path, "ac")
+    frequency = plot["frequency"].real
+    order = np.argsort(frequency)
+    frequency = frequency[order]
+
+    # the deck drives 1 A of ac into out
+    impedance = plot["v(out)"][order]
+    if not (frequency[0] <= 1e6 and 1e8 <= frequency[-1]):
+        raise ValueError(f"{path.name}: the sweep does not span 1 MHz to 100 MHz")
+    resistance = np.interp(6, np.log10(frequency), impedance.real)
+    admittance = np.interp(8, np.log10(frequency), (1 / impedance).imag)
+    capacitance = admittance / (2 * np.pi * 1e8)
+    if resistance <= 0 or capacitance <= 0:
+        raise ValueError(f"{path.name}: out does not look like a resistance and a "
+                         "capacitance")
+    return resistance, capacitance
 
 
 def settle(folder):
-    acquisition, error = settling_error(folder)
     figures = []
-    for nanoseconds in (100, 250, 500, 1000):
-        if nanoseconds * 1e-9 > acquisition[-1]:
-            raise ValueError(f"the transient ends before {nanoseconds} ns "
-                             "of acquisition")
-        value = np.interp(nanoseconds * 1e-9, acquisition, error)
-        figures.append((f"settle_{nanoseconds}ns_mv", value * 1e3))
+    worst = 0.0
+    for direction, precharged in DIRECTIONS.items():
+        acquisition, error, shift = sampling_run(folder / f"settle_{direction}.raw",
+                                                 precharged)
+        early, late = np.interp([100e-9, 250e-9], acquisition, error)
+        figures += [(f"{direction}_100ns_mv", early * 1e3),
+                    (f"{direction}_250ns_mv", late * 1e3),
+                    (f"{direction}_shift_mv", shift * 1e3)]
+        worst = max(worst, abs(late))
+    figures.append(("settle_mv", worst * 1e3))
+
+    resistance, capacitance = output_impedance(folder / "settle_ac.raw")
+    figures += [("out_resistance_kohm", resistance / 1e3),
+                ("out_capacitance_ff", capacitance * 1e15)]
     return figures
 
 

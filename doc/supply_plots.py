@@ -29,21 +29,21 @@ def psrr(target):
 
 
 def settle(target):
-    figure, (whole, tail) = pyplot.subplots(1, 2, figsize=(9, 3.4))
+    figure, axes = pyplot.subplots(figsize=(6, 3.4))
     for corner in CORNERS:
-        acquisition, error = post.settling_error(RUNS / "aaf.sim.settle/spec/settle" / corner)
-        after = acquisition >= 0
-        for axes in (whole, tail):
-            axes.plot(acquisition[after] * 1e9, error[after] * 1e3, label=corner)
-    whole.set_title("sampling capacitor against out's DC level")
-    tail.set_ylim(-20, 20)
-    tail.set_xlim(100, 1100)
-    tail.set_title("from 100 ns")
-    for axes in (whole, tail):
-        axes.set_xlabel("acquisition time (ns)")
-        axes.set_ylabel("error (mV)")
-        axes.grid(True, alpha=0.3)
-    tail.legend()
+        folder = RUNS / "aaf.sim.settle/spec/settle" / corner
+        for direction, precharged in post.DIRECTIONS.items():
+            acquisition, error, _ = post.sampling_run(folder / f"settle_{direction}.raw", precharged)
+            window = (acquisition >= 100e-9) & (acquisition <= 1e-6)
+            axes.plot(acquisition[window] * 1e9, abs(error[window]) * 1e3,
+                      linestyle="-" if direction == "reset" else "--",
+                      label=f"{corner}, {'from 0 V' if direction == 'reset' else 'from 0.25 V above'}")
+    axes.set_yscale("log")
+    axes.set_xlabel("acquisition time (ns)")
+    axes.set_ylabel("|error| (mV)")
+    axes.set_title("tenth acquisition at 1 MS/s against out's level")
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend(fontsize=7)
     figure.tight_layout()
     figure.savefig(target, dpi=80)
 

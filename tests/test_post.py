@@ -242,53 +242,91 @@ def test_psrr_sweep_short_of_1mhz(tmp_path):
     assert code != 0 and not figures and "1e+06 Hz" in error
 
 
-def sampling(time, tau=100e-9, drift=0.0):
-    reference = 0.579
-    gate = np.interp(time, [0, 20.01e-6, 20.012e-6, 1], [0, 0, 1.8, 1.8])
-    after = np.clip(time - 20.011e-6, 0, None)
-    sampled = np.where(time < 20.011e-6, 0.0,
-                       reference - 0.5 * np.exp(-after / tau))
-    output = np.where(time < 20.011e-6, reference + drift * (time - 20.011e-6),
-                      sampled)
-    return {"time": time, "v(out)": output, "v(sampled)": sampled,
-            "v(sample_n)": gate}
+REFERENCE = 0.579
 
 
-def settle_time():
-    return 18e-6 + uneven_time(3.11e-6, step=0.5e-9)
+def sequence(start_level, tau=50e-9, drift=0.0, acquisitions=10, stop=11.61e-6):
+    """Acquisitions at 1.5 + k us for 250 ns, the last held to the end, each from start_level."""
+    time = uneven_time(stop, step=0.5e-9)
+    closes = 1.5e-6 + 1e-6 * np.arange(acquisitions)
+    gate = np.zeros_like(time)
+    sampled = np.full_like(time, start_level)
+    output = REFERENCE + drift * (time - closes[0])
+    output[time < 0.5e-6] = REFERENCE + drift * (0.5e-6 - closes[0])
+    for index, close in enumerate(closes):
+        opens = close + 250e-9 if index < acquisitions - 1 else stop + 1
+        inside = (time >= close) & (time < opens)
+        gate[inside] = 1.8
+        settling = REFERENCE + (start_level - REFERENCE) * np.exp(-(time[inside] - close) / tau)
+        sampled[inside] = settling
+        output[inside] = settling
+    return {"time": time, "v(out)": output, "v(sampled)": sampled, "v(sample_n)": gate}
 
 
-def test_settle_exponential(tmp_path):
-    write_raw(tmp_path / "settle.raw", "Transient Analysis", sampling(settle_time()))
+def output_sweep(resistance=12.5e3, capacitance=140e-15, top=1e9):
+    frequency = 10 ** np.linspace(4, np.log10(top), 201)
+    impedance = resistance / (1 + 2j * np.pi * frequency * resistance * capacitance)
+    return {"frequency": frequency + 0j, "v(out)": impedance}
+
+
+def settle_case(folder, reset=None, high=None, sweep=None):
+    write_raw(folder / "settle_reset.raw", "Transient Analysis", reset or sequence(0.0))
+    write_raw(folder / "settle_high.raw", "Transient Analysis", high or sequence(REFERENCE + 0.25))
+    write_raw(folder / "settle_ac.raw", "AC Analysis", sweep or output_sweep())
+
+
+def test_settle_both_directions(tmp_path):
+    settle_case(tmp_path)
     figures = figures_of("settle", tmp_path)
-    assert list(figures) == ["settle_100ns_mv", "settle_250ns_mv",
-                             "settle_500ns_mv", "settle_1000ns_mv"]
-    for acquisition in (100, 250, 500, 1000):
-        known = -500 * np.exp(-acquisition / 100)
-        assert figures[f"settle_{acquisition}ns_mv"] == pytest.approx(
-            known, rel=1e-3, abs=1e-3)
+    assert list(figures) == ["reset_100ns_mv", "reset_250ns_mv", "reset_shift_mv",
+                             "high_100ns_mv", "high_250ns_mv", "high_shift_mv",
+                             "settle_mv", "out_resistance_kohm", "out_capacitance_ff"]
+    for direction, start in (("reset", -REFERENCE), ("high", 0.25)):
+        for nanoseconds in (100, 250):
+            known = 1e3 * start * np.exp(-nanoseconds / 50)
+            assert figures[f"{direction}_{nanoseconds}ns_mv"] == pytest.approx(known, rel=0.02)
+    assert figures["reset_shift_mv"] < 0 < figures["high_shift_mv"]
+    assert figures["settle_mv"] == pytest.approx(1e3 * REFERENCE * np.exp(-5), rel=0.02)
+    assert figures["out_resistance_kohm"] == pytest.approx(12.5, rel=1e-3)
+    assert figures["out_capacitance_ff"] == pytest.approx(140, rel=1e-3)
+
+
+def test_settle_worst_in_either_order(tmp_path):
+    settle_case(tmp_path, reset=sequence(0.0, tau=30e-9), high=sequence(REFERENCE + 0.25, tau=80e-9))
+    figures = figures_of("settle", tmp_path)
+    assert figures["settle_mv"] == pytest.approx(abs(figures["high_250ns_mv"]))
+    assert abs(figures["high_250ns_mv"]) > abs(figures["reset_250ns_mv"])
+
+
+def test_settle_nine_acquisitions(tmp_path):
+    settle_case(tmp_path, high=sequence(REFERENCE + 0.25, acquisitions=9))
+    code, figures, error = post("settle", tmp_path)
+    assert code != 0 and not figures and "9 acquisitions" in error
 
 
 @pytest.mark.parametrize("drift", [20.0, -20.0])
 def test_settle_drifting_output(tmp_path, drift):
-    write_raw(tmp_path / "settle.raw", "Transient Analysis",
-              sampling(settle_time(), drift=drift))
+    settle_case(tmp_path, reset=sequence(0.0, drift=drift))
     code, figures, error = post("settle", tmp_path)
-    assert code != 0 and not figures and "before the switch closes" in error
+    assert code != 0 and not figures and "before the first acquisition" in error
 
 
-def test_settle_acquisition_past_the_end(tmp_path):
-    time = settle_time()
-    write_raw(tmp_path / "settle.raw", "Transient Analysis",
-              sampling(time[time < 20.9e-6]))
+def test_settle_wrong_precharge(tmp_path):
+    settle_case(tmp_path, high=sequence(REFERENCE + 0.1))
     code, figures, error = post("settle", tmp_path)
-    assert code != 0 and not figures and "1000 ns" in error
+    assert code != 0 and not figures and "starts the last acquisition" in error
+
+
+def test_settle_sweep_short_of_100mhz(tmp_path):
+    settle_case(tmp_path, sweep=output_sweep(top=5e7))
+    code, figures, error = post("settle", tmp_path)
+    assert code != 0 and not figures and "100 MHz" in error
 
 
 def test_settle_garbled_header(tmp_path):
-    write_raw(tmp_path / "settle.raw", "Transient Analysis", sampling(settle_time()))
-    data = (tmp_path / "settle.raw").read_bytes()
-    (tmp_path / "settle.raw").write_bytes(data.replace(b"No. Points:", b"No. Pints:", 1))
+    settle_case(tmp_path)
+    data = (tmp_path / "settle_reset.raw").read_bytes()
+    (tmp_path / "settle_reset.raw").write_bytes(data.replace(b"No. Points:", b"No. Pints:", 1))
     code, figures, error = post("settle", tmp_path)
     assert code != 0 and not figures and "garbled" in error
 
