@@ -27,8 +27,8 @@ vsink sink 0 0.5
 .control
 op
 let tail_ua = -(i(vdrain1) + i(vdrain2))*1e6
-* the reference is three columns of three fingers in series
-let iu_ua = 3e6*@m.xbias.xreference1.msky130_fd_pr__nfet_01v8_lvt[id]
+* the reference is four columns of four fingers in series
+let iu_ua = 4e6*@m.xbias.xreference1.msky130_fd_pr__nfet_01v8_lvt[id]
 let sink_ua = -i(vsink)*1e6
 let gm_pair_us = 2e6*@m.xpair1a.msky130_fd_pr__nfet_01v8_lvt[gm]
 let g_us = gm_pair_us/2

@@ -9,11 +9,17 @@ made without simulation, and were checked here against the circuit. Rows D1
 to D6 come from a review of the revised plan against the first cut's
 netlists and figures.
 
-Figures marked *run* come from ``signoff run signoff/aaf.toml`` or
-``signoff run signoff/aaf_int1.toml``, or from ``signoff sim
-signoff/aaf.toml BENCH --corner C``, with integrator 1 as its extracted
-layout, the other cells as schematics and trim code 16, unless the row says
-schematic. Figures from the model say so.
+Rows E1 to E8 come from a reading of the built filter against its use, and
+rows F1, F4 and F5 from a review of the plan for the converter's side; F2 and
+F3 belong to the start-up tuning loop and come with it.
+
+Figures in rows R1 to D6 come from the runs named in them on the design
+before the converter's side was built (five trim bits at code 16, pairs in
+moderate inversion, the large follower) and describe that design. Figures in
+rows E1 to F5 come from ``.ci/run`` on a clean clone on 2026-12-24 (*run*),
+which runs ``signoff run`` on both configurations with integrator 1 as its
+extracted layout and trim code 32, or from ``signoff sim signoff/aaf.toml
+BENCH --corner C`` on the same netlist where the row says so.
 
 .. list-table::
    :header-rows: 1
@@ -217,12 +223,112 @@ schematic. Figures from the model say so.
        A remedy (a follower whose gate does not carry out's step back to
        v3, or a precharged sampling capacitor) changes the architecture and
        needs its own review.
-     - Open. ``make supply-plots`` (settle bench at tt, slow and fast),
-       run on 2026-12-24.
+     - Closed by E1: the follower was redesigned, and row settle holds
+       it at every corner.
+
+   * - E1
+     - The output no longer settled into the converter's switched
+       capacitor: the follower, grown to W=72 L=6 for DC gain, hung about
+       2 pF of gate on v3, and each sample's kick left 8 to 14 mV after
+       250 ns.
+     - blocker
+     - An lvt follower of W=12 L=2 with a helper sink, and project row
+       settle in a 1 MS/s sequence (doc/failures.rst, "Settling lost to
+       the follower's DC gain").
+     - Exists. Row settle, run: 0.07, 0.10 and 0.04 mV at tt, slow and
+       fast, the worse of both directions after the tenth 250 ns
+       acquisition.
+   * - E2
+     - The trim rows picked the code anew at -40 and 85 C, which hid the
+       drift of a part trimmed once.
+     - major
+     - The trim bench picks the code at 27 C, judges trim_error and
+       trim_headroom there, and prints the edge at -40 and 85 C at that
+       code as trim_drift.
+     - Exists. Rows trim_error, trim_headroom and trim_drift, run: error at
+       most 0.58%, least headroom 77 mV (slow, 85 C), drift 4.82, 4.70 and
+       5.43% at tt, slow and fast.
+   * - E3
+     - The pairs ran in moderate inversion (gm/Id 9.4 per volt at tt).
+     - major
+     - Finger length 9.5 um, tail unit W=15 L=4, resistor re-centred
+       (doc/failures.rst, "Pairs in moderate inversion").
+     - Exists. Bias bench (``make bias`` and ``signoff sim
+       signoff/aaf.toml bias --corner tt,slow,fast``): gm/Id 7.5, 11.0 and
+       5.4 at tt, slow and fast. Row supply_current, run: 28.4 uA.
+   * - E4
+     - With en low the off current was read from a charging transient and
+       the outputs floated toward vdd.
+     - minor
+     - en low parks each integrator's output and out at vss and each x at
+       vdd; the off current is taken once settled, and the wake-up time is
+       printed (doc/failures.rst, "Off current read while the nodes still
+       charged").
+     - Exists. Row enable_off, run: 0.19, 0.12 and 14.8 nA at tt, slow and
+       fast, within 10% of the reading 50 us earlier. Wake-up 16, 22 and
+       15 us, and 15, 20 and 15 us after a 2 us en-low pulse.
+   * - E5
+     - Integrator 1's dummies were separate islands, its pairs four-finger
+       devices with the in-phase fingers at the diffusion's ends, and its
+       mirror row ended in diodes.
+     - major
+     - Each pair D A B B A D on one diffusion, each tail D T T T T D, and
+       the mirror's twelve fingers between two dummies on one diffusion.
+     - Exists. ``signoff run signoff/aaf_int1.toml``, run: no DRC error,
+       LVS match, excess phase 0.61, 0.32 and 1.21 degrees. The matching
+       in silicon is not simulated: the kit's models carry no stress or
+       well-proximity terms.
+   * - E6
+     - The crossing analysis was mis-rounded and its miss not listed.
+     - minor
+     - Corrected: the passives' process spread is 1.673 against the
+       window's 1.667. The miss at code 32 is in signoff/pending.
+     - Exists. Ac bench of benches/crossings.toml, extracted: 179.8 and
+       182.3 kHz with high passives at 85 C, 321.1 and 327.1 kHz with low
+       passives at -40 C. ``.ci/run`` prints signoff/pending.
+   * - E7
+     - Documents and tests claimed more than their runs.
+     - minor
+     - Figures name their runs; the test that called no product code is
+       replaced; the records' figures and crossing() have known-answer
+       tests; piped make targets run under bash with pipefail.
+     - Exists. pytest (279 tests in the run). The long records and the
+       crossings record describe the earlier design and say so.
+   * - E8
+     - A follower of class A could not sink a sampling capacitor that
+       holds a level above out.
+     - major
+     - A helper sink that the follower's own current turns on only while
+       out is above its level, and the settle row in both directions.
+     - Exists. Row settle, run: -0.071, -0.103 and -0.044 mV after 250 ns
+       from 0.25 V above out at tt, slow and fast.
+   * - F1
+     - A pull-down on out alone turns the follower fully on while v3
+       drifts high.
+     - blocker
+     - v1 to v3 are parked at vss, so the follower's gate is low, and out
+       has a switch sized for leakage.
+     - Exists. Row enable_off, run, as for E4. out reads under 2 uV with
+       en low.
+   * - F4
+     - With five trim bits, a part trimmed at 27 C drifted 6.1% at slow
+       and 85 C.
+     - major
+     - Six trim bits, strong inversion, and K = 2 in the bias, whose gm R
+       moves less with the inversion level (doc/failures.rst, "Drift of a
+       part trimmed once").
+     - Exists. Row trim_drift, run: 4.82, 4.70 and 5.43%. The aim of 3% is
+       not met and needs the tuning loop.
+   * - F5
+     - A flipped voltage follower or a cascade ending in a PMOS cannot
+       recharge an empty sampling capacitor in 250 ns.
+     - major
+     - The output stays a plain NMOS source follower with a small gate.
+     - Exists. Row settle as for E1, and row dc_gain, run: -0.31, -0.34
+       and -0.30 dB.
 
 The reviewers also found sound, and nothing here has contradicted: the
 signal-flow graph and its unity DC gain, the absence of a right-half-plane
 zero, the stability of each Miller loop (run: phase margins of at least
 95 degrees), the 1 MHz attenuation (run: at least 32.9 dB) and the CPU time
-of CI (a whole run of both configurations takes about a minute and a quarter
-on 8 cores).
+of CI (``.ci/run`` on a clean clone took 7 min 23 s on 8 cores).

@@ -318,3 +318,47 @@ kOhm at code 32. The trim bench now gives a drift of 4.8, 4.6 and 5.9% at tt,
 slow and fast (schematic). The last is only just inside the limit, and every
 kit resistor has a positive temperature coefficient, so no resistor can take
 the rest.
+
+Settling lost to the follower's DC gain
+---------------------------------------
+
+The follower grew from W=24 L=2 to W=72 L=6 to take 0.07 dB off the DC gain,
+and no row held settling, so nothing stopped the change. Its gate, about
+2 pF, hung on v3, whose only other load is C3's Miller node: each sample's
+charge dipped v3 by about 150 mV at tt, and the ladder took a microsecond to
+recover. The value held after 250 ns was 8 to 14 mV off. The follower is now
+an lvt W=12 L=2 with a helper sink that its own drain current turns on while
+out is above its level, and project row settle holds the value after the
+tenth 250 ns acquisition at 1 MS/s, from 0 V and from 0.25 V above out, to
+1 mV. The run gives at most 0.10 mV (slow), and the DC gain stays at -0.34 dB
+or better. A W=6 L=2 follower settled 0.28 mV short at slow, and a helper
+sink twice the size overshot and settled 0.21 mV short at slow (settle
+bench, schematic).
+
+Dummies kept by LVS
+-------------------
+
+The first extraction of integrator 1 with its dummies on the pairs'
+diffusion reported seven nfet_01v8_lvt in the layout against six in the
+schematic, and an extra pfet class on x. Netgen drops a dummy only when all
+its terminals are on one net, and a dummy with its contacts on x and its
+gate on a rail is a real device to it. The pair and mirror dummies are now
+instances in ip/aaf_int1.spice.
+
+Metal1 notch between two stubs of one net
+-----------------------------------------
+
+A mirror stub coming down and a pair stub going up landed on the same bus
+0.125 um apart, which DRC flagged as an m1 spacing error. The check that
+slides the mirror row only compared stubs of different nets. Any two stubs
+within 0.6 um now count as a clash.
+
+Gate contact across a narrow switch
+-----------------------------------
+
+The pfet that holds x at vdd, drawn at W=0.42 with its gate contact below
+the diffusion, extracted with all four terminals on one net, and LVS saw x,
+en and vdd shorted. At that width the generator's gate contact is an m1
+strip across the whole device, and the diffusion stubs that ran down past it
+crossed it. The gate contact is now above the diffusion, and en leaves it
+upward, in m2 over the switch and down to its bus in m3.

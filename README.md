@@ -13,99 +13,102 @@ Every integrator is a two-input Miller integrator (F. Matsumoto, *Configuration 
         |  (v1,v2) | C1 7.3p |           | C2 5p  |  |           | C3 7.3p|  |  +----+
         +--[1 unit]+---------+           +--------+  |           +--------+  |
                                                       +------ to int1      v3 back to int2, int3
- aaf_bias: constant-gm beta multiplier on res_high_po, start-up, en, trim[4:0] -> nbias (tails), nsf (follower sink)
+ aaf_bias: constant-gm beta multiplier on res_high_po, start-up, en, trim[5:0] -> nbias (tails), nsf (follower sink), park
 ```
 
 The ladder equations are C1 s v1 = 2g (in - v1) + g (v1 - v2), C2 s v2 = g (v1 - v3) and C3 s v3 = g (v2 - v3). Every pair compares two signals, so at DC all three outputs sit at the input's level and the gain is one. The unit g is set by the bias, whose reference device has the current density of a pair device, so g follows 1/R of the bias resistor and the edge follows 1/(R C).
 
-Every pair device is two fingers of nfet_01v8_lvt W 1.25 L 7.5, and the bias reference and its K device are arrays of the same finger (three in series by three in parallel, and four such), so pairs and reference share one model bin and one current density. A pair device runs at gm/Id of 9.4 per volt at tt (bias bench). Mismatch in a device that every pair shares moves every gm together, so those devices carry the area: the reference arrays, the PMOS copies (two by two of W 4 L 20) and the nbias diode (three by three of the tail unit). The spread bench shifts each of them by its own one-sigma threshold and reads the edge; the reference still gives the largest share, 0.45% of the edge. ip/aaf_bias.spice is typed out by ip/aaf_bias.py, which holds its sizes.
+Every pair device is two fingers of nfet_01v8_lvt W 1.25 L 9.5, and the bias reference and its K device are arrays of the same finger (four in series by four in parallel, and two such), so pairs and reference share one current density. The pairs run in strong inversion at tt: gm/Id is 7.5 per volt at tt, 11.0 at slow and 5.4 at fast (bias bench). A constant-gm bias holds gm as the mobility rises at cold, so the slow corner sits in moderate inversion. K is 2 rather than 4 because a constant-gm cell's gm R moves between 2 (1 - 1/sqrt(K)) in strong inversion and ln K in weak inversion, and the two lie closer together for a small K, so the edge of a part trimmed once drifts less with temperature (doc/failures.rst). Mismatch in a device that every pair shares moves every gm together, so those devices carry the area: the reference arrays, the PMOS copies (two by two of W 4 L 20) and the nbias diode (three by three of the W 15 L 4 tail unit). The spread bench shifts each of them by its own one-sigma threshold and reads the edge (schematic, tt): 0.76% in all, with 0.43% from the reference and 0.42% from the PMOS mirror. ip/aaf_bias.spice is typed out by ip/aaf_bias.py, which holds its sizes.
 
-The bias resistor is a fixed part of 0.61 R and five binary segments of 0.026 R (R is the resistance at code 16), each shorted by an NMOS switch that its trim bit drives. Because the pairs move toward weak inversion as R grows, the edge does not follow 1/R: the ac bench at tt gives 175 kHz at code 0, 238.2 kHz at code 16 and 371 kHz at code 31, with steps of 1.5% near code 0, 2.3% near code 16 and 3.9% near code 31. The trim bench (`python3 -m aaf.trim`) searches the 32 codes for the edge nearest 250 kHz, by bisection on the ac bench, and prints the code, its edge and error, the tail headroom, and the supply current from the iq bench at that code.
+The bias resistor is 66.9 kOhm at code 32, a fixed part of 0.597 R and six binary segments of 0.013 R (R is the resistance at code 32), each shorted by an NMOS switch that its trim bit drives. The ac bench with integrator 1 extracted gives 173.8 kHz at code 0 and 384.2 kHz at code 63 at tt (143.0 to 316.1 kHz at slow, 216.6 to 424.3 kHz at fast). The trim bench (command bench trim) searches the 64 codes by bisection on the ac bench at 27 C, at the corner's own process, passives and supply, as a part is trimmed at test. It then runs the same code at -40 and 85 C and prints the edge, its error against 250 kHz, the tail headroom and the supply current there.
 
-Integrator 1 is drawn by layout/aaf_int1.tcl, a Magic script that places the kit's device generators and paints its own wires: the three pairs interdigitated ABBA with their tails beside them and dummies at both ends in a substrate ring, the six mirror devices in one common-centroid row (D F F D D F F D D F F D) in an n-well ring, and C1 as five MIM units of 27 um on one shared bottom plate. Every port is a label on metal, and x and cx stay apart inside the cell. The cell is 14,051 um2. signoff/aaf_int1.toml checks its DRC and LVS and runs the excess-phase row on its extracted netlist, and signoff/aaf.toml uses the same extracted netlist in every filter row. The estimated wire loads between the cells are in ip/aaf_wires.spice, which aaf_top and the opened benches share.
+With en low the bias's park line drives a small NMOS on each integrator's output and on out to vss, and a small PMOS on each x to vdd, so the follower is off, every mirror is off and the filter wakes from known nodes. The enable bench takes the off current once the nodes have settled and prints the wake-up time.
+
+The follower is an lvt W 12 L 2 in its own p-well over deep n-well, body on out, with a 4.4 uA sink of four W 5 L 8 units. Its gate of 24 um2 keeps the converter's kick off v3. A diode-connected PMOS carries the follower's drain current, and a quarter-size copy of it against a small threshold turns a helper sink on only while the follower carries less than its share, which is when the sampling capacitor holds a level above out. The settle bench samples out at 1 MS/s through the converter's switches, the 2 pF reset to 0 V before each 250 ns acquisition, and again with the capacitor 0.25 V above out.
+
+Integrator 1 is drawn by layout/aaf_int1.tcl, a Magic script that places the kit's device generators and paints its own wires. In the NMOS row, inside a substrate ring, each of the three pairs is one diffusion of six fingers, D A B B A D. The in-phase fingers, with drains on x, sit outside and share their drains with the dummies, and the antiphase fingers, with drains on v1, share the middle drain. Each dummy has its gate on vss and both contacts on x, so it carries no current. Each pair's tail lies beside it as one diffusion, D T T T T D, with its dummies wholly on vss, and the park switch ends the row. In an n-well ring, the twelve mirror fingers share one diffusion as D F F D D F F D D F F D between two dummies with their gates on vdd and both contacts on x, and the switch that holds x at vdd ends that row. LVS keeps the pair and mirror dummies, so ip/aaf_int1.spice lists them. C1 is five MIM units of 27 um on one shared bottom plate (cx), beside the mirror row. Every port is a label on metal, and x and cx stay apart inside the cell. The cell is 17,610 um2 (signoff run). signoff/aaf_int1.toml checks its DRC and LVS and runs the excess-phase row on its extracted netlist, and signoff/aaf.toml uses the same extracted netlist in every filter row. Antenna and density rules are not run on the cell: it is a leaf without routing to a pad, and density fill belongs to the top level, which is not drawn. The estimated wire loads between the cells are in ip/aaf_wires.spice.
 
 ![integrator 1](doc/int1_layout.png)
 
-The Verilog-A integrator model (model/aaf_integrator.va, compiled by OpenVAF with `make model`) carries the records that are too long for CI. Each of its two pairs gives n itail tanh(gm vd / itail), with n = 2 for integrator 1's input pair, and each tail follows the pairs' common mode and falls off where it leaves saturation. The output has a static current with conductance and curvature about its level, a range limit where the mirror and tail leave saturation, a parasitic pole, and an integrating capacitance that follows the output level. Half of each tail flows through the mirror's diode, so x moves as the tails change with the common mode, and the capacitor's bottom plate and the mirror's gates on x pass that to the output. The model carries this current from the diode's resistance, the capacitance on x, and the rate at which the tails' current on x changes with the common mode. The model bench (`python3 -m aaf.model`, bench model in signoff/aaf.toml) fits every parameter at the corner from the transistors of the same netlist: gm and tail from a DC sweep of the input difference with the output held by a source (held1 to held3), the tails from a sweep of the common mode, the output current and range from a sweep of the held output's level, the diode's resistance and the tails' current on x from x in the same sweeps, the capacitance on x from an ac point with the common mode 0.3 V low, and capacitance and pole from the opened ac response (the excess bench for integrator 1, open2 and open3) at five output levels. It then runs the model filter (benches/model_filter.spice: the three model integrators with the real bias, follower, 10 kOhm source and 2 pF load) and the transistor ac, thd and noise benches, and prints the edge on both, the THD at 80 mVpp on both, the model's 1%-THD amplitude, the transistors' THD at that amplitude, and the dynamic range. Every figure it prints names the model and the netlist of its fit. `make records` runs the long records on the model at the three corners (THD against amplitude and frequency, a spectrum of 2^14 points, the edge at every trim code against the trim search's transistor runs) and writes doc/records.rst and its plots.
+The Verilog-A integrator model (model/aaf_integrator.va, compiled by OpenVAF with `make model`) carries the records that are too long for CI. Each of its two pairs gives n itail tanh(gm vd / itail), with n = 2 for integrator 1's input pair, and each tail follows the pairs' common mode and falls off where it leaves saturation. The output has a static current with conductance and curvature about its level, a range limit where the mirror and tail leave saturation, a parasitic pole, and an integrating capacitance that follows the output level. The model also carries the current that the falling tails pass through the mirror's diode node x and the capacitor's bottom plate. The model bench (`python3 -m aaf.model`, bench model in signoff/aaf.toml) fits every parameter at the corner from the transistors of the same netlist: held DC sweeps of each integrator with its output held by a source, a held ac point, and the opened ac benches at five output levels. It then runs the model filter (benches/model_filter.spice: the three model integrators with the real bias, follower, 10 kOhm source and 2 pF load) and the transistor ac, thd and noise benches, and prints the edge on both, the THD at 80 mVpp on both, the model's 1%-THD amplitude, the transistors' THD at that amplitude, and the dynamic range. `make records` runs the long records on the model at the three corners and writes doc/records.rst and its plots. The committed records were taken on the earlier design (five trim bits, pairs in moderate inversion, the large follower) and `make records` was not run again for this one, so they describe that design.
 
-doc/datasheet.rst is the IP's datasheet: ports, operating conditions, electrical characteristics over the corners, trim, start-up, supply rejection, settling into the converter's switched sampling capacitor, and typical curves.
+doc/datasheet.rst is the IP's datasheet: ports, operating conditions, electrical characteristics over the corners, trim, enable and wake-up, supply rejection, settling into the converter's switched sampling capacitor, and typical curves.
 
 ## Results
 
-From `signoff run signoff/aaf.toml` and `signoff run signoff/aaf_int1.toml` on 2026-12-24, with integrator 1 as its extracted layout (capacitance only) and the other cells as schematics with estimated wire loads, trim code 16 and VCM 1.0 V. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, resistors and capacitors high) and fast (ff, 1.98 V, 85 C, resistors and capacitors low). aaf_int1 ends SIGNOFF PASS (no DRC error, LVS match, excess phase met). aaf ends SIGNOFF PASS, and both of its planted faults are caught. Only the start-up tuning loop, which the specification defers, stays in signoff/pending. The model rows come from the model bench, whose fit takes integrator 1 extracted and the other integrators as schematics.
+From `.ci/run` on a clean clone with an empty HOME on 2026-12-24, which runs `signoff run signoff/aaf.toml` and `signoff run signoff/aaf_int1.toml` with integrator 1 as its extracted layout (capacitance only), the other cells as schematics with estimated wire loads, trim code 32 and VCM 1.0 V. The whole run took 7 min 23 s, with 279 tests. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, resistors and capacitors high) and fast (ff, 1.98 V, 85 C, resistors and capacitors low). aaf_int1 ends SIGNOFF PASS (no DRC error, LVS match, excess phase met, layout fault caught). aaf ends SIGNOFF PASS with 28 of 28 rows met, and both of its planted faults are caught. signoff/pending holds the start-up tuning loop, which the specification defers, and the edge at mid-code at the crossings of the specification's ranges.
 
 | row | limit | tt | slow | fast |
 |---|---|---|---|---|
-| ripple-band edge (kHz) | 187.5 to 312.5 | 238.2 | 198.5 | 294.8 |
-| passband ripple (dB) | at most 1.0 | 0.69 | 0.64 | 0.75 |
-| DC gain (dB) | -0.5 to 0.5 | -0.27 | -0.29 | -0.26 |
-| attenuation at 1 MHz (dB) | at least 30 | 38.3 | 42.5 | 32.9 |
-| least attenuation, 1 to 20 MHz (dB) | at least 30 | 38.3 | 42.5 | 32.9 |
-| excess phase of integrator 1, extracted (degrees, magnitude) | at most 2 | 0.37 | 0.16 | 0.63 |
-| THD, 80 mVpp at 50 kHz (%) | at most 1 | 0.084 | 0.123 | 0.067 |
-| supply current (uA) | at most 30 | 22.1 | | |
-| output offset sigma, 30 samples (mV) | at most 5 | 2.93 | | |
-| 1 MHz tone below 20 kHz tone, transient (dB) | at least 30 | 38.3 | 42.5 | 32.9 |
-| Miller loop phase margins (degrees) | at least 60 | 148, 142, 95 | 148, 147, 95 | 149, 138, 96 |
-| 20 kHz gain after a 10 us supply ramp (dB) | -0.5 to 0.5 | -0.30 | -0.33 | -0.27 |
-| output noise, 10 Hz to 250 kHz (uV, stretch) | at most 150 | 66.8 | | |
-| model's edge against the transistors (%) | at most 3 | 0.44 | 0.40 | 0.39 |
-| dynamic range, model (dB, stretch) | at least 50 | 68.6 | 67.5 | 68.0 |
+| ripple-band edge (kHz) | 187.5 to 312.5 | 238.0 | 196.1 | 297.0 |
+| passband ripple (dB) | at most 1.0 | 0.74 | 0.67 | 0.89 |
+| DC gain (dB) | -0.5 to 0.5 | -0.31 | -0.34 | -0.30 |
+| attenuation at 1 MHz (dB) | at least 30 | 37.6 | 42.3 | 31.4 |
+| least attenuation, 1 to 20 MHz (dB) | at least 30 | 37.6 | 42.3 | 31.4 |
+| excess phase of integrator 1, extracted (degrees, magnitude) | at most 2 | 0.61 | 0.32 | 1.21 |
+| THD, 80 mVpp at 50 kHz (%) | at most 1 | 0.113 | 0.140 | 0.147 |
+| supply current (uA) | at most 30 | 28.4 | | |
+| output offset sigma, 30 samples (mV) | at most 5 | 2.53 | | |
+| 1 MHz tone below 20 kHz tone, transient (dB) | at least 30 | 37.4 | 42.2 | 31.3 |
+| Miller loop phase margins (degrees) | at least 60 | 155, 146, 116 | 154, 150, 116 | 161, 142, 118 |
+| 20 kHz gain after a 10 us supply ramp (dB) | -0.5 to 0.5 | -0.34 | -0.38 | -0.32 |
+| output noise, 10 Hz to 250 kHz (uV, stretch) | at most 150 | 69.9 | | |
+| model's edge against the transistors (%) | at most 3 | 0.84 | 0.62 | 0.95 |
+| dynamic range, model (dB, stretch) | at least 50 | 65.6 | | |
 
 The project's own rows, from the same run:
 
 | row | limit | tt | slow | fast |
 |---|---|---|---|---|
-| supply current after the ramp against its operating point (%) | at most 3 | 0.004 | 0.003 | 0.005 |
-| supply current with en low (nA) | at most 100 | 5.2 | 3.9 | 1.5 |
-| supply current after en rises against its operating point (%) | at most 3 | 0.004 | 0.004 | 0.005 |
-| 20 kHz gain after en rises (dB) | -0.5 to 0.5 | -0.30 | -0.33 | -0.27 |
-| integrator 1 tail headroom above vdsat (mV) | at least 50 | 246 | 253 | 222 |
-| edge of each of 30 mismatch samples (kHz) | 187.5 to 312.5 | | 193.7 to 204.6 | 291.2 to 299.9 |
-| edge's sigma over 30 mismatch samples (%) | printed | 0.90 | 1.21 | 0.63 |
-| THD, 134 mVpp at 50 kHz (%) | at most 1 | 0.14 | 0.21 | 0.11 |
-| edge at the trimmed code against 250 kHz, -40 and 85 C (%) | at most 3 | 0.69, 0.02 | 0.69, 0.43 | 0.21, 0.33 |
-| tail headroom at the trimmed code, -40 and 85 C (mV) | at least 50 | 263, 203 | 218, 130 | 305, 266 |
-| model's THD over the transistors', 80 mVpp at 50 kHz | 0.667 to 1.5 | 1.09 | 0.99 | 1.32 |
+| held value after the tenth 250 ns acquisition at 1 MS/s, worse of both directions (mV) | at most 1 | 0.07 | 0.10 | 0.04 |
+| supply current after the ramp against its operating point (%) | at most 3 | 0.002 | 0.005 | 0.011 |
+| supply current with en low, nodes parked (nA) | at most 100 | 0.19 | 0.12 | 14.8 |
+| supply current after en rises against its operating point (%) | at most 3 | 0.007 | 0.005 | 0.015 |
+| 20 kHz gain after en rises (dB) | -0.5 to 0.5 | -0.34 | -0.38 | -0.32 |
+| integrator 1 tail headroom above vdsat (mV) | at least 50 | 203 | 228 | 156 |
+| edge of each of 30 mismatch samples (kHz) | 187.5 to 312.5 | | 191.8 to 202.9 | 293.4 to 303.1 |
+| THD, 134 mVpp at 50 kHz (%) | at most 1 | 0.20 | 0.24 | 0.26 |
+| edge at the code picked at 27 C against 250 kHz (%) | at most 3 | 0.02 | 0.58 | 0.25 |
+| least tail headroom at that code, 27, -40 and 85 C (mV) | at least 50 | 157 | 77 | 230 |
+| edge's drift at that code, -40 and 85 C (%) | at most 6 | 4.82 | 4.70 | 5.43 |
+| model's THD over the transistors', 80 mVpp at 50 kHz | 0.667 to 1.5 | 1.23 | 1.00 | 1.37 |
 
-The edge's sigma at tt comes from `signoff sim signoff/aaf.toml ac --corner tt --samples 30` (234.0 to 243.5 kHz), and at slow and fast from the edge_mismatch samples of the run. The datasheet lists the codes that the trim bench picks and the supply current at each. The dynamic range is the output amplitude of the model's 1%-THD tone at 50 kHz over the transistors' noise, and the transistor thd bench at that tone's input gives 1.10, 0.93 and 1.04% at tt, slow and fast (model bench).
+The edge's sigma over the 30 mismatch samples of the run is 1.22% at slow and 0.71% at fast. The fast corner's drift is within 0.6 points of its limit, and the aim of 3% needs the tuning loop (doc/failures.rst, "Drift of a part trimmed once"). The datasheet lists the codes that the trim bench picks and the edge and supply current at each.
 
-The layout moved these rows. The schematic figures come from `signoff sim signoff/aaf.toml BENCH --corner C --schematic`, the extracted ones from the run above.
+The layout moved these rows. The schematic figures come from `signoff sim signoff/aaf.toml BENCH --corner tt,slow,fast --schematic`, the extracted ones from the run above.
 
 | row | tt schematic | tt extracted | slow schematic | slow extracted | fast schematic | fast extracted |
 |---|---|---|---|---|---|---|
-| ripple-band edge (kHz) | 240.7 | 238.2 | 200.3 | 198.5 | 298.0 | 294.8 |
-| passband ripple (dB) | 0.63 | 0.69 | 0.59 | 0.64 | 0.69 | 0.75 |
-| attenuation at 1 MHz (dB) | 38.7 | 38.3 | 43.6 | 42.5 | 32.8 | 32.9 |
-| excess phase of integrator 1 (degrees, signed) | -0.33 | -0.37 | -0.13 | -0.16 | -0.60 | -0.63 |
-| Miller loop 1 phase margin (degrees) | 146 | 148 | 146 | 148 | 147 | 149 |
+| ripple-band edge (kHz) | 240.7 | 238.0 | 198.0 | 196.1 | 301.2 | 297.0 |
+| passband ripple (dB) | 0.67 | 0.74 | 0.61 | 0.67 | 0.82 | 0.89 |
+| attenuation at 1 MHz (dB) | 38.0 | 37.6 | 43.5 | 42.3 | 31.3 | 31.4 |
+| excess phase of integrator 1 (degrees, signed) | -0.57 | -0.61 | -0.28 | -0.32 | -1.17 | -1.21 |
+| Miller loop 1 phase margin (degrees) | 153 | 155 | 151 | 154 | 159 | 161 |
 
-Most of the edge's fall comes from 331 fF that Magic extracts between v1 and cx around the five MIM units, 4.5% of C1. Integrators 2 and 3 carry the same share as an estimated load in ip/aaf_wires.spice, so that they do not move the edge again once drawn. The resistor at code 16 was set from the edge at tt with those loads and integrator 1 extracted.
+Magic extracts 331 fF between v1 and cx around the five MIM units, 4.5% of C1 (`signoff extract signoff/aaf_int1.toml aaf_int1`), which is most of the edge's fall. Integrators 2 and 3 carry the same share as an estimated load in ip/aaf_wires.spice. The resistor was set from the edge at tt with integrator 1 extracted, so that slow and fast keep 4.6% and 5.0% inside the window.
 
-At the crossings of the specification's ranges (doc/crossings.rst, `make crossings`), the edge at code 16 leaves the window where the passives' process spread and their temperature coefficient add. This is out of reach before trim, because the passives' process spread alone (1.68) exceeds the window (1.667), and the trim brings each crossing back (datasheet, Trim).
+At the crossings of the specification's ranges the edge at code 32 leaves the window where the passives' process spread and the resistor's temperature coefficient add: 179.8 and 182.3 kHz with high passives at 85 C, and 321.1 and 327.1 kHz with low passives at -40 C (ac bench of benches/crossings.toml, integrator 1 extracted). The passives' process spread alone is 1.138 x 1.115 / (0.852 x 0.89) = 1.673, wider than the window's 312.5 / 187.5 = 1.667, so no centre reaches both ends before trim. The crossing is listed in signoff/pending, and the trim brings each part back to 250 kHz at the temperature where it is trimmed. doc/crossings.rst holds the crossings record of the earlier design (five trim bits, code 16); `make crossings` was not run again for this one.
 
-![response at the trimmed code and at code 16](doc/response.png)
+![response at the trimmed code and at mid-code](doc/response.png)
 
 ## Ports
 
 | pin | direction | function |
 |---|---|---|
 | in | input | signal around VCM (1.0 V), driven through 10 kOhm |
-| out | output | into the 2 pF sampling load, one follower Vgs below VCM (0.579 V at tt from the offset bench without mismatch) |
-| en | static input | high turns the filter on; low turns every current off |
-| trim4..trim0 | static input | bias trim, code 16 (10000) nominal; a set bit shorts its resistor segment, raising the edge by 1.5 to 3.9% a step |
+| out | output | into the converter's sampling capacitor, one follower Vgs below VCM (507.8 mV at tt, the mean of the offset bench's 30 samples) |
+| en | static input | high turns the filter on; low turns every current off and parks out, v1 to v3 at vss |
+| trim5..trim0 | static input | bias trim, code 32 (100000) nominal; a set bit shorts its resistor segment and raises the edge |
 | vdd, vss | supply | 1.62 to 1.98 V |
-
-A trim code is chosen by measuring the edge (or the response at one frequency near it) and taking the code nearest 250 kHz, as the trim bench does.
 
 ## Use
 
-The project needs ngspice 45, OpenVAF (for the model), Magic and Netgen, KLayout with its Python module (`$PYTHON_EXE`) for the layout picture, the SKY130 kit (sky130A) under `PDK_ROOT`, GNU make, Python 3.11 with pip, and `signoff`, the sign-off command installed on these machines, which judges every row against the locked limits. Only a SIGNOFF PASS is signed off. A fresh machine needs two commands from the repository root:
+The project needs ngspice 45, OpenVAF (for the model), Magic and Netgen, KLayout with its Python module (`$PYTHON_EXE`) for the layout picture, the SKY130 kit (sky130A) under `PDK_ROOT`, GNU make, bash, Python 3.11 with pip, and `signoff`, the sign-off command installed on these machines, which judges every row against the locked limits. Only a SIGNOFF PASS is signed off. A fresh machine needs two commands from the repository root:
 
     make          # the main job: integrator 1's layout and the model, then the whole filter at tt, ac and transient benches
     make check    # the tests: pytest on the measurement package, then signoff run on every configuration
 
-Both first install the Python packages in requirements.txt. CI runs `.ci/run`, which prints signoff/pending and then runs `make check`. `make layout` builds build/layout/aaf_int1.gds, `make bias` prints the bias figures (unit gm, currents, tail headroom) at tt, `make crossings` runs each block's shortest bench at the crossings into build/crossings.log (about 4 minutes), `make plots` runs the ac bench at the three corners and the trim bench at each corner's own temperature and redraws doc/response.png and doc/int1_layout.png (about half a minute), `make supply-plots` runs the psrr and settle benches at the three corners and redraws doc/psrr.png and doc/settle.png (about a minute), and `make records` runs the model's long records and rewrites doc/records.rst, doc/linearity.png, doc/spectrum.png and doc/trim.png (about half an hour on three cores).
+Both first install the Python packages in requirements.txt. CI runs `.ci/run`, which prints signoff/pending and then runs `make check`. `make layout` builds build/layout/aaf_int1.gds, `make bias` prints the bias figures (Iu, tail and sink currents, pair gm and gm/Id, tail headroom) at tt, `make crossings` runs each block's shortest bench at the crossings into build/crossings.log, `make plots` runs the ac bench at the three corners and the trim bench, and redraws doc/response.png and doc/int1_layout.png, `make supply-plots` runs the psrr and settle benches at the three corners and redraws doc/psrr.png and doc/settle.png, and `make records` runs the model's long records and rewrites doc/records.rst, doc/linearity.png, doc/spectrum.png and doc/trim.png. Piped recipes run under bash with pipefail, so a failed simulation or a missed row stops the target.
 
 ## Files
 
@@ -122,4 +125,4 @@ Both first install the Python packages in requirements.txt. CI runs `.ci/run`, w
 
 The measurement package reads ngspice's raw files with its own short numpy reader, which checks the header's point and variable counts against the data and refuses a file cut short or garbled. spicelib was not used because it is GPL-3.0, and the short reader names the fault it finds.
 
-Three faults are planted. One moves the antiphase drain of integrator 1's first (in, fb) pair from the output to x, in the schematic and the layout alike, and the fault check expects the excess-phase row of signoff/aaf.toml to fail. The other wires the drain shared by two feedback fingers of integrator 1's mirror row to x in the layout script, and the fault check expects LVS in signoff/aaf_int1.toml to fail. The third puts integrator 2's capacitor plate on ground instead of on its x node in the filter's top level, a slip from plain gm-C habit that integrator 2's own opened bench does not see. The fault check expects model_agreement to fail. In the run above the transistors' edge moved to 346.5 kHz at tt while the model, fitted from the integrators' own benches, stayed at 239.2 kHz, an error of 30.3 to 31.2% over the corners.
+Three faults are planted. One moves the antiphase drain of integrator 1's first (in, fb) pair from the output to x, in the schematic and the layout alike. LVS still matches, and the excess-phase row of signoff/aaf.toml fails with no value at every corner, because the bench's servo can no longer hold v1 and the gain never falls through unity. The second wires the drain shared by two feedback fingers of integrator 1's mirror row to x in the layout script; after parallel devices merge, LVS in signoff/aaf_int1.toml fails on the sizes (diodes W 120 and feedback W 60 against W 90 each). The third puts integrator 2's capacitor plate on ground instead of on its x node in the filter's top level, a slip from plain gm-C habit that integrator 2's own opened bench does not see, and the fault check expects model_agreement to fail. In the run above the transistors' edge moved to 344.1 kHz at tt while the model, fitted from the integrators' own benches, did not follow it, an error of 29.4 to 30.5% over the corners.
