@@ -150,28 +150,11 @@ PRECHARGE = 0.25
 DIRECTIONS = {"reset": False, "high": True}
 
 
-def rising_edges(time, signal):
-    time = np.asarray(time, float)
-    signal = np.asarray(signal, float)
-    low, high = signal.min(), signal.max()
-    if high <= low:
-        raise ValueError("the signal never moves")
-    half = (low + high) / 2
-    foot_level = low + 0.01 * (high - low)
-
-    feet, middles = [], []
-    for index in np.flatnonzero((signal[:-1] < half) & (signal[1:] >= half)):
-        fraction = (half - signal[index]) / (signal[index + 1] - signal[index])
-        middles.append(time[index] + fraction * (time[index + 1] - time[index]))
-        feet.append(time[np.flatnonzero(signal[:index + 1] <= foot_level)[-1]])
-    return np.array(feet), np.array(middles)
-
-
 def sampling_run(path, precharged):
     plot = raw.read_plot(path, "transient")
     time, output, sampled = plot["time"], plot["v(out)"], plot["v(sampled)"]
     gate = plot["v(sample_n)"]
-    feet, middles = rising_edges(time, gate)
+    feet, middles = supply.rising_edges(time, gate)
     if feet.size != ACQUISITIONS:
         raise ValueError(f"{path.name}: {feet.size} acquisitions, not {ACQUISITIONS}")
 

@@ -13,26 +13,22 @@ def average(time, signal, start, stop):
     return area / (stop - start)
 
 
-def rising_edge(time, signal):
+def rising_edges(time, signal):
+    """Feet and mid-swing times of every rise; a foot is where the signal leaves its low level by 1%."""
     time = np.asarray(time, float)
     signal = np.asarray(signal, float)
-    final = signal[-1]
-    if final <= signal[0]:
-        raise ValueError("the signal does not rise")
+    low, high = signal.min(), signal.max()
+    if high <= low:
+        raise ValueError("the signal never moves")
+    half = (low + high) / 2
+    foot_level = low + 0.01 * (high - low)
 
-    # half crossing
-    rises = np.flatnonzero((signal[:-1] < final / 2) & (signal[1:] >= final / 2))
-    if rises.size == 0:
-        raise ValueError("the signal never crosses half its final value")
-    index = rises[0]
-    fraction = (final / 2 - signal[index]) / (signal[index + 1] - signal[index])
-    middle = time[index] + fraction * (time[index + 1] - time[index])
-
-    # The foot is where the signal leaves its start level by 1% of the swing;
-    # windows that must see the signal low end there, not at mid-swing.
-    level = signal[0] + 0.01 * (final - signal[0])
-    foot = time[np.flatnonzero(signal[:index + 1] <= level)[-1]]
-    return foot, middle
+    feet, middles = [], []
+    for index in np.flatnonzero((signal[:-1] < half) & (signal[1:] >= half)):
+        fraction = (half - signal[index]) / (signal[index + 1] - signal[index])
+        middles.append(time[index] + fraction * (time[index + 1] - time[index]))
+        feet.append(time[np.flatnonzero(signal[:index + 1] <= foot_level)[-1]])
+    return np.array(feet), np.array(middles)
 
 
 def error_percent(value, reference):

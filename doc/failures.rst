@@ -314,10 +314,11 @@ toward the lower value. At fast, gm R still fell 2.3% from -40 to 27 C (bias
 bench). With K = 2 the two values lie closer together, and the tt swing from
 -40 to 85 C fell from 11.4% to 9.8%. The smaller K halves I R, so the
 reference and K arrays grew to 16 and 32 fingers and the resistor to 66.9
-kOhm at code 32. The trim bench now gives a drift of 4.8, 4.6 and 5.9% at tt,
-slow and fast (schematic). The last is only just inside the limit, and every
-kit resistor has a positive temperature coefficient, so no resistor can take
-the rest.
+kOhm at code 32. The trim bench then gave a drift of 4.8, 4.6 and 5.9% at tt,
+slow and fast (schematic, before the follower was redesigned), and the CI run
+of the final design gives 4.82, 4.70 and 5.43% with integrator 1 extracted.
+Fast is still within 0.6 points of the limit, and every kit resistor has a
+positive temperature coefficient, so no resistor can take the rest.
 
 Settling lost to the follower's DC gain
 ---------------------------------------
@@ -362,3 +363,12 @@ en and vdd shorted. At that width the generator's gate contact is an m1
 strip across the whole device, and the diffusion stubs that ran down past it
 crossed it. The gate contact is now above the diffusion, and en leaves it
 upward, in m2 over the switch and down to its bus in m3.
+
+Port buses cut short at the cell's edge
+---------------------------------------
+
+Once the x switch joined the PMOS row, the row slid to x = -5.5 um to keep
+its stubs clear of the pairs' stubs, and the first dummy's x stub landed left
+of the x bus, which the script started at the cell's left edge. LVS saw an
+extra pfet_01v8_lvt on a net of its own. Each port bus now starts at the
+leftmost of the cell's edge and its own stubs.

@@ -58,16 +58,16 @@ def netlist():
     ]
     lines += grid("reference", "ngate", "ngate", "vss", "vss", FINGER, REFERENCE_GRID,
                   REFERENCE_GRID,
-                  f"the pair's finger at {area} times its area: 0.43% of edge sigma "
-                  "(spread bench at tt)")
+                  f"the pair's finger at {area} times its area: 0.46% of edge sigma "
+                  "(spread bench at tt, integrator 1 extracted)")
     lines += ["", "* k device, two references"]
     lines += grid("scaled", "pgate", "ngate", "top", "vss", FINGER, REFERENCE_GRID,
                   2 * REFERENCE_GRID,
                   "K = 2: gm R moves half as far as with K = 4 when the mobility shifts the inversion level")
 
     lines += ["", "* pmos mirror"]
-    pmos_note = (f"W=4 L=20, {PMOS_GRID} by {PMOS_GRID}: low gm/Id at 320 um2, 0.42% of edge "
-                 "sigma for this one, the largest share (spread bench at tt)")
+    pmos_note = (f"W=4 L=20, {PMOS_GRID} by {PMOS_GRID}: low gm/Id at 320 um2, 0.40% of edge "
+                 "sigma for this one (spread bench at tt, integrator 1 extracted)")
     lines += grid("mirror", "pgate", "pgate", "vdd", "vdd", PMOS_UNIT, PMOS_GRID, PMOS_GRID,
                   pmos_note)
     lines += grid("copy_reference", "ngate", "pgate", "vdd", "vdd", PMOS_UNIT, PMOS_GRID,
@@ -96,8 +96,8 @@ def netlist():
     lines += grid("copy_bias", "nbias", "pgate", "vdd", "vdd", PMOS_UNIT, PMOS_GRID, PMOS_GRID,
                   "as xmirror1")
     lines += grid("diode_bias", "nbias", "nbias", "vss", "vss", TAIL_UNIT, DIODE_GRID, DIODE_GRID,
-                  f"the tail unit at {DIODE_GRID ** 2} times its area: 0.15% of edge sigma "
-                  "(spread bench at tt)")
+                  f"the tail unit at {DIODE_GRID ** 2} times its area: 0.16% of edge sigma "
+                  "(spread bench at tt, integrator 1 extracted)")
     lines += grid("copy_follower", "nsf", "pgate", "vdd", "vdd", PMOS_UNIT, PMOS_GRID, PMOS_GRID,
                   "as xmirror1")
     lines += grid("diode_follower", "nsf", "nsf", "vss", "vss", SINK_UNIT, DIODE_GRID, DIODE_GRID,

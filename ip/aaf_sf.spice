@@ -15,7 +15,7 @@ djunction out vdd deep_well_junction area=57 pj=35.6 $ um2 and um: 12 by 2.58 um
 + bv={16.38/(1+0.3*(sw_func_pw_dnw_cj-1))} ibv=1.06e-3
 
 * sink
-xms1 out nsf vss vss sky130_fd_pr__nfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ the unit of the nsf diode, four make the 3.4 uA sink and the follower's 66 uS at tt; L=8 halves its gds for the follower's gain
+xms1 out nsf vss vss sky130_fd_pr__nfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ the unit of the nsf diode, four make the 4.4 uA sink at tt (bias bench); L=8 halves its gds for the follower's gain
 xms2 out nsf vss vss sky130_fd_pr__nfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ as xms1
 xms3 out nsf vss vss sky130_fd_pr__nfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ as xms1
 xms4 out nsf vss vss sky130_fd_pr__nfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ as xms1

@@ -83,11 +83,17 @@ def test_average():
     assert supply.average(TIME, ramp, 10e-6, 30e-6) == pytest.approx(0.02, rel=1e-6)
 
 
-def test_rising_edge():
-    enable = np.interp(TIME, [0, 60e-6, 60.2e-6, 1], [0, 0, 1.8, 1.8])
-    foot, middle = supply.rising_edge(TIME, enable)
-    assert middle == pytest.approx(60.1e-6, abs=1e-9)
-    assert 59.98e-6 <= foot <= 60.01e-6
+def test_rising_edges():
+    gate = np.interp(TIME, [0, 60e-6, 60.2e-6, 90e-6, 90.2e-6, 130e-6, 130.2e-6, 1],
+                     [0, 0, 1.8, 1.8, 0, 0, 1.8, 1.8])
+    feet, middles = supply.rising_edges(TIME, gate)
+    assert middles == pytest.approx([60.1e-6, 130.1e-6], abs=1e-9)
+    assert 59.98e-6 <= feet[0] <= 60.01e-6 and 129.98e-6 <= feet[1] <= 130.01e-6
+
+
+def test_rising_edges_of_a_flat_line():
+    with pytest.raises(ValueError, match="never moves"):
+        supply.rising_edges(TIME, np.full_like(TIME, 0.9))
 
 
 def test_error_percent():

@@ -18,7 +18,7 @@ Every integrator is a two-input Miller integrator (F. Matsumoto, *Configuration 
 
 The ladder equations are C1 s v1 = 2g (in - v1) + g (v1 - v2), C2 s v2 = g (v1 - v3) and C3 s v3 = g (v2 - v3). Every pair compares two signals, so at DC all three outputs sit at the input's level and the gain is one. The unit g is set by the bias, whose reference device has the current density of a pair device, so g follows 1/R of the bias resistor and the edge follows 1/(R C).
 
-Every pair device is two fingers of nfet_01v8_lvt W 1.25 L 9.5, and the bias reference and its K device are arrays of the same finger (four in series by four in parallel, and two such), so pairs and reference share one current density. The pairs run in strong inversion at tt: gm/Id is 7.5 per volt at tt, 11.0 at slow and 5.4 at fast (bias bench). A constant-gm bias holds gm as the mobility rises at cold, so the slow corner sits in moderate inversion. K is 2 rather than 4 because a constant-gm cell's gm R moves between 2 (1 - 1/sqrt(K)) in strong inversion and ln K in weak inversion, and the two lie closer together for a small K, so the edge of a part trimmed once drifts less with temperature (doc/failures.rst). Mismatch in a device that every pair shares moves every gm together, so those devices carry the area: the reference arrays, the PMOS copies (two by two of W 4 L 20) and the nbias diode (three by three of the W 15 L 4 tail unit). The spread bench shifts each of them by its own one-sigma threshold and reads the edge (schematic, tt): 0.76% in all, with 0.43% from the reference and 0.42% from the PMOS mirror. ip/aaf_bias.spice is typed out by ip/aaf_bias.py, which holds its sizes.
+Every pair device is two fingers of nfet_01v8_lvt W 1.25 L 9.5, and the bias reference and its K device are arrays of the same finger (four in series by four in parallel, and two such), so pairs and reference share one current density. The pairs run in strong inversion at tt: gm/Id is 7.5 per volt at tt, 11.0 at slow and 5.4 at fast (bias bench). A constant-gm bias holds gm as the mobility rises at cold, so the slow corner sits in moderate inversion. K is 2 rather than 4 because a constant-gm cell's gm R moves between 2 (1 - 1/sqrt(K)) in strong inversion and ln K in weak inversion, and the two lie closer together for a small K, so the edge of a part trimmed once drifts less with temperature (doc/failures.rst). Mismatch in a device that every pair shares moves every gm together, so those devices carry the area: the reference arrays, the PMOS copies (two by two of W 4 L 20) and the nbias diode (three by three of the W 15 L 4 tail unit). The spread bench shifts each of them by its own one-sigma threshold and reads the edge (tt, integrator 1 extracted): 0.77% in all, with 0.46% from the reference and 0.40% from the PMOS mirror. ip/aaf_bias.spice is typed out by ip/aaf_bias.py, which holds its sizes.
 
 The bias resistor is 66.9 kOhm at code 32, a fixed part of 0.597 R and six binary segments of 0.013 R (R is the resistance at code 32), each shorted by an NMOS switch that its trim bit drives. The ac bench with integrator 1 extracted gives 173.8 kHz at code 0 and 384.2 kHz at code 63 at tt (143.0 to 316.1 kHz at slow, 216.6 to 424.3 kHz at fast). The trim bench (command bench trim) searches the 64 codes by bisection on the ac bench at 27 C, at the corner's own process, passives and supply, as a part is trimmed at test. It then runs the same code at -40 and 85 C and prints the edge, its error against 250 kHz, the tail headroom and the supply current there.
 
@@ -85,7 +85,7 @@ The layout moved these rows. The schematic figures come from `signoff sim signof
 | excess phase of integrator 1 (degrees, signed) | -0.57 | -0.61 | -0.28 | -0.32 | -1.17 | -1.21 |
 | Miller loop 1 phase margin (degrees) | 153 | 155 | 151 | 154 | 159 | 161 |
 
-Magic extracts 331 fF between v1 and cx around the five MIM units, 4.5% of C1 (`signoff extract signoff/aaf_int1.toml aaf_int1`), which is most of the edge's fall. Integrators 2 and 3 carry the same share as an estimated load in ip/aaf_wires.spice. The resistor was set from the edge at tt with integrator 1 extracted, so that slow and fast keep 4.6% and 5.0% inside the window.
+Magic extracts 331 fF between v1 and cx around the five MIM units, 4.5% of C1 (`signoff extract signoff/aaf_int1.toml aaf_int1`), which is most of the edge's fall. Integrators 2 and 3 carry the same share as an estimated load in ip/aaf_wires.spice. The resistor was set from the edge at tt with integrator 1 extracted, so that the slow edge lies 4.6% above the window's 187.5 kHz and the fast edge 5.0% below its 312.5 kHz.
 
 At the crossings of the specification's ranges the edge at code 32 leaves the window where the passives' process spread and the resistor's temperature coefficient add: 179.8 and 182.3 kHz with high passives at 85 C, and 321.1 and 327.1 kHz with low passives at -40 C (ac bench of benches/crossings.toml, integrator 1 extracted). The passives' process spread alone is 1.138 x 1.115 / (0.852 x 0.89) = 1.673, wider than the window's 312.5 / 187.5 = 1.667, so no centre reaches both ends before trim. The crossing is listed in signoff/pending, and the trim brings each part back to 250 kHz at the temperature where it is trimmed. doc/crossings.rst holds the crossings record of the earlier design (five trim bits, code 16); `make crossings` was not run again for this one.
 
