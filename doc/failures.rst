@@ -53,8 +53,9 @@ Follower gain
 With L=1 the follower's output conductance took its gain to 0.988
 (-0.1 dB). L=2 at W=24 kept the gm for the 5 MHz pole and halved the loss.
 With the integrators' loss cut, the follower still took 0.07 dB of the DC
-gain at L=4 (ac bench at tt). It is now W=72 L=6 over a sink of L=8 units,
-which leaves a gain of 0.993 and a pole near 4.3 MHz on 2.2 pF.
+gain at L=4 (ac bench at tt). It became W=72 L=6 over a sink of L=8 units,
+which left a gain of 0.993 and a pole near 4.3 MHz on 2.2 pF, and later lost
+the settling into the converter ("Settling lost to the follower's DC gain").
 
 Integrator lag from Cy
 ----------------------
@@ -166,7 +167,7 @@ capacitors, so they would have moved the edge down once more when drawn.
 ip/aaf_wires.spice now gives them estimated loads scaled from integrator
 1's extraction (245 fF across c2 and 331 fF across c3, and their bottom
 plates' 45 and 66 fF), which took the edge at tt to 229.5 kHz. The resistor
-at code 16 is now 123.5 kOhm, which puts it at 238.2 kHz (240.7 kHz with
+at code 16 became 123.5 kOhm, which put it at 238.2 kHz (240.7 kHz with
 integrator 1 as its schematic). All figures are from the ac bench through
 signoff sim.
 
