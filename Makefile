@@ -39,7 +39,9 @@ plots: $(SETUP) layout model
 
 supply-plots: $(SETUP) layout model
 	$(SIGNOFF) sim signoff/aaf.toml psrr --corner tt,slow,fast --samples 0 -j $(JOBS) $(SIM_OPTIONS)
-	$(SIGNOFF) sim signoff/aaf.toml settle --corner tt,slow,fast --samples 0 -j $(JOBS) $(SIM_OPTIONS)
+	for bench in settle settle_mid settle_vdd; do \
+		$(SIGNOFF) sim signoff/aaf.toml $$bench --corner tt,slow,fast --samples 0 -j $(JOBS) $(SIM_OPTIONS) || exit 1; \
+	done
 	PYTHONPATH=. $(PYTHON) doc/supply_plots.py
 
 # the model's records, too long for CI

@@ -146,14 +146,12 @@ def psrr(folder):
 
 
 ACQUISITIONS = 10
-PRECHARGE = 0.25
-DIRECTIONS = {"reset": False, "high": True}
 
 
-def sampling_run(path, precharged):
+def sampling_run(path):
     plot = raw.read_plot(path, "transient")
     time, output, sampled = plot["time"], plot["v(out)"], plot["v(sampled)"]
-    gate = plot["v(sample_n)"]
+    gate, preset = plot["v(sample_n)"], plot["v(preset)"]
     feet, middles = supply.rising_edges(time, gate)
     if feet.size != ACQUISITIONS:
         raise ValueError(f"{path.name}: {feet.size} acquisitions, not {ACQUISITIONS}")
@@ -166,11 +164,11 @@ def sampling_run(path, precharged):
         raise ValueError(f"{path.name}: the output moves {drift * 1e3:.3g} mV in the "
                          "microsecond before the first acquisition")
 
-    expected = reference + PRECHARGE if precharged else 0.0
+    expected = np.interp(feet[-1], time, preset)
     level = np.interp(feet[-1], time, sampled)
     if abs(level - expected) > 0.01:
         raise ValueError(f"{path.name}: the capacitor starts the last acquisition at "
-                         f"{level:.3f} V, not {expected:.3f} V")
+                         f"{level:.3f} V, not at its preset {expected:.3f} V")
 
     # the last acquisition stays closed to the end, for the settling curve
     tenth = middles[-1]
@@ -203,28 +201,32 @@ def output_impedance(path):
     return resistance, capacitance
 
 
-def settle(folder):
-    figures = []
-    worst = 0.0
-    for direction, precharged in DIRECTIONS.items():
-        acquisition, error, shift = sampling_run(folder / f"settle_{direction}.raw",
-                                                 precharged)
-        early, late = np.interp([100e-9, 250e-9], acquisition, error)
-        figures += [(f"{direction}_100ns_mv", early * 1e3),
-                    (f"{direction}_250ns_mv", late * 1e3),
-                    (f"{direction}_shift_mv", shift * 1e3)]
-        worst = max(worst, abs(late))
-    figures.append(("settle_mv", worst * 1e3))
+def settle_figures(path):
+    acquisition, error, shift = sampling_run(path)
+    early, late = np.interp([100e-9, 250e-9], acquisition, error)
+    return [("error_100ns_mv", early * 1e3), ("error_250ns_mv", late * 1e3),
+            ("shift_mv", shift * 1e3), ("settle_mv", abs(late) * 1e3)]
 
+
+def settle(folder):
+    figures = settle_figures(folder / "settle.raw")
     resistance, capacitance = output_impedance(folder / "settle_ac.raw")
-    figures += [("out_resistance_kohm", resistance / 1e3),
-                ("out_capacitance_ff", capacitance * 1e15)]
-    return figures
+    return figures + [("out_resistance_kohm", resistance / 1e3),
+                      ("out_capacitance_ff", capacitance * 1e15)]
+
+
+def settle_mid(folder):
+    return settle_figures(folder / "settle_mid.raw")
+
+
+def settle_vdd(folder):
+    return settle_figures(folder / "settle_vdd.raw")
 
 
 BENCHES = {"ac": ac, "tran": tran, "thd": thd, "excess": excess,
            "loop": loop, "startup": startup, "enable": enable,
-           "psrr": psrr, "settle": settle}
+           "psrr": psrr, "settle": settle, "settle_mid": settle_mid,
+           "settle_vdd": settle_vdd}
 FIGURES = {"ac": ["edge_khz", "ripple_db", "dc_gain_db", "atten_1mhz_db", "stop_atten_db"],
            "excess": ["phase_deg", "phase_abs_deg", "unity_khz"]}
 

@@ -28,22 +28,26 @@ def psrr(target):
     figure.savefig(target, dpi=80)
 
 
+PRESETS = {"settle": "from 0 V", "settle_mid": "from vdd / 2", "settle_vdd": "from vdd"}
+LINES = {"tt": "-", "slow": "--", "fast": ":"}
+
+
 def settle(target):
     figure, axes = pyplot.subplots(figsize=(6, 3.4))
-    for corner in CORNERS:
-        folder = RUNS / "aaf.sim.settle/spec/settle" / corner
-        for direction, precharged in post.DIRECTIONS.items():
-            acquisition, error, _ = post.sampling_run(folder / f"settle_{direction}.raw", precharged)
-            window = (acquisition >= 100e-9) & (acquisition <= 1e-6)
+    for bench, start in PRESETS.items():
+        for corner in CORNERS:
+            folder = RUNS / f"aaf.sim.{bench}/spec/{bench}" / corner
+            acquisition, error, _ = post.sampling_run(folder / f"{bench}.raw")
+            window = (acquisition >= 50e-9) & (acquisition <= 1e-6)
             axes.plot(acquisition[window] * 1e9, abs(error[window]) * 1e3,
-                      linestyle="-" if direction == "reset" else "--",
-                      label=f"{corner}, {'from 0 V' if direction == 'reset' else 'from 0.25 V above'}")
+                      linestyle=LINES[corner], color=f"C{list(PRESETS).index(bench)}",
+                      label=f"{corner}, {start}")
     axes.set_yscale("log")
     axes.set_xlabel("acquisition time (ns)")
     axes.set_ylabel("|error| (mV)")
     axes.set_title("tenth acquisition at 1 MS/s against out's level")
     axes.grid(True, which="both", alpha=0.3)
-    axes.legend(fontsize=7)
+    axes.legend(fontsize=6, ncol=3)
     figure.tight_layout()
     figure.savefig(target, dpi=80)
 

@@ -12,6 +12,9 @@ REFERENCE_GRID = 4
 PMOS_GRID = 2
 DIODE_GRID = 3
 
+# the follower's line runs at a quarter of the reference's current, at its current density
+LINE_SERIES = 4
+
 FINGER = "sky130_fd_pr__nfet_01v8_lvt w=1.25 l=9.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08"
 TAIL_UNIT = "sky130_fd_pr__nfet_01v8 w=15 l=4 ad=4.35 as=4.35 pd=30.58 ps=30.58"
 SINK_UNIT = "sky130_fd_pr__nfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58"
@@ -98,10 +101,11 @@ def netlist():
     lines += grid("diode_bias", "nbias", "nbias", "vss", "vss", TAIL_UNIT, DIODE_GRID, DIODE_GRID,
                   f"the tail unit at {DIODE_GRID ** 2} times its area: 0.16% of edge sigma "
                   "(spread bench at tt, integrator 1 extracted)")
-    lines += grid("copy_follower", "nsf", "pgate", "vdd", "vdd", PMOS_UNIT, PMOS_GRID, PMOS_GRID,
-                  "as xmirror1")
-    lines += grid("diode_follower", "nsf", "nsf", "vss", "vss", SINK_UNIT, DIODE_GRID, DIODE_GRID,
-                  "the follower's sink unit, arrayed as xdiode_bias1")
+    lines += grid("copy_follower", "nsf", "pgate", "vdd", "vdd", PMOS_UNIT, LINE_SERIES, 1,
+                  f"the mirror's area in one column of {LINE_SERIES}: a quarter of its current "
+                  "with the same mismatch")
+    lines += grid("diode_follower", "nsf", "nsf", "vss", "vss", SINK_UNIT, LINE_SERIES, 1,
+                  "a quarter of the sink unit's W/L, so nsf sits where it would at the full current")
 
     lines += [
         "",

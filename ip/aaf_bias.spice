@@ -101,19 +101,14 @@ xdiode_bias6 diode_bias2_2 nbias vss vss sky130_fd_pr__nfet_01v8 w=15 l=4 ad=4.3
 xdiode_bias7 nbias nbias diode_bias3_1 vss sky130_fd_pr__nfet_01v8 w=15 l=4 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ as xdiode_bias1
 xdiode_bias8 diode_bias3_1 nbias diode_bias3_2 vss sky130_fd_pr__nfet_01v8 w=15 l=4 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ as xdiode_bias1
 xdiode_bias9 diode_bias3_2 nbias vss vss sky130_fd_pr__nfet_01v8 w=15 l=4 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ as xdiode_bias1
-xcopy_follower1 nsf pgate copy_follower1_1 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xmirror1
-xcopy_follower2 copy_follower1_1 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xcopy_follower1
-xcopy_follower3 nsf pgate copy_follower2_1 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xcopy_follower1
-xcopy_follower4 copy_follower2_1 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xcopy_follower1
-xdiode_follower1 nsf nsf diode_follower1_1 vss sky130_fd_pr__nfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ the follower's sink unit, arrayed as xdiode_bias1
+xcopy_follower1 nsf pgate copy_follower1_1 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ the mirror's area in one column of 4: a quarter of its current with the same mismatch
+xcopy_follower2 copy_follower1_1 pgate copy_follower1_2 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xcopy_follower1
+xcopy_follower3 copy_follower1_2 pgate copy_follower1_3 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xcopy_follower1
+xcopy_follower4 copy_follower1_3 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xcopy_follower1
+xdiode_follower1 nsf nsf diode_follower1_1 vss sky130_fd_pr__nfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ a quarter of the sink unit's W/L, so nsf sits where it would at the full current
 xdiode_follower2 diode_follower1_1 nsf diode_follower1_2 vss sky130_fd_pr__nfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ as xdiode_follower1
-xdiode_follower3 diode_follower1_2 nsf vss vss sky130_fd_pr__nfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ as xdiode_follower1
-xdiode_follower4 nsf nsf diode_follower2_1 vss sky130_fd_pr__nfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ as xdiode_follower1
-xdiode_follower5 diode_follower2_1 nsf diode_follower2_2 vss sky130_fd_pr__nfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ as xdiode_follower1
-xdiode_follower6 diode_follower2_2 nsf vss vss sky130_fd_pr__nfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ as xdiode_follower1
-xdiode_follower7 nsf nsf diode_follower3_1 vss sky130_fd_pr__nfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ as xdiode_follower1
-xdiode_follower8 diode_follower3_1 nsf diode_follower3_2 vss sky130_fd_pr__nfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ as xdiode_follower1
-xdiode_follower9 diode_follower3_2 nsf vss vss sky130_fd_pr__nfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ as xdiode_follower1
+xdiode_follower3 diode_follower1_2 nsf diode_follower1_3 vss sky130_fd_pr__nfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ as xdiode_follower1
+xdiode_follower4 diode_follower1_3 nsf vss vss sky130_fd_pr__nfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ as xdiode_follower1
 
 * start-up
 xpull_enable weak0 park vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ cuts the pull-up while disabled

@@ -245,7 +245,7 @@ def test_psrr_sweep_short_of_1mhz(tmp_path):
 REFERENCE = 0.579
 
 
-def sequence(start_level, tau=50e-9, drift=0.0, acquisitions=10, stop=11.61e-6):
+def sequence(start_level, tau=50e-9, drift=0.0, acquisitions=10, stop=11.61e-6, preset=None):
     """Acquisitions at 1.5 + k us for 250 ns, the last held to the end, each from start_level."""
     time = uneven_time(stop, step=0.5e-9)
     closes = 1.5e-6 + 1e-6 * np.arange(acquisitions)
@@ -260,7 +260,9 @@ def sequence(start_level, tau=50e-9, drift=0.0, acquisitions=10, stop=11.61e-6):
         settling = REFERENCE + (start_level - REFERENCE) * np.exp(-(time[inside] - close) / tau)
         sampled[inside] = settling
         output[inside] = settling
-    return {"time": time, "v(out)": output, "v(sampled)": sampled, "v(sample_n)": gate}
+    level = np.full_like(time, start_level if preset is None else preset)
+    return {"time": time, "v(out)": output, "v(sampled)": sampled, "v(sample_n)": gate,
+            "v(preset)": level}
 
 
 def output_sweep(resistance=12.5e3, capacitance=140e-15, top=1e9):
@@ -269,51 +271,65 @@ def output_sweep(resistance=12.5e3, capacitance=140e-15, top=1e9):
     return {"frequency": frequency + 0j, "v(out)": impedance}
 
 
-def settle_case(folder, reset=None, high=None, sweep=None):
-    write_raw(folder / "settle_reset.raw", "Transient Analysis", reset or sequence(0.0))
-    write_raw(folder / "settle_high.raw", "Transient Analysis", high or sequence(REFERENCE + 0.25))
+def settle_case(folder, run=None, sweep=None):
+    write_raw(folder / "settle.raw", "Transient Analysis", run or sequence(0.0))
     write_raw(folder / "settle_ac.raw", "AC Analysis", sweep or output_sweep())
 
 
-def test_settle_both_directions(tmp_path):
+def test_settle_from_zero(tmp_path):
     settle_case(tmp_path)
     figures = figures_of("settle", tmp_path)
-    assert list(figures) == ["reset_100ns_mv", "reset_250ns_mv", "reset_shift_mv",
-                             "high_100ns_mv", "high_250ns_mv", "high_shift_mv",
-                             "settle_mv", "out_resistance_kohm", "out_capacitance_ff"]
-    for direction, start in (("reset", -REFERENCE), ("high", 0.25)):
-        for nanoseconds in (100, 250):
-            known = 1e3 * start * np.exp(-nanoseconds / 50)
-            assert figures[f"{direction}_{nanoseconds}ns_mv"] == pytest.approx(known, rel=0.02)
-    assert figures["reset_shift_mv"] < 0 < figures["high_shift_mv"]
+    assert list(figures) == ["error_100ns_mv", "error_250ns_mv", "shift_mv", "settle_mv",
+                             "out_resistance_kohm", "out_capacitance_ff"]
+    for nanoseconds in (100, 250):
+        known = -1e3 * REFERENCE * np.exp(-nanoseconds / 50)
+        assert figures[f"error_{nanoseconds}ns_mv"] == pytest.approx(known, rel=0.02)
+    assert figures["shift_mv"] < 0
     assert figures["settle_mv"] == pytest.approx(1e3 * REFERENCE * np.exp(-5), rel=0.02)
     assert figures["out_resistance_kohm"] == pytest.approx(12.5, rel=1e-3)
     assert figures["out_capacitance_ff"] == pytest.approx(140, rel=1e-3)
 
 
-def test_settle_worst_in_either_order(tmp_path):
-    settle_case(tmp_path, reset=sequence(0.0, tau=30e-9), high=sequence(REFERENCE + 0.25, tau=80e-9))
-    figures = figures_of("settle", tmp_path)
-    assert figures["settle_mv"] == pytest.approx(abs(figures["high_250ns_mv"]))
-    assert abs(figures["high_250ns_mv"]) > abs(figures["reset_250ns_mv"])
+@pytest.mark.parametrize("bench, level", [("settle_mid", 0.9), ("settle_vdd", 1.8)])
+def test_settle_from_above(tmp_path, bench, level):
+    write_raw(tmp_path / f"{bench}.raw", "Transient Analysis", sequence(level, tau=40e-9))
+    figures = figures_of(bench, tmp_path)
+    assert list(figures) == ["error_100ns_mv", "error_250ns_mv", "shift_mv", "settle_mv"]
+    for nanoseconds in (100, 250):
+        known = 1e3 * (level - REFERENCE) * np.exp(-nanoseconds / 40)
+        assert figures[f"error_{nanoseconds}ns_mv"] == pytest.approx(known, rel=0.02)
+    assert figures["shift_mv"] > 0
+    assert figures["settle_mv"] == pytest.approx(figures["error_250ns_mv"])
+
+
+def test_settle_undershoot_is_a_magnitude(tmp_path):
+    run = sequence(1.8, tau=20e-9)
+    acquisition = run["time"] - 10.5e-6
+    late = acquisition > 0
+    dip = -2e-3 * np.exp(-((acquisition - 250e-9) / 60e-9) ** 2)
+    run["v(sampled)"] = np.where(late, run["v(sampled)"] + dip, run["v(sampled)"])
+    write_raw(tmp_path / "settle_vdd.raw", "Transient Analysis", run)
+    figures = figures_of("settle_vdd", tmp_path)
+    assert figures["error_250ns_mv"] == pytest.approx(-2.0, abs=0.02)
+    assert figures["settle_mv"] == pytest.approx(2.0, abs=0.02)
 
 
 def test_settle_nine_acquisitions(tmp_path):
-    settle_case(tmp_path, high=sequence(REFERENCE + 0.25, acquisitions=9))
-    code, figures, error = post("settle", tmp_path)
+    write_raw(tmp_path / "settle_vdd.raw", "Transient Analysis", sequence(1.8, acquisitions=9))
+    code, figures, error = post("settle_vdd", tmp_path)
     assert code != 0 and not figures and "9 acquisitions" in error
 
 
 @pytest.mark.parametrize("drift", [20.0, -20.0])
 def test_settle_drifting_output(tmp_path, drift):
-    settle_case(tmp_path, reset=sequence(0.0, drift=drift))
+    settle_case(tmp_path, run=sequence(0.0, drift=drift))
     code, figures, error = post("settle", tmp_path)
     assert code != 0 and not figures and "before the first acquisition" in error
 
 
 def test_settle_wrong_precharge(tmp_path):
-    settle_case(tmp_path, high=sequence(REFERENCE + 0.1))
-    code, figures, error = post("settle", tmp_path)
+    write_raw(tmp_path / "settle_mid.raw", "Transient Analysis", sequence(0.8, preset=0.9))
+    code, figures, error = post("settle_mid", tmp_path)
     assert code != 0 and not figures and "starts the last acquisition" in error
 
 
@@ -323,10 +339,16 @@ def test_settle_sweep_short_of_100mhz(tmp_path):
     assert code != 0 and not figures and "100 MHz" in error
 
 
+def test_settle_missing_ac(tmp_path):
+    write_raw(tmp_path / "settle.raw", "Transient Analysis", sequence(0.0))
+    code, figures, error = post("settle", tmp_path)
+    assert code != 0 and not figures and "settle_ac.raw" in error
+
+
 def test_settle_garbled_header(tmp_path):
     settle_case(tmp_path)
-    data = (tmp_path / "settle_reset.raw").read_bytes()
-    (tmp_path / "settle_reset.raw").write_bytes(data.replace(b"No. Points:", b"No. Pints:", 1))
+    data = (tmp_path / "settle.raw").read_bytes()
+    (tmp_path / "settle.raw").write_bytes(data.replace(b"No. Points:", b"No. Pints:", 1))
     code, figures, error = post("settle", tmp_path)
     assert code != 0 and not figures and "garbled" in error
 

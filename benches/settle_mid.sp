@@ -1,0 +1,10 @@
+settle_mid: the output sampled at 1 MS/s by the SAR's switched 2 pF, preset to vdd / 2 before each acquisition
+.param preset = {vdd/2}
+.include sampling.spice
+
+.control
+set num_threads=1
+tran 0.5n 11.11u 0 0.5n
+write settle_mid.raw v(out) v(sampled) v(sample_n) v(preset)
+.endc
+.end
