@@ -156,10 +156,13 @@ def sampling_run(path):
     if feet.size != ACQUISITIONS:
         raise ValueError(f"{path.name}: {feet.size} acquisitions, not {ACQUISITIONS}")
 
-    # the reference must hold to the 0.01 mV that the figures resolve
-    start = feet[0] - 1e-6
-    reference = supply.average(time, output, start, feet[0])
-    drift = np.interp(feet[0], time, output) - np.interp(start, time, output)
+    # the reference must hold to the 0.01 mV that the figures resolve; it ends before the
+    # capacitor's reset opens, 10 ns ahead of the first acquisition, since that switch's charge
+    # reaches out through the open sampling switch
+    before = feet[0] - 20e-9
+    start = before - 1e-6
+    reference = supply.average(time, output, start, before)
+    drift = np.interp(before, time, output) - np.interp(start, time, output)
     if abs(drift) > 1e-5:
         raise ValueError(f"{path.name}: the output moves {drift * 1e3:.3g} mV in the "
                          "microsecond before the first acquisition")

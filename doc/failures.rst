@@ -373,3 +373,79 @@ its stubs clear of the pairs' stubs, and the first dummy's x stub landed left
 of the x bus, which the script started at the cell's left edge. LVS saw an
 extra pfet_01v8_lvt on a net of its own. Each port bus now starts at the
 leftmost of the cell's edge and its own stubs.
+
+Tail line at a quarter of its current
+-------------------------------------
+
+To save supply current, the nbias line's PMOS copy and its diode were cut to
+a quarter of the reference's W/L (one column of four series units each), at
+the same current density. At code 36 the filter drew 28.7 uA instead of
+31.2 uA, but the attenuation at 1 MHz fell from 31.4 to 30.5 dB at fast and
+from 37.6 to 36.2 dB at tt, and the four-unit stack's body effect cut the
+tails by 3% and moved the edge at tt from 238.0 to 234.0 kHz. The diode's
+impedance was four times higher, and nbias, which every tail shares, carries
+the pairs' common-mode signal: with 100 pF added on nbias in a trial run, the
+same filter gave 35.3 dB at 1 MHz and 0.64 dB of ripple at fast. The tail
+line went back to the full current. Only the follower's line (nsf) runs at a
+quarter, which moved the ac figures by under 0.1 kHz and 0.01 dB and saved
+0.9 uA at code 36. The figures come from the ac bench at tt, slow and fast
+and an operating-point deck at code 36, through ``signoff sim`` with
+integrator 1 extracted.
+
+Settling from a capacitor left at vdd
+-------------------------------------
+
+With the converter's capacitor precharged to vdd before each acquisition,
+out must sink about 2.3 pC within 250 ns. Three sinks were tried. The figures
+are the settle_vdd, settle_mid and settle benches through ``signoff sim``:
+integrator 1 extracted for the first, all schematics for the other two.
+
+The kept helper, turned on by a threshold on a quarter copy of the follower's
+current, leaves 1.33 mV at tt (0.29 at slow, 0.86 at fast) with four sink
+units. It sinks 10 to 17 uA, so out is still 0.27 V high at 100 ns at tt, and
+it lets go late, leaving out below its level. Half the threshold current
+turned it on later and left 6.9 mV at slow.
+
+The second added a fine helper, the threshold's shortfall mirrored 72 times
+onto out, and a coarse PMOS pull-down from out that a trigger released. It
+left 0.11 and 0.15 mV at tt and fast, but at slow the PMOS had no overdrive
+with out near 0.48 V, and the fine helper's gate emptied through nanoamperes:
+543 mV at 100 ns and -9.8 mV at 250 ns.
+
+The third coupled the gate of a W 32 L 0.5 push device to out through a 1 pF
+MIM capacitor and restored it to a diode's level through a small OTA. With the
+restore switched off, every state settled within 0.24 mV at every corner run
+(0.11 mV from vdd at slow). With it on, the OTA's input gate sits on the
+coupled node, and each acquisition moved 0.5 to 1.5 mV of charge through it;
+any restore that follows the excursions also settles at an offset of about
+2 n kT/q times their duty. The held value was 0.6 to 1.9 mV off with a push
+of 1 uA at rest, and a push of 0.1 uA, which feels the offset less, ended the
+transient late: 14 mV at slow. No restore that keeps its gate off the coupled
+node and still defines its level was found.
+
+The kept design is the first, with three and a half units (see below). Rows
+settle_vdd and settle_mismatch stay in signoff/pending with its figures.
+
+Tail line at half its current
+-----------------------------
+
+The nbias line's PMOS copy cut to one column of two and its diode to half the
+tail unit's width, at the same current density, saved 1.0 uA: the trim bench
+picked code 35 at 29.2 uA. But at fast the ripple rose from 0.89 to 0.985 dB
+and the attenuation at 1 MHz fell from 31.4 to 30.3 dB (ac bench), since
+nbias carries the pairs' common-mode signal through a diode of twice the
+impedance. The line went back to full current. The follower's sink lost half
+a unit instead: 3.9 uA at tt, 29.6 uA at code 36, and the error from vdd at
+tt went from 1.33 to 1.59 mV (trim and settle benches, integrator 1
+extracted).
+
+Reset too weak at mid-rail
+--------------------------
+
+The settle_mid bench failed at slow: the converter's reset, a transmission
+gate of W 1 and W 2 at L 0.15, left the capacitor at 0.789 V instead of
+0.810 V within its 640 ns, since at 1.62 V and -40 C neither device has much
+overdrive at mid-rail. The reset is now W 4 and W 8. The larger switch's
+charge reaches out through the open sampling switch as it opens, 10 ns before
+the first acquisition, so the reference level now ends 20 ns before that
+acquisition.

@@ -15,14 +15,14 @@ djunction out vdd deep_well_junction area=57 pj=35.6 $ um2 and um: 12 by 2.58 um
 + bv={16.38/(1+0.3*(sw_func_pw_dnw_cj-1))} ibv=1.06e-3
 
 * sink
-xms1 out nsf vss vss sky130_fd_pr__nfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ the unit of the nsf diode, four make the 4.4 uA sink at tt (bias bench); L=8 halves its gds for the follower's gain
+xms1 out nsf vss vss sky130_fd_pr__nfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ the unit of the nsf diode, three and a half make the 3.9 uA sink at tt; L=8 halves its gds for the follower's gain
 xms2 out nsf vss vss sky130_fd_pr__nfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ as xms1
 xms3 out nsf vss vss sky130_fd_pr__nfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ as xms1
-xms4 out nsf vss vss sky130_fd_pr__nfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ as xms1
+xms4 out nsf vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=8 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ half a unit: a part trimmed at tt then draws 29.6 uA, under the 30 uA limit; a whole unit drew 30.2 uA
 
 * follower current against a threshold
 xsense drain drain vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ carries the follower's current, 115 uA at the peak of a reset sample; L=0.5 so that the copy follows within nanoseconds (L=1 left 0.36 mV at slow)
-xcopy compare drain vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a quarter of the follower's current, 2.8 times the threshold at rest, so compare sits near vdd until the follower carries under 36% of its share
+xcopy compare drain vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a quarter of the follower's current, 2.2 to 2.7 times the threshold at rest, so compare sits near vdd until the follower carries under about 40% of its share
 xthreshold compare nsf vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=4 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ 0.32 to 0.40 of a sink unit over the corners; a small gate, because compare swings rail to rail and a W=5 L=8 unit here kicked nsf by 5 mV
 
 * helper sink, on only while out is above its level
