@@ -414,12 +414,12 @@ with out near 0.48 V, and the fine helper's gate emptied through nanoamperes:
 
 The third coupled the gate of a W 32 L 0.5 push device to out through a 1 pF
 MIM capacitor and restored it to a diode's level through a small OTA. With the
-restore switched off, every state settled within 0.24 mV at every corner run
-(0.11 mV from vdd at slow). With it on, the OTA's input gate sits on the
+restore switched off, every run made settled within 0.25 mV (from 0 V at tt
+and slow, from vdd / 2 at tt, from vdd at slow and fast). With it on, the OTA's input gate sits on the
 coupled node, and each acquisition moved 0.5 to 1.5 mV of charge through it;
 any restore that follows the excursions also settles at an offset of about
-2 n kT/q times their duty. The held value was 0.6 to 1.9 mV off with a push
-of 1 uA at rest, and a push of 0.1 uA, which feels the offset less, ended the
+2 n kT/q times their duty. The held value was 1.0 to 1.9 mV off in every
+state and corner with a push of 1 uA at rest, and a push of 0.1 uA, which feels the offset less, ended the
 transient late: 14 mV at slow. No restore that keeps its gate off the coupled
 node and still defines its level was found.
 
