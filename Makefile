@@ -37,12 +37,14 @@ plots: $(SETUP) layout model
 	PYTHONPATH=. $(PYTHON) doc/plots.py doc/response.png
 	$(PYTHON_EXE) doc/layout_png.py
 
+# a missed row fails the target, but only after the curves are drawn
 supply-plots: $(SETUP) layout model
-	$(SIGNOFF) sim signoff/aaf.toml psrr --corner tt,slow,fast --samples 0 -j $(JOBS) $(SIM_OPTIONS)
+	status=0; \
+	$(SIGNOFF) sim signoff/aaf.toml psrr --corner tt,slow,fast --samples 0 -j $(JOBS) $(SIM_OPTIONS) || status=1; \
 	for bench in settle settle_mid settle_vdd; do \
-		$(SIGNOFF) sim signoff/aaf.toml $$bench --corner tt,slow,fast --samples 0 -j $(JOBS) $(SIM_OPTIONS) || exit 1; \
-	done
-	PYTHONPATH=. $(PYTHON) doc/supply_plots.py
+		$(SIGNOFF) sim signoff/aaf.toml $$bench --corner tt,slow,fast --samples 0 -j $(JOBS) $(SIM_OPTIONS) || status=1; \
+	done; \
+	PYTHONPATH=. $(PYTHON) doc/supply_plots.py && exit $$status
 
 # the model's records, too long for CI
 records: $(SETUP) layout model

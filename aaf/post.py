@@ -226,10 +226,14 @@ def settle_vdd(folder):
     return settle_figures(folder / "settle_vdd.raw")
 
 
+def settle_vdd_2msps(folder):
+    return settle_figures(folder / "settle_vdd_2msps.raw")
+
+
 BENCHES = {"ac": ac, "tran": tran, "thd": thd, "excess": excess,
            "loop": loop, "startup": startup, "enable": enable,
            "psrr": psrr, "settle": settle, "settle_mid": settle_mid,
-           "settle_vdd": settle_vdd}
+           "settle_vdd": settle_vdd, "settle_vdd_2msps": settle_vdd_2msps}
 FIGURES = {"ac": ["edge_khz", "ripple_db", "dc_gain_db", "atten_1mhz_db", "stop_atten_db"],
            "excess": ["phase_deg", "phase_abs_deg", "unity_khz"]}
 

@@ -21,7 +21,7 @@ vdrain2 drain2 0 0.75
 xsink1 sink nsf 0 0 sky130_fd_pr__nfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xsink2 sink nsf 0 0 sky130_fd_pr__nfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xsink3 sink nsf 0 0 sky130_fd_pr__nfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xsink4 sink nsf 0 0 sky130_fd_pr__nfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xsink4 sink nsf 0 0 sky130_fd_pr__nfet_01v8 w=2.5 l=8 ad=0.725 as=0.725 pd=5.58 ps=5.58
 vsink sink 0 0.5
 
 .control

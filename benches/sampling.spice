@@ -1,4 +1,4 @@
-* the filter into the SAR's switched 2 pF at 1 MS/s, the capacitor preset before each acquisition
+* the filter into the SAR's switched 2 pF at the rate that the deck sets, the capacitor preset before each acquisition
 .include ../ip/aaf_top.spice
 .include trims.spice
 
@@ -23,14 +23,14 @@ vpreset preset 0 dc {preset}
 * output impedance probe, dc 0 so that the transients do not see it
 iprobe 0 out dc 0 ac 1
 
-* 1 MS/s: acquisition k from {first + k us} for 250 ns, reset from 300 ns after it to 10 ns
+* acquisition k from {first + k*period} for 250 ns, reset from 300 ns after it to 10 ns
 * before the next one. The tenth acquisition stays closed for 1 us to give the settling curve, and
 * its value at 250 ns is the sample that a switch opening there would hold, less the switch's own
 * charge injection, which is the converter's error and not the filter's.
 .param first = 1.1u
 .param edge = 2n
 .param acquire = 250n
-.param period = 1u
+.param period = {1/rate}
 .func close(k) {first + k*period}
 .func open(k) {first + k*period + acquire}
 .func rearm(k) {first + k*period + acquire + 50n}

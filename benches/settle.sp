@@ -1,5 +1,6 @@
 settle: the output sampled at 1 MS/s by the SAR's switched 2 pF, reset to 0 V before each acquisition
 .param preset = 0
+.param rate = 1meg
 .include sampling.spice
 
 .control

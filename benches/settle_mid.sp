@@ -1,5 +1,6 @@
 settle_mid: the output sampled at 1 MS/s by the SAR's switched 2 pF, preset to vdd / 2 before each acquisition
 .param preset = {vdd/2}
+.param rate = 1meg
 .include sampling.spice
 
 .control

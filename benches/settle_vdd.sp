@@ -1,5 +1,6 @@
 settle_vdd: the output sampled at 1 MS/s by the SAR's switched 2 pF, preset to vdd before each acquisition
 .param preset = {vdd}
+.param rate = 1meg
 .include sampling.spice
 
 .control

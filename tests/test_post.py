@@ -290,7 +290,8 @@ def test_settle_from_zero(tmp_path):
     assert figures["out_capacitance_ff"] == pytest.approx(140, rel=1e-3)
 
 
-@pytest.mark.parametrize("bench, level", [("settle_mid", 0.9), ("settle_vdd", 1.8)])
+@pytest.mark.parametrize("bench, level", [("settle_mid", 0.9), ("settle_vdd", 1.8),
+                                          ("settle_vdd_2msps", 1.8)])
 def test_settle_from_above(tmp_path, bench, level):
     write_raw(tmp_path / f"{bench}.raw", "Transient Analysis", sequence(level, tau=40e-9))
     figures = figures_of(bench, tmp_path)
@@ -325,6 +326,15 @@ def test_settle_drifting_output(tmp_path, drift):
     settle_case(tmp_path, run=sequence(0.0, drift=drift))
     code, figures, error = post("settle", tmp_path)
     assert code != 0 and not figures and "before the first acquisition" in error
+
+
+def test_settle_reset_kick_before_first_acquisition(tmp_path):
+    run = sequence(0.0)
+    kicked = (run["time"] > 1.49e-6) & (run["time"] < 1.5e-6)
+    run["v(out)"] = np.where(kicked, run["v(out)"] + 50e-6, run["v(out)"])
+    settle_case(tmp_path, run=run)
+    figures = figures_of("settle", tmp_path)
+    assert figures["error_250ns_mv"] == pytest.approx(-1e3 * REFERENCE * np.exp(-5), rel=0.02)
 
 
 def test_settle_wrong_precharge(tmp_path):
