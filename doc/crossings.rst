@@ -7,11 +7,14 @@ The locked corners take process, passives, supply and temperature together
 temperature coefficient add, or where a fast process meets a low supply. Each
 block's shortest bench was run once at five such crossings, outside CI, with
 ``make crossings`` on 2026-12-24. That target runs ``signoff sim
-benches/crossings.toml BENCH --corner CROSSING --samples 0`` for every bench
-below and writes build/crossings.log. benches/crossings.toml includes
-signoff/aaf.toml and adds the five corners, so the same cells, extracted
-integrator 1 and benches are simulated. Trim is at code 16 unless a row says
-otherwise. No mismatch was simulated.
+benches/crossings.toml BENCH --corner CROSSING --samples 0`` for the ac,
+excess, loop, bias, startup, thd and trim benches and writes
+build/crossings.log. The bias bench was run again after its follower sink
+was brought to the design's three and a half units, and the settle,
+settle_mid and settle_vdd benches were run at the same crossings with the same
+command. benches/crossings.toml includes signoff/aaf.toml and adds the five
+corners, so the same cells, extracted integrator 1 and benches are simulated.
+Trim is at code 32 unless a row says otherwise. No mismatch was simulated.
 
 ============ ======= ======== ====== =====
 Crossing     Process Passives Supply Temp
@@ -38,146 +41,195 @@ Results
      - ff low hot
      - Limit where one applies
    * - ripple-band edge, kHz (ac)
-     - 180.8
-     - 182.9
-     - 322.7
-     - 328.1
-     - 291.9
+     - 179.8
+     - 182.3
+     - 321.0
+     - 327.0
+     - 293.0
      - 187.5 to 312.5
    * - passband ripple, dB (ac)
-     - 0.65
-     - 0.66
-     - 0.72
-     - 0.75
-     - 0.75
+     - 0.70
+     - 0.69
+     - 0.76
+     - 0.77
+     - 0.87
      - at most 1
    * - DC gain, dB (ac)
-     - -0.28
-     - -0.25
+     - -0.33
      - -0.29
-     - -0.27
-     - -0.27
+     - -0.35
+     - -0.31
+     - -0.33
      - -0.5 to 0.5
    * - attenuation at 1 MHz, dB (ac)
-     - 42.6
-     - 43.1
-     - 31.0
+     - 40.6
+     - 42.3
      - 30.8
-     - 33.2
+     - 30.8
+     - 31.7
      - at least 30
    * - tail headroom, mV (ac)
-     - 228
-     - 285
-     - 214
-     - 267
-     - 221
+     - 178
+     - 241
+     - 179
+     - 234
+     - 157
      - at least 50
    * - excess phase of integrator 1, degrees (excess)
-     - -0.22
-     - -0.29
-     - -0.42
-     - -0.53
-     - -0.58
+     - -0.48
+     - -0.48
+     - -0.69
+     - -0.76
+     - -1.09
      - magnitude at most 2
    * - Miller loop phase margins, degrees (loop)
-     - 149, 145, 97
-     - 144, 141, 93
-     - 152, 144, 97
-     - 146, 138, 93
-     - 150, 138, 96
+     - 159, 150, 119
+     - 151, 145, 114
+     - 160, 147, 119
+     - 152, 142, 114
+     - 162, 143, 118
      - at least 60
    * - unit gm g, uS (bias)
-     - 6.17
-     - 6.22
+     - 6.16
+     - 6.21
      - 8.78
-     - 8.90
-     - 7.90
-     -
+     - 8.92
+     - 7.96
+     - 
    * - tail current, uA (bias)
-     - 2.96
-     - 2.75
-     - 3.28
-     - 3.09
-     - 4.41
-     -
+     - 3.75
+     - 3.45
+     - 4.04
+     - 3.80
+     - 5.78
+     - 
+   * - follower sink, uA (bias)
+     - 3.67
+     - 3.35
+     - 3.80
+     - 3.54
+     - 5.63
+     - 
    * - 20 kHz gain after a 10 us supply ramp, dB (startup)
-     - -0.33
-     - -0.30
-     - -0.31
-     - -0.28
-     - -0.29
+     - -0.38
+     - -0.34
+     - -0.36
+     - -0.32
+     - -0.35
      - -0.5 to 0.5
    * - supply current after the ramp, uA (startup)
-     - 21.2
-     - 19.8
-     - 23.4
-     - 22.1
-     - 31.4
-     -
+     - 26.0
+     - 24.0
+     - 27.8
+     - 26.2
+     - 40.1
+     - 
    * - THD at 80 mVpp, % (thd)
-     - 0.106
-     - 0.090
-     - 0.083
-     - 0.073
-     - 0.073
+     - 0.185
+     - 0.109
+     - 0.114
+     - 0.082
+     - 0.161
      - at most 1
    * - THD at 134 mVpp, % (thd)
-     - 0.183
-     - 0.153
-     - 0.141
-     - 0.124
-     - 0.125
+     - 0.325
+     - 0.187
+     - 0.199
+     - 0.139
+     - 0.287
      - at most 1
-   * - trim code at the crossing (trim)
-     - 28
-     - 28
-     - 3
-     - 2
-     - 8
-     -
-   * - edge at that code, kHz (trim)
-     - 251.1
-     - 252.6
-     - 249.0
-     - 249.5
-     - 247.6
+   * - trim code picked at 27 C (trim)
+     - 52
+     - 52
+     - 13
+     - 11
+     - 13
+     - 
+   * - edge at that code and 27 C, kHz (trim)
+     - 248.5
+     - 251.2
+     - 250.5
+     - 249.3
+     - 249.8
      - within 3% of 250
-   * - tail headroom at that code, mV (trim)
-     - 130
-     - 199
-     - 254
-     - 305
-     - 265
+   * - drift at -40 and 85 C, % (trim)
+     - 4.71
+     - 5.59
+     - 4.70
+     - 5.41
+     - 5.03
+     - at most 6
+   * - least tail headroom at that code, mV (trim)
+     - 77
+     - 152
+     - 159
+     - 230
+     - 225
      - at least 50
-   * - supply current at that code, uA (trim)
-     - 40.9
-     - 37.2
-     - 14.8
-     - 13.8
-     - 22.8
-     -
+   * - supply current at that code and 27 C, uA (trim)
+     - 38.4
+     - 35.3
+     - 24.9
+     - 22.4
+     - 22.5
+     - 
+   * - held error after 250 ns from 0 V, mV (settle)
+     - -0.015
+     - 0.071
+     - -0.031
+     - -0.014
+     - -0.022
+     - magnitude at most 1
+   * - held error after 250 ns from vdd / 2, mV (settle_mid)
+     - 0.008
+     - -0.255
+     - -0.138
+     - -0.132
+     - -0.063
+     - magnitude at most 1
+   * - held error after 250 ns from vdd, mV (settle_vdd)
+     - 1.956
+     - -1.825
+     - -0.069
+     - -1.004
+     - -0.423
+     - magnitude at most 1
+   * - held error after 100 ns from vdd, mV (settle_vdd)
+     - 445
+     - 151
+     - 511
+     - -31
+     - 110
+     - 
 
-The trim rows carry their own temperatures (-40 and 85 C), so the trim bench
-ran at both temperatures of each crossing's process and passives. The table
-gives the run at the crossing's own temperature. The other five runs picked
-codes 25, 24, 8, 8 and 3 with edges within 1% of 250 kHz and at least
-205 mV of tail headroom.
+The trim bench picks the code at 27 C at the crossing's process, passives and
+supply, then runs that code at -40 and 85 C. Its drift and headroom rows
+therefore take both temperature ends of each crossing, and its supply
+current is that at 27 C.
 
 Out of reach before trim
 ------------------------
 
-The edge at code 16 leaves the window at four crossings: 180.8 and 182.9 kHz
-with high passives at 85 C, and 322.7 and 328.1 kHz with low passives at
+The edge at code 32 leaves the window at four crossings: 179.8 and 182.3 kHz
+with high passives at 85 C, and 321.0 and 327.0 kHz with low passives at
 -40 C. The edge follows the unit gm over C, and the bias sets gm as about the
 inverse of the resistor, so the edge moves with the product of the resistor
-and the capacitor. Their process corners alone span 1.68 (the resistor's
+and the capacitor. Their process corners alone span 1.673 (the resistor's
 +13.8% and -14.8% with the capacitor's +11.5% and -11%), more than the
 window's 312.5 / 187.5 = 1.667, and the resistor's temperature coefficient of
 0.51e-3/K adds 3% at each end. No centre puts both ends inside the window, so
-these crossings are out of reach by analysis before trim, and no row holds
-them at code 16. The trim bench brings every crossing back within 1.1% of
-250 kHz, with at least 130 mV of tail headroom, as the table shows.
+these crossings are out of reach by analysis before trim; signoff/pending
+holds them as crossing_edge. The trim bench brings every crossing back within
+0.59% of 250 kHz, with at least 77 mV of tail headroom.
+
+Settling from a capacitor left at vdd
+-------------------------------------
+
+From a capacitor precharged to vdd the held value misses the 1 mV of the
+settle_vdd row at three crossings: +1.96 mV at ss high hot, -1.82 mV at ff
+high hot and -1.004 mV at ff low cold. That row is open at tt as well, and
+signoff/pending gives the analysis. From 0 V and from vdd / 2 every crossing
+holds within 0.26 mV.
 
 Everything else met its limit at every crossing. The attenuation at 1 MHz
-falls to 30.8 dB at ff low cold, where the untrimmed edge is 328.1 kHz; at
-the trimmed code the edge is back at 249.5 kHz.
+falls to 30.8 dB at ff low cold, where the untrimmed edge is 327.0 kHz.
