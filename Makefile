@@ -33,7 +33,9 @@ bias: $(SETUP) layout model
 # each signoff sim empties its folder, so one command runs all three corners
 plots: $(SETUP) layout model
 	$(SIGNOFF) sim signoff/aaf.toml ac --corner tt,slow,fast --samples 0 -j $(JOBS) $(SIM_OPTIONS)
-	$(SIGNOFF) sim signoff/aaf.toml trim --corner tt,slow,fast --samples 0 -j $(JOBS) $(SIM_OPTIONS) | grep -v '^row '
+	# signoff sim judges supply_trimmed at every corner that it runs, where signoff run takes tt alone,
+	# so slow always misses it here; plots.py still fails on any trim run that left no data
+	$(SIGNOFF) sim signoff/aaf.toml trim --corner tt,slow,fast --samples 0 -j $(JOBS) $(SIM_OPTIONS) | grep -v '^row ' || true
 	PYTHONPATH=. $(PYTHON) doc/plots.py doc/response.png
 	$(PYTHON_EXE) doc/layout_png.py
 

@@ -81,12 +81,13 @@ resistors and capacitors high, 1.62 V, -40 C) and fast (ff devices, resistors
 and capacitors low, 1.98 V, 85 C) corners, with trim at code 32 unless a row
 says otherwise. The source column names the run:
 
-- *signoff*: ``.ci/run`` on a clean clone on 2026-12-24, which runs ``signoff
-  run signoff/aaf.toml`` and ``signoff run signoff/aaf_int1.toml``;
+- *signoff*: ``.ci/run`` on a clean clone of commit ead3beb on 2026-12-24,
+  which runs ``signoff run signoff/aaf.toml`` and ``signoff run
+  signoff/aaf_int1.toml``;
 - *sim*: ``signoff sim signoff/aaf.toml BENCH --corner tt,slow,fast`` with the
   bench named, on 2026-12-24;
-- *supply-plots* and *plots*: the make targets of those names, on
-  2026-12-24.
+- *supply-plots* and *plots*: the make targets of those names, on the same
+  netlist on 2026-12-24.
 
 Every transistor figure comes from integrator 1 as its extracted layout
 (capacitance only) and the other cells as schematics (marked *extracted*).
@@ -99,19 +100,19 @@ Response
 ======================================== ========== ========== ========== ====== ====================================
 Parameter                                Minimum    Typical    Maximum    Unit   Source
 ======================================== ========== ========== ========== ====== ====================================
-Ripple-band edge, code 32                196.1      238.0      297.0      kHz    signoff, extracted
-Edge at the code picked at 27 C          248.6      249.9      249.9      kHz    signoff (trim), extracted
-Passband ripple                          0.67       0.74       0.89       dB     signoff, extracted
+Ripple-band edge, code 32                196.1      237.9      296.9      kHz    signoff, extracted
+Edge at the code picked at 27 C          248.5      249.9      249.9      kHz    signoff (trim), extracted
+Passband ripple                          0.66       0.73       0.89       dB     signoff, extracted
 DC gain                                  -0.34      -0.31      -0.30      dB     signoff, extracted
 Attenuation at 1 MHz                     31.4       37.6       42.3       dB     signoff, extracted
 Least attenuation, 1 to 20 MHz           31.4       37.6       42.3       dB     signoff, extracted
-Edge sigma, 30 mismatch samples          0.71                  1.22       %      signoff, extracted
-Output level, input at 1.0 V             501.8      507.8      513.4      mV     signoff (offset, 30 samples at tt)
-Output offset sigma, 30 samples                     2.53                  mV     signoff, extracted
+Edge sigma, 30 mismatch samples          0.70                  1.20       %      signoff, extracted
+Output level, input at 1.0 V             510.4      517.3      522.6      mV     signoff (offset, 30 samples at tt)
+Output offset sigma, 30 samples                     2.86                  mV     signoff, extracted
 ======================================== ========== ========== ========== ====== ====================================
 
 The edge sigma is taken over the 30 samples of the edge_mismatch row at slow
-(1.22%) and fast (0.71%). The output level's minimum and maximum are the
+(1.20%) and fast (0.70%). The output level's minimum and maximum are the
 extremes of the offset bench's 30 mismatch samples at tt, and its typical
 figure their mean.
 
@@ -121,21 +122,21 @@ Linearity and noise
 ======================================== ========== ========== ========== ====== ====================================
 Parameter                                Minimum    Typical    Maximum    Unit   Source
 ======================================== ========== ========== ========== ====== ====================================
-THD, 80 mVpp at 50 kHz                   0.113      0.113      0.147      %      signoff, extracted
+THD, 80 mVpp at 50 kHz                   0.114      0.114      0.148      %      signoff, extracted
 THD, 134 mVpp at 50 kHz                  0.20       0.20       0.26       %      signoff, extracted
-THD, 80 mVpp at 50 kHz                   0.138      0.138      0.202      %      signoff model bench, model
-THD at the model's 1%-THD input          0.98       1.00       1.10       %      signoff model bench, extracted
-Output noise, 10 Hz to 250 kHz           63.7       69.9       72.9       uV rms signoff, extracted
-Dynamic range                            63.2       65.6       66.9       dB     signoff model bench, model
+THD, 80 mVpp at 50 kHz                   0.139      0.139      0.203      %      signoff model bench, model
+THD at the model's 1%-THD input          0.98       1.00       1.09       %      signoff model bench, extracted
+Output noise, 10 Hz to 250 kHz           66.4       72.5       75.2       uV rms signoff, extracted
+Dynamic range                            62.9       65.2       66.5       dB     signoff model bench, model
 ======================================== ========== ========== ========== ====== ====================================
 
 The noise at tt comes from the noise bench, and at slow and fast from the
 transistor noise run of the model bench. The dynamic range is the output
 amplitude of the model's 1%-THD tone at 50 kHz over that noise, and the
-transistors give 1.00, 1.10 and 0.98% THD at the model's 1%-THD input at tt,
+transistors give 1.00, 1.09 and 0.98% THD at the model's 1%-THD input at tt,
 slow and fast. The long records of doc/records.rst (THD against amplitude and
-frequency, the spectrum and the edge at every trim code) were taken on the
-earlier design with five trim bits and were not run again.
+frequency, the spectrum and the edge at every trim code) were taken on this
+design by ``make records``.
 
 Supply
 ~~~~~~
@@ -143,20 +144,17 @@ Supply
 ======================================== ========== ========== ========== ====== ====================================
 Parameter                                Minimum    Typical    Maximum    Unit   Source
 ======================================== ========== ========== ========== ====== ====================================
-Supply current, code 32                  17.9       28.4       43.4       uA     signoff (iq at tt, enable), extracted
-Supply current, code picked at 27 C      23.7       31.2       40.5       uA     signoff (trim), extracted
-Supply current, en low                   0.12       0.19       14.8       nA     signoff, extracted
-Gain from vdd to out at 1 kHz            -30.9      -30.5      -29.8      dB     supply-plots, extracted
-Gain from vdd to out at 100 kHz          -3.71      -2.04      -0.57      dB     supply-plots, extracted
-Gain from vdd to out at 1 MHz            -0.55      -0.47      -0.47      dB     supply-plots, extracted
-Peak gain from vdd to out                4.98       5.01       5.04       dB     supply-plots, extracted
+Supply current, code 32                  17.0       26.9       41.2       uA     signoff (iq at tt, enable), extracted
+Supply current, code picked at 27 C      22.4       29.6       38.4       uA     signoff (trim), extracted
+Supply current, en low                   0.12       0.19       14.7       nA     signoff, extracted
 ======================================== ========== ========== ========== ====== ====================================
 
-The specification's limit of 30 uA holds at the typical corner and 27 C with
-trim at code 32. The supply current rises about as g squared, so a part
-trimmed at tt (code 36) draws 31.2 uA, the fast corner 43.4 uA at code 32,
-and a part trimmed at slow draws 48.8 uA at 85 C. With en low at the fast
-corner and 85 C, 13 nA of the 14.8 nA is the leakage of the lvt feedback
+The specification's limit of 30 uA holds at the typical corner and 27 C at
+code 32 (26.9 uA) and at the code that the trim bench picks there, code 36
+(29.6 uA, project row supply_trimmed). The supply current rises about as g
+squared, so the fast corner draws 41.2 uA at code 32, and a part trimmed at
+slow (code 52) draws 38.4 uA at 27 C and 46.4 uA at 85 C. With en low at the
+fast corner and 85 C, most of the 14.7 nA is the leakage of the lvt feedback
 devices with their gate and source at vdd and the whole supply across them.
 
 Stability and start-up
@@ -195,9 +193,9 @@ the corner's process, passives and supply, then runs the same code at -40 and
 ====== ====== ============ ============ ============ ============ ============
 Corner Code   27 C (kHz)   -40 C (kHz)  85 C (kHz)   Drift (%)    Tail (mV)
 ====== ====== ============ ============ ============ ============ ============
-tt     36     249.9        262.0        238.9        4.82         157
-slow   52     248.6        258.3        238.3        4.70         77
-fast   11     249.4        263.6        237.6        5.43         230
+tt     36     249.9        262.0        238.8        4.80         157
+slow   52     248.5        258.3        238.2        4.71         77
+fast   11     249.3        263.5        237.6        5.41         230
 ====== ====== ============ ============ ============ ============ ============
 
 The drift is the larger error against 250 kHz at -40 and 85 C, and the tail
@@ -206,7 +204,7 @@ column the least tail headroom above saturation of the three temperatures
 coefficient and the rest the bias's gm R moving with the inversion level.
 Before trim, where the passives' process spread and the resistor's
 temperature coefficient add, the edge at code 32 leaves the window: 179.8 and
-182.3 kHz with high passives at 85 C, 321.1 and 327.1 kHz with low passives
+182.3 kHz with high passives at 85 C, 321.0 and 327.0 kHz with low passives
 at -40 C (ac bench of benches/crossings.toml, extracted). The passives'
 process spread alone (1.673) is wider than the window (1.667), so no centre
 reaches every such part at mid-code, and the trim brings each back at the
@@ -221,13 +219,13 @@ With en low every current is off, each integrator's output and out are held
 at vss and each x at vdd, so the follower and the mirrors are off. out reads
 under 2 uV in the enable bench. The off current is taken over the 50 us
 before en rises, 140 us after the supply ramp, and reads the same within 10%
-50 us earlier (0.205 against 0.194 nA at tt).
+50 us earlier (0.203 against 0.192 nA at tt).
 
 ======================================== ========== ========== ========== ====== ====================================
 Parameter                                tt         slow       fast       Unit   Source
 ======================================== ========== ========== ========== ====== ====================================
-Wake-up from en rising, nodes at 0 V     16         22         15         us     signoff (enable), extracted
-Wake-up after a 2 us en-low pulse        15         20         15         us     signoff (enable), extracted
+Wake-up from en rising, nodes at 0 V     17         23         16         us     signoff (enable), extracted
+Wake-up after a 2 us en-low pulse        16         19         15         us     signoff (enable), extracted
 ======================================== ========== ========== ========== ====== ====================================
 
 The wake-up time runs from en's mid-swing to the start of the first
@@ -235,7 +233,7 @@ The wake-up time runs from en's mid-swing to the start of the first
 settled value, with steps of 1 us. A converter should wait that long after en
 rises before its first sample. The bias's own start-up under a 10 us supply
 ramp with en tied to vdd is shown by the startup bench at every corner: the
-supply current 50 to 150 us after the ramp starts is within 0.011% of its
+supply current 50 to 150 us after the ramp starts is within 0.013% of its
 operating point.
 
 Supply rejection
@@ -244,55 +242,85 @@ Supply rejection
 Each integrator's capacitor has its bottom plate on x, which the PMOS diode
 holds one gate-source voltage below vdd, so the ladder takes vdd as its
 reference and out follows vdd by 1 - H, where H is the filter's response from
-in. Supply ripple below a few kHz reaches out 30 dB down, ripple above
-100 kHz reaches it almost whole, and near the edge it is raised by up to
-5.0 dB (at 243.9 kHz at tt), as 1 - H of an ideal 0.5 dB Chebyshev peaks at
-+5.14 dB. The filter therefore needs a supply as quiet as its output must be
-from 100 kHz to 1 MHz: well below its own 70 uV rms of output noise. A
-dedicated low-noise regulator, or an RC filter from the digital supply with
-its corner well below 100 kHz, is needed. Neither was simulated here.
+in. The psrr bench drives 1 V of ac on vdd with in held, and gives the gain
+from vdd to out:
+
+======================================== ========== ========== ========== ====== ====================================
+Parameter                                tt         slow       fast       Unit   Source
+======================================== ========== ========== ========== ====== ====================================
+Gain from vdd to out at 1 kHz            -30.5      -29.7      -30.8      dB     supply-plots (psrr), extracted
+Gain from vdd to out at 100 kHz          -2.03      -0.56      -3.70      dB     supply-plots (psrr), extracted
+Gain from vdd to out at 1 MHz            -0.52      -0.57      -0.59      dB     supply-plots (psrr), extracted
+Peak gain from vdd to out                5.01       4.97       5.03       dB     supply-plots (psrr), extracted
+Frequency of the peak                    243.8      201.7      302.4      kHz    supply-plots (psrr), extracted
+======================================== ========== ========== ========== ====== ====================================
+
+Supply ripple below a few kHz reaches out 30 dB down, ripple above 100 kHz
+reaches it almost whole, and near the edge it is raised by up to 5.0 dB, as
+1 - H of an ideal 0.5 dB Chebyshev peaks at +5.14 dB. The user must therefore
+supply the filter from a rail as quiet as its output must be from 100 kHz to
+1 MHz. For the output's noise (72.5 uV rms at tt) to grow by at most 10%, the
+supply's noise and ripple must reach out below 33 uV rms: under about 33 uV
+rms on vdd from 100 kHz to 1 MHz, and under about 19 uV rms near the edge.
+A dedicated low-noise regulator, or an RC filter from the digital supply with
+its corner well below 100 kHz, can provide it. These limits follow from the
+table and the noise figure; neither supply was simulated here.
 
 Settling into the sampling capacitor
 ------------------------------------
 
-The settle bench samples out at 1 MS/s through the converter's switches: the
-2 pF capacitor is reset and joined to out by a transmission gate for 250 ns
-each microsecond, and the tenth acquisition is held open for 1 us to give the
-curve. It runs once with the capacitor reset to 0 V and once with it
-precharged 0.25 V above out's level, as when it holds a previous sample at the
-top of the output range. The error is the capacitor's voltage less out's level
-over the microsecond before sampling began.
+The settle benches sample out at 1 MS/s through the converter's switches: the
+2 pF capacitor is preset and then joined to out by a transmission gate for
+250 ns each microsecond, and the tenth acquisition is held open for 1 us to
+give the curve. The capacitor starts each acquisition at 0 V (settle), at
+vdd / 2 (settle_mid) or at vdd (settle_vdd), which spans every level that a
+converter's last conversion can leave on it. The error is the capacitor's
+voltage less out's level over the microsecond before sampling began.
 
-============================================== ========== ========== ========== ====== ====================
+============================================== ========== ========== ========== ====== ===========================
 Parameter                                      tt         slow       fast       Unit   Source
-============================================== ========== ========== ========== ====== ====================
-Error after 100 ns, from 0 V                   -1.18      -2.98      0.03       mV     signoff (settle)
-Error after 250 ns, from 0 V                   0.003      -0.005     -0.005     mV     signoff (settle)
-Error after 100 ns, from 0.25 V above          2.01       7.19       0.82       mV     signoff (settle)
-Error after 250 ns, from 0.25 V above          -0.071     -0.103     -0.044     mV     signoff (settle)
-Shift of out's average level, from 0 V         -5.5       -5.2       -5.5       mV     signoff (settle)
-Shift of out's average level, from 0.25 V      5.9        8.8        4.6        mV     signoff (settle)
-Output resistance (1 MHz)                      12.5       15.9       10.0       kOhm   signoff (settle)
-Output capacitance (100 MHz)                   138        145        132        fF     signoff (settle)
-============================================== ========== ========== ========== ====== ====================
+============================================== ========== ========== ========== ====== ===========================
+Error after 100 ns, from 0 V                   -2.45      -4.81      -0.69      mV     signoff (settle)
+Error after 250 ns, from 0 V                   -0.007     -0.051     -0.028     mV     signoff (settle)
+Error after 100 ns, from vdd / 2               -0.26      7.09       -0.83      mV     signoff (settle_mid)
+Error after 250 ns, from vdd / 2               -0.148     -0.166     -0.101     mV     signoff (settle_mid)
+Error after 100 ns, from vdd                   297        598        6.3        mV     signoff (settle_vdd)
+Error after 250 ns, from vdd                   -1.594     -0.022     -0.131     mV     signoff (settle_vdd)
+Error after 250 ns, from vdd, at 2 MS/s        -1.94      -0.39      -0.42      mV     sim (settle_vdd_2msps)
+Shift of out's average level, from 0 V         -6.0       -5.7       -5.9       mV     signoff (settle)
+Shift of out's average level, from vdd / 2     10.2       12.8       8.9        mV     signoff (settle_mid)
+Shift of out's average level, from vdd         78.3       95.0       67.6       mV     signoff (settle_vdd)
+Output resistance (1 MHz)                      14.2       18.4       11.2       kOhm   signoff (settle)
+Output capacitance (100 MHz)                   136        142        129        fF     signoff (settle)
+============================================== ========== ========== ========== ====== ===========================
+
+From vdd the error after 250 ns misses the specification's 1 mV at tt, and
+over 10 fixed-seed mismatch samples at slow it spans 0.19 to 5.73 mV, with 9
+of them above 1 mV (signoff, row settle_mismatch). Both rows stay open in
+signoff/pending. At the crossings of the specification's ranges (doc/crossings.rst)
+it is +1.96 mV at ss with passives high, 1.62 V and 85 C. From 0 V and from
+vdd / 2 every corner and crossing holds within 0.26 mV. A converter that
+needs the 1 mV from a capacitor left near vdd should lengthen its
+acquisition, or reset its capacitor to 0 V before sampling.
 
 The output resistance and capacitance are what the sampling capacitor sees
 from out, read from an ac current into out. Once the sample is within a few
 mV, out settles like that resistance into the 2 pF with a time constant near
-25 ns at tt. From 0 V, the follower alone sources the charge, in proportion
+28 ns at tt. From 0 V, the follower alone sources the charge, in proportion
 to the dip, and its small gate keeps the kick off v3. From above, a helper
 sink turns on only while the follower carries less than its share, so it
-costs no current at rest. The average level moves by about 5 mV under
-sampling at 1 MS/s, because sampling draws or returns about 1 uA on average.
-That shift is common to every sample at a fixed rate and appears as an offset.
+costs no current at rest; it sinks 10 to 17 uA, so from vdd out is still far
+above its level after 100 ns. The average level moves because sampling draws
+or returns current on average; at a fixed rate that shift is common to every
+sample and appears as an offset.
 
 Figure of merit
 ---------------
 
 The figure of merit P / (N fe DR), with P the supply power, N = 3 the
 filter's order, fe its ripple-band edge and DR its dynamic range as a power
-ratio, is 19.7 aJ at tt. It takes 51.1 uW (28.4 uA at 1.8 V), 238.0 kHz at
-code 32, and 65.6 dB from the model (signoff).
+ratio, is 20.5 aJ at tt. It takes 48.5 uW (26.9 uA at 1.8 V), 237.9 kHz at
+code 32, and 65.2 dB from the model (signoff).
 
 Typical curves
 --------------
@@ -308,9 +336,8 @@ Gain from vdd to out at the three corners (``make supply-plots``, extracted).
 
 .. image:: settle.png
 
-Error of the tenth acquisition at 1 MS/s against acquisition time, from 0 V
-and from 0.25 V above out, at the three corners (``make supply-plots``,
-extracted).
+Error of the tenth acquisition at 1 MS/s against acquisition time, from 0 V,
+vdd / 2 and vdd, at the three corners (``make supply-plots``, extracted).
 
 .. image:: int1_layout.png
 

@@ -24,70 +24,74 @@ The bias resistor is 66.9 kOhm at code 32, a fixed part of 0.597 R and six binar
 
 With en low the bias's park line drives a small NMOS on each integrator's output and on out to vss, and a small PMOS on each x to vdd, so the follower is off, every mirror is off and the filter wakes from known nodes. The enable bench takes the off current once the nodes have settled and prints the wake-up time.
 
-The follower is an lvt W 12 L 2 in its own p-well over deep n-well, body on out, with a 4.4 uA sink of four W 5 L 8 units. Its gate of 24 um2 keeps the converter's kick off v3. A diode-connected PMOS carries the follower's drain current, and a quarter-size copy of it against a small threshold turns a helper sink on only while the follower carries less than its share, which is when the sampling capacitor holds a level above out. The settle bench samples out at 1 MS/s through the converter's switches, the 2 pF reset to 0 V before each 250 ns acquisition, and again with the capacitor 0.25 V above out.
+The follower is an lvt W 12 L 2 in its own p-well over deep n-well, body on out, with a 3.9 uA sink of three and a half W 5 L 8 units; the half unit keeps a part trimmed at tt under 30 uA. Its gate of 24 um2 keeps the converter's kick off v3. A diode-connected PMOS carries the follower's drain current, and a quarter-size copy of it against a small threshold turns a helper sink on only while the follower carries less than its share, which is when the sampling capacitor holds a level above out. The settle benches sample out at 1 MS/s through the converter's switches, with the 2 pF preset before each 250 ns acquisition to 0 V (settle), vdd / 2 (settle_mid) or vdd (settle_vdd), which spans every level that a conversion can leave on it. From vdd the helper lets go late at tt and the held value misses the 1 mV; three sinks were tried (doc/failures.rst, "Settling from a capacitor left at vdd"), and the row stays open in signoff/pending. The bench settle_vdd_2msps runs the vdd case at 2 MS/s, outside the rows.
 
 Integrator 1 is drawn by layout/aaf_int1.tcl, a Magic script that places the kit's device generators and paints its own wires. In the NMOS row, inside a substrate ring, each of the three pairs is one diffusion of six fingers, D A B B A D. The in-phase fingers, with drains on x, sit outside and share their drains with the dummies, and the antiphase fingers, with drains on v1, share the middle drain. Each dummy has its gate on vss and both contacts on x, so it carries no current. Each pair's tail lies beside it as one diffusion, D T T T T D, with its dummies wholly on vss, and the park switch ends the row. In an n-well ring, the twelve mirror fingers share one diffusion as D F F D D F F D D F F D between two dummies with their gates on vdd and both contacts on x, and the switch that holds x at vdd ends that row. LVS keeps the pair and mirror dummies, so ip/aaf_int1.spice lists them. C1 is five MIM units of 27 um on one shared bottom plate (cx), beside the mirror row. Every port is a label on metal, and x and cx stay apart inside the cell. The cell is 17,610 um2 (signoff run). signoff/aaf_int1.toml checks its DRC and LVS and runs the excess-phase row on its extracted netlist, and signoff/aaf.toml uses the same extracted netlist in every filter row. Antenna and density rules are not run on the cell: it is a leaf without routing to a pad, and density fill belongs to the top level, which is not drawn. The estimated wire loads between the cells are in ip/aaf_wires.spice.
 
 ![integrator 1](doc/int1_layout.png)
 
-The Verilog-A integrator model (model/aaf_integrator.va, compiled by OpenVAF with `make model`) carries the records that are too long for CI. Each of its two pairs gives n itail tanh(gm vd / itail), with n = 2 for integrator 1's input pair, and each tail follows the pairs' common mode and falls off where it leaves saturation. The output has a static current with conductance and curvature about its level, a range limit where the mirror and tail leave saturation, a parasitic pole, and an integrating capacitance that follows the output level. The model also carries the current that the falling tails pass through the mirror's diode node x and the capacitor's bottom plate. The model bench (`python3 -m aaf.model`, bench model in signoff/aaf.toml) fits every parameter at the corner from the transistors of the same netlist: held DC sweeps of each integrator with its output held by a source, a held ac point, and the opened ac benches at five output levels. It then runs the model filter (benches/model_filter.spice: the three model integrators with the real bias, follower, 10 kOhm source and 2 pF load) and the transistor ac, thd and noise benches, and prints the edge on both, the THD at 80 mVpp on both, the model's 1%-THD amplitude, the transistors' THD at that amplitude, and the dynamic range. `make records` runs the long records on the model at the three corners and writes doc/records.rst and its plots. The committed records were taken on the earlier design (five trim bits, pairs in moderate inversion, the large follower) and `make records` was not run again for this one, so they describe that design.
+The Verilog-A integrator model (model/aaf_integrator.va, compiled by OpenVAF with `make model`) carries the records that are too long for CI. Each of its two pairs gives n itail tanh(gm vd / itail), with n = 2 for integrator 1's input pair, and each tail follows the pairs' common mode and falls off where it leaves saturation. The output has a static current with conductance and curvature about its level, a range limit where the mirror and tail leave saturation, a parasitic pole, and an integrating capacitance that follows the output level. The model also carries the current that the falling tails pass through the mirror's diode node x and the capacitor's bottom plate. The model bench (`python3 -m aaf.model`, bench model in signoff/aaf.toml) fits every parameter at the corner from the transistors of the same netlist: held DC sweeps of each integrator with its output held by a source, a held ac point, and the opened ac benches at five output levels. It then runs the model filter (benches/model_filter.spice: the three model integrators with the real bias, follower, 10 kOhm source and 2 pF load) and the transistor ac, thd and noise benches, and prints the edge on both, the THD at 80 mVpp on both, the model's 1%-THD amplitude, the transistors' THD at that amplitude, and the dynamic range. `make records` runs the long records on the model at the three corners and writes doc/records.rst and its plots; the committed records were taken on this design.
 
 doc/datasheet.rst is the IP's datasheet: ports, operating conditions, electrical characteristics over the corners, trim, enable and wake-up, supply rejection, settling into the converter's switched sampling capacitor, and typical curves.
 
 ## Results
 
-From `.ci/run` on a clean clone with an empty HOME on 2026-12-24, which runs `signoff run signoff/aaf.toml` and `signoff run signoff/aaf_int1.toml` with integrator 1 as its extracted layout (capacitance only), the other cells as schematics with estimated wire loads, trim code 32 and VCM 1.0 V. The whole run took 7 min 23 s, with 279 tests. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, resistors and capacitors high) and fast (ff, 1.98 V, 85 C, resistors and capacitors low). aaf_int1 ends SIGNOFF PASS (no DRC error, LVS match, excess phase met, layout fault caught). aaf ends SIGNOFF PASS with 28 of 28 rows met, and both of its planted faults are caught. signoff/pending holds the start-up tuning loop, which the specification defers, and the edge at mid-code at the crossings of the specification's ranges.
+From `.ci/run` on a clean clone of commit ead3beb with an empty HOME on 2026-12-24, which runs `signoff run signoff/aaf.toml` and `signoff run signoff/aaf_int1.toml` with integrator 1 as its extracted layout (capacitance only), the other cells as schematics with estimated wire loads, trim code 32 and VCM 1.0 V. The whole run took 6 min 53 s on 8 cores, with 285 tests. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, resistors and capacitors high) and fast (ff, 1.98 V, 85 C, resistors and capacitors low). Both configurations compared the locked limits. aaf_int1 ends SIGNOFF PASS (no DRC error, LVS match, excess phase met, layout fault caught). aaf ends SIGNOFF OPEN: 30 of its 32 rows are met, and the two that are not, settle_vdd and settle_mismatch, are open in signoff/pending; both of its planted faults are caught. signoff/pending also holds the start-up tuning loop, which the specification defers, and the edge at mid-code at the crossings of the specification's ranges.
 
 | row | limit | tt | slow | fast |
 |---|---|---|---|---|
-| ripple-band edge (kHz) | 187.5 to 312.5 | 238.0 | 196.1 | 297.0 |
-| passband ripple (dB) | at most 1.0 | 0.74 | 0.67 | 0.89 |
+| ripple-band edge (kHz) | 187.5 to 312.5 | 237.9 | 196.1 | 296.9 |
+| passband ripple (dB) | at most 1.0 | 0.73 | 0.66 | 0.89 |
 | DC gain (dB) | -0.5 to 0.5 | -0.31 | -0.34 | -0.30 |
 | attenuation at 1 MHz (dB) | at least 30 | 37.6 | 42.3 | 31.4 |
 | least attenuation, 1 to 20 MHz (dB) | at least 30 | 37.6 | 42.3 | 31.4 |
 | excess phase of integrator 1, extracted (degrees, magnitude) | at most 2 | 0.61 | 0.32 | 1.21 |
-| THD, 80 mVpp at 50 kHz (%) | at most 1 | 0.113 | 0.140 | 0.147 |
-| supply current (uA) | at most 30 | 28.4 | | |
-| output offset sigma, 30 samples (mV) | at most 5 | 2.53 | | |
-| 1 MHz tone below 20 kHz tone, transient (dB) | at least 30 | 37.4 | 42.2 | 31.3 |
+| THD, 80 mVpp at 50 kHz (%) | at most 1 | 0.114 | 0.141 | 0.148 |
+| supply current (uA) | at most 30 | 26.9 | | |
+| output offset sigma, 30 samples (mV) | at most 5 | 2.86 | | |
+| 1 MHz tone below 20 kHz tone, transient (dB) | at least 30 | 37.5 | 42.3 | 31.3 |
 | Miller loop phase margins (degrees) | at least 60 | 155, 146, 116 | 154, 150, 116 | 161, 142, 118 |
 | 20 kHz gain after a 10 us supply ramp (dB) | -0.5 to 0.5 | -0.34 | -0.38 | -0.32 |
-| output noise, 10 Hz to 250 kHz (uV, stretch) | at most 150 | 69.9 | | |
+| output noise, 10 Hz to 250 kHz (uV, stretch) | at most 150 | 72.5 | | |
 | model's edge against the transistors (%) | at most 3 | 0.84 | 0.62 | 0.95 |
-| dynamic range, model (dB, stretch) | at least 50 | 65.6 | | |
+| dynamic range, model (dB, stretch) | at least 50 | 65.2 | | |
 
 The project's own rows, from the same run:
 
 | row | limit | tt | slow | fast |
 |---|---|---|---|---|
-| held value after the tenth 250 ns acquisition at 1 MS/s, worse of both directions (mV) | at most 1 | 0.07 | 0.10 | 0.04 |
-| supply current after the ramp against its operating point (%) | at most 3 | 0.002 | 0.005 | 0.011 |
-| supply current with en low, nodes parked (nA) | at most 100 | 0.19 | 0.12 | 14.8 |
+| held value after the tenth 250 ns acquisition at 1 MS/s, from 0 V (mV, magnitude) | at most 1 | 0.007 | 0.051 | 0.028 |
+| the same from vdd / 2 (mV, magnitude) | at most 1 | 0.148 | 0.166 | 0.101 |
+| the same from vdd (mV, magnitude; open) | at most 1 | 1.594 | 0.022 | 0.131 |
+| the same from vdd in each of 10 mismatch samples (mV, magnitude; open) | at most 1 | | 0.19 to 5.73 | |
+| supply current after the ramp against its operating point (%) | at most 3 | 0.001 | 0.005 | 0.012 |
+| supply current with en low, nodes parked (nA) | at most 100 | 0.19 | 0.12 | 14.7 |
 | supply current after en rises against its operating point (%) | at most 3 | 0.007 | 0.005 | 0.015 |
 | 20 kHz gain after en rises (dB) | -0.5 to 0.5 | -0.34 | -0.38 | -0.32 |
 | integrator 1 tail headroom above vdsat (mV) | at least 50 | 203 | 228 | 156 |
-| edge of each of 30 mismatch samples (kHz) | 187.5 to 312.5 | | 191.8 to 202.9 | 293.4 to 303.1 |
+| edge of each of 30 mismatch samples (kHz) | 187.5 to 312.5 | | 192.1 to 202.2 | 293.6 to 302.5 |
 | THD, 134 mVpp at 50 kHz (%) | at most 1 | 0.20 | 0.24 | 0.26 |
-| edge at the code picked at 27 C against 250 kHz (%) | at most 3 | 0.02 | 0.58 | 0.25 |
+| edge at the code picked at 27 C against 250 kHz (%) | at most 3 | 0.04 | 0.59 | 0.28 |
+| supply current at the code picked at 27 C, tt (uA) | at most 30 | 29.6 | | |
 | least tail headroom at that code, 27, -40 and 85 C (mV) | at least 50 | 157 | 77 | 230 |
-| edge's drift at that code, -40 and 85 C (%) | at most 6 | 4.82 | 4.70 | 5.43 |
+| edge's drift at that code, -40 and 85 C (%) | at most 6 | 4.80 | 4.71 | 5.41 |
 | model's THD over the transistors', 80 mVpp at 50 kHz | 0.667 to 1.5 | 1.23 | 1.00 | 1.37 |
 
-The edge's sigma over the 30 mismatch samples of the run is 1.22% at slow and 0.71% at fast. The fast corner's drift is within 0.6 points of its limit, and the aim of 3% needs the tuning loop (doc/failures.rst, "Drift of a part trimmed once"). The datasheet lists the codes that the trim bench picks and the edge and supply current at each.
+The edge's sigma over the 30 mismatch samples of the run is 1.20% at slow and 0.70% at fast. The fast corner's drift is within 0.6 points of its limit, and the aim of 3% needs the tuning loop (doc/failures.rst, "Drift of a part trimmed once"). The datasheet lists the codes that the trim bench picks and the edge and supply current at each.
 
-The layout moved these rows. The schematic figures come from `signoff sim signoff/aaf.toml BENCH --corner tt,slow,fast --schematic`, the extracted ones from the run above.
+The layout moved these rows. The schematic figures come from `signoff sim signoff/aaf.toml BENCH --corner tt,slow,fast --schematic` on the same commit, the extracted ones from the run above.
 
 | row | tt schematic | tt extracted | slow schematic | slow extracted | fast schematic | fast extracted |
 |---|---|---|---|---|---|---|
-| ripple-band edge (kHz) | 240.7 | 238.0 | 198.0 | 196.1 | 301.2 | 297.0 |
-| passband ripple (dB) | 0.67 | 0.74 | 0.61 | 0.67 | 0.82 | 0.89 |
-| attenuation at 1 MHz (dB) | 38.0 | 37.6 | 43.5 | 42.3 | 31.3 | 31.4 |
+| ripple-band edge (kHz) | 240.7 | 237.9 | 198.0 | 196.1 | 301.1 | 296.9 |
+| passband ripple (dB) | 0.67 | 0.73 | 0.61 | 0.66 | 0.81 | 0.89 |
+| attenuation at 1 MHz (dB) | 38.1 | 37.6 | 43.5 | 42.3 | 31.4 | 31.4 |
 | excess phase of integrator 1 (degrees, signed) | -0.57 | -0.61 | -0.28 | -0.32 | -1.17 | -1.21 |
 | Miller loop 1 phase margin (degrees) | 153 | 155 | 151 | 154 | 159 | 161 |
 
 Magic extracts 331 fF between v1 and cx around the five MIM units, 4.5% of C1 (`signoff extract signoff/aaf_int1.toml aaf_int1`), which is most of the edge's fall. Integrators 2 and 3 carry the same share as an estimated load in ip/aaf_wires.spice. The resistor was set from the edge at tt with integrator 1 extracted, so that the slow edge lies 4.6% above the window's 187.5 kHz and the fast edge 5.0% below its 312.5 kHz.
 
-At the crossings of the specification's ranges the edge at code 32 leaves the window where the passives' process spread and the resistor's temperature coefficient add: 179.8 and 182.3 kHz with high passives at 85 C, and 321.1 and 327.1 kHz with low passives at -40 C (ac bench of benches/crossings.toml, integrator 1 extracted). The passives' process spread alone is 1.138 x 1.115 / (0.852 x 0.89) = 1.673, wider than the window's 312.5 / 187.5 = 1.667, so no centre reaches both ends before trim. The crossing is listed in signoff/pending, and the trim brings each part back to 250 kHz at the temperature where it is trimmed. doc/crossings.rst holds the crossings record of the earlier design (five trim bits, code 16); `make crossings` was not run again for this one.
+At the crossings of the specification's ranges the edge at code 32 leaves the window where the passives' process spread and the resistor's temperature coefficient add: 179.8 and 182.3 kHz with high passives at 85 C, and 321.0 and 327.0 kHz with low passives at -40 C (ac bench of benches/crossings.toml, integrator 1 extracted). The passives' process spread alone is 1.138 x 1.115 / (0.852 x 0.89) = 1.673, wider than the window's 312.5 / 187.5 = 1.667, so no centre reaches both ends before trim. The crossing is listed in signoff/pending, and the trim brings each part back to 250 kHz at the temperature where it is trimmed. doc/crossings.rst holds the crossings record of this design, from `make crossings` and the settle benches at the same crossings: from a capacitor left at vdd the held value misses 1 mV at three of the five.
 
 ![response at the trimmed code and at mid-code](doc/response.png)
 
@@ -96,7 +100,7 @@ At the crossings of the specification's ranges the edge at code 32 leaves the wi
 | pin | direction | function |
 |---|---|---|
 | in | input | signal around VCM (1.0 V), driven through 10 kOhm |
-| out | output | into the converter's sampling capacitor, one follower Vgs below VCM (507.8 mV at tt, the mean of the offset bench's 30 samples) |
+| out | output | into the converter's sampling capacitor, one follower Vgs below VCM (517.3 mV at tt, the mean of the offset bench's 30 samples) |
 | en | static input | high turns the filter on; low turns every current off and parks out, v1 to v3 at vss |
 | trim5..trim0 | static input | bias trim, code 32 (100000) nominal; a set bit shorts its resistor segment and raises the edge |
 | vdd, vss | supply | 1.62 to 1.98 V |
@@ -108,7 +112,7 @@ The project needs ngspice 45, OpenVAF (for the model), Magic and Netgen, KLayout
     make          # the main job: integrator 1's layout and the model, then the whole filter at tt, ac and transient benches
     make check    # the tests: pytest on the measurement package, then signoff run on every configuration
 
-Both first install the Python packages in requirements.txt. CI runs `.ci/run`, which prints signoff/pending and then runs `make check`. `make layout` builds build/layout/aaf_int1.gds, `make bias` prints the bias figures (Iu, tail and sink currents, pair gm and gm/Id, tail headroom) at tt, `make crossings` runs each block's shortest bench at the crossings into build/crossings.log, `make plots` runs the ac bench at the three corners and the trim bench, and redraws doc/response.png and doc/int1_layout.png, `make supply-plots` runs the psrr and settle benches at the three corners and redraws doc/psrr.png and doc/settle.png, and `make records` runs the model's long records and rewrites doc/records.rst, doc/linearity.png, doc/spectrum.png and doc/trim.png. Piped recipes run under bash with pipefail, so a failed simulation or a missed row stops the target.
+Both first install the Python packages in requirements.txt. CI runs `.ci/run`, which prints signoff/pending and then runs `make check`. `make layout` builds build/layout/aaf_int1.gds, `make bias` prints the bias figures (Iu, tail and sink currents, pair gm and gm/Id, tail headroom) at tt, `make crossings` runs each block's shortest bench at the crossings into build/crossings.log, `make plots` runs the ac bench at the three corners and the trim bench, and redraws doc/response.png and doc/int1_layout.png, `make supply-plots` runs the psrr bench and the three settle benches at the three corners and redraws doc/psrr.png and doc/settle.png, and `make records` runs the model's long records and rewrites doc/records.rst, doc/linearity.png, doc/spectrum.png and doc/trim.png. Piped recipes run under bash with pipefail, so a failed simulation or a missed row stops the target; `make supply-plots` draws its curves first, and `make plots` lets the trim bench's rows pass, since `signoff sim` judges supply_trimmed at every corner it runs, while its plot script fails on any trim run that left no data.
 
 ## Files
 
