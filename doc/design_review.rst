@@ -11,15 +11,19 @@ netlists and figures.
 
 Rows E1 to E8 come from a reading of the built filter against its use, and
 rows F1, F4 and F5 from a review of the plan for the converter's side; F2 and
-F3 belong to the start-up tuning loop and come with it.
+F3 belong to the start-up tuning loop and come with it. Rows G1 to G5 come
+from running the landed filter as a converter uses it, and row H1 from a
+reading of the second pass's plan; H1's part on the tuning loop comes with
+the loop.
 
 Figures in rows R1 to D6 come from the runs named in them on the design
 before the converter's side was built (five trim bits at code 16, pairs in
 moderate inversion, the large follower) and describe that design. Figures in
-rows E1 to F5 come from ``.ci/run`` on a clean clone on 2026-12-24 (*run*),
-which runs ``signoff run`` on both configurations with integrator 1 as its
-extracted layout and trim code 32, or from ``signoff sim signoff/aaf.toml
-BENCH --corner C`` on the same netlist where the row says so.
+rows E1 to H1 come from ``.ci/run`` on a clean clone of commit ead3beb on
+2026-12-24 (*run*), which runs ``signoff run`` on both configurations with
+integrator 1 as its extracted layout and trim code 32, or from ``signoff sim
+signoff/aaf.toml BENCH --corner C`` on the same netlist where the row says
+so.
 
 .. list-table::
    :header-rows: 1
@@ -235,9 +239,9 @@ BENCH --corner C`` on the same netlist where the row says so.
      - An lvt follower of W=12 L=2 with a helper sink, and project row
        settle in a 1 MS/s sequence (doc/failures.rst, "Settling lost to
        the follower's DC gain").
-     - Exists. Row settle, run: 0.07, 0.10 and 0.04 mV at tt, slow and
-       fast, the worse of both directions after the tenth 250 ns
-       acquisition.
+     - Exists. Row settle, run: 0.007, 0.051 and 0.028 mV at tt, slow
+       and fast after the tenth 250 ns acquisition from 0 V; the other
+       precharge states are G1's.
    * - E2
      - The trim rows picked the code anew at -40 and 85 C, which hid the
        drift of a part trimmed once.
@@ -246,8 +250,8 @@ BENCH --corner C`` on the same netlist where the row says so.
        trim_headroom there, and prints the edge at -40 and 85 C at that
        code as trim_drift.
      - Exists. Rows trim_error, trim_headroom and trim_drift, run: error at
-       most 0.58%, least headroom 77 mV (slow, 85 C), drift 4.82, 4.70 and
-       5.43% at tt, slow and fast.
+       most 0.59%, least headroom 77 mV (slow, 85 C), drift 4.80, 4.71 and
+       5.41% at tt, slow and fast.
    * - E3
      - The pairs ran in moderate inversion (gm/Id 9.4 per volt at tt).
      - major
@@ -255,7 +259,7 @@ BENCH --corner C`` on the same netlist where the row says so.
        (doc/failures.rst, "Pairs in moderate inversion").
      - Exists. Bias bench (``make bias`` and ``signoff sim
        signoff/aaf.toml bias --corner tt,slow,fast``): gm/Id 7.5, 11.0 and
-       5.4 at tt, slow and fast. Row supply_current, run: 28.4 uA.
+       5.4 at tt, slow and fast. Row supply_current, run: 26.9 uA.
    * - E4
      - With en low the off current was read from a charging transient and
        the outputs floated toward vdd.
@@ -264,9 +268,9 @@ BENCH --corner C`` on the same netlist where the row says so.
        vdd; the off current is taken once settled, and the wake-up time is
        printed (doc/failures.rst, "Off current read while the nodes still
        charged").
-     - Exists. Row enable_off, run: 0.19, 0.12 and 14.8 nA at tt, slow and
-       fast, within 10% of the reading 50 us earlier. Wake-up 16, 22 and
-       15 us, and 15, 20 and 15 us after a 2 us en-low pulse.
+     - Exists. Row enable_off, run: 0.19, 0.12 and 14.7 nA at tt, slow and
+       fast, within 10% of the reading 50 us earlier. Wake-up 17, 23 and
+       16 us, and 16, 19 and 15 us after a 2 us en-low pulse.
    * - E5
      - Integrator 1's dummies were separate islands, its pairs four-finger
        devices with the in-phase fingers at the diffusion's ends, and its
@@ -284,7 +288,7 @@ BENCH --corner C`` on the same netlist where the row says so.
      - Corrected: the passives' process spread is 1.673 against the
        window's 1.667. The miss at code 32 is in signoff/pending.
      - Exists. Ac bench of benches/crossings.toml, extracted: 179.8 and
-       182.3 kHz with high passives at 85 C, 321.1 and 327.1 kHz with low
+       182.3 kHz with high passives at 85 C, 321.0 and 327.0 kHz with low
        passives at -40 C. ``.ci/run`` prints signoff/pending.
    * - E7
      - Documents and tests claimed more than their runs.
@@ -292,16 +296,16 @@ BENCH --corner C`` on the same netlist where the row says so.
      - Figures name their runs; the test that called no product code is
        replaced; the records' figures and crossing() have known-answer
        tests; piped make targets run under bash with pipefail.
-     - Exists. pytest (279 tests in the run). The long records and the
-       crossings record describe the earlier design and say so.
+     - Exists. pytest (285 tests in the run). The long records and the
+       crossings record were taken again on this design (G3).
    * - E8
      - A follower of class A could not sink a sampling capacitor that
        holds a level above out.
      - major
      - A helper sink that the follower's own current turns on only while
-       out is above its level, and the settle row in both directions.
-     - Exists. Row settle, run: -0.071, -0.103 and -0.044 mV after 250 ns
-       from 0.25 V above out at tt, slow and fast.
+       out is above its level, and settle rows from every precharge state.
+     - Open as G1: from vdd / 2 it holds (row settle_mid), from vdd it
+       does not at tt (row settle_vdd).
    * - F1
      - A pull-down on out alone turns the follower fully on while v3
        drifts high.
@@ -317,7 +321,7 @@ BENCH --corner C`` on the same netlist where the row says so.
      - Six trim bits, strong inversion, and K = 2 in the bias, whose gm R
        moves less with the inversion level (doc/failures.rst, "Drift of a
        part trimmed once").
-     - Exists. Row trim_drift, run: 4.82, 4.70 and 5.43%. The aim of 3% is
+     - Exists. Row trim_drift, run: 4.80, 4.71 and 5.41%. The aim of 3% is
        not met and needs the tuning loop.
    * - F5
      - A flipped voltage follower or a cascade ending in a PMOS cannot
@@ -327,8 +331,77 @@ BENCH --corner C`` on the same netlist where the row says so.
      - Exists. Row settle as for E1, and row dc_gain, run: -0.31, -0.34
        and -0.30 dB.
 
+   * - G1
+     - The output did not settle from a capacitor that holds a level near
+       vdd: in the 1 MS/s sequence the held value was 1.63 mV low at tt and
+       4.15 mV at slow, and the settle row tested only 0 V and 0.25 V above
+       out.
+     - major
+     - One deck and one project row a precharge level (settle from 0 V,
+       settle_mid from vdd / 2, settle_vdd from vdd) and settle_mismatch
+       at slow over 10 samples. Three sinks were tried (doc/failures.rst,
+       "Settling from a capacitor left at vdd"); the helper sink stays,
+       and settle_vdd and settle_mismatch stay open in signoff/pending.
+     - Open. Rows settle and settle_mid, run: at most 0.051 and 0.166 mV
+       at every corner. Row settle_vdd, run: 1.594, 0.022 and 0.131 mV at
+       tt, slow and fast, missed at tt. Row settle_mismatch, run: 0.19 to
+       5.73 mV, 9 of 10 samples missed. Own sequences: the vdd case at
+       2 MS/s (``signoff sim`` of settle_vdd_2msps) gives 1.94, 0.39 and
+       0.42 mV, and the three benches at the five crossings
+       (doc/crossings.rst) give at most 0.26 mV from 0 V and vdd / 2 and
+       up to 1.96 mV from vdd.
+   * - G2
+     - A part trimmed to 250 kHz drew more than 30 uA at the typical
+       corner: 31.2 uA at code 36.
+     - major
+     - The follower's line at a quarter of the reference's current, and
+       the follower's sink cut from four units to three and a half; the
+       tail line at half its current was tried and went back, since it
+       cost ripple and attenuation at fast (doc/failures.rst, "Tail line at
+       a quarter of its current" and "Tail line at half its current").
+       Project row supply_trimmed.
+     - Exists. Row supply_trimmed, run: 29.6 uA at code 36 at tt. Row
+       supply_current at code 32: 26.9 uA. The pairs' bias was not
+       touched.
+   * - G3
+     - The long records and the crossings record described the five-bit
+       design, and the README's figures named an earlier run.
+     - minor
+     - ``make records`` and ``make crossings`` run on this design, and the
+       figures in the README, the datasheet and this table name the run
+       of commit ead3beb.
+     - Exists. doc/records.rst (written by doc/records.py) and
+       doc/crossings.rst, both at code 32 with six trim bits.
+   * - G4
+     - The untrimmed edge leaves the window where the passives' spread and
+       the temperature add.
+     - major, listed
+     - No untrimmed fix exists with these passives; the tuning loop is to
+       carry it.
+     - Listed as crossing_edge in signoff/pending, with 179.8, 182.3,
+       321.0 and 327.0 kHz from the crossings record.
+   * - G5
+     - Supply ripple above 100 kHz reaches the output whole.
+     - major for a microcontroller's supply; no row in the specification
+     - No fix in this pass. The datasheet's supply-rejection section gives
+       the gain from vdd to out at 1 kHz, 100 kHz and 1 MHz and its peak
+       at every corner, and what the supply must meet.
+     - Exists. psrr bench through ``make supply-plots``: -30.5, -29.7 and
+       -30.8 dB at 1 kHz; -2.03, -0.56 and -3.70 dB at 100 kHz; -0.52,
+       -0.57 and -0.59 dB at 1 MHz; a peak of +5.01, +4.97 and +5.03 dB
+       at tt, slow and fast.
+   * - H1
+     - The settle rows in one deck cost most of CI.
+     - blocker for the plan's CI
+     - One deck a precharge level, run side by side, and settle_mismatch
+       a deck of the vdd case alone.
+     - Exists. ``.ci/run`` on a clean clone took 6 min 53 s on 8 cores
+       with the three settle rows and settle_mismatch, against 7 min 23 s
+       for the earlier run, whose one settle deck held two precharge
+       levels.
+
 The reviewers also found sound, and nothing here has contradicted: the
 signal-flow graph and its unity DC gain, the absence of a right-half-plane
 zero, the stability of each Miller loop (run: phase margins of at least
 95 degrees), the 1 MHz attenuation (run: at least 32.9 dB) and the CPU time
-of CI (``.ci/run`` on a clean clone took 7 min 23 s on 8 cores).
+of CI (``.ci/run`` on a clean clone took 6 min 53 s on 8 cores).
