@@ -328,12 +328,13 @@ The follower grew from W=24 L=2 to W=72 L=6 to take 0.07 dB off the DC gain,
 and no row held settling, so nothing stopped the change. Its gate, about
 2 pF, hung on v3, whose only other load is C3's Miller node: each sample's
 charge dipped v3 by about 150 mV at tt, and the ladder took a microsecond to
-recover. The value held after 250 ns was 8 to 14 mV off. The follower is now
+recover. The value held after 250 ns was 8 to 14 mV off. The follower became
 an lvt W=12 L=2 with a helper sink that its own drain current turns on while
-out is above its level, and project row settle holds the value after the
+out is above its level, and project row settle then held the value after the
 tenth 250 ns acquisition at 1 MS/s, from 0 V and from 0.25 V above out, to
-1 mV. The run gives at most 0.10 mV (slow), and the DC gain stays at -0.34 dB
-or better. A W=6 L=2 follower settled 0.28 mV short at slow, and a helper
+1 mV. That run gave at most 0.10 mV (slow), and the DC gain stayed at
+-0.34 dB or better. The settle rows now start from 0 V, vdd / 2 and vdd (see
+"Settling from a capacitor left at vdd"). A W=6 L=2 follower settled 0.28 mV short at slow, and a helper
 sink twice the size overshot and settled 0.21 mV short at slow (settle
 bench, schematic).
 
