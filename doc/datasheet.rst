@@ -345,15 +345,14 @@ Integrator 1, drawn by layout/aaf_int1.tcl (``make plots``).
 
 .. image:: linearity.png
 
-THD against amplitude and frequency from the model, on the earlier design
-with five trim bits (``make records``, not run again).
+THD against amplitude and frequency from the model, with transistor points
+(``make records``, extracted).
 
 .. image:: spectrum.png
 
-Output spectrum from the model, on the earlier design (``make records``, not
-run again).
+Output spectrum from the model (``make records``, extracted).
 
 .. image:: trim.png
 
-Edge against trim code from the model, on the earlier design with 32 codes
-(``make records``, not run again).
+Edge against trim code from the model over the 64 codes (``make records``,
+extracted).
