@@ -34,8 +34,10 @@ bias: $(SETUP) layout model
 plots: $(SETUP) layout model
 	$(SIGNOFF) sim signoff/aaf.toml ac --corner tt,slow,fast --samples 0 -j $(JOBS) $(SIM_OPTIONS)
 	# signoff sim judges supply_trimmed at every corner that it runs, where signoff run takes tt alone,
-	# so slow always misses it here; plots.py still fails on any trim run that left no data
-	$(SIGNOFF) sim signoff/aaf.toml trim --corner tt,slow,fast --samples 0 -j $(JOBS) $(SIM_OPTIONS) | grep -v '^row ' || true
+	# so a part trimmed at slow misses it here; every other row must still be met
+	$(SIGNOFF) sim signoff/aaf.toml trim --corner tt,slow,fast --samples 0 -j $(JOBS) $(SIM_OPTIONS) > build/plots_trim.log || true
+	grep -v '^row ' build/plots_trim.log
+	! grep '^row ' build/plots_trim.log | grep -v ' met ' | grep -v '^row supply_trimmed, missed .* at slow; .*, 1 outside$$'
 	PYTHONPATH=. $(PYTHON) doc/plots.py doc/response.png
 	$(PYTHON_EXE) doc/layout_png.py
 

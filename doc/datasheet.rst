@@ -277,22 +277,22 @@ vdd / 2 (settle_mid) or at vdd (settle_vdd), which spans every level that a
 converter's last conversion can leave on it. The error is the capacitor's
 voltage less out's level over the microsecond before sampling began.
 
-============================================== ========== ========== ========== ====== ===========================
+============================================== ========== ========== ========== ====== ====================================
 Parameter                                      tt         slow       fast       Unit   Source
-============================================== ========== ========== ========== ====== ===========================
-Error after 100 ns, from 0 V                   -2.45      -4.81      -0.69      mV     signoff (settle)
-Error after 250 ns, from 0 V                   -0.007     -0.051     -0.028     mV     signoff (settle)
-Error after 100 ns, from vdd / 2               -0.26      7.09       -0.83      mV     signoff (settle_mid)
-Error after 250 ns, from vdd / 2               -0.148     -0.166     -0.101     mV     signoff (settle_mid)
-Error after 100 ns, from vdd                   297        598        6.3        mV     signoff (settle_vdd)
-Error after 250 ns, from vdd                   -1.594     -0.022     -0.131     mV     signoff (settle_vdd)
-Error after 250 ns, from vdd, at 2 MS/s        -1.94      -0.39      -0.42      mV     sim (settle_vdd_2msps)
-Shift of out's average level, from 0 V         -6.0       -5.7       -5.9       mV     signoff (settle)
-Shift of out's average level, from vdd / 2     10.2       12.8       8.9        mV     signoff (settle_mid)
-Shift of out's average level, from vdd         78.3       95.0       67.6       mV     signoff (settle_vdd)
-Output resistance (1 MHz)                      14.2       18.4       11.2       kOhm   signoff (settle)
-Output capacitance (100 MHz)                   136        142        129        fF     signoff (settle)
-============================================== ========== ========== ========== ====== ===========================
+============================================== ========== ========== ========== ====== ====================================
+Error after 100 ns, from 0 V                   -2.45      -4.81      -0.69      mV     signoff (settle), extracted
+Error after 250 ns, from 0 V                   -0.007     -0.051     -0.028     mV     signoff (settle), extracted
+Error after 100 ns, from vdd / 2               -0.26      7.09       -0.83      mV     signoff (settle_mid), extracted
+Error after 250 ns, from vdd / 2               -0.148     -0.166     -0.101     mV     signoff (settle_mid), extracted
+Error after 100 ns, from vdd                   297        598        6.3        mV     signoff (settle_vdd), extracted
+Error after 250 ns, from vdd                   -1.594     -0.022     -0.131     mV     signoff (settle_vdd), extracted
+Error after 250 ns, from vdd, at 2 MS/s        -1.94      -0.39      -0.42      mV     sim (settle_vdd_2msps), extracted
+Shift of out's average level, from 0 V         -6.0       -5.7       -5.9       mV     signoff (settle), extracted
+Shift of out's average level, from vdd / 2     10.2       12.8       8.9        mV     signoff (settle_mid), extracted
+Shift of out's average level, from vdd         78.3       95.0       67.6       mV     signoff (settle_vdd), extracted
+Output resistance (1 MHz)                      14.2       18.4       11.2       kOhm   signoff (settle), extracted
+Output capacitance (100 MHz)                   136        142        129        fF     signoff (settle), extracted
+============================================== ========== ========== ========== ====== ====================================
 
 From vdd the error after 250 ns misses the specification's 1 mV at tt, and
 over 10 fixed-seed mismatch samples at slow it spans 0.19 to 5.73 mV, with 9

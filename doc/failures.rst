@@ -438,7 +438,29 @@ nbias carries the pairs' common-mode signal through a diode of twice the
 impedance. The line went back to full current. The follower's sink lost half
 a unit instead: 3.9 uA at tt, 29.6 uA at code 36, and the error from vdd at
 tt went from 1.33 to 1.59 mV (trim and settle benches, integrator 1
-extracted).
+extracted). Against the clean-clone run before this pass, which also had the
+follower's line at full current, the output noise rose from 69.9 to 72.5 uV
+and the offset sigma from 2.53 to 2.86 mV at tt, both still inside their
+rows, and out's mean level rose from 507.8 to 517.3 mV, since the follower
+carries less current; the two changes were not run apart.
+
+Microvolts read as a wrong unit
+-------------------------------
+
+``signoff sim`` reported row settle as not measured: from 0 V the held error
+is 0.007 mV at tt, and the command takes a figure that small against a 1 mV
+limit for one printed in the wrong unit. Each settle bench now names
+settle_mv in as_printed, since the post prints it in mV.
+
+Plots stopped by a row off its corner
+-------------------------------------
+
+``make plots`` failed after the trim bench ran at slow: ``signoff sim``
+judges supply_trimmed at every corner that it runs, and a part trimmed at
+slow draws 38.4 uA, while ``signoff run`` takes that row at tt alone. The
+target now lets that one row miss at slow and still fails on any other trim
+row that is not met. ``make supply-plots`` likewise stopped on the missed
+settle_vdd row before drawing; it now draws its curves and then fails.
 
 Reset too weak at mid-rail
 --------------------------

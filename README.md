@@ -112,7 +112,7 @@ The project needs ngspice 45, OpenVAF (for the model), Magic and Netgen, KLayout
     make          # the main job: integrator 1's layout and the model, then the whole filter at tt, ac and transient benches
     make check    # the tests: pytest on the measurement package, then signoff run on every configuration
 
-Both first install the Python packages in requirements.txt. CI runs `.ci/run`, which prints signoff/pending and then runs `make check`. `make layout` builds build/layout/aaf_int1.gds, `make bias` prints the bias figures (Iu, tail and sink currents, pair gm and gm/Id, tail headroom) at tt, `make crossings` runs each block's shortest bench at the crossings into build/crossings.log, `make plots` runs the ac bench at the three corners and the trim bench, and redraws doc/response.png and doc/int1_layout.png, `make supply-plots` runs the psrr bench and the three settle benches at the three corners and redraws doc/psrr.png and doc/settle.png, and `make records` runs the model's long records and rewrites doc/records.rst, doc/linearity.png, doc/spectrum.png and doc/trim.png. Piped recipes run under bash with pipefail, so a failed simulation or a missed row stops the target; `make supply-plots` draws its curves first, and `make plots` lets the trim bench's rows pass, since `signoff sim` judges supply_trimmed at every corner it runs, while its plot script fails on any trim run that left no data.
+Both first install the Python packages in requirements.txt. CI runs `.ci/run`, which prints signoff/pending and then runs `make check`. `make layout` builds build/layout/aaf_int1.gds, `make bias` prints the bias figures (Iu, tail and sink currents, pair gm and gm/Id, tail headroom) at tt, `make crossings` runs each block's shortest bench at the crossings into build/crossings.log, `make plots` runs the ac bench at the three corners and the trim bench, and redraws doc/response.png and doc/int1_layout.png, `make supply-plots` runs the psrr bench and the three settle benches at the three corners and redraws doc/psrr.png and doc/settle.png, and `make records` runs the model's long records and rewrites doc/records.rst, doc/linearity.png, doc/spectrum.png and doc/trim.png. Piped recipes run under bash with pipefail, so a failed simulation or a missed row stops the target; `make supply-plots` draws its curves first, and `make plots` lets supply_trimmed miss at slow alone, since `signoff sim` judges that row at every corner that it runs while `signoff run` takes tt alone; every other trim row must be met, and the plot script fails on any trim run that left no data.
 
 ## Files
 
