@@ -9,7 +9,7 @@ SETUP := build/setup.done
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
-.PHONY: all check test signoff bias plots supply-plots records layout model crossings clean
+.PHONY: all check test signoff bias plots supply-plots records layout model crossings logic logic-bench flow clean
 
 all: $(SETUP) layout model
 	$(SIGNOFF) sim signoff/aaf.toml ac --corner tt
@@ -65,6 +65,40 @@ crossings: $(SETUP) layout model
 	{ status=0; for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
 		$(SIGNOFF) sim benches/crossings.toml $$bench --corner $$corner --samples 0 $(SIM_OPTIONS) | grep -v '^row ' || status=1; \
 	done; done; exit $$status; } | tee build/crossings.log
+
+# the tuning logic, in the signoff run's folder when it runs there
+LOGIC_SOURCES := logic/aaf_tune.sv logic/aaf_control.sv
+LOGIC_BUILD ?= $(if $(SIGNOFF_DIR),$(SIGNOFF_DIR)/logic,build/logic)
+FLOW_BUILD ?= $(if $(SIGNOFF_DIR),$(SIGNOFF_DIR)/flow,build/flow)
+LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+# nearest the project's slow (ss, 1.62 V, -40 C) and fast (ff, 1.98 V, 85 C) corners
+SLOW_LIBERTY := $(LIBERTY)/sky130_fd_sc_hd__ss_n40C_1v60.lib
+FAST_LIBERTY := $(LIBERTY)/sky130_fd_sc_hd__ff_100C_1v95.lib
+
+# compiled afresh, so that a failed compilation leaves no old bench to run
+logic:
+	mkdir -p $(LOGIC_BUILD)
+	rm -f $(LOGIC_BUILD)/aaf_control_tb.vvp
+	iverilog -g2012 -Wall -o $(LOGIC_BUILD)/aaf_control_tb.vvp $(LOGIC_SOURCES) logic/aaf_control_tb.sv
+
+logic-bench: logic
+	vvp -n $(LOGIC_BUILD)/aaf_control_tb.vvp +periods=logic/osc_periods.txt
+
+# the stock flow in a folder of its own, then the figures from the routed design
+# Yosys's abc can hang with a long TMPDIR, so it gets /tmp.
+flow:
+	rm -rf $(FLOW_BUILD)
+	mkdir -p $(FLOW_BUILD)
+	cd $(FLOW_BUILD) && TMPDIR=/tmp $(MAKE) -f $(FLOW_HOME)/Makefile \
+		DESIGN_CONFIG=$(CURDIR)/logic/flow/config.mk WORK_HOME=$(abspath $(FLOW_BUILD)) \
+		SLOW_LIB_FILES=$(SLOW_LIBERTY) FAST_LIB_FILES=$(FAST_LIBERTY) > flow.log 2>&1 \
+		|| { tail -n 20 flow.log >&2; exit 1; }
+	RESULTS_DIR=$(abspath $(FLOW_BUILD))/results/sky130hd/aaf_control/base \
+		REPORTS_DIR=$(abspath $(FLOW_BUILD))/reports/sky130hd/aaf_control/base \
+		SLOW_LIB_FILES=$(SLOW_LIBERTY) FAST_LIB_FILES=$(FAST_LIBERTY) \
+		openroad -no_init -no_splash -exit logic/flow/report.tcl > $(FLOW_BUILD)/report.log 2>&1 \
+		|| { tail -n 20 $(FLOW_BUILD)/report.log >&2; exit 1; }
+	grep '^[a-z_]* = ' $(FLOW_BUILD)/report.log
 
 model: build/model/aaf_integrator.osdi
 
