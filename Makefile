@@ -98,7 +98,7 @@ flow:
 		SLOW_LIB_FILES=$(SLOW_LIBERTY) FAST_LIB_FILES=$(FAST_LIBERTY) \
 		openroad -no_init -no_splash -exit logic/flow/report.tcl > $(FLOW_BUILD)/report.log 2>&1 \
 		|| { tail -n 20 $(FLOW_BUILD)/report.log >&2; exit 1; }
-	grep '^[a-z_]* = ' $(FLOW_BUILD)/report.log
+	grep '^[a-z0-9_]* = ' $(FLOW_BUILD)/report.log
 
 model: build/model/aaf_integrator.osdi
 

@@ -30,6 +30,8 @@ Integrator 1 is drawn by layout/aaf_int1.tcl, a Magic script that places the kit
 
 ![integrator 1](doc/int1_layout.png)
 
+The start-up tuning loop's logic is in logic/ (logic/README.rst): aaf_tune counts clock cycles over eight periods of a relaxation oscillator built from the filter's unit and searches the six trim bits by successive approximation, keeping the nearer of the found code and the next; aaf_control adds the mode, in which tune high lets the loop's code drive the trim and tune low the trim pins. Its Icarus bench (bench tune_logic) runs against a behavioural oscillator whose period follows the code from logic/osc_periods.txt, now a stand-in from the trim curve at tt, and the OpenROAD flow for sky130hd hardens aaf_control at 50 MHz (bench tune_flow). The oscillator and the mixed-signal run are not built yet.
+
 The Verilog-A integrator model (model/aaf_integrator.va, compiled by OpenVAF with `make model`) carries the records that are too long for CI. Each of its two pairs gives n itail tanh(gm vd / itail), with n = 2 for integrator 1's input pair, and each tail follows the pairs' common mode and falls off where it leaves saturation. The output has a static current with conductance and curvature about its level, a range limit where the mirror and tail leave saturation, a parasitic pole, and an integrating capacitance that follows the output level. The model also carries the current that the falling tails pass through the mirror's diode node x and the capacitor's bottom plate. The model bench (`python3 -m aaf.model`, bench model in signoff/aaf.toml) fits every parameter at the corner from the transistors of the same netlist: held DC sweeps of each integrator with its output held by a source, a held ac point, and the opened ac benches at five output levels. It then runs the model filter (benches/model_filter.spice: the three model integrators with the real bias, follower, 10 kOhm source and 2 pF load) and the transistor ac, thd and noise benches, and prints the edge on both, the THD at 80 mVpp on both, the model's 1%-THD amplitude, the transistors' THD at that amplitude, and the dynamic range. `make records` runs the long records on the model at the three corners and writes doc/records.rst and its plots; the committed records were taken on this design.
 
 doc/datasheet.rst is the IP's datasheet: ports, operating conditions, electrical characteristics over the corners, trim, enable and wake-up, supply rejection, settling into the converter's switched sampling capacitor, and typical curves.
@@ -107,12 +109,12 @@ At the crossings of the specification's ranges the edge at code 32 leaves the wi
 
 ## Use
 
-The project needs ngspice 45, OpenVAF (for the model), Magic and Netgen, KLayout with its Python module (`$PYTHON_EXE`) for the layout picture, the SKY130 kit (sky130A) under `PDK_ROOT`, GNU make, bash, Python 3.11 with pip, and `signoff`, the sign-off command installed on these machines, which judges every row against the locked limits. Only a SIGNOFF PASS is signed off. A fresh machine needs two commands from the repository root:
+The project needs ngspice 45, OpenVAF (for the model), Icarus Verilog 13 and the OpenROAD flow scripts with OpenROAD and Yosys (for the tuning logic), Magic and Netgen, KLayout with its Python module (`$PYTHON_EXE`) for the layout picture, the SKY130 kit (sky130A) under `PDK_ROOT`, GNU make, bash, Python 3.11 with pip, and `signoff`, the sign-off command installed on these machines, which judges every row against the locked limits. Only a SIGNOFF PASS is signed off. A fresh machine needs two commands from the repository root:
 
     make          # the main job: integrator 1's layout and the model, then the whole filter at tt, ac and transient benches
     make check    # the tests: pytest on the measurement package, then signoff run on every configuration
 
-Both first install the Python packages in requirements.txt. CI runs `.ci/run`, which prints signoff/pending and then runs `make check`. `make layout` builds build/layout/aaf_int1.gds, `make bias` prints the bias figures (Iu, tail and sink currents, pair gm and gm/Id, tail headroom) at tt, `make crossings` runs each block's shortest bench at the crossings into build/crossings.log, `make plots` runs the ac bench at the three corners and the trim bench, and redraws doc/response.png and doc/int1_layout.png, `make supply-plots` runs the psrr bench and the three settle benches at the three corners and redraws doc/psrr.png and doc/settle.png, and `make records` runs the model's long records and rewrites doc/records.rst, doc/linearity.png, doc/spectrum.png and doc/trim.png. Piped recipes run under bash with pipefail, so a failed simulation or a missed row stops the target; `make supply-plots` draws its curves first, and `make plots` lets supply_trimmed miss at slow alone, since `signoff sim` judges that row at every corner that it runs while `signoff run` takes tt alone; every other trim row must be met, and the plot script fails on any trim run that left no data.
+Both first install the Python packages in requirements.txt. CI runs `.ci/run`, which prints signoff/pending and then runs `make check`. `make layout` builds build/layout/aaf_int1.gds, `make bias` prints the bias figures (Iu, tail and sink currents, pair gm and gm/Id, tail headroom) at tt, `make crossings` runs each block's shortest bench at the crossings into build/crossings.log, `make plots` runs the ac bench at the three corners and the trim bench, and redraws doc/response.png and doc/int1_layout.png, `make supply-plots` runs the psrr bench and the three settle benches at the three corners and redraws doc/psrr.png and doc/settle.png, `make records` runs the model's long records and rewrites doc/records.rst, doc/linearity.png, doc/spectrum.png and doc/trim.png, `make logic` compiles the tuning logic's bench with Icarus Verilog and `make logic-bench` runs it, and `make flow` runs the OpenROAD flow scripts in `$FLOW_HOME` on aaf_control in build/flow and prints its slack, violations and area. Piped recipes run under bash with pipefail, so a failed simulation or a missed row stops the target; `make supply-plots` draws its curves first, and `make plots` lets supply_trimmed miss at slow alone, since `signoff sim` judges that row at every corner that it runs while `signoff run` takes tt alone; every other trim row must be met, and the plot script fails on any trim run that left no data.
 
 ## Files
 
@@ -123,6 +125,7 @@ Both first install the Python packages in requirements.txt. CI runs `.ci/run`, w
 | model/ | aaf_integrator.va, the Verilog-A integrator model |
 | benches/ | plain ngspice decks, one a bench, named as the rows name them; the model filter and its decks; crossings.toml and records.toml, the configurations that `make crossings` and `make records` run |
 | aaf/ | the measurement package that the benches' post scripts run, the trim search, the model bench and the long records |
+| logic/ | the tuning logic in SystemVerilog, its Icarus bench, the oscillator's period table and the flow's configuration, constraints and report script |
 | tests/ | pytest tests of the package with known answers, their decks in tests/cases/, and the planted faults in tests/faults/ |
 | signoff/ | aaf.toml and aaf_int1.toml, the locked limits they include, and pending, the open items |
 | doc/ | the datasheet, the design review table, the design failures, the crossings record, the long records (written by records.py) and the plot scripts |
