@@ -9,7 +9,7 @@ SETUP := build/setup.done
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
-.PHONY: all check test signoff bias plots supply-plots records layout model crossings clean
+.PHONY: all check test signoff bias plots supply-plots records osc-periods layout model crossings clean
 
 all: $(SETUP) layout model
 	$(SIGNOFF) sim signoff/aaf.toml ac --corner tt
@@ -56,6 +56,12 @@ records: $(SETUP) layout model
 	$(SIGNOFF) sim benches/records.toml spectrum --corner tt,slow,fast --samples 0 -j $(JOBS) $(SIM_OPTIONS)
 	$(SIGNOFF) sim benches/records.toml trim_curve --corner tt,slow,fast --samples 0 -j $(JOBS) $(SIM_OPTIONS)
 	PYTHONPATH=. $(PYTHON) doc/records.py doc
+
+# the tuning oscillator's period at every code at tt, for the logic's behavioural oscillator
+osc-periods: $(SETUP) layout model
+	$(SIGNOFF) sim benches/records.toml osc_periods --corner tt --samples 0 --out build/osc_periods $(SIM_OPTIONS)
+	mkdir -p logic
+	cp build/osc_periods/spec/osc_periods/tt/osc_periods.txt logic/osc_periods.txt
 
 # each block's shortest bench at the crossings of the specification's ranges, outside CI
 # every run is kept in the log, and one that fails fails the target at the end

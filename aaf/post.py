@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from aaf import phase, raw, response, spectrum, supply
+from aaf import oscillator, phase, raw, response, spectrum, supply
 from aaf.response import decibels
 
 
@@ -230,10 +230,72 @@ def settle_vdd_2msps(folder):
     return settle_figures(folder / "settle_vdd_2msps.raw")
 
 
+def oscillation(folder, name):
+    """The oscillator's settled figures from one transient, and the filter's edge beside it."""
+    plot = raw.read_plot(folder / f"{name}.raw", "transient")
+    time = plot["time"].real
+    rises, _ = supply.edges(time, plot["v(run)"].real)
+    if len(rises) != 1:
+        raise ValueError(f"{name}.raw: run must rise once")
+    found = oscillator.figures(time, plot["v(osc)"], plot["v(xosc.out)"], plot["v(xosc.high)"],
+                               plot["v(xosc.low)"], -plot["i(vosc)"].real, rises[0])
+    before = (rises[0] - 15e-6, rises[0] - 1e-6)
+    found["off"] = supply.average(time, -plot["i(vosc)"].real, *before)
+    ac_plot = raw.read_plot(folder / f"{name}_ac.raw", "ac")
+    found["edge"] = response.passband(ac_plot["frequency"].real,
+                                      ac_plot["v(out)"] / ac_plot["v(src)"])[0]
+    return found
+
+
+def tune_osc(folder):
+    mid = oscillation(folder, "tune_osc")
+    top = oscillation(folder, "tune_osc_63")
+    return [
+        ("period_us", mid["period"] * 1e6),
+        ("edge_khz", mid["edge"] / 1e3),
+        ("ratio", mid["period"] * mid["edge"]),
+        ("swing_mv", mid["swing"] * 1e3),
+        ("droop_pct", mid["droop"] * 100),
+        ("delay_ns", mid["delay"] * 1e9),
+        ("delay_rise_ns", mid["delay_rise"] * 1e9),
+        ("delay_fall_ns", mid["delay_fall"] * 1e9),
+        ("idd_run_32_ua", mid["current"] * 1e6),
+        ("idd_off_na", mid["off"] * 1e9),
+        ("period_63_us", top["period"] * 1e6),
+        ("edge_63_khz", top["edge"] / 1e3),
+        ("ratio_63", top["period"] * top["edge"]),
+        ("delay_63_ns", top["delay"] * 1e9),
+        ("idd_run_ua", top["current"] * 1e6),
+    ]
+
+
+def code_step(path):
+    """Periods before and after the step in trim4, which changes in both steps, and the settling."""
+    plot = raw.read_plot(path, "transient")
+    time = plot["time"].real
+    runs, _ = supply.edges(time, plot["v(run)"].real)
+    steps, _ = supply.edges(time, plot["v(trim4)"].real)
+    if len(runs) != 1 or len(steps) != 1 or not runs[0] < steps[0]:
+        raise ValueError(f"{path.name}: run must rise once, and the code step come after it")
+    rises, _ = oscillator.edges(time, plot["v(osc)"], runs[0])
+    before = oscillator.period(rises[rises < steps[0]])
+    periods, after = oscillator.settling(rises, steps[0])
+    return before, after, periods
+
+
+def tune_osc_step(folder):
+    before, up, up_periods = code_step(folder / "tune_osc_step_up.raw")
+    _, down, down_periods = code_step(folder / "tune_osc_step_down.raw")
+    return [("period_32_us", before * 1e6), ("period_48_us", up * 1e6),
+            ("period_16_us", down * 1e6), ("settle_up_periods", up_periods),
+            ("settle_down_periods", down_periods)]
+
+
 BENCHES = {"ac": ac, "tran": tran, "thd": thd, "excess": excess,
            "loop": loop, "startup": startup, "enable": enable,
            "psrr": psrr, "settle": settle, "settle_mid": settle_mid,
-           "settle_vdd": settle_vdd, "settle_vdd_2msps": settle_vdd_2msps}
+           "settle_vdd": settle_vdd, "settle_vdd_2msps": settle_vdd_2msps,
+           "tune_osc": tune_osc, "tune_osc_step": tune_osc_step}
 FIGURES = {"ac": ["edge_khz", "ripple_db", "dc_gain_db", "atten_1mhz_db", "stop_atten_db"],
            "excess": ["phase_deg", "phase_abs_deg", "unity_khz"]}
 

@@ -130,30 +130,39 @@ xthreshold_low_n threshold down low vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad
 xthreshold_low_p threshold down_b low vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xup_plus_n
 
 * comparator: out against the threshold
-xcompare_a load out common vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ short: its gate adds about 10 fF to out
-xcompare_b first threshold common vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xcompare_a
-xload_a load load vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, so first swings fast
-xload_b first load vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xload_a
+xcompare_a load out common vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small: turning off, its channel charge kicks first, and at W 2 L 1 the kick undid the decision at fast
+xcompare_b first threshold common vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xcompare_a
+xload_a load load vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small: first's capacitance and swing set the delay
+xload_b first load vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xload_a
 xcompare_tail1 common tgate ctail1 vss sky130_fd_pr__nfet_01v8 w=15 l=4 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ four tail units in series: a quarter of the bias unit's current
 xcompare_tail2 ctail1 tgate ctail2 vss sky130_fd_pr__nfet_01v8 w=15 l=4 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ as xcompare_tail1
 xcompare_tail3 ctail2 tgate ctail3 vss sky130_fd_pr__nfet_01v8 w=15 l=4 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ as xcompare_tail1
 xcompare_tail4 ctail3 tgate vss vss sky130_fd_pr__nfet_01v8 w=15 l=4 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ as xcompare_tail1
-xgain second first vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ the load's size: trips where the first stage balances, at twice its share
-xgain_b second first vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xgain
+xgain second first vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ two of the load's size against a quarter unit: trips where the first stage balances
+xgain_b second first vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xgain
 xgain_tail1 second tgate gtail1 vss sky130_fd_pr__nfet_01v8 w=15 l=4 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ as xcompare_tail1
 xgain_tail2 gtail1 tgate gtail2 vss sky130_fd_pr__nfet_01v8 w=15 l=4 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ as xcompare_tail1
 xgain_tail3 gtail2 tgate gtail3 vss sky130_fd_pr__nfet_01v8 w=15 l=4 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ as xcompare_tail1
 xgain_tail4 gtail3 tgate vss vss sky130_fd_pr__nfet_01v8 w=15 l=4 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ as xcompare_tail1
+
+* threshold taps held against the comparator's kick
+xhold_high high vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ 0.45 pF: the comparator's switching moved the bare tap by 8 mV
+xhold_low low vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ as xhold_high
+xhysteresis second down hysteresis1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ doubles second's sink once down rises, so the switching threshold's kick cannot flip it back
+xhysteresis_tail1 hysteresis1 tgate hysteresis2 vss sky130_fd_pr__nfet_01v8 w=15 l=4 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ as xcompare_tail1
+xhysteresis_tail2 hysteresis2 tgate hysteresis3 vss sky130_fd_pr__nfet_01v8 w=15 l=4 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ as xcompare_tail1
+xhysteresis_tail3 hysteresis3 tgate hysteresis4 vss sky130_fd_pr__nfet_01v8 w=15 l=4 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ as xcompare_tail1
+xhysteresis_tail4 hysteresis4 tgate vss vss sky130_fd_pr__nfet_01v8 w=15 l=4 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ as xcompare_tail1
 xhold_second second run vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ second high while run is low, so the first ramp rises
 
 * latch: the comparator's output through the threshold switch holds the direction
-xnor_p1 nor1 second vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ down = not (second or runb): low while run is low
-xnor_p2 down runb nor1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as xnor_p1
-xnor_n1 down second vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xnor_p1
-xnor_n2 down runb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xnor_p1
-xinvert_down_p down_b down vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ the switches' other phase
-xinvert_down_n down_b down vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xinvert_down_p
-xbuffer_p osc down_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ osc at full swing, high while falling
-xbuffer_n osc down_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xbuffer_p
+xnor_p1 nor1 second vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ down = not (second or runb): low while run is low; L = 0.5, since an off L = 0.15 PMOS leaks 37 nA at fast
+xnor_p2 down runb nor1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as xnor_p1
+xnor_n1 down second vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xnor_p1
+xnor_n2 down runb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xnor_p1
+xinvert_down_p down_b down vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ the switches' other phase
+xinvert_down_n down_b down vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xinvert_down_p
+xbuffer_p osc down_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ osc at full swing, high while falling
+xbuffer_n osc down_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xbuffer_p
 
 .ends aaf_tune_osc
