@@ -38,8 +38,11 @@ def deck(bench, header, netlist, code=None, includes=(), title=None, parameters=
     return "\n".join(text) + "\n"
 
 
-def run(name, text, folder, osdi=False):
-    """Runs a deck in its own folder and returns the folder and what the deck printed."""
+def run(name, text, folder, osdi=False, tolerated=None):
+    """Runs a deck in its own folder and returns the folder and what the deck printed.
+
+    Lines that the pattern tolerated matches are not taken as errors; the caller judges them.
+    """
     run = Path(folder) / name
     run.mkdir(parents=True, exist_ok=True)
     init = INIT
@@ -52,7 +55,8 @@ def run(name, text, folder, osdi=False):
     result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=run, capture_output=True, text=True)
     output = result.stdout + result.stderr
     (run / "run.log").write_text(output)
-    errors = [line for line in output.splitlines() if FAILED.search(line)]
+    errors = [line for line in output.splitlines()
+              if FAILED.search(line) and not (tolerated and tolerated.search(line))]
     if result.returncode != 0 or errors:
         raise RuntimeError(f"{name}: ngspice failed "
                            f"({errors[0] if errors else f'exit {result.returncode}'})")
