@@ -9,7 +9,7 @@ SETUP := build/setup.done
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
-.PHONY: all check test signoff bias plots supply-plots records layout model logic tune-50mhz crossings clean
+.PHONY: all check test signoff bias plots supply-plots records layout model cosim tune-50mhz crossings clean
 
 all: $(SETUP) layout model
 	$(SIGNOFF) sim signoff/aaf.toml ac --corner tt
@@ -24,7 +24,7 @@ $(SETUP): requirements.txt
 test: $(SETUP)
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(SETUP) layout model logic
+signoff: $(SETUP) layout model cosim
 	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 bias: $(SETUP) layout model
@@ -72,20 +72,22 @@ build/model/aaf_integrator.osdi: model/aaf_integrator.va
 	mkdir -p $(@D)
 	openvaf $< -o $@
 
-# the tuning logic under d_cosim, one build a clock, with the target that aaf.tune computes for it
-LOGIC_SOURCES := $(filter-out %_tb.sv,$(wildcard logic/*.sv))
-CLOCKS_MHZ := 8 50
-logic: $(foreach clock,$(CLOCKS_MHZ),build/logic/aaf_control_$(clock)mhz.vvp)
+# the tuning logic in its d_cosim wrapper, one build a clock, with the target that aaf.tune computes for it
+COSIM_SOURCES := $(filter-out %_tb.sv,$(wildcard logic/*.sv))
+COSIM_CLOCKS_MHZ := 8 50
+cosim: $(foreach clock,$(COSIM_CLOCKS_MHZ),build/cosim/aaf_control_$(clock)mhz.vvp)
 
-build/logic/aaf_control_%mhz.vvp: $(LOGIC_SOURCES) aaf/tune.py
+build/cosim/aaf_control_%mhz.vvp: $(COSIM_SOURCES) aaf/tune.py
 	mkdir -p $(@D)
 	target=$$($(PYTHON) -m aaf.tune --clock-mhz $* --target) && \
 	iverilog -g2012 -s aaf_control_cosim -P aaf_control_cosim.CLOCK_MHZ=$* \
-		-P aaf_control_cosim.TARGET=$$target -o $@ $(LOGIC_SOURCES)
+		-P aaf_control_cosim.TARGET=$$target -o $@ $(COSIM_SOURCES)
 
-# the tuning run once at 50 MHz at tt, outside CI
-tune-50mhz: $(SETUP) layout model logic
-	$(SIGNOFF) sim signoff/aaf.toml tune_50mhz --corner tt --samples 0 -j 1 $(SIM_OPTIONS) | tee doc/tune_50mhz.txt
+# the tuning run once at 50 MHz at tt, outside CI, kept with its search in doc/tune_50mhz.txt
+tune-50mhz: $(SETUP) layout model cosim
+	$(SIGNOFF) sim signoff/aaf.toml tune_50mhz --corner tt --samples 0 -j 1 --out build/tune_50mhz $(SIM_OPTIONS) \
+		> build/tune_50mhz.log
+	cat build/tune_50mhz/spec/tune_50mhz/tt/tune.log build/tune_50mhz.log | tee doc/tune_50mhz.txt
 
 layout:
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/aaf_int1.tcl

@@ -14,7 +14,7 @@ from aaf.trim import CODES, TARGET_HZ, error_pct, nearest_code, printed_figure, 
 RATIO = 5.020
 PERIODS = 8
 CLOCK_MHZ = 8
-LOGIC = ROOT / "build" / "logic"
+LOGIC = ROOT / "build" / "cosim"
 
 # ngspice rejects a step after the logic has run to its end, mostly at osc's edges, and Icarus can't go back
 REVERSAL = re.compile(r"^Error: time reversal \((\S+)->(\S+)\) in Icarus Shim VPI!\s*$", re.MULTILINE)
@@ -77,10 +77,10 @@ def outcome(printed, clock_mhz):
     built = printed_figure(printed, "target", where)
     if built != target(clock_mhz):
         raise RuntimeError(f"the logic was compiled for target {built:g}, "
-                           f"not {target(clock_mhz)} (make logic)")
+                           f"not {target(clock_mhz)} (make cosim)")
     clock = printed_figure(printed, "clock_mhz", where)
     if abs(clock - clock_mhz) > 1e-6 * clock_mhz:
-        raise RuntimeError(f"the logic was compiled for {clock:g} MHz, not {clock_mhz:g} MHz (make logic)")
+        raise RuntimeError(f"the logic was compiled for {clock:g} MHz, not {clock_mhz:g} MHz (make cosim)")
 
     # fail first: a run that stopped on fail has no done either
     if printed_figure(printed, "fail", where) != 0:
@@ -103,7 +103,7 @@ def tune(folder, header, netlist, clock_mhz):
     """The tuning transient from start to done: its outcome, timepoints and CPU time."""
     logic = compiled(clock_mhz)
     if not logic.is_file():
-        raise RuntimeError(f"{logic} is not built (make logic)")
+        raise RuntimeError(f"{logic} is not built (make cosim)")
     text = deck("tune", header, netlist).replace("$LOGIC", str(logic))
     place, printed = run("tune", text, folder, tolerated=REVERSAL)
     log = (place / "run.log").read_text()

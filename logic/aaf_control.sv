@@ -20,14 +20,14 @@ module aaf_control #(
 
     // reset at once, released on the clock
     logic enable;
-    logic [1:0] release_sync;
+    logic [1:0] release_synchroniser;
     assign enable = en & tune;
 
     always_ff @(posedge clk or negedge enable) begin
         if (!enable) begin
-            release_sync <= 2'b00;
+            release_synchroniser <= 2'b00;
         end else begin
-            release_sync <= {release_sync[0], 1'b1};
+            release_synchroniser <= {release_synchroniser[0], 1'b1};
         end
     end
 
@@ -39,7 +39,7 @@ module aaf_control #(
         .WATCHDOG(WATCHDOG)
     ) loop (
         .clk(clk),
-        .rst_n(release_sync[1]),
+        .rst_n(release_synchroniser[1]),
         .start(start),
         .target(target),
         .osc(osc),

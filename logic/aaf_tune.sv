@@ -21,7 +21,7 @@ module aaf_tune #(
     localparam int QUIET_WIDTH = $clog2(WATCHDOG);
     localparam logic [5:0] NOMINAL = 6'd32;
 
-    logic [1:0] osc_sync;
+    logic [1:0] osc_synchroniser;
     logic osc_last;
     logic start_last;
     logic [5:0] trial;
@@ -29,18 +29,17 @@ module aaf_tune #(
     logic [EDGE_WIDTH-1:0] edges;
     logic [13:0] count;
     logic [QUIET_WIDTH-1:0] quiet;
-    logic [13:0] below;
-    logic [13:0] above;
+    logic [13:0] found_distance;
+    logic [13:0] following_distance;
 
     // synchronised osc edges
     logic rise, toggle;
-    assign rise = osc_sync[1] & ~osc_last;
-    assign toggle = osc_sync[1] ^ osc_last;
+    assign rise = osc_synchroniser[1] & ~osc_last;
+    assign toggle = osc_synchroniser[1] ^ osc_last;
 
     // count including this cycle, saturating
-    logic [13:0] count_next, result;
+    logic [13:0] count_next;
     assign count_next = &count ? count : count + 14'd1;
-    assign result = count_next;
 
     // measurement ends on the last counted edge
     logic counting, measured;
@@ -48,37 +47,36 @@ module aaf_tune #(
     assign measured = rise && edges == EDGE_WIDTH'(EDGES - 1);
 
     // distance of this count from the target
-    logic slow_edge;
+    logic edge_low;
     logic [13:0] distance;
-    assign slow_edge = result > target;
-    assign distance = slow_edge ? result - target : target - result;
+    assign edge_low = count_next > target;
+    assign distance = edge_low ? count_next - target : target - count_next;
 
     // decision on the bit under trial
-    // A kept bit leaves the code on the low-edge side, so its count's distance goes to below;
-    // a cleared trial is always the found code plus one, so its distance goes to above.
+    // A kept trial is the found code so far; a cleared trial is always the found code plus one.
     logic [5:0] decided;
-    logic [13:0] below_next, above_next;
+    logic [13:0] found_distance_decided, following_distance_decided;
     always_comb begin
         decided = code;
-        below_next = below;
-        above_next = above;
+        found_distance_decided = found_distance;
+        following_distance_decided = following_distance;
         if (closing) begin
-            below_next = distance;
-        end else if (slow_edge) begin
-            below_next = distance;
+            found_distance_decided = distance;
+        end else if (edge_low) begin
+            found_distance_decided = distance;
         end else begin
             decided = code & ~trial;
-            above_next = distance;
+            following_distance_decided = distance;
         end
     end
 
     // nearer of the found code and the next one, a tie to the next
     logic [5:0] nearer;
-    assign nearer = (&decided || above_next > below_next) ? decided : decided + 6'd1;
+    assign nearer = (&decided || following_distance_decided > found_distance_decided) ? decided : decided + 6'd1;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            osc_sync <= 2'b00;
+            osc_synchroniser <= 2'b00;
             osc_last <= 1'b0;
             start_last <= 1'b0;
             run <= 1'b0;
@@ -90,11 +88,11 @@ module aaf_tune #(
             edges <= '0;
             count <= 14'd0;
             quiet <= '0;
-            below <= 14'd0;
-            above <= 14'd0;
+            found_distance <= 14'd0;
+            following_distance <= 14'd0;
         end else begin
-            osc_sync <= {osc_sync[0], osc};
-            osc_last <= osc_sync[1];
+            osc_synchroniser <= {osc_synchroniser[0], osc};
+            osc_last <= osc_synchroniser[1];
             start_last <= start;
 
             if (start && !start_last) begin
@@ -108,8 +106,8 @@ module aaf_tune #(
                 edges <= '0;
                 count <= 14'd0;
                 quiet <= '0;
-                below <= 14'd0;
-                above <= 14'd0;
+                found_distance <= 14'd0;
+                following_distance <= 14'd0;
             end else if (run) begin
                 // watchdog on a quiet osc
                 if (toggle) begin
@@ -134,8 +132,8 @@ module aaf_tune #(
                 end else if (measured) begin
                     edges <= '0;
                     count <= 14'd0;
-                    below <= below_next;
-                    above <= above_next;
+                    found_distance <= found_distance_decided;
+                    following_distance <= following_distance_decided;
 
                     if (!closing && trial != 6'b000001) begin
                         // next bit

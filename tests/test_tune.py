@@ -181,7 +181,7 @@ def test_tuning_refuses_logic_built_for_another_target(made_up, monkeypatch):
 
 
 def test_tuning_needs_the_logic_built(made_up):
-    with pytest.raises(RuntimeError, match="make logic"):
+    with pytest.raises(RuntimeError, match="make cosim"):
         tune.tune(*made_up, 50)
 
 
