@@ -1,6 +1,7 @@
 import math
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from aaf import oscillator, raw, response, supply
@@ -8,6 +9,9 @@ from aaf.bench import deck, run
 from aaf.trim import CODES, TARGET_HZ
 
 COMMAND = "make osc-periods"
+
+# codes run side by side, one ngspice thread each
+WORKERS = 4
 
 # the period at code 32 at tt, and the bias resistor's share left unshorted at each code
 PERIOD_32 = 20.7e-6
@@ -50,9 +54,11 @@ def table(periods, command=COMMAND):
 
 
 def sweep(folder, header, netlist, log):
-    periods, edges = {}, {}
+    with ThreadPoolExecutor(WORKERS) as pool:
+        found = list(pool.map(lambda code: measure(code, folder, header, netlist), range(CODES)))
+    periods = {code: period for code, (period, _) in enumerate(found)}
+    edges = {code: edge for code, (_, edge) in enumerate(found)}
     for code in range(CODES):
-        periods[code], edges[code] = measure(code, folder, header, netlist)
         print(f"code {code}: period {periods[code] * 1e6:.4f} us, edge {edges[code] / 1e3:.2f} kHz, "
               f"ratio {periods[code] * edges[code]:.5f}", file=log, flush=True)
     falling = [code for code in range(1, CODES) if periods[code] >= periods[code - 1]]

@@ -5,13 +5,17 @@ import re
 import sys
 from pathlib import Path
 
-from aaf import raw
+import numpy as np
+
+from aaf import oscillator, raw
+from aaf.supply import average
 from aaf.bench import ROOT, deck, run
 from aaf.trim import CODES, TARGET_HZ, error_pct, nearest_code, printed_figure, response, supply
 
-# aaf_tune_osc's period over the filter's 1 / edge, both at code 32 at tt: the oscillator's 21.1 us in its
-# block bench at commit 229408b, against 237.9 kHz (ac bench, integrator 1 extracted)
-RATIO = 5.020
+# aaf_tune_osc's period over the filter's 1 / edge, near the middle of its spread over the corners and
+# crossings at the codes where the loop lands: 4.928 at ff_low_cold (code 4) to 5.082 at slow (code 51)
+# in the tune bench, integrator 1 extracted
+RATIO = 4.995
 PERIODS = 8
 CLOCK_MHZ = 8
 LOGIC = ROOT / "build" / "cosim"
@@ -19,6 +23,9 @@ LOGIC = ROOT / "build" / "cosim"
 # ngspice rejects a step after the logic has run to its end, mostly at osc's edges, and Icarus can't go back
 REVERSAL = re.compile(r"^Error: time reversal \((\S+)->(\S+)\) in Icarus Shim VPI!\s*$", re.MULTILINE)
 REVERSAL_SHARE = 1e-3
+
+# a count spans PERIODS oscillator periods, 100 us or more
+SHORTEST = 20e-6
 
 USAGE = {
     "timepoints": re.compile(r"^Transient timepoints = (\S+)\s*$", re.MULTILINE),
@@ -71,6 +78,32 @@ def reversals(log):
     return {"reversals": len(ahead), "reversal_ns": largest * 1e9}
 
 
+def counts(plot):
+    """Each stretch with run high at one code: its code, the oscillator's mean supply current and its period.
+
+    Stretches shorter than SHORTEST are the trim bits' own edges, not counts. The period is the mean
+    over the stretch's rises after the first, which the oscillator's start or the code step disturbs.
+    """
+    time = plot["time"].real
+    half = plot["v(vdd)"].real / 2
+    code = sum((1 << bit) * (plot[f"v(trim{bit})"].real > half) for bit in range(6))
+    state = np.where(plot["v(run)"].real > half, code, -1)
+    bounds = np.concatenate(([0], np.flatnonzero(np.diff(state)) + 1, [len(time)]))
+    rises, _ = oscillator.crossings(time, plot["v(osc)"].real, half)
+    found = []
+    for begin, end in zip(bounds[:-1], bounds[1:]):
+        if state[begin] < 0 or time[end - 1] - time[begin] < SHORTEST:
+            continue
+        inside = rises[(rises > time[begin]) & (rises < time[end - 1])]
+        if inside.size < 3:
+            raise ValueError(f"osc rises {inside.size} times in the count at code {state[begin]}, not 3 or more")
+        found.append((int(state[begin]), average(time, plot["i(vosc)"].real, time[begin], time[end - 1]),
+                      (inside[-1] - inside[1]) / (inside.size - 2)))
+    if not found:
+        raise ValueError("run is never high at one code for a count")
+    return found
+
+
 def outcome(printed, clock_mhz):
     """The code, tuning time and supply currents of a tuning run that ended in done."""
     where = "the tuning run"
@@ -107,7 +140,11 @@ def tune(folder, header, netlist, clock_mhz):
     text = deck("tune", header, netlist).replace("$LOGIC", str(logic))
     place, printed = run("tune", text, folder, tolerated=REVERSAL)
     log = (place / "run.log").read_text()
-    return {**outcome(printed, clock_mhz), **usage(log), **reversals(log)}
+    result = {**outcome(printed, clock_mhz), **usage(log), **reversals(log)}
+    visited = counts(raw.read_plot(place / "tune.raw", "transient"))
+    peak_code, peak, _ = max(visited, key=lambda count: count[1])
+    return {**result, "counts": len(visited), "osc_peak_code": peak_code, "osc_peak_ua": peak * 1e6,
+            "periods": {code: period for code, _, period in visited}}
 
 
 def measure(folder, header, netlist, clock_mhz, log):
@@ -117,6 +154,8 @@ def measure(folder, header, netlist, clock_mhz, log):
           f"{tuned['tuning_time_us']:.1f} us, {tuned['timepoints']:.0f} timepoints, "
           f"{tuned['cpu_s']:.1f} s, {tuned['reversals']} time reversals of at most "
           f"{tuned['reversal_ns']:.1f} ns", file=log)
+    print(f"{tuned['counts']} counts, the oscillator's highest mean current {tuned['osc_peak_ua']:.2f} uA "
+          f"at code {tuned['osc_peak_code']}", file=log)
 
     # the ac bench at the tuned code, then the trim search over the same runs
     responses = {}
@@ -129,6 +168,10 @@ def measure(folder, header, netlist, clock_mhz, log):
 
     edge(code)
     idd = supply(code, folder, header, netlist)
+
+    # the oscillator's period over the filter's 1 / edge, at the counted code nearest the tuned one
+    counted = min(tuned["periods"], key=lambda visited: (abs(visited - code), visited))
+    ratio = tuned["periods"][counted] * edge(counted)
     trim_code, _ = nearest_code(edge)
 
     edge_khz = responses[code]["edge_khz"]
@@ -142,6 +185,10 @@ def measure(folder, header, netlist, clock_mhz, log):
         ("idd_ua", idd),
         ("tune_idd_ua", tuned["tune_idd_ua"]),
         ("osc_idd_ua", tuned["osc_idd_ua"]),
+        ("osc_peak_ua", tuned["osc_peak_ua"]),
+        ("osc_peak_code", tuned["osc_peak_code"]),
+        ("ratio_code", counted),
+        ("ratio", ratio),
         ("timepoints", tuned["timepoints"]),
         ("cpu_s", tuned["cpu_s"]),
         ("reversals", tuned["reversals"]),

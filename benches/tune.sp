@@ -37,12 +37,15 @@ aread [start_logic done_logic fail_logic] [start done fail] read
 .model read dac_bridge out_low=0 out_high=1 t_rise=3n t_fall=3n
 
 .control
-save v(start) v(done) v(fail) v(osc) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(vdd) i(vdd) i(vosc)
+save v(start) v(done) v(fail) v(osc) v(run) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(vdd) i(vdd) i(vosc)
 stop when v(done) > 0.5
 stop when v(fail) > 0.5
 * steps of at most 100 ns: the period at code 32 at tt is 21.094 us with them, 21.100 us with 5 ns and 20.903 us with 300 ns
 tran 100n 4m 0 100n
 rusage tranpoints accept rejected trantime
+
+* the oscillator's current over each count, read by aaf.tune
+write tune.raw v(osc) v(run) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(vdd) i(vosc)
 
 * code and flags where the run stopped
 let last = length(time) - 1

@@ -218,9 +218,44 @@ and the capacitor. Their process corners alone span 1.673 (the resistor's
 +13.8% and -14.8% with the capacitor's +11.5% and -11%), more than the
 window's 312.5 / 187.5 = 1.667, and the resistor's temperature coefficient of
 0.51e-3/K adds 3% at each end. No centre puts both ends inside the window, so
-these crossings are out of reach by analysis before trim; signoff/pending
-holds them as crossing_edge. The trim bench brings every crossing back within
-0.59% of 250 kHz, with at least 77 mV of tail headroom.
+these crossings are out of reach by analysis before trim. The trim bench
+brings every crossing back within 0.59% of 250 kHz, with at least 77 mV of
+tail headroom, and the tuning loop brings each back in the field (below).
+
+Tuning at the crossings
+-----------------------
+
+The tuning oscillator's bench and the tuning run were run at the five
+crossings with ``signoff sim benches/crossings.toml tune_osc`` and ``tune``
+(the oscillator as schematic, integrator 1 extracted, 8 MHz clock). The
+oscillator at code 32:
+
+========================= =========== ====== ========== ========= ========== ========== ===========
+Crossing                  Period (us) Ratio  Swing (mV) Droop (%) Delay (ns) Run (uA)   Off (nA)
+========================= =========== ====== ========== ========= ========== ========== ===========
+ss high hot               27.66       4.972  475        7.80      153        4.37       0.107
+ff high hot               27.45       5.003  578        6.48      236        4.18       0.160
+ss low cold               15.80       5.071  483        7.59      112        4.79       0.052
+ff low cold               14.95       4.888  576        7.17      98         4.66       0.076
+ff low hot, low supply    16.96       4.967  478        8.13      148        6.67       0.133
+========================= =========== ====== ========== ========= ========== ========== ===========
+
+The tuning run at each crossing:
+
+========================= ===== ===== ========== ========= ====== ============= ============
+Crossing                  Code  Trim  Edge (kHz) Error (%) Ratio  Oscillator    Filter (uA)
+                                                                  peak (uA)
+========================= ===== ===== ========== ========= ====== ============= ============
+ss high hot               56    55    253.7      1.49      5.047  8.46          53.2
+ff high hot               54    55    247.1      1.15      4.956  8.07          45.0
+ss low cold               9     8     252.5      0.99      5.069  4.74          17.7
+ff low cold               4     5     247.1      1.15      4.928  4.61          15.8
+ff low hot, low supply    17    18    248.0      0.81      4.978  6.61          28.5
+========================= ===== ===== ========== ========= ====== ============= ============
+
+The trim column is the trim search's code at the same point. ss high hot and
+ff low cold are also corners of signoff/aaf_tune.toml, which ``signoff run``
+judges in CI.
 
 Settling from a capacitor left at vdd
 -------------------------------------

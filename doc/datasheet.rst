@@ -44,10 +44,19 @@ Pin             Direction       Function
 in              analog input    signal around VCM, driven through 10 kOhm
 out             analog output   filtered signal, one follower gate-source voltage below VCM
 en              static input    high turns the filter on; low turns every current off and parks out at vss
-trim5 to trim0  static input    bias trim code, 32 (100000) at mid-code
+trim5 to trim0  static input    bias trim code, 32 (100000) at mid-code, used while tune is low
+clk             digital input   the microcontroller's clock, 8 to 50 MHz, for the tuning loop
+tune            static input    high: the tuning loop's code drives the bias; low: trim5 to trim0 do
+start           digital input   a rising edge, synchronous to clk, begins a tuning search
+target13 to 0   static input    the tuning loop's count for the clock in use (see Tuning)
+done            digital output  high when a search has ended, until the next start or reset
+fail            digital output  high with done when the oscillator never toggled
 vdd             supply          1.62 to 1.98 V
 vss             ground
 =============== =============== ==========================================================
+
+The tuning pins are those of the logic block aaf_control (logic/README.rst),
+which passes trim5 to trim0 to the bias while tune is low.
 
 Operating conditions
 --------------------
@@ -208,9 +217,92 @@ temperature coefficient add, the edge at code 32 leaves the window: 179.8 and
 at -40 C (ac bench of benches/crossings.toml, extracted). The passives'
 process spread alone (1.673) is wider than the window (1.667), so no centre
 reaches every such part at mid-code, and the trim brings each back at the
-temperature where it is applied. A start-up tuning loop against the
-microcontroller's clock, which would repeat the search in the field, is not
-built.
+temperature where it is applied. The tuning loop below repeats the search in
+the field, at the temperature of use.
+
+Tuning
+------
+
+The tuning loop trims the filter against the microcontroller's clock each
+time it starts, so that no factory trim is needed. A relaxation oscillator,
+aaf_tune_osc, runs on the filter's own nbias. One pair of integrator 1's unit
+at the full tail, with its mirror fingers and a replica of C1 in the same MIM
+units, integrates a difference of two taps of a resistor string, and a single
+comparator, whose threshold tap switches with the direction, reverses the
+pair's inputs through a local latch. The period is 2 (C1 / g) (dV_th / dV_in),
+with dV_in two string units (50 mV at 1.8 V) and dV_th twenty, so it follows
+C1 / g as the filter's edge does. The logic counts clock cycles over eight
+periods of osc, searches the six trim bits from bit 5 down and keeps the
+nearer of the found code and the next (logic/README.rst).
+
+With tune high the loop's code drives the bias and the trim pins are not
+used. With tune low the trim pins drive the bias and the loop is held in
+reset. A rising edge of start begins a search, which turns the oscillator on,
+and done rises when it ends, with the code held until the next start, until
+tune falls, or until en falls. fail rises with done when osc never toggled,
+and the code then returns to 32. For a clock f_clk the target is
+
+::
+
+   target = round(f_clk x 8 x 4.995 / 250 kHz)
+
+which is 1279 at 8 MHz and 7992 at 50 MHz. The factor 4.995 is the
+oscillator's period over the filter's 1 / edge, set between its ends over the
+corners and crossings. A part that is tuned and then changes temperature
+drifts as a part trimmed once does (see Trim), so it should be tuned again
+after a large change of temperature.
+
+The tune bench runs the logic in Icarus through ngspice's d_cosim with the
+clock inside the logic's wrapper, the transistor oscillator and the whole
+filter from start to done at 8 MHz, and then the ac bench at the code found
+(signoff, extracted integrator 1), at the three corners and at the five
+crossings of doc/crossings.rst. The trim column is the code that the trim
+search, which measures the edge itself, picks at the same point:
+
+===================== ===== ===== ========== ========= ========= ========== ============ ===========
+Corner or crossing    Code  Trim  Edge (kHz) Error (%) Ratio     Time (ms)  Filter (uA)  Tuning (uA)
+===================== ===== ===== ========== ========= ========= ========== ============ ===========
+tt                    35    36    246.3      1.49      4.928     1.14       28.8         36.2
+slow                  51    50    254.1      1.64      5.082     1.24       27.5         30.0
+fast                  15    16    246.3      1.49      4.933     1.17       28.1         34.0
+ss high hot           56    55    253.7      1.49      5.047     1.29       53.2         50.7
+ff low cold           4     5     247.1      1.15      4.928     1.11       15.8         20.9
+ss low cold           9     8     252.5      0.99      5.069     1.13       17.7         23.1
+ff high hot           54    55    247.1      1.15      4.956     1.27       45.0         46.3
+ff low hot, 1.62 V    17    18    248.0      0.81      4.978     1.14       28.5         36.4
+===================== ===== ===== ========== ========= ========= ========== ============ ===========
+
+The ratio is the oscillator's period at the tuned code over the filter's
+1 / edge there. The filter column is the filter's supply current at the
+tuned code, and the tuning column the filter and the oscillator together,
+averaged from start to done. The filter's own current at a tuned code
+follows the bias: at high passives and 85 C, where the code is high, it is
+45 to 53 uA. The specification's 30 uA is taken at tt.
+In ten fixed-seed mismatch samples at tt the tuned edge lies 0.32 to 1.95%
+below 250 kHz (245.1 to 249.2 kHz, row tuned_error_mismatch), at codes 34 to
+36. At 50 MHz at tt the loop picks code 35 in 1.14 ms with an error of 1.49%
+(``make tune-50mhz``, doc/tune_50mhz.txt).
+
+The oscillator's figures from its own bench (tune_osc, schematic oscillator
+on the filter with integrator 1 extracted) at code 32:
+
+======================================== ========== ========== ========== ====== ====================================
+Parameter                                tt         slow       fast       Unit   Source
+======================================== ========== ========== ========== ====== ====================================
+Period                                   20.73      25.90      16.58      us     sim tune_osc
+Period over the filter's 1 / edge        4.932      5.079      4.922             sim tune_osc
+Ramp swing                               525        475        581        mV     sim tune_osc
+Slope's droop over the swing             7.51       7.01       7.59       %      sim tune_osc
+Comparator delay                         123        161        137        ns     sim tune_osc
+Supply current, run high                 4.62       2.97       7.03       uA     sim tune_osc
+Supply current, run low                  0.066      0.052      0.160      nA     sim tune_osc
+Highest mean current over a count        6.86       5.39       6.97       uA     signoff (tune), extracted
+======================================== ========== ========== ========== ====== ====================================
+
+The oscillator's current rises with the code as the bias's does: at code 63,
+which no search reaches at these corners, it is 11.7, 6.9 and 18.9 uA. The
+highest mean over a count of a search is 8.46 uA, at ss with high passives,
+1.62 V and 85 C, at code 56.
 
 Enable and wake-up
 ------------------

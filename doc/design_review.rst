@@ -10,11 +10,10 @@ to D6 come from a review of the revised plan against the first cut's
 netlists and figures.
 
 Rows E1 to E8 come from a reading of the built filter against its use, and
-rows F1, F4 and F5 from a review of the plan for the converter's side; F2 and
-F3 belong to the start-up tuning loop and come with it. Rows G1 to G5 come
-from running the landed filter as a converter uses it, and row H1 from a
-reading of the second pass's plan; H1's part on the tuning loop comes with
-the loop.
+rows F1 to F5 from a review of the plan for the converter's side and the
+tuning loop. Rows G1 to G5 come from running the landed filter as a converter
+uses it, and rows H1 to H3 from a reading of the second pass's plan and its
+tuning loop.
 
 Figures in rows R1 to D6 come from the runs named in them on the design
 before the converter's side was built (five trim bits at code 16, pairs in
@@ -314,6 +313,35 @@ so.
        has a switch sized for leakage.
      - Exists. Row enable_off, run, as for E4. out reads under 2 uV with
        en low.
+   * - F2
+     - The tuning search leaves a whole step of error, and a 12-bit target
+       cannot span 8 to 50 MHz.
+     - major
+     - A last count at the found code plus one keeps the nearer of the
+       two, six trim bits, a 14-bit target with a saturating counter, and
+       a search of six or seven counts of eight periods.
+     - Exists. Row tune_failures, run: LOGIC_FAILURES failures over every
+       code's target at 8 and 50 MHz, with its planted fault caught. Row
+       tuned_error, run: 1.49, 1.64 and 1.49% at tt, slow and fast, and
+       1.49 and 1.15% at the two crossings of signoff/aaf_tune.toml, each
+       within half a code step of the trim search's code. A search takes
+       1.11 to 1.29 ms at 8 MHz (tune bench).
+   * - F3
+     - The replica's period would depend on the clock and the comparator.
+     - major
+     - The reversal closes inside aaf_tune_osc: one comparator, a latch,
+       and switches at the pair's inputs and the threshold tap. The logic
+       only counts. The half period is 10.4 us at tt, and the comparator
+       runs on a quarter unit a stage.
+     - Exists, with its aims missed and written down. The comparator's
+       delay is 123, 161 and 137 ns at tt, slow and fast and up to 236 ns
+       at ff with high passives and 85 C, a change of 0.8% of a half
+       period against the aim of 0.5%. The period over the filter's
+       1 / edge at the tuned code spreads from 4.928 to 5.082 over the
+       corners and crossings, 3.1% against a tracking budget of about 2%
+       (doc/failures.rst, "Oscillator tracking at ss and -40 C"). The
+       target is set in the middle of that spread, and tuned_error holds
+       with at most 1.64%.
    * - F4
      - With five trim bits, a part trimmed at 27 C drifted 6.1% at slow
        and 85 C.
@@ -376,10 +404,12 @@ so.
      - The untrimmed edge leaves the window where the passives' spread and
        the temperature add.
      - major, listed
-     - No untrimmed fix exists with these passives; the tuning loop is to
-       carry it.
-     - Listed as crossing_edge in signoff/pending, with 179.8, 182.3,
-       321.0 and 327.0 kHz from the crossings record.
+     - No untrimmed fix exists with these passives; the tuning loop
+       carries it.
+     - Exists. At code 32 the crossings record gives 179.8, 182.3, 321.0
+       and 327.0 kHz. Row tuned_error at the two crossings of
+       signoff/aaf_tune.toml, run: 1.49 and 1.15%, and the tune bench at
+       the other three crossings 0.99, 1.15 and 0.81% (doc/crossings.rst).
    * - G5
      - Supply ripple above 100 kHz reaches the output whole.
      - major for a microcontroller's supply; no row in the specification
@@ -398,7 +428,35 @@ so.
      - Exists. ``.ci/run`` on a clean clone took 6 min 53 s on 8 cores
        with the three settle rows and settle_mismatch, against 7 min 23 s
        for the earlier run, whose one settle deck held two precharge
-       levels.
+       levels. The tuning run keeps the clock inside the logic's d_cosim
+       wrapper: 26,449 timepoints and 143 to 200 s of CPU for 1.14 ms of
+       tuning at tt at 8 MHz, and 26,299 timepoints and 153 s at 50 MHz
+       (tune bench).
+
+   * - H2
+     - The oscillator's 5 uA cannot hold with the filter's own unit.
+     - major
+     - A full unit pair at the filter's tail. The oscillator's row reads
+       the tuning run: the highest mean current over a count of a search,
+       at most 9 uA, and under 10 nA with run low. The supply current
+       while tuning is in the datasheet.
+     - Exists. Row tune_osc_current, run: 6.86, 5.39 and 6.97 uA at tt,
+       slow and fast, 8.46 and 4.61 uA at the crossings of
+       signoff/aaf_tune.toml. Row tune_osc_off, run: 0.066, 0.052 and
+       0.160 nA. At code 63, which no search reaches, the cell draws
+       11.7, 6.9 and 18.9 uA (tune_osc bench; doc/failures.rst,
+       "Oscillator current at the top code").
+   * - H3
+     - The replica's ramp does not fit the output range at 1.62 V.
+     - major
+     - C_r is C1 itself, five MIM units, with dV_in two string units of
+       72 (45 to 55 mV over the supply) and the thresholds twenty apart
+       (450 to 550 mV), inside the 0.58 V of linear range at ss, 1.62 V
+       and 85 C, for a 10.4 us half period at tt.
+     - Exists. tune_osc bench: ramp swing 475 to 581 mV and droop 6.5 to
+       8.1% over the corners and crossings, a change of 1.6 points that
+       the tuned rows carry. Row tuned_error_mismatch, run: 0.32 to
+       1.95% over ten samples at tt.
 
 The reviewers also found sound, and nothing here has contradicted: the
 signal-flow graph and its unity DC gain, the absence of a right-half-plane

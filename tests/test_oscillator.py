@@ -151,3 +151,27 @@ def test_period_table_missing_code():
     periods = {code: 20e-6 for code in range(64) if code != 17}
     with pytest.raises(ValueError, match="63 codes"):
         osc_periods.table(periods)
+
+
+def test_sweep_takes_every_code_and_the_edge_nearest_the_target(tmp_path, monkeypatch):
+    # edge 200 kHz + 2 kHz a code, period 5 / edge: 250 kHz at code 25
+    monkeypatch.setattr(osc_periods, "measure",
+                        lambda code, folder, header, netlist: (5 / (200e3 + 2e3 * code), 200e3 + 2e3 * code))
+    with open(tmp_path / "log", "w") as log:
+        found = dict(osc_periods.sweep(tmp_path, "header", "netlist", log))
+    assert found["nearest_code"] == 25
+    assert found["edge_khz"] == pytest.approx(250)
+    assert found["period_us"] == pytest.approx(20)
+    assert found["ratio_least"] == pytest.approx(5) and found["ratio_most"] == pytest.approx(5)
+    rows = [line.split() for line in (tmp_path / "osc_periods.txt").read_text().splitlines()
+            if not line.startswith("#")]
+    assert [int(code) for code, _ in rows] == list(range(64))
+    assert (tmp_path / "log").read_text().count("\n") == 64
+
+
+def test_sweep_refuses_a_period_that_does_not_fall(tmp_path, monkeypatch):
+    monkeypatch.setattr(osc_periods, "measure",
+                        lambda code, folder, header, netlist: (20e-6 - 0.1e-6 * code + (0.3e-6 if code == 40 else 0),
+                                                               250e3))
+    with open(tmp_path / "log", "w") as log, pytest.raises(ValueError, match="from code 39 to 40"):
+        osc_periods.sweep(tmp_path, "header", "netlist", log)

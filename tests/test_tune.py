@@ -3,6 +3,7 @@ import re
 import shutil
 import subprocess
 
+import numpy as np
 import pytest
 
 from aaf import bench, tune
@@ -93,6 +94,63 @@ def test_reversal_refuses_a_garbled_line(ratio, logic_s, analog_s):
         tune.reversals(reversal(logic_s, analog_s))
 
 
+def stretches(*parts, vdd=1.8, period_us=10.0):
+    """A made-up tuning transient: (code, run, microseconds, oscillator current in uA) a stretch."""
+    time, code, running, current = [], [], [], []
+    start = 0.0
+    for part_code, part_run, length_us, current_ua in parts:
+        for fraction in np.linspace(0, 1, max(2, int(length_us * 40)))[:-1]:
+            time.append(start + fraction * length_us * 1e-6)
+            code.append(part_code)
+            running.append(part_run)
+            current.append(current_ua * 1e-6 * (1 + 0.2 * math.sin(2 * math.pi * 5 * fraction)))
+        start += length_us * 1e-6
+    time.append(start)
+    code.append(code[-1])
+    running.append(running[-1])
+    current.append(current[-1])
+
+    # osc high for the first half of each period, from a quarter period on
+    osc = [vdd * (((moment * 1e6 - period_us / 4) % period_us) < period_us / 2) for moment in time]
+    plot = {"time": np.array(time, complex), "v(vdd)": np.full(len(time), vdd, complex),
+            "v(osc)": np.array(osc, complex), "v(run)": np.array(running, float) * vdd + 0j,
+            "i(vosc)": np.array(current, complex)}
+    for bit in range(6):
+        plot[f"v(trim{bit})"] = np.array([vdd * ((value >> bit) & 1) for value in code], complex)
+    return plot
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_counts_take_each_stretch_at_one_code_with_run_high(order):
+    parts = [(32, 1, 120, 4.0), (16, 1, 120, 3.0), (24, 1, 0.5, 9.0), (48, 1, 120, 6.0)][::order]
+    found = {code: (current, period)
+             for code, current, period in tune.counts(stretches((0, 0, 50, 0.001), *parts, (24, 0, 80, 0.001)))}
+    assert found.keys() == {32, 16, 48}
+    assert found[32][0] == pytest.approx(4e-6, rel=0.02)
+    assert found[16][0] == pytest.approx(3e-6, rel=0.02)
+    assert found[48][0] == pytest.approx(6e-6, rel=0.02)
+    assert all(period == pytest.approx(10e-6, rel=1e-3) for _, period in found.values())
+
+
+@pytest.mark.parametrize("period_us", [7.0, 13.0])
+def test_counts_read_the_code_and_period_at_a_low_supply(period_us):
+    found = tune.counts(stretches((63, 1, 120, 8.0), (1, 1, 120, 2.0), vdd=1.62, period_us=period_us))
+    assert [code for code, _, _ in found] == [63, 1]
+    assert [period for _, _, period in found] == pytest.approx([period_us * 1e-6] * 2, rel=1e-3)
+
+
+def test_counts_refuse_a_run_that_never_counts():
+    with pytest.raises(ValueError, match="never high"):
+        tune.counts(stretches((32, 0, 500, 4.0), (40, 1, 10, 4.0)))
+
+
+def test_counts_refuse_a_count_without_periods():
+    plot = stretches((32, 1, 120, 4.0), (48, 1, 120, 5.0))
+    plot["v(osc)"][plot["time"].real > 110e-6] = 0
+    with pytest.raises(ValueError, match="osc rises 0 times in the count at code 48"):
+        tune.counts(plot)
+
+
 PRINTED = {"clock_mhz": 8.0, "target": 1135.0, "code": 37.0, "done": 1.0, "fail": 0.0,
            "tuning_time_us": 1212.6, "tune_idd_ua": 36.5, "osc_idd_ua": 4.7}
 
@@ -162,6 +220,13 @@ def test_tuning_lands_on_the_nearest_code(made_up):
     # the made-up bias's 10 uA and the oscillator's 5 uA while run is high
     assert tuned["tune_idd_ua"] == pytest.approx(15, abs=0.2)
     assert tuned["osc_idd_ua"] == pytest.approx(5, abs=0.1)
+    assert tuned["osc_peak_ua"] == pytest.approx(5, abs=0.1)
+    assert tuned["counts"] >= 6
+
+    # 640 us / (code + 1) at each counted code
+    assert tuned["periods"].keys() >= {32, 48, 40, 36, 38, 39}
+    for code, period in tuned["periods"].items():
+        assert period == pytest.approx(640e-6 / (code + 1), rel=5e-3)
     assert tuned["timepoints"] > 0 and tuned["cpu_s"] > 0
 
 
@@ -213,15 +278,19 @@ def test_main_prints_no_figure_when_the_run_fails(tmp_path, monkeypatch, capsys)
     assert not re.search(r"^\w+ = ", output.out, re.MULTILINE)
 
 
-@pytest.mark.parametrize("code, edge_khz, error_pct", [(37, 274, 9.6), (20, 240, 4.0)])
+# at code 20, which was never counted, the ratio comes from code 19, the lower of the two nearest
+@pytest.mark.parametrize("code, edge_khz, error_pct, ratio_code, ratio", [(37, 274, 9.6, 37, 4.932),
+                                                                         (20, 240, 4.0, 19, 4.998)])
 def test_main_prints_the_tuned_point_and_the_trim_code(tmp_path, monkeypatch, capsys, code, edge_khz,
-                                                       error_pct):
+                                                       error_pct, ratio_code, ratio):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
     monkeypatch.setattr(tune, "RATIO", 4.433)
     tuned = {"code": code, "tuning_time_us": 1212.6, "tune_idd_ua": 36.5, "osc_idd_ua": 4.7,
-             "timepoints": 27054, "cpu_s": 53.4, "reversals": 16, "reversal_ns": 30.3}
+             "timepoints": 27054, "cpu_s": 53.4, "reversals": 16, "reversal_ns": 30.3, "counts": 7,
+             "osc_peak_ua": 5.9, "osc_peak_code": 48, "ratio_code": ratio_code, "ratio": ratio,
+             "periods": {32: 16e-6, 48: 14e-6, 37: 18e-6, 21: 20e-6, 19: 21e-6}}
     monkeypatch.setattr(tune, "tune", lambda folder, header, netlist, clock_mhz: tuned)
 
     # 200 kHz at code 0, 2 kHz a code: 250 kHz at code 25
@@ -234,6 +303,7 @@ def test_main_prints_the_tuned_point_and_the_trim_code(tmp_path, monkeypatch, ca
     assert figures == pytest.approx({
         "clock_mhz": 8, "target": 1135, "code": code, "tuning_time_us": 1212.6, "edge_khz": edge_khz,
         "error_pct": error_pct, "idd_ua": 20 + 0.25 * code, "tune_idd_ua": 36.5, "osc_idd_ua": 4.7,
+        "osc_peak_ua": 5.9, "osc_peak_code": 48, "ratio_code": ratio_code, "ratio": ratio,
         "timepoints": 27054, "cpu_s": 53.4, "reversals": 16, "reversal_ns": 30.3, "trim_code": 25,
     })
 

@@ -30,7 +30,7 @@ Integrator 1 is drawn by layout/aaf_int1.tcl, a Magic script that places the kit
 
 ![integrator 1](doc/int1_layout.png)
 
-The start-up tuning loop's logic is in logic/ (logic/README.rst): aaf_tune counts clock cycles over eight periods of a relaxation oscillator built from the filter's unit and searches the six trim bits by successive approximation, keeping the nearer of the found code and the next; aaf_control adds the mode, in which tune high lets the loop's code drive the trim and tune low the trim pins. Its Icarus bench (bench tune_logic) runs against a behavioural oscillator whose period follows the code from logic/osc_periods.txt, now a stand-in from the trim curve at tt, and the OpenROAD flow for sky130hd hardens aaf_control at 50 MHz (bench tune_flow). The oscillator and the mixed-signal run are not built yet.
+The start-up tuning loop trims the filter against the microcontroller's clock each time it starts. Its oscillator, ip/aaf_tune_osc.spice, runs on the filter's nbias: one pair of integrator 1's unit at the full tail, its mirror fingers and a replica of C1 in the same MIM units integrate the difference of two taps of a string of 72 res_high_po units (2 units, 50 mV at 1.8 V), and one comparator, whose threshold tap switches with the direction between taps 20 units apart, reverses the pair's inputs through a latch inside the cell. Its period, 2 (C1 / g) (dV_th / dV_in), is 20.7 us at code 32 at tt and follows C1 / g as the edge does; its bench (tune_osc) prints the period, its ratio to the filter's 1 / edge, the swing, the slope's droop, the comparator's delay and the cell's current with run high and low. The logic is in logic/ (logic/README.rst): aaf_tune counts clock cycles over eight periods of osc and searches the six trim bits by successive approximation, keeping the nearer of the found code and the next; aaf_control adds the mode, in which tune high lets the loop's code drive the trim and tune low the trim pins. Its Icarus bench (bench tune_logic) runs against a behavioural oscillator whose period follows the code from logic/osc_periods.txt, the oscillator's period at every code at tt from the transistor sweep (`make osc-periods`), and the OpenROAD flow for sky130hd hardens aaf_control at 50 MHz (bench tune_flow). The mixed-signal bench (tune, benches/tune.sp and aaf/tune.py) runs the logic in Icarus through ngspice's d_cosim, with the clock inside the logic's wrapper and only osc, run and the code bits meeting the transistors, from start to done against the whole filter at 8 MHz, then the ac bench at the code found. It prints the code, the tuning time, the edge error, the supply currents, the ratio at the tuned code, the trim search's code at the same point and its own CPU time. signoff/aaf_tune.toml runs it at the two crossings where the edge at code 32 leaves the window.
 
 The Verilog-A integrator model (model/aaf_integrator.va, compiled by OpenVAF with `make model`) carries the records that are too long for CI. Each of its two pairs gives n itail tanh(gm vd / itail), with n = 2 for integrator 1's input pair, and each tail follows the pairs' common mode and falls off where it leaves saturation. The output has a static current with conductance and curvature about its level, a range limit where the mirror and tail leave saturation, a parasitic pole, and an integrating capacitance that follows the output level. The model also carries the current that the falling tails pass through the mirror's diode node x and the capacitor's bottom plate. The model bench (`python3 -m aaf.model`, bench model in signoff/aaf.toml) fits every parameter at the corner from the transistors of the same netlist: held DC sweeps of each integrator with its output held by a source, a held ac point, and the opened ac benches at five output levels. It then runs the model filter (benches/model_filter.spice: the three model integrators with the real bias, follower, 10 kOhm source and 2 pF load) and the transistor ac, thd and noise benches, and prints the edge on both, the THD at 80 mVpp on both, the model's 1%-THD amplitude, the transistors' THD at that amplitude, and the dynamic range. `make records` runs the long records on the model at the three corners and writes doc/records.rst and its plots; the committed records were taken on this design.
 
@@ -93,7 +93,7 @@ The layout moved these rows. The schematic figures come from `signoff sim signof
 
 Magic extracts 331 fF between v1 and cx around the five MIM units, 4.5% of C1 (`signoff extract signoff/aaf_int1.toml aaf_int1`), which is most of the edge's fall. Integrators 2 and 3 carry the same share as an estimated load in ip/aaf_wires.spice. The resistor was set from the edge at tt with integrator 1 extracted, so that the slow edge lies 4.6% above the window's 187.5 kHz and the fast edge 5.0% below its 312.5 kHz.
 
-At the crossings of the specification's ranges the edge at code 32 leaves the window where the passives' process spread and the resistor's temperature coefficient add: 179.8 and 182.3 kHz with high passives at 85 C, and 321.0 and 327.0 kHz with low passives at -40 C (ac bench of benches/crossings.toml, integrator 1 extracted). The passives' process spread alone is 1.138 x 1.115 / (0.852 x 0.89) = 1.673, wider than the window's 312.5 / 187.5 = 1.667, so no centre reaches both ends before trim. The crossing is listed in signoff/pending, and the trim brings each part back to 250 kHz at the temperature where it is trimmed. doc/crossings.rst holds the crossings record of this design, from `make crossings` and the settle benches at the same crossings: from a capacitor left at vdd the held value misses 1 mV at three of the five.
+At the crossings of the specification's ranges the edge at code 32 leaves the window where the passives' process spread and the resistor's temperature coefficient add: 179.8 and 182.3 kHz with high passives at 85 C, and 321.0 and 327.0 kHz with low passives at -40 C (ac bench of benches/crossings.toml, integrator 1 extracted). The passives' process spread alone is 1.138 x 1.115 / (0.852 x 0.89) = 1.673, wider than the window's 312.5 / 187.5 = 1.667, so no centre reaches both ends before trim. The trim brings each part back to 250 kHz at the temperature where it is trimmed, and the tuning loop at the temperature of use. doc/crossings.rst holds the crossings record of this design, from `make crossings` and the settle benches at the same crossings: from a capacitor left at vdd the held value misses 1 mV at three of the five.
 
 ![response at the trimmed code and at mid-code](doc/response.png)
 
@@ -104,28 +104,33 @@ At the crossings of the specification's ranges the edge at code 32 leaves the wi
 | in | input | signal around VCM (1.0 V), driven through 10 kOhm |
 | out | output | into the converter's sampling capacitor, one follower Vgs below VCM (517.3 mV at tt, the mean of the offset bench's 30 samples) |
 | en | static input | high turns the filter on; low turns every current off and parks out, v1 to v3 at vss |
-| trim5..trim0 | static input | bias trim, code 32 (100000) nominal; a set bit shorts its resistor segment and raises the edge |
+| trim5..trim0 | static input | bias trim, code 32 (100000) nominal, used while tune is low; a set bit shorts its resistor segment and raises the edge |
+| clk | input | the microcontroller's clock, 8 to 50 MHz, for the tuning loop |
+| tune | static input | high: the tuning loop's code drives the bias; low: trim5..trim0 do |
+| start | input | a rising edge, synchronous to clk, begins a tuning search |
+| target13..target0 | static input | round(f_clk x 8 x 4.995 / 250 kHz): 1279 at 8 MHz, 7992 at 50 MHz |
+| done, fail | output | done rises when a search ends; fail with it when the oscillator never toggled |
 | vdd, vss | supply | 1.62 to 1.98 V |
 
 ## Use
 
-The project needs ngspice 45, OpenVAF (for the model), Icarus Verilog 13 and the OpenROAD flow scripts with OpenROAD and Yosys (for the tuning logic), Magic and Netgen, KLayout with its Python module (`$PYTHON_EXE`) for the layout picture, the SKY130 kit (sky130A) under `PDK_ROOT`, GNU make, bash, Python 3.11 with pip, and `signoff`, the sign-off command installed on these machines, which judges every row against the locked limits. Only a SIGNOFF PASS is signed off. A fresh machine needs two commands from the repository root:
+The project needs ngspice 45, OpenVAF (for the model), Icarus Verilog 13 built with libvvp and ngspice's ivlng shim (for the tuning logic and its d_cosim run), the OpenROAD flow scripts with OpenROAD and Yosys (for the logic's flow), Magic and Netgen, KLayout with its Python module (`$PYTHON_EXE`) for the layout picture, the SKY130 kit (sky130A) under `PDK_ROOT`, GNU make, bash, Python 3.11 with pip, and `signoff`, the sign-off command installed on these machines, which judges every row against the locked limits. Only a SIGNOFF PASS is signed off. A fresh machine needs two commands from the repository root:
 
     make          # the main job: integrator 1's layout and the model, then the whole filter at tt, ac and transient benches
     make check    # the tests: pytest on the measurement package, then signoff run on every configuration
 
-Both first install the Python packages in requirements.txt. CI runs `.ci/run`, which prints signoff/pending and then runs `make check`. `make layout` builds build/layout/aaf_int1.gds, `make bias` prints the bias figures (Iu, tail and sink currents, pair gm and gm/Id, tail headroom) at tt, `make crossings` runs each block's shortest bench at the crossings into build/crossings.log, `make plots` runs the ac bench at the three corners and the trim bench, and redraws doc/response.png and doc/int1_layout.png, `make supply-plots` runs the psrr bench and the three settle benches at the three corners and redraws doc/psrr.png and doc/settle.png, `make records` runs the model's long records and rewrites doc/records.rst, doc/linearity.png, doc/spectrum.png and doc/trim.png, `make logic` compiles the tuning logic's bench with Icarus Verilog and `make logic-bench` runs it, and `make flow` runs the OpenROAD flow scripts in `$FLOW_HOME` on aaf_control in build/flow and prints its slack, violations and area. Piped recipes run under bash with pipefail, so a failed simulation or a missed row stops the target; `make supply-plots` draws its curves first, and `make plots` lets supply_trimmed miss at slow alone, since `signoff sim` judges that row at every corner that it runs while `signoff run` takes tt alone; every other trim row must be met, and the plot script fails on any trim run that left no data.
+Both first install the Python packages in requirements.txt. CI runs `.ci/run`, which prints signoff/pending and then runs `make check`. `make layout` builds build/layout/aaf_int1.gds, `make bias` prints the bias figures (Iu, tail and sink currents, pair gm and gm/Id, tail headroom) at tt, `make crossings` runs each block's shortest bench at the crossings into build/crossings.log, `make plots` runs the ac bench at the three corners and the trim bench, and redraws doc/response.png and doc/int1_layout.png, `make supply-plots` runs the psrr bench and the three settle benches at the three corners and redraws doc/psrr.png and doc/settle.png, `make records` runs the model's long records and rewrites doc/records.rst, doc/linearity.png, doc/spectrum.png and doc/trim.png, `make logic` compiles the tuning logic's bench with Icarus Verilog and `make logic-bench` runs it, `make cosim` compiles the logic for the mixed-signal bench at 8 and 50 MHz with the target from aaf/tune.py, `make osc-periods` sweeps the oscillator over the 64 codes at tt and rewrites logic/osc_periods.txt, `make tune-50mhz` runs the mixed-signal bench once at 50 MHz at tt into doc/tune_50mhz.txt, and `make flow` runs the OpenROAD flow scripts in `$FLOW_HOME` on aaf_control in build/flow and prints its slack, violations and area. Piped recipes run under bash with pipefail, so a failed simulation or a missed row stops the target; `make supply-plots` draws its curves first, and `make plots` lets supply_trimmed miss at slow alone, since `signoff sim` judges that row at every corner that it runs while `signoff run` takes tt alone; every other trim row must be met, and the plot script fails on any trim run that left no data.
 
 ## Files
 
 | folder | contents |
 |---|---|
-| ip/ | one SPICE cell a file: aaf_bias (typed out by aaf_bias.py, which holds its sizes), aaf_int1, aaf_int2, aaf_int3 and aaf_sf, and the compositions aaf_top and aaf_wires (the estimated wire loads) |
+| ip/ | one SPICE cell a file: aaf_bias (typed out by aaf_bias.py, which holds its sizes), aaf_int1, aaf_int2, aaf_int3, aaf_sf and the tuning oscillator aaf_tune_osc, and the compositions aaf_top and aaf_wires (the estimated wire loads) |
 | layout/ | aaf_int1.tcl, the Magic script that draws integrator 1 |
 | model/ | aaf_integrator.va, the Verilog-A integrator model |
 | benches/ | plain ngspice decks, one a bench, named as the rows name them; the model filter and its decks; crossings.toml and records.toml, the configurations that `make crossings` and `make records` run |
 | aaf/ | the measurement package that the benches' post scripts run, the trim search, the model bench and the long records |
-| logic/ | the tuning logic in SystemVerilog, its Icarus bench, the oscillator's period table and the flow's configuration, constraints and report script |
+| logic/ | the tuning logic in SystemVerilog, its d_cosim wrapper, its Icarus bench, the oscillator's period table (written by aaf/osc_periods.py) and the flow's configuration, constraints and report script |
 | tests/ | pytest tests of the package with known answers, their decks in tests/cases/, and the planted faults in tests/faults/ |
 | signoff/ | aaf.toml and aaf_int1.toml, the locked limits they include, and pending, the open items |
 | doc/ | the datasheet, the design review table, the design failures, the crossings record, the long records (written by records.py) and the plot scripts |
