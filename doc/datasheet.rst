@@ -90,9 +90,10 @@ resistors and capacitors high, 1.62 V, -40 C) and fast (ff devices, resistors
 and capacitors low, 1.98 V, 85 C) corners, with trim at code 32 unless a row
 says otherwise. The source column names the run:
 
-- *signoff*: ``.ci/run`` on a clean clone of commit ead3beb on 2026-12-24,
-  which runs ``signoff run signoff/aaf.toml`` and ``signoff run
-  signoff/aaf_int1.toml``;
+- *signoff*: ``.ci/run`` on a clean clone of commit ab4a0c8 on 2026-12-24,
+  which runs ``signoff run`` on signoff/aaf.toml, signoff/aaf_int1.toml and
+  signoff/aaf_tune.toml and gave the same figures as the earlier run of
+  commit ead3beb for every row that both hold;
 - *sim*: ``signoff sim signoff/aaf.toml BENCH --corner tt,slow,fast`` with the
   bench named, on 2026-12-24;
 - *supply-plots* and *plots*: the make targets of those names, on the same
@@ -255,8 +256,10 @@ after a large change of temperature.
 The tune bench runs the logic in Icarus through ngspice's d_cosim with the
 clock inside the logic's wrapper, the transistor oscillator and the whole
 filter from start to done at 8 MHz, and then the ac bench at the code found
-(signoff, extracted integrator 1), at the three corners and at the five
-crossings of doc/crossings.rst. The trim column is the code that the trim
+(integrator 1 extracted), at the three corners and at the five crossings of
+doc/crossings.rst. The figures at tt, slow, fast, ss high hot and ff low cold
+and under mismatch are from the *signoff* run, and those at the other three
+crossings from ``signoff sim benches/crossings.toml tune`` on the same commit. The trim column is the code that the trim
 search, which measures the edge itself, picks at the same point:
 
 ===================== ===== ===== ========== ========= ========= ========== ============ ===========
@@ -283,8 +286,8 @@ below 250 kHz (245.1 to 249.2 kHz, row tuned_error_mismatch), at codes 34 to
 36. At 50 MHz at tt the loop picks code 35 in 1.14 ms with an error of 1.49%
 (``make tune-50mhz``, doc/tune_50mhz.txt).
 
-The oscillator's figures from its own bench (tune_osc, schematic oscillator
-on the filter with integrator 1 extracted) at code 32:
+The oscillator's figures from its own bench (*sim* tune_osc, schematic
+oscillator on the filter with integrator 1 extracted) at code 32:
 
 ======================================== ========== ========== ========== ====== ====================================
 Parameter                                tt         slow       fast       Unit   Source

@@ -22,7 +22,10 @@ rows E1 to H1 come from ``.ci/run`` on a clean clone of commit ead3beb on
 2026-12-24 (*run*), which runs ``signoff run`` on both configurations with
 integrator 1 as its extracted layout and trim code 32, or from ``signoff sim
 signoff/aaf.toml BENCH --corner C`` on the same netlist where the row says
-so.
+so. In rows F2, F3, H2 and H3 and in the tuning parts of G4 and H1, *run* is
+``.ci/run`` on a clean clone of commit ab4a0c8, which holds the tuning loop
+and signoff/aaf_tune.toml and gave the same figures for every row that both runs
+hold.
 
 .. list-table::
    :header-rows: 1
@@ -320,8 +323,8 @@ so.
      - A last count at the found code plus one keeps the nearer of the
        two, six trim bits, a 14-bit target with a saturating counter, and
        a search of six or seven counts of eight periods.
-     - Exists. Row tune_failures, run: LOGIC_FAILURES failures over every
-       code's target at 8 and 50 MHz, with its planted fault caught. Row
+     - Exists. Row tune_failures, run: 0 failures over every code's
+       target at 8 and 50 MHz, with its planted fault caught. Row
        tuned_error, run: 1.49, 1.64 and 1.49% at tt, slow and fast, and
        1.49 and 1.15% at the two crossings of signoff/aaf_tune.toml, each
        within half a code step of the trim search's code. A search takes
@@ -429,9 +432,10 @@ so.
        with the three settle rows and settle_mismatch, against 7 min 23 s
        for the earlier run, whose one settle deck held two precharge
        levels. The tuning run keeps the clock inside the logic's d_cosim
-       wrapper: 26,449 timepoints and 143 to 200 s of CPU for 1.14 ms of
-       tuning at tt at 8 MHz, and 26,299 timepoints and 153 s at 50 MHz
-       (tune bench).
+       wrapper. In *run* the tune bench took 26,449 timepoints and 179 s of
+       CPU for 1.14 ms of tuning at tt at 8 MHz, and 157 to 179 s over the
+       three corners; at 50 MHz at tt it took 26,299 timepoints and 153 s
+       (``make tune-50mhz``).
 
    * - H2
      - The oscillator's 5 uA cannot hold with the filter's own unit.

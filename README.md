@@ -38,7 +38,7 @@ doc/datasheet.rst is the IP's datasheet: ports, operating conditions, electrical
 
 ## Results
 
-From `.ci/run` on a clean clone of commit ead3beb with an empty HOME on 2026-12-24, which runs `signoff run signoff/aaf.toml` and `signoff run signoff/aaf_int1.toml` with integrator 1 as its extracted layout (capacitance only), the other cells as schematics with estimated wire loads, trim code 32 and VCM 1.0 V. The whole run took 6 min 53 s on 8 cores, with 285 tests. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, resistors and capacitors high) and fast (ff, 1.98 V, 85 C, resistors and capacitors low). Both configurations compared the locked limits. aaf_int1 ends SIGNOFF PASS (no DRC error, LVS match, excess phase met, layout fault caught). aaf ends SIGNOFF OPEN: 30 of its 32 rows are met, and the two that are not, settle_vdd and settle_mismatch, are open in signoff/pending; both of its planted faults are caught. signoff/pending also holds the start-up tuning loop, which the specification defers, and the edge at mid-code at the crossings of the specification's ranges.
+From `.ci/run` on a clean clone of commit ab4a0c8 with an empty HOME on 2026-12-24, which runs `signoff run` on signoff/aaf.toml, signoff/aaf_int1.toml and signoff/aaf_tune.toml with integrator 1 as its extracted layout (capacitance only), the other cells and the tuning oscillator as schematics with estimated wire loads, trim code 32 and VCM 1.0 V. The whole run took 25 min 24 s on 8 cores, with 355 tests; the tuning runs (three corners, ten mismatch samples and two crossings) and the flow take most of it. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, resistors and capacitors high) and fast (ff, 1.98 V, 85 C, resistors and capacitors low). Every configuration compared the locked limits. aaf_int1 ends SIGNOFF PASS (no DRC error, LVS match, excess phase met, layout fault caught), and aaf_tune ends SIGNOFF PASS (tuned_error and the oscillator's current at the two crossings). aaf ends SIGNOFF OPEN: 38 of its 40 rows are met, and the two that are not, settle_vdd and settle_mismatch, are open in signoff/pending; its three planted faults are caught.
 
 | row | limit | tt | slow | fast |
 |---|---|---|---|---|
@@ -78,10 +78,19 @@ The project's own rows, from the same run:
 | least tail headroom at that code, 27, -40 and 85 C (mV) | at least 50 | 157 | 77 | 230 |
 | edge's drift at that code, -40 and 85 C (%) | at most 6 | 4.80 | 4.71 | 5.41 |
 | model's THD over the transistors', 80 mVpp at 50 kHz | 0.667 to 1.5 | 1.23 | 1.00 | 1.37 |
+| edge at the code that the tuning loop picks against an 8 MHz clock, against 250 kHz (%) | at most 3 | 1.49 | 1.64 | 1.49 |
+| the same in each of 10 mismatch samples (%) | at most 3 | 0.32 to 1.95 | | |
+| the same at ss, passives high, 1.62 V, 85 C and at ff, passives low, 1.98 V, -40 C (%) | at most 3 | | 1.49 | 1.15 |
+| tuning oscillator's highest mean current over a count of the search (uA) | at most 9 | 6.86 | 5.39 | 6.97 |
+| the same at the two crossings above (uA) | at most 9 | | 8.46 | 4.61 |
+| tuning oscillator's current with run low (nA) | at most 10 | 0.066 | 0.052 | 0.160 |
+| failed cases of the tuning logic's bench | 0 | 0 | | |
+| setup and hold slack of the routed aaf_control at 50 MHz, 5% derate (ns) | at least 0 | 2.951, 0.112 | | |
+| violations of the routed aaf_control | 0 | 0 | | |
 
-The edge's sigma over the 30 mismatch samples of the run is 1.20% at slow and 0.70% at fast. The fast corner's drift is within 0.6 points of its limit, and the aim of 3% needs the tuning loop (doc/failures.rst, "Drift of a part trimmed once"). The datasheet lists the codes that the trim bench picks and the edge and supply current at each.
+The edge's sigma over the 30 mismatch samples of the run is 1.20% at slow and 0.70% at fast. The fast corner's drift is within 0.6 points of its limit; a part that is tuned at the temperature of use does not carry it (doc/failures.rst, "Drift of a part trimmed once"). The two crossings of the tuning rows sit in the slow and fast columns. The tuned codes, the tuning time (1.11 to 1.29 ms at 8 MHz) and the supply current while tuning are in the datasheet's Tuning section; the routed aaf_control is 7,375 um2. The datasheet lists the codes that the trim bench picks and the edge and supply current at each.
 
-The layout moved these rows. The schematic figures come from `signoff sim signoff/aaf.toml BENCH --corner tt,slow,fast --schematic` on the same commit, the extracted ones from the run above.
+The layout moved these rows. The schematic figures come from `signoff sim signoff/aaf.toml BENCH --corner tt,slow,fast --schematic` on commit ead3beb, whose filter cells are those of this run, and the extracted ones from the run above.
 
 | row | tt schematic | tt extracted | slow schematic | slow extracted | fast schematic | fast extracted |
 |---|---|---|---|---|---|---|
