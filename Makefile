@@ -40,6 +40,8 @@ plots: $(SETUP) layout model
 	! grep '^row ' build/plots_trim.log | grep -v ' met ' | grep -v '^row supply_trimmed, missed .* at slow; .*, 1 outside$$'
 	PYTHONPATH=. $(PYTHON) doc/plots.py doc/response.png
 	$(PYTHON_EXE) doc/layout_png.py
+	$(PYTHON_EXE) doc/layout_png.py build/layout/aaf_int2.gds doc/int2_layout.png
+	$(PYTHON_EXE) doc/layout_png.py build/layout/aaf_int3.gds doc/int3_layout.png
 
 # a missed row fails the target, but only after the curves are drawn
 supply-plots: $(SETUP) layout model
@@ -129,8 +131,10 @@ tune-50mhz: $(SETUP) layout model cosim
 		> build/tune_50mhz.log
 	cat build/tune_50mhz/spec/tune_50mhz/tt/tune.log build/tune_50mhz.log | tee doc/tune_50mhz.txt
 
+# Magic exits 0 when its script fails, so integrators 2 and 3 are checked for a fresh GDS.
 layout:
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/aaf_int1.tcl
+	for cell in aaf_int2 aaf_int3; do rm -f build/layout/$$cell.gds; CELL=$$cell magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/aaf_int23.tcl && test -f build/layout/$$cell.gds || exit 1; done
 
 clean:
 	rm -rf build .pytest_cache

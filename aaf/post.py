@@ -45,12 +45,24 @@ def thd(folder):
     ]
 
 
-def excess(folder):
-    plot = raw.read_plot(folder / "excess.raw", "ac")
-    gain = plot["v(v1)"] / plot["v(in)"]
+def excess_figures(path, output, source):
+    plot = raw.read_plot(path, "ac")
+    gain = plot[output] / plot[source]
     signed, magnitude, unity = phase.excess_phase(plot["frequency"].real, gain)
     return [("phase_deg", signed), ("phase_abs_deg", magnitude),
             ("unity_khz", unity / 1e3)]
+
+
+def excess(folder):
+    return excess_figures(folder / "excess.raw", "v(v1)", "v(in)")
+
+
+def excess2(folder):
+    return excess_figures(folder / "excess2.raw", "v(v2)", "v(v1)")
+
+
+def excess3(folder):
+    return excess_figures(folder / "excess3.raw", "v(v3)", "v(v2)")
 
 
 def loop(folder):
@@ -292,12 +304,15 @@ def tune_osc_step(folder):
 
 
 BENCHES = {"ac": ac, "tran": tran, "thd": thd, "excess": excess,
+           "excess2": excess2, "excess3": excess3,
            "loop": loop, "startup": startup, "enable": enable,
            "psrr": psrr, "settle": settle, "settle_mid": settle_mid,
            "settle_vdd": settle_vdd, "settle_vdd_2msps": settle_vdd_2msps,
            "tune_osc": tune_osc, "tune_osc_step": tune_osc_step}
 FIGURES = {"ac": ["edge_khz", "ripple_db", "dc_gain_db", "atten_1mhz_db", "stop_atten_db"],
-           "excess": ["phase_deg", "phase_abs_deg", "unity_khz"]}
+           "excess": ["phase_deg", "phase_abs_deg", "unity_khz"],
+           "excess2": ["phase_deg", "phase_abs_deg", "unity_khz"],
+           "excess3": ["phase_deg", "phase_abs_deg", "unity_khz"]}
 
 
 def main(arguments):

@@ -64,6 +64,21 @@ def test_excess(excess_folder):
         np.sqrt(3) * 10e-6 / (2 * np.pi * 1e-12) / 1e3, rel=1e-3)
 
 
+# the same 2g/(jwC + g) integrator as cases/excess.sp, g = 10 uS, C = 1 pF
+@pytest.mark.parametrize("bench, output, source", [("excess2", "v(v2)", "v(v1)"),
+                                                   ("excess3", "v(v3)", "v(v2)")])
+def test_excess_of_later_integrators(tmp_path, bench, output, source):
+    frequency = np.logspace(4, 9, 501)
+    gain = 20e-6 / (2j * np.pi * frequency * 1e-12 + 10e-6)
+    write_raw(tmp_path / f"{bench}.raw", "AC Analysis",
+              {"frequency": frequency + 0j, output: gain, source: np.ones_like(gain)})
+    figures = figures_of(bench, tmp_path)
+    assert figures["phase_deg"] == pytest.approx(30, abs=0.05)
+    assert figures["phase_abs_deg"] == pytest.approx(30, abs=0.05)
+    assert figures["unity_khz"] == pytest.approx(
+        np.sqrt(3) * 10e-6 / (2 * np.pi * 1e-12) / 1e3, rel=1e-3)
+
+
 def analytic_loop(frequency, transconductance, amplifier_resistance,
                   amplifier_capacitance, series, load_resistance, load_capacitance):
     s = 2j * np.pi * frequency
@@ -388,8 +403,8 @@ def test_no_folder():
     assert code != 0 and not figures and error
 
 
-@pytest.mark.parametrize("bench", ["ac", "tran", "thd", "excess", "loop",
-                                   "startup", "enable", "psrr", "settle"])
+@pytest.mark.parametrize("bench", ["ac", "tran", "thd", "excess", "excess2", "excess3",
+                                   "loop", "startup", "enable", "psrr", "settle"])
 def test_missing_raw_file(tmp_path, bench):
     code, figures, error = post(bench, tmp_path)
     assert code != 0 and not figures
