@@ -1,11 +1,13 @@
 import sys
 from pathlib import Path
 
-# resistor at code 32 and its trim, as shares of it
+# resistor at code 32, drawn as unit strips of two trim steps each: R is 38.5 strips, the fixed
+# part 23 of them (0.5974 R) and the six binary segments one step (0.01299 R) to 32 steps, the
+# one-step segment as two strips in parallel
 MIDCODE_OHM = 66.9e3
-FIXED = 0.597
-STEP = 0.013
 BITS = 6
+FIXED_STRIPS = 23
+STEPS_PER_STRIP = 2
 
 # arrays of series by parallel fingers
 REFERENCE_GRID = 4
@@ -31,6 +33,17 @@ BODY_OHM_PER_UM = 325 / 0.689
 
 def length_um(ohm):
     return (ohm - HEAD_OHM) / BODY_OHM_PER_UM - 0.247
+
+
+def strip_ohm():
+    steps_at_midcode = 2 ** BITS - 1 - 2 ** (BITS - 1)
+    return MIDCODE_OHM / (FIXED_STRIPS + steps_at_midcode / STEPS_PER_STRIP)
+
+
+def dummies(name, net, gate, body, device, count, note):
+    """The layout's dummy fingers with both contacts on one net; those wholly on a supply are not listed."""
+    return [f"x{name}{index} {net} {gate} {net} {body} {device} $ "
+            f"{note if index == 1 else f'as x{name}1'}" for index in range(1, count + 1)]
 
 
 def grid(name, drain, gate, source, body, device, series, parallel, note):
@@ -67,6 +80,9 @@ def netlist():
     lines += grid("scaled", "pgate", "ngate", "top", "vss", FINGER, REFERENCE_GRID,
                   2 * REFERENCE_GRID,
                   "K = 2: gm R moves half as far as with K = 4 when the mobility shifts the inversion level")
+    lines += dummies("dummy_scaled", "top", "vss", "vss", FINGER, 2 * REFERENCE_GRID,
+                     "the layout's dummy finger at each end of a diffusion of two k columns, "
+                     "whose outer contacts are on top")
 
     lines += ["", "* pmos mirror"]
     pmos_note = (f"W=4 L=20, {PMOS_GRID} by {PMOS_GRID}: low gm/Id at 320 um2, 0.40% of edge "
@@ -75,20 +91,38 @@ def netlist():
                   pmos_note)
     lines += grid("copy_reference", "ngate", "pgate", "vdd", "vdd", PMOS_UNIT, PMOS_GRID,
                   PMOS_GRID, "as xmirror1")
+    lines += dummies("dummy_pgate", "pgate", "vdd", "vdd", PMOS_UNIT, 2,
+                     "the layout's dummy finger beside a mirror column, gate on vdd")
+    lines += dummies("dummy_ngate", "ngate", "vdd", "vdd", PMOS_UNIT, 2, "as xdummy_pgate1")
 
-    middle = MIDCODE_OHM
     top_steps = 2 ** (BITS - 1)
-    lines += ["", f"* degeneration resistor, {middle / 1e3:.1f} kOhm at code {top_steps} from the ac edge at tt"]
-    nodes = ["top", "fixed1", "fixed2", "fixed3", f"tap{top_steps}"]
-    for piece in range(4):
-        comment = f"{FIXED} R in four pieces" if piece == 0 else "as xfixed1"
-        lines.append(f"xfixed{piece + 1} {nodes[piece]} {nodes[piece + 1]} vss "
-                     f"sky130_fd_pr__res_high_po w=0.69 l={length_um(FIXED * middle / 4):.2f} $ {comment}")
+    unit = f"sky130_fd_pr__res_high_po w=0.69 l={length_um(strip_ohm()):.2f}"
+    lines += ["", f"* degeneration resistor, {MIDCODE_OHM / 1e3:.1f} kOhm at code {top_steps} "
+              "from the ac edge at tt"]
+    nodes = ["top"] + [f"fixed{index}" for index in range(1, FIXED_STRIPS)] + [f"tap{top_steps}"]
+    for index in range(FIXED_STRIPS):
+        comment = (f"{strip_ohm():.0f} ohm, two trim steps: {FIXED_STRIPS} make the fixed part"
+                   if index == 0 else "as xfixed1")
+        lines.append(f"xfixed{index + 1} {nodes[index]} {nodes[index + 1]} vss {unit} $ {comment}")
     segments = [2 ** bit for bit in reversed(range(BITS))]
     taps = [f"tap{steps}" for steps in segments] + ["vss"]
     for index, steps in enumerate(segments):
-        lines.append(f"xsegment{steps} {taps[index]} {taps[index + 1]} vss sky130_fd_pr__res_high_po "
-                     f"w=0.69 l={length_um(steps * STEP * middle):.2f} $ {steps} x {STEP} R")
+        if steps < STEPS_PER_STRIP:
+            for strip in range(1, STEPS_PER_STRIP + 1):
+                comment = "two strips in parallel make one step" if strip == 1 else f"as xsegment{steps}_1"
+                lines.append(f"xsegment{steps}_{strip} {taps[index]} {taps[index + 1]} vss {unit} $ "
+                             f"{comment}")
+            continue
+        count = steps // STEPS_PER_STRIP
+        chain = [taps[index]] + [f"segment{steps}_{strip}" for strip in range(1, count)] + [taps[index + 1]]
+        for strip in range(count):
+            strips = f"{count} strips" if count > 1 else "one strip"
+            comment = f"{steps} steps in {strips}" if strip == 0 else f"as xsegment{steps}_1"
+            lines.append(f"xsegment{steps}_{strip + 1} {chain[strip]} {chain[strip + 1]} vss {unit} $ "
+                         f"{comment}")
+    for end in (1, 2):
+        comment = "the layout's dummy strip at each end of the row" if end == 1 else "as xdummy_strip1"
+        lines.append(f"xdummy_strip{end} vss vss vss {unit} $ {comment}")
 
     lines += ["", "* trim switches"]
     for index, steps in enumerate(segments):
@@ -98,12 +132,14 @@ def netlist():
     lines += ["", "* output lines"]
     lines += grid("copy_bias", "nbias", "pgate", "vdd", "vdd", PMOS_UNIT, PMOS_GRID, PMOS_GRID,
                   "as xmirror1")
+    lines += dummies("dummy_nbias", "nbias", "vdd", "vdd", PMOS_UNIT, 2, "as xdummy_pgate1")
     lines += grid("diode_bias", "nbias", "nbias", "vss", "vss", TAIL_UNIT, DIODE_GRID, DIODE_GRID,
                   f"the tail unit at {DIODE_GRID ** 2} times its area: 0.16% of edge sigma "
                   "(spread bench at tt, integrator 1 extracted)")
     lines += grid("copy_follower", "nsf", "pgate", "vdd", "vdd", PMOS_UNIT, LINE_SERIES, 1,
                   f"the mirror's area in one column of {LINE_SERIES}: a quarter of its current "
                   "with the same mismatch")
+    lines += dummies("dummy_nsf", "nsf", "vdd", "vdd", PMOS_UNIT, 1, "as xdummy_pgate1")
     lines += grid("diode_follower", "nsf", "nsf", "vss", "vss", SINK_UNIT, LINE_SERIES, 1,
                   "a quarter of the sink unit's W/L, so nsf sits where it would at the full current")
 

@@ -56,6 +56,14 @@ xscaled29 pgate ngate scaled8_1 vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=9.5 ad=
 xscaled30 scaled8_1 ngate scaled8_2 vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=9.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ as xscaled1
 xscaled31 scaled8_2 ngate scaled8_3 vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=9.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ as xscaled1
 xscaled32 scaled8_3 ngate top vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=9.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ as xscaled1
+xdummy_scaled1 top vss top vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=9.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ the layout's dummy finger at each end of a diffusion of two k columns, whose outer contacts are on top
+xdummy_scaled2 top vss top vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=9.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ as xdummy_scaled1
+xdummy_scaled3 top vss top vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=9.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ as xdummy_scaled1
+xdummy_scaled4 top vss top vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=9.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ as xdummy_scaled1
+xdummy_scaled5 top vss top vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=9.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ as xdummy_scaled1
+xdummy_scaled6 top vss top vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=9.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ as xdummy_scaled1
+xdummy_scaled7 top vss top vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=9.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ as xdummy_scaled1
+xdummy_scaled8 top vss top vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=9.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ as xdummy_scaled1
 
 * pmos mirror
 xmirror1 pgate pgate mirror1_1 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ W=4 L=20, 2 by 2: low gm/Id at 320 um2, 0.40% of edge sigma for this one (spread bench at tt, integrator 1 extracted)
@@ -66,18 +74,70 @@ xcopy_reference1 ngate pgate copy_reference1_1 vdd sky130_fd_pr__pfet_01v8_lvt w
 xcopy_reference2 copy_reference1_1 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xcopy_reference1
 xcopy_reference3 ngate pgate copy_reference2_1 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xcopy_reference1
 xcopy_reference4 copy_reference2_1 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xcopy_reference1
+xdummy_pgate1 pgate vdd pgate vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ the layout's dummy finger beside a mirror column, gate on vdd
+xdummy_pgate2 pgate vdd pgate vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xdummy_pgate1
+xdummy_ngate1 ngate vdd ngate vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xdummy_pgate1
+xdummy_ngate2 ngate vdd ngate vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xdummy_ngate1
 
 * degeneration resistor, 66.9 kOhm at code 32 from the ac edge at tt
-xfixed1 top fixed1 vss sky130_fd_pr__res_high_po w=0.69 l=20.05 $ 0.597 R in four pieces
-xfixed2 fixed1 fixed2 vss sky130_fd_pr__res_high_po w=0.69 l=20.05 $ as xfixed1
-xfixed3 fixed2 fixed3 vss sky130_fd_pr__res_high_po w=0.69 l=20.05 $ as xfixed1
-xfixed4 fixed3 tap32 vss sky130_fd_pr__res_high_po w=0.69 l=20.05 $ as xfixed1
-xsegment32 tap32 tap16 vss sky130_fd_pr__res_high_po w=0.69 l=57.89 $ 32 x 0.013 R
-xsegment16 tap16 tap8 vss sky130_fd_pr__res_high_po w=0.69 l=28.39 $ 16 x 0.013 R
-xsegment8 tap8 tap4 vss sky130_fd_pr__res_high_po w=0.69 l=13.64 $ 8 x 0.013 R
-xsegment4 tap4 tap2 vss sky130_fd_pr__res_high_po w=0.69 l=6.26 $ 4 x 0.013 R
-xsegment2 tap2 tap1 vss sky130_fd_pr__res_high_po w=0.69 l=2.57 $ 2 x 0.013 R
-xsegment1 tap1 vss vss sky130_fd_pr__res_high_po w=0.69 l=0.73 $ 1 x 0.013 R
+xfixed1 top fixed1 vss sky130_fd_pr__res_high_po w=0.69 l=2.57 $ 1738 ohm, two trim steps: 23 make the fixed part
+xfixed2 fixed1 fixed2 vss sky130_fd_pr__res_high_po w=0.69 l=2.57 $ as xfixed1
+xfixed3 fixed2 fixed3 vss sky130_fd_pr__res_high_po w=0.69 l=2.57 $ as xfixed1
+xfixed4 fixed3 fixed4 vss sky130_fd_pr__res_high_po w=0.69 l=2.57 $ as xfixed1
+xfixed5 fixed4 fixed5 vss sky130_fd_pr__res_high_po w=0.69 l=2.57 $ as xfixed1
+xfixed6 fixed5 fixed6 vss sky130_fd_pr__res_high_po w=0.69 l=2.57 $ as xfixed1
+xfixed7 fixed6 fixed7 vss sky130_fd_pr__res_high_po w=0.69 l=2.57 $ as xfixed1
+xfixed8 fixed7 fixed8 vss sky130_fd_pr__res_high_po w=0.69 l=2.57 $ as xfixed1
+xfixed9 fixed8 fixed9 vss sky130_fd_pr__res_high_po w=0.69 l=2.57 $ as xfixed1
+xfixed10 fixed9 fixed10 vss sky130_fd_pr__res_high_po w=0.69 l=2.57 $ as xfixed1
+xfixed11 fixed10 fixed11 vss sky130_fd_pr__res_high_po w=0.69 l=2.57 $ as xfixed1
+xfixed12 fixed11 fixed12 vss sky130_fd_pr__res_high_po w=0.69 l=2.57 $ as xfixed1
+xfixed13 fixed12 fixed13 vss sky130_fd_pr__res_high_po w=0.69 l=2.57 $ as xfixed1
+xfixed14 fixed13 fixed14 vss sky130_fd_pr__res_high_po w=0.69 l=2.57 $ as xfixed1
+xfixed15 fixed14 fixed15 vss sky130_fd_pr__res_high_po w=0.69 l=2.57 $ as xfixed1
+xfixed16 fixed15 fixed16 vss sky130_fd_pr__res_high_po w=0.69 l=2.57 $ as xfixed1
+xfixed17 fixed16 fixed17 vss sky130_fd_pr__res_high_po w=0.69 l=2.57 $ as xfixed1
+xfixed18 fixed17 fixed18 vss sky130_fd_pr__res_high_po w=0.69 l=2.57 $ as xfixed1
+xfixed19 fixed18 fixed19 vss sky130_fd_pr__res_high_po w=0.69 l=2.57 $ as xfixed1
+xfixed20 fixed19 fixed20 vss sky130_fd_pr__res_high_po w=0.69 l=2.57 $ as xfixed1
+xfixed21 fixed20 fixed21 vss sky130_fd_pr__res_high_po w=0.69 l=2.57 $ as xfixed1
+xfixed22 fixed21 fixed22 vss sky130_fd_pr__res_high_po w=0.69 l=2.57 $ as xfixed1
+xfixed23 fixed22 tap32 vss sky130_fd_pr__res_high_po w=0.69 l=2.57 $ as xfixed1
+xsegment32_1 tap32 segment32_1 vss sky130_fd_pr__res_high_po w=0.69 l=2.57 $ 32 steps in 16 strips
+xsegment32_2 segment32_1 segment32_2 vss sky130_fd_pr__res_high_po w=0.69 l=2.57 $ as xsegment32_1
+xsegment32_3 segment32_2 segment32_3 vss sky130_fd_pr__res_high_po w=0.69 l=2.57 $ as xsegment32_1
+xsegment32_4 segment32_3 segment32_4 vss sky130_fd_pr__res_high_po w=0.69 l=2.57 $ as xsegment32_1
+xsegment32_5 segment32_4 segment32_5 vss sky130_fd_pr__res_high_po w=0.69 l=2.57 $ as xsegment32_1
+xsegment32_6 segment32_5 segment32_6 vss sky130_fd_pr__res_high_po w=0.69 l=2.57 $ as xsegment32_1
+xsegment32_7 segment32_6 segment32_7 vss sky130_fd_pr__res_high_po w=0.69 l=2.57 $ as xsegment32_1
+xsegment32_8 segment32_7 segment32_8 vss sky130_fd_pr__res_high_po w=0.69 l=2.57 $ as xsegment32_1
+xsegment32_9 segment32_8 segment32_9 vss sky130_fd_pr__res_high_po w=0.69 l=2.57 $ as xsegment32_1
+xsegment32_10 segment32_9 segment32_10 vss sky130_fd_pr__res_high_po w=0.69 l=2.57 $ as xsegment32_1
+xsegment32_11 segment32_10 segment32_11 vss sky130_fd_pr__res_high_po w=0.69 l=2.57 $ as xsegment32_1
+xsegment32_12 segment32_11 segment32_12 vss sky130_fd_pr__res_high_po w=0.69 l=2.57 $ as xsegment32_1
+xsegment32_13 segment32_12 segment32_13 vss sky130_fd_pr__res_high_po w=0.69 l=2.57 $ as xsegment32_1
+xsegment32_14 segment32_13 segment32_14 vss sky130_fd_pr__res_high_po w=0.69 l=2.57 $ as xsegment32_1
+xsegment32_15 segment32_14 segment32_15 vss sky130_fd_pr__res_high_po w=0.69 l=2.57 $ as xsegment32_1
+xsegment32_16 segment32_15 tap16 vss sky130_fd_pr__res_high_po w=0.69 l=2.57 $ as xsegment32_1
+xsegment16_1 tap16 segment16_1 vss sky130_fd_pr__res_high_po w=0.69 l=2.57 $ 16 steps in 8 strips
+xsegment16_2 segment16_1 segment16_2 vss sky130_fd_pr__res_high_po w=0.69 l=2.57 $ as xsegment16_1
+xsegment16_3 segment16_2 segment16_3 vss sky130_fd_pr__res_high_po w=0.69 l=2.57 $ as xsegment16_1
+xsegment16_4 segment16_3 segment16_4 vss sky130_fd_pr__res_high_po w=0.69 l=2.57 $ as xsegment16_1
+xsegment16_5 segment16_4 segment16_5 vss sky130_fd_pr__res_high_po w=0.69 l=2.57 $ as xsegment16_1
+xsegment16_6 segment16_5 segment16_6 vss sky130_fd_pr__res_high_po w=0.69 l=2.57 $ as xsegment16_1
+xsegment16_7 segment16_6 segment16_7 vss sky130_fd_pr__res_high_po w=0.69 l=2.57 $ as xsegment16_1
+xsegment16_8 segment16_7 tap8 vss sky130_fd_pr__res_high_po w=0.69 l=2.57 $ as xsegment16_1
+xsegment8_1 tap8 segment8_1 vss sky130_fd_pr__res_high_po w=0.69 l=2.57 $ 8 steps in 4 strips
+xsegment8_2 segment8_1 segment8_2 vss sky130_fd_pr__res_high_po w=0.69 l=2.57 $ as xsegment8_1
+xsegment8_3 segment8_2 segment8_3 vss sky130_fd_pr__res_high_po w=0.69 l=2.57 $ as xsegment8_1
+xsegment8_4 segment8_3 tap4 vss sky130_fd_pr__res_high_po w=0.69 l=2.57 $ as xsegment8_1
+xsegment4_1 tap4 segment4_1 vss sky130_fd_pr__res_high_po w=0.69 l=2.57 $ 4 steps in 2 strips
+xsegment4_2 segment4_1 tap2 vss sky130_fd_pr__res_high_po w=0.69 l=2.57 $ as xsegment4_1
+xsegment2_1 tap2 tap1 vss sky130_fd_pr__res_high_po w=0.69 l=2.57 $ 2 steps in one strip
+xsegment1_1 tap1 vss vss sky130_fd_pr__res_high_po w=0.69 l=2.57 $ two strips in parallel make one step
+xsegment1_2 tap1 vss vss sky130_fd_pr__res_high_po w=0.69 l=2.57 $ as xsegment1_1
+xdummy_strip1 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=2.57 $ the layout's dummy strip at each end of the row
+xdummy_strip2 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=2.57 $ as xdummy_strip1
 
 * trim switches
 xshort32 tap32 trim5 tap16 vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ about 50 ohm at ss: 3% of the 1x segment
@@ -92,6 +152,8 @@ xcopy_bias1 nbias pgate copy_bias1_1 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad
 xcopy_bias2 copy_bias1_1 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xcopy_bias1
 xcopy_bias3 nbias pgate copy_bias2_1 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xcopy_bias1
 xcopy_bias4 copy_bias2_1 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xcopy_bias1
+xdummy_nbias1 nbias vdd nbias vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xdummy_pgate1
+xdummy_nbias2 nbias vdd nbias vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xdummy_nbias1
 xdiode_bias1 nbias nbias diode_bias1_1 vss sky130_fd_pr__nfet_01v8 w=15 l=4 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ the tail unit at 9 times its area: 0.16% of edge sigma (spread bench at tt, integrator 1 extracted)
 xdiode_bias2 diode_bias1_1 nbias diode_bias1_2 vss sky130_fd_pr__nfet_01v8 w=15 l=4 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ as xdiode_bias1
 xdiode_bias3 diode_bias1_2 nbias vss vss sky130_fd_pr__nfet_01v8 w=15 l=4 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ as xdiode_bias1
@@ -105,6 +167,7 @@ xcopy_follower1 nsf pgate copy_follower1_1 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l
 xcopy_follower2 copy_follower1_1 pgate copy_follower1_2 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xcopy_follower1
 xcopy_follower3 copy_follower1_2 pgate copy_follower1_3 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xcopy_follower1
 xcopy_follower4 copy_follower1_3 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xcopy_follower1
+xdummy_nsf1 nsf vdd nsf vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xdummy_pgate1
 xdiode_follower1 nsf nsf diode_follower1_1 vss sky130_fd_pr__nfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ a quarter of the sink unit's W/L, so nsf sits where it would at the full current
 xdiode_follower2 diode_follower1_1 nsf diode_follower1_2 vss sky130_fd_pr__nfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ as xdiode_follower1
 xdiode_follower3 diode_follower1_2 nsf diode_follower1_3 vss sky130_fd_pr__nfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ as xdiode_follower1
