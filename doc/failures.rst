@@ -532,3 +532,27 @@ The tune bench then gave 4.928 to 5.082 at those codes, and tuned errors of at
 most 1.64% over the corners and crossings, so about 1.6% of tracking and half
 a code step share the 3%. The spread itself stays 3.1%, over the tracking
 budget of about 2%.
+
+Resistor bridges off the strips' heads
+--------------------------------------
+
+The first drawing of the bias joined none of its resistor strips: signoff
+extract found 55 res_high_po in the layout against 7 in the schematic once
+series strips were merged. The layout script read the strip's metal with
+Magic's ``select area m1`` inside the generated cell, which returned an
+empty box, so every bridge lay 0.3 um from the strip's centre, over the
+resistor's body, where metal meets no contact. The script now takes the
+bridge's height from the strip's whole extent: the head's metal runs 2.1 um
+in from each end, and the bridges sit 0.6 um in.
+
+Latch-up taps and close stubs in the bias
+-----------------------------------------
+
+With one tap ring around every n-type row and the resistor, Magic's rules
+found 37 places where n-diffusion lay more than 15 um from a p-tap (LU.2),
+all in the diodes' row and the trim switches, which sat inside a ring about
+95 um tall. Each row of n-type devices now has its own ring. The trim switches' two contacts
+are 0.44 um apart, and stubs 0.36 um wide left 0.08 um between them (432
+met1.2 places in Magic, 6 m1.2 in KLayout); at 0.26 um the stubs cleared
+each other but not each other's via pads (24 and 6 places). A switch's two
+stubs now step 0.3 um apart just past its diffusion.
