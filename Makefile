@@ -42,6 +42,7 @@ plots: $(SETUP) layout model
 	$(PYTHON_EXE) doc/layout_png.py
 	$(PYTHON_EXE) doc/layout_png.py build/layout/aaf_int2.gds doc/int2_layout.png
 	$(PYTHON_EXE) doc/layout_png.py build/layout/aaf_int3.gds doc/int3_layout.png
+	$(PYTHON_EXE) doc/layout_png.py build/layout/aaf_bias.gds doc/bias_layout.png
 
 # a missed row fails the target, but only after the curves are drawn
 supply-plots: $(SETUP) layout model
@@ -135,6 +136,7 @@ tune-50mhz: $(SETUP) layout model cosim
 layout:
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/aaf_int1.tcl
 	for cell in aaf_int2 aaf_int3; do rm -f build/layout/$$cell.gds; CELL=$$cell magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/aaf_int23.tcl && test -f build/layout/$$cell.gds || exit 1; done
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/aaf_bias.tcl
 
 clean:
 	rm -rf build .pytest_cache
