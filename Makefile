@@ -40,6 +40,7 @@ plots: $(SETUP) layout model
 	! grep '^row ' build/plots_trim.log | grep -v ' met ' | grep -v '^row supply_trimmed, missed .* at slow; .*, 1 outside$$'
 	PYTHONPATH=. $(PYTHON) doc/plots.py doc/response.png
 	$(PYTHON_EXE) doc/layout_png.py
+	$(PYTHON_EXE) doc/layout_png.py build/layout/aaf_sf.gds doc/sf_layout.png
 
 # a missed row fails the target, but only after the curves are drawn
 supply-plots: $(SETUP) layout model
@@ -131,6 +132,7 @@ tune-50mhz: $(SETUP) layout model cosim
 
 layout:
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/aaf_int1.tcl
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/aaf_sf.tcl
 
 clean:
 	rm -rf build .pytest_cache

@@ -45,7 +45,8 @@ with the follower at W=72 L=6 and the pairs at W=1.25 L=10. Magic extracts
 p-well over deep n-well as a capacitor of 120 aF/um2 with no perimeter term
 (about 72 fF for this well) and writes no diode, so once the follower is
 drawn its LVS will need this diode taken out in favour of that capacitor or
-the capacitor corrected. The follower is not drawn yet.
+the capacitor corrected. The follower is now drawn, and the junction is that
+capacitor ("Deep n-well junction as drawn").
 
 Follower gain
 -------------
@@ -532,3 +533,55 @@ The tune bench then gave 4.928 to 5.082 at those codes, and tuned errors of at
 most 1.64% over the corners and crossings, so about 1.6% of tracking and half
 a code step share the 3%. The spread itself stays 3.1%, over the tracking
 budget of about 2%.
+
+Deep n-well junction as drawn
+-----------------------------
+
+Magic has no device for the p-well to deep n-well junction. It extracts the
+follower's drawn well as a capacitor from out to vdd, 120 aF/um2 on the
+p-well's area or 8.5 fF, and writes no diode. The first match left the
+schematic's diode out of the comparison without a word, so the cell matched
+with the diode in its schematic while every extracted run saw the capacitor
+instead; a capacitor put in the diode's place then failed LVS in the
+sign-off run as an ideal element that can't be drawn. The junction is now no
+element of ip/aaf_sf.spice: like the wiring, it is a capacitor of the
+extracted netlist alone, which every row that takes the follower's layout
+simulates. The kit's diode card would give 26 fF for this well at out's
+level at tt (1.28 V reverse): 15.9 fF over its 60.8 um2 and 10.4 fF along
+its 36.9 um edge, so the extracted netlist leaves out 18 fF, under 1% of the
+2 pF that out drives while sampling. On the schematic at tt the settle_vdd
+figure was 1.59 mV with the diode, 1.60 mV with the 8.5 fF capacitor and
+1.60 mV with neither (settle_vdd bench of signoff/aaf_sf.toml with
+--schematic, integrator 1 schematic). The junction's leakage goes with the
+diode: the enable bench at fast on the extracted follower gave an off
+current of 14.70 nA, as the schematic with the diode did.
+
+Helper slowed by its wiring
+---------------------------
+
+The first drawing of the follower held a value 12.87 mV off at tt on its
+extracted netlist, against 1.60 mV on the schematic (settle_vdd bench of
+signoff/aaf_sf.toml, the rest of the filter schematic). With every wiring
+capacitor of that netlist removed it gave 1.60 mV, and with only those on
+compare removed 1.52 mV. Compare is where a quarter copy of the follower's
+current, about a microamp, meets the threshold device, and the few
+femtofarads of its devices set how soon the helper acts. The drawing ran
+compare, help and drain from one end of the NMOS row to the other and
+through risers left of the cell, which put 7.9 fF on compare, and laid the
+help bus beside nsf for 60 um. Three changes followed, each measured on the
+extracted netlist at tt. The helper's devices moved to the NMOS row's start,
+under the PMOS row, and park came between nsf and help: 3.98 mV. Drain,
+compare and help rose in m3 beside their own devices: 2.83 mV, where removing
+the capacitors on compare (5.5 fF) gave 1.49 mV, on drain 2.37 mV and on help
+2.68 mV. The NMOS diffusions now hang from one line, so that the short
+devices reach the channel directly, the rings and buses sit closer, and
+compare joins the copy and the turn device in m2 inside the PMOS ring: 2.7 fF
+on compare and 2.03 mV, but 4.16 mV at slow, where the schematic gives
+0.14 mV. At slow, removing the capacitors on compare gave 1.69 mV, on drain
+1.95 mV and on help 3.18 mV. Last, the sense device moved to the PMOS row's
+end nearest the follower, which shortened drain's bus but left drain at
+8.5 fF, most of it where drain leaves the follower through its rings. The
+figures are now 1.99 mV at tt and 3.83 mV at slow. The helper's design
+("Settling from a capacitor left at vdd") has no margin for a few
+femtofarads on its nodes, and the row stays open; a helper that tolerates
+its wiring is a design change, not a layout one.
