@@ -133,12 +133,12 @@ tune-50mhz: $(SETUP) layout model cosim
 		> build/tune_50mhz.log
 	cat build/tune_50mhz/spec/tune_50mhz/tt/tune.log build/tune_50mhz.log | tee doc/tune_50mhz.txt
 
-# Magic exits 0 when its script fails, so integrators 2 and 3 are checked for a fresh GDS.
+# Magic exits 0 when its script fails, so each GDS is removed first and must be written again
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
 layout:
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/aaf_int1.tcl
-	for cell in aaf_int2 aaf_int3; do rm -f build/layout/$$cell.gds; CELL=$$cell magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/aaf_int23.tcl && test -f build/layout/$$cell.gds || exit 1; done
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/aaf_bias.tcl
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/aaf_sf.tcl
+	for cell in aaf_int1 aaf_bias aaf_sf; do rm -f build/layout/$$cell.gds; $(MAGIC) layout/$$cell.tcl && test -f build/layout/$$cell.gds || exit 1; done
+	for cell in aaf_int2 aaf_int3; do rm -f build/layout/$$cell.gds; CELL=$$cell $(MAGIC) layout/aaf_int23.tcl && test -f build/layout/$$cell.gds || exit 1; done
 
 clean:
 	rm -rf build .pytest_cache
