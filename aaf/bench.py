@@ -14,6 +14,12 @@ OSDI = ROOT / "build" / "model" / "aaf_integrator.osdi"
 # the kit's ngspice settings, which signoff gives its own runs
 INIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n"
 
+NGSPICE = ["ngspice", "-b", "deck.sp"]
+
+# a run that uses no CPU for IDLE_POLLS polls in a row has hung
+POLL_S = 5
+IDLE_POLLS = 24
+
 PRINTED = re.compile(r"^(\w+) = (\S+)$")
 FAILED = re.compile(r"^\s*error|no such command|unknown model type|unable to find definition"
                     r"|interrupted due to error|timestep too small", re.IGNORECASE)
@@ -38,7 +44,41 @@ def deck(bench, header, netlist, code=None, includes=(), title=None, parameters=
     return "\n".join(text) + "\n"
 
 
-def run(name, text, folder, osdi=False, tolerated=None):
+def cpu_ticks(pid):
+    """User and system clock ticks that a process has used so far."""
+    fields = Path(f"/proc/{pid}/stat").read_text().rsplit(")", 1)[1].split()
+    return int(fields[11]) + int(fields[12])
+
+
+def execute(name, run, attempts):
+    """ngspice on the run's deck; a run that takes no CPU over IDLE_POLLS polls is stopped and started again.
+
+    Returns the exit status, the output and how many runs were stopped.
+    """
+    for attempt in range(attempts):
+        with open(run / "stdout.txt", "w") as out, open(run / "stderr.txt", "w") as err:
+            process = subprocess.Popen(NGSPICE, cwd=run, stdout=out, stderr=err, text=True)
+            idle, last = 0, None
+            while True:
+                try:
+                    process.wait(timeout=POLL_S)
+                    break
+                except subprocess.TimeoutExpired:
+                    ticks = cpu_ticks(process.pid)
+                    idle = idle + 1 if ticks == last else 0
+                    last = ticks
+                    if idle >= IDLE_POLLS:
+                        process.kill()
+                        process.wait()
+                        break
+        if idle < IDLE_POLLS:
+            output = (run / "stdout.txt").read_text(errors="replace")
+            return process.returncode, output, output + (run / "stderr.txt").read_text(errors="replace"), attempt
+    raise RuntimeError(f"{name}: ngspice took no CPU for {IDLE_POLLS} polls of {POLL_S} s, "
+                       f"{attempts} times out of {attempts}")
+
+
+def run(name, text, folder, osdi=False, tolerated=None, attempts=1):
     """Runs a deck in its own folder and returns the folder and what the deck printed.
 
     Lines that the pattern tolerated matches are not taken as errors; the caller judges them.
@@ -52,17 +92,17 @@ def run(name, text, folder, osdi=False, tolerated=None):
         init += f"osdi {OSDI}\n"
     (run / ".spiceinit").write_text(init)
     (run / "deck.sp").write_text(text)
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=run, capture_output=True, text=True)
-    output = result.stdout + result.stderr
+    status, stdout, output, stopped = execute(name, run, attempts)
     (run / "run.log").write_text(output)
+    (run / "stopped.txt").write_text(f"{stopped}\n")
     errors = [line for line in output.splitlines()
               if FAILED.search(line) and not (tolerated and tolerated.search(line))]
-    if result.returncode != 0 or errors:
+    if status != 0 or errors:
         raise RuntimeError(f"{name}: ngspice failed "
-                           f"({errors[0] if errors else f'exit {result.returncode}'})")
+                           f"({errors[0] if errors else f'exit {status}'})")
 
     printed = {}
-    for line in result.stdout.splitlines():
+    for line in stdout.splitlines():
         match = PRINTED.match(line.strip())
         if match:
             printed[match.group(1)] = float(match.group(2))

@@ -24,6 +24,8 @@ LOGIC = ROOT / "build" / "cosim"
 REVERSAL = re.compile(r"^Error: time reversal \((\S+)->(\S+)\) in Icarus Shim VPI!\s*$", re.MULTILINE)
 REVERSAL_SHARE = 1e-3
 
+ATTEMPTS = 3
+
 # a count spans PERIODS oscillator periods, 100 us or more
 SHORTEST = 20e-6
 
@@ -138,9 +140,12 @@ def tune(folder, header, netlist, clock_mhz):
     if not logic.is_file():
         raise RuntimeError(f"{logic} is not built (make cosim)")
     text = deck("tune", header, netlist).replace("$LOGIC", str(logic))
-    place, printed = run("tune", text, folder, tolerated=REVERSAL)
+    # ngspice with the Icarus shim once hung at its start, with no CPU, in one run of many; such a run
+    # is started again, up to ATTEMPTS runs, and the count of stopped runs is printed
+    place, printed = run("tune", text, folder, tolerated=REVERSAL, attempts=ATTEMPTS)
     log = (place / "run.log").read_text()
-    result = {**outcome(printed, clock_mhz), **usage(log), **reversals(log)}
+    stopped = int((place / "stopped.txt").read_text())
+    result = {**outcome(printed, clock_mhz), **usage(log), **reversals(log), "stopped": stopped}
     visited = counts(raw.read_plot(place / "tune.raw", "transient"))
     peak_code, peak, _ = max(visited, key=lambda count: count[1])
     return {**result, "counts": len(visited), "osc_peak_code": peak_code, "osc_peak_ua": peak * 1e6,
@@ -153,7 +158,7 @@ def measure(folder, header, netlist, clock_mhz, log):
     print(f"clock {clock_mhz:g} MHz, target {target(clock_mhz)}: code {code} after "
           f"{tuned['tuning_time_us']:.1f} us, {tuned['timepoints']:.0f} timepoints, "
           f"{tuned['cpu_s']:.1f} s, {tuned['reversals']} time reversals of at most "
-          f"{tuned['reversal_ns']:.1f} ns", file=log)
+          f"{tuned['reversal_ns']:.1f} ns, {tuned['stopped']} hung runs stopped", file=log)
     print(f"{tuned['counts']} counts, the oscillator's highest mean current {tuned['osc_peak_ua']:.2f} uA "
           f"at code {tuned['osc_peak_code']}", file=log)
 
@@ -193,6 +198,7 @@ def measure(folder, header, netlist, clock_mhz, log):
         ("cpu_s", tuned["cpu_s"]),
         ("reversals", tuned["reversals"]),
         ("reversal_ns", tuned["reversal_ns"]),
+        ("stopped_runs", tuned["stopped"]),
         ("trim_code", trim_code),
     ]
 

@@ -2,6 +2,7 @@ import math
 import re
 import shutil
 import subprocess
+import sys
 
 import numpy as np
 import pytest
@@ -228,6 +229,7 @@ def test_tuning_lands_on_the_nearest_code(made_up):
     for code, period in tuned["periods"].items():
         assert period == pytest.approx(640e-6 / (code + 1), rel=5e-3)
     assert tuned["timepoints"] > 0 and tuned["cpu_s"] > 0
+    assert tuned["stopped"] == 0
 
 
 def test_tuning_fails_on_a_stuck_oscillator(made_up):
@@ -289,7 +291,7 @@ def test_main_prints_the_tuned_point_and_the_trim_code(tmp_path, monkeypatch, ca
     monkeypatch.setattr(tune, "RATIO", 4.433)
     tuned = {"code": code, "tuning_time_us": 1212.6, "tune_idd_ua": 36.5, "osc_idd_ua": 4.7,
              "timepoints": 27054, "cpu_s": 53.4, "reversals": 16, "reversal_ns": 30.3, "counts": 7,
-             "osc_peak_ua": 5.9, "osc_peak_code": 48, "ratio_code": ratio_code, "ratio": ratio,
+             "osc_peak_ua": 5.9, "osc_peak_code": 48, "stopped": 1,
              "periods": {32: 16e-6, 48: 14e-6, 37: 18e-6, 21: 20e-6, 19: 21e-6}}
     monkeypatch.setattr(tune, "tune", lambda folder, header, netlist, clock_mhz: tuned)
 
@@ -304,7 +306,8 @@ def test_main_prints_the_tuned_point_and_the_trim_code(tmp_path, monkeypatch, ca
         "clock_mhz": 8, "target": 1135, "code": code, "tuning_time_us": 1212.6, "edge_khz": edge_khz,
         "error_pct": error_pct, "idd_ua": 20 + 0.25 * code, "tune_idd_ua": 36.5, "osc_idd_ua": 4.7,
         "osc_peak_ua": 5.9, "osc_peak_code": 48, "ratio_code": ratio_code, "ratio": ratio,
-        "timepoints": 27054, "cpu_s": 53.4, "reversals": 16, "reversal_ns": 30.3, "trim_code": 25,
+        "timepoints": 27054, "cpu_s": 53.4, "reversals": 16, "reversal_ns": 30.3, "stopped_runs": 1,
+        "trim_code": 25,
     })
 
 
@@ -319,3 +322,39 @@ def test_run_tolerates_only_the_lines_it_is_told(tmp_path):
     with pytest.raises(RuntimeError, match="Error: singular matrix"):
         bench.run("other", text.replace("op\n", "op\necho Error: singular matrix\n"), tmp_path,
                   tolerated=tune.REVERSAL)
+
+
+@pytest.fixture
+def hanging(tmp_path, monkeypatch):
+    """A stand-in for ngspice that sleeps without CPU on its first start and prints a figure on the next."""
+    script = tmp_path / "fake_ngspice.py"
+    script.write_text(
+        "import pathlib, time\n"
+        "marker = pathlib.Path('started')\n"
+        "if not marker.exists():\n"
+        "    marker.write_text('1')\n"
+        "    time.sleep(60)\n"
+        "print('answer = 42')\n")
+    monkeypatch.setattr(bench, "NGSPICE", [sys.executable, str(script)])
+    monkeypatch.setattr(bench, "POLL_S", 0.2)
+    monkeypatch.setattr(bench, "IDLE_POLLS", 3)
+    return tmp_path
+
+
+def test_run_starts_a_hung_run_again(hanging):
+    place, printed = bench.run("hung", "unused\n", hanging, attempts=2)
+    assert printed == {"answer": 42.0}
+    assert (place / "stopped.txt").read_text() == "1\n"
+
+
+def test_run_fails_when_every_attempt_hangs(hanging):
+    with pytest.raises(RuntimeError, match="no CPU for 3 polls"):
+        bench.run("hung", "unused\n", hanging, attempts=1)
+
+
+def test_run_counts_no_stop_for_a_run_that_ends(hanging):
+    (hanging / "ends").mkdir()
+    (hanging / "ends" / "started").write_text("1")
+    place, printed = bench.run("ends", "unused\n", hanging, attempts=1)
+    assert printed == {"answer": 42.0}
+    assert (place / "stopped.txt").read_text() == "0\n"
