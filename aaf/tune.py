@@ -2,6 +2,7 @@ import argparse
 import math
 import os
 import re
+import shutil
 import sys
 from pathlib import Path
 
@@ -139,7 +140,11 @@ def tune(folder, header, netlist, clock_mhz):
     logic = compiled(clock_mhz)
     if not logic.is_file():
         raise RuntimeError(f"{logic} is not built (make cosim)")
-    text = deck("tune", header, netlist).replace("$LOGIC", str(logic))
+    # ngspice lowercases the deck, model strings too, so the logic goes in by a lowercase name of its own
+    place = Path(folder) / "tune"
+    place.mkdir(parents=True, exist_ok=True)
+    shutil.copyfile(logic, place / "logic.vvp")
+    text = deck("tune", header, netlist).replace("$LOGIC", "logic.vvp")
     # ngspice with the Icarus shim once hung at its start, with no CPU, in one run of many; such a run
     # is started again, up to ATTEMPTS runs, and the count of stopped runs is printed
     place, printed = run("tune", text, folder, tolerated=REVERSAL, attempts=ATTEMPTS)

@@ -199,8 +199,9 @@ def made_up(tmp_path, monkeypatch):
 
     # 1000 cycles of 8 MHz over 8 periods is 15.625 us, 4 us times 3.90625
     monkeypatch.setattr(tune, "RATIO", 3.90625)
-    monkeypatch.setattr(tune, "LOGIC", tmp_path / "logic")
-    (tmp_path / "logic").mkdir()
+    # an upper-case letter in the path, which ngspice would lowercase in the deck
+    monkeypatch.setattr(tune, "LOGIC", tmp_path / "Logic")
+    (tmp_path / "Logic").mkdir()
     subprocess.run(["iverilog", "-g2012", "-s", "aaf_control_cosim", "-P", "aaf_control_cosim.CLOCK_MHZ=8",
                     "-P", "aaf_control_cosim.TARGET=1000", "-o", str(tune.compiled(8)),
                     *[str(path) for path in sorted((ROOT / "logic").glob("*.sv")) if not path.stem.endswith("_tb")]], check=True, timeout=60)
