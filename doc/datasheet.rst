@@ -29,11 +29,30 @@ bits set R.
 
 Each box gives the current into its capacitor, so the DC gain from in to v3
 is one and the output sits one follower gate-source voltage below the input's
-level. Integrator 1 is drawn and extracted (17,610 um2 in ``signoff run
-signoff/aaf_int1.toml``). The bias, integrators 2 and 3 and the follower are
-schematics with estimated wire loads. Antenna and density rules are not run
-on integrator 1: it is a leaf cell with no route to a pad, and density fill
+level.
+
+Every leaf cell of the filter is drawn by a Magic script and checked on its
+own, with capacitance-only extraction and one row on that block alone. The
+filter's characteristics below are taken with integrator 1 extracted and the
+bias, integrators 2 and 3 and the follower as schematics with estimated wire
+loads; they have not yet been taken with all five cells extracted. The
+tuning oscillator is a schematic. Antenna and density rules are not run on
+the cells: they are leaf cells with no route to a pad, and density fill
 belongs to the top level, which is not drawn.
+
+========== ========== ========== ================ ============
+Cell       DRC        LVS        Wiring (fF)      Area (um2)
+========== ========== ========== ================ ============
+aaf_int1   0 errors   match      1,013            17,610
+aaf_int2   0 errors   match      531              9,939
+aaf_int3   0 errors   match      657              12,677
+aaf_bias   0 errors   match      2,273            69,096
+aaf_sf     0 errors   match      104              2,775
+all five                                          112,097
+========== ========== ========== ================ ============
+
+The figures come from ``signoff run`` on each cell's own configuration in
+the *signoff* run, with capacitance-only extraction.
 
 Ports
 -----
@@ -90,7 +109,9 @@ resistors and capacitors high, 1.62 V, -40 C) and fast (ff devices, resistors
 and capacitors low, 1.98 V, 85 C) corners, with trim at code 32 unless a row
 says otherwise. The source column names the run:
 
-- *signoff*: ``.ci/run`` on a clean clone of commit ab4a0c8 on 2026-12-24,
+- *signoff*: ``.ci/run`` on a clean clone of commit ab4a0c8 on 2026-12-24
+  (the README gives the figures of the later run of commit b4748dd, after the
+  cells were drawn, and what moved),
   which runs ``signoff run`` on signoff/aaf.toml, signoff/aaf_int1.toml and
   signoff/aaf_tune.toml and gave the same figures as the earlier run of
   commit ead3beb for every row that both hold;
@@ -98,6 +119,11 @@ says otherwise. The source column names the run:
   bench named, on 2026-12-24;
 - *supply-plots* and *plots*: the make targets of those names, on the same
   netlist on 2026-12-24.
+
+The *sim*, *supply-plots* and *plots* figures were taken before the bias's
+resistor was redrawn as unit strips and the follower's junction became the
+extracted capacitor alone (R at code 32 moved by +0.03%), and were not taken
+again.
 
 Every transistor figure comes from integrator 1 as its extracted layout
 (capacitance only) and the other cells as schematics (marked *extracted*).
@@ -186,9 +212,9 @@ coefficient about 10) and fast (5.4), and in moderate inversion at slow
 Trim
 ----
 
-The trim code sets the bias resistor: a fixed part of 0.597 R and six binary
-segments of 0.013 R (R, 66.9 kOhm, at code 32), each shorted by a switch when
-its bit is high. A higher code gives a lower R, a larger g and a higher edge.
+The trim code sets the bias resistor: a fixed part of 0.5974 R and six
+binary segments of 0.01299 R (R, 66.92 kOhm, at code 32), each shorted by a
+switch when its bit is high. A higher code gives a lower R, a larger g and a higher edge.
 From code 0 to code 63 the ac bench gives 173.8 to 384.2 kHz at tt, 143.0 to
 316.1 kHz at slow and 216.6 to 424.3 kHz at fast (sim ac with ``--at
 code=0,63``, extracted).
@@ -258,18 +284,20 @@ clock inside the logic's wrapper, the transistor oscillator and the whole
 filter from start to done at 8 MHz, and then the ac bench at the code found
 (integrator 1 extracted), at the three corners and at the five crossings of
 doc/crossings.rst. The figures at tt, slow, fast, ss high hot and ff low cold
-and under mismatch are from the *signoff* run, and those at the other three
-crossings from ``signoff sim benches/crossings.toml tune`` on the same commit. The trim column is the code that the trim
+and under mismatch are from ``.ci/run`` on a clean clone of commit b4748dd,
+and those at the other three crossings from ``signoff sim
+benches/crossings.toml tune`` on commit ab4a0c8, before the bias's resistor
+was redrawn as unit strips. The trim column is the code that the trim
 search, which measures the edge itself, picks at the same point:
 
 ===================== ===== ===== ========== ========= ========= ========== ============ ===========
 Corner or crossing    Code  Trim  Edge (kHz) Error (%) Ratio     Time (ms)  Filter (uA)  Tuning (uA)
 ===================== ===== ===== ========== ========= ========= ========== ============ ===========
-tt                    35    36    246.3      1.49      4.928     1.14       28.8         36.2
-slow                  51    50    254.1      1.64      5.082     1.24       27.5         30.0
-fast                  15    16    246.3      1.49      4.933     1.17       28.1         34.0
-ss high hot           56    55    253.7      1.49      5.047     1.29       53.2         50.7
-ff low cold           4     5     247.1      1.15      4.928     1.11       15.8         20.9
+tt                    35    36    246.1      1.55      4.928     1.14       28.8         36.2
+slow                  51    50    253.1      1.24      5.084     1.24       27.3         29.8
+fast                  15    16    246.6      1.35      4.911     1.17       28.2         34.1
+ss high hot           55    55    251.0      0.39      5.052     1.28       51.7         51.3
+ff low cold           5     6     246.8      1.29      4.929     1.11       15.7         20.9
 ss low cold           9     8     252.5      0.99      5.069     1.13       17.7         23.1
 ff high hot           54    55    247.1      1.15      4.956     1.27       45.0         46.3
 ff low hot, 1.62 V    17    18    248.0      0.81      4.978     1.14       28.5         36.4
@@ -280,10 +308,9 @@ The ratio is the oscillator's period at the tuned code over the filter's
 tuned code, and the tuning column the filter and the oscillator together,
 averaged from start to done. The filter's own current at a tuned code
 follows the bias: at high passives and 85 C, where the code is high, it is
-45 to 53 uA. The specification's 30 uA is taken at tt.
-In ten fixed-seed mismatch samples at tt the tuned edge lies 0.32 to 1.95%
-below 250 kHz (245.1 to 249.2 kHz, row tuned_error_mismatch), at codes 34 to
-36. At 50 MHz at tt the loop picks code 35 in 1.14 ms with an error of 1.49%
+45 to 52 uA. The specification's 30 uA is taken at tt.
+In ten fixed-seed mismatch samples at tt the tuned edge lies 0.73 to 1.65%
+from 250 kHz (row tuned_error_mismatch). At 50 MHz at tt the loop picks code 35 in 1.14 ms with an error of 1.49%
 (``make tune-50mhz``, doc/tune_50mhz.txt).
 
 The oscillator's figures from its own bench (*sim* tune_osc, schematic
@@ -299,13 +326,13 @@ Slope's droop over the swing             7.51       7.01       7.59       %     
 Comparator delay                         123        161        137        ns     sim tune_osc
 Supply current, run high                 4.62       2.97       7.03       uA     sim tune_osc
 Supply current, run low                  0.066      0.052      0.160      nA     sim tune_osc
-Highest mean current over a count        6.86       5.39       6.97       uA     signoff (tune), extracted
+Highest mean current over a count        6.84       5.35       6.98       uA     CI of b4748dd (tune)
 ======================================== ========== ========== ========== ====== ====================================
 
 The oscillator's current rises with the code as the bias's does: at code 63,
 which no search reaches at these corners, it is 11.7, 6.9 and 18.9 uA. The
-highest mean over a count of a search is 8.46 uA, at ss with high passives,
-1.62 V and 85 C, at code 56.
+highest mean over a count of a search is 8.54 uA, at ss with high passives,
+1.62 V and 85 C.
 
 Enable and wake-up
 ------------------

@@ -13,7 +13,9 @@ Rows E1 to E8 come from a reading of the built filter against its use, and
 rows F1 to F5 from a review of the plan for the converter's side and the
 tuning loop. Rows G1 to G5 come from running the landed filter as a converter
 uses it, and rows H1 to H3 from a reading of the second pass's plan and its
-tuning loop.
+tuning loop. Rows I1 to I4 come from drawing integrators 2 and 3, the bias
+and the follower; *run2* in them is ``.ci/run`` on a clean clone of commit
+b4748dd, which runs each drawn cell's own configuration.
 
 Figures in rows R1 to D6 come from the runs named in them on the design
 before the converter's side was built (five trim bits at code 16, pairs in
@@ -461,6 +463,47 @@ hold.
        8.1% over the corners and crossings, a change of 1.6 points that
        the tuned rows carry. Row tuned_error_mismatch, run: 0.32 to
        1.95% over ten samples at tt.
+
+   * - I1
+     - LVS does not compare resistor bodies, so a bias drawn with strips of
+       the wrong length matches its schematic.
+     - major
+     - The bias's own row compares the unit gm of the extracted bias with
+       the schematic's at every corner, and a planted fault draws the
+       strips 2.45 um long instead of 2.57 um.
+     - Exists. Row bias_gm_extracted in signoff/aaf_bias.toml, *run2*:
+       0, 0
+       and 0.001% at tt, slow and fast; the planted fault is caught.
+   * - I2
+     - The drawn follower's helper nodes carry a few femtofarads of wiring,
+       which slows the helper: settle_vdd on the extracted follower missed
+       by 12.87 mV at tt in its first drawing.
+     - major
+     - The helper's devices sit under the PMOS row with local risers, and
+       the sense device next to the follower (doc/failures.rst, "Helper
+       slowed by its wiring"). A helper that tolerates its wiring is a
+       design change not yet made.
+     - Open. Row settle_vdd of signoff/aaf_sf.toml, *run2*: 2.05, 3.93
+       and 0.06 mV at tt, slow and fast, listed as aaf_sf:spec:settle_vdd in
+       signoff/pending.
+   * - I3
+     - The follower's p-well junction is the kit's diode card in the
+       schematic but a capacitor in Magic's extraction, so LVS and the
+       simulated netlists disagree.
+     - minor
+     - The schematic drops the junction and the extracted capacitor
+       (8.5 fF from out to vdd) stands alone; the kit's card would add
+       about 18 fF more at tt, under 1% of the 2 pF load.
+     - Exists. LVS match in signoff/aaf_sf.toml, *run2*; settle_vdd on
+       the schematic reads 1.59 mV with the diode and 1.60 mV with the
+       capacitor (settle_vdd bench at tt).
+   * - I4
+     - Magic exits 0 when a layout script fails, so ``make layout`` could
+       leave an old GDS in place and sign it off.
+     - major
+     - ``make layout`` removes each GDS before its script runs and fails
+       when the script does not write it again.
+     - Exists. ``make layout`` in *run2*.
 
 The reviewers also found sound, and nothing here has contradicted: the
 signal-flow graph and its unity DC gain, the absence of a right-half-plane

@@ -609,3 +609,28 @@ figures are now 1.99 mV at tt and 3.83 mV at slow. The helper's design
 ("Settling from a capacitor left at vdd") has no margin for a few
 femtofarads on its nodes, and the row stays open; a helper that tolerates
 its wiring is a design change, not a layout one.
+
+Tuning run hung at the Icarus shim's start
+------------------------------------------
+
+In one ``.ci/run`` on a clean clone, one of the ten mismatch samples of the
+tuning run at tt stopped at the start of ngspice: after 21 minutes the
+process had used 1 s of CPU, with both of its threads waiting on a futex and
+nothing written to its log. The same deck had run to done in every earlier
+run, and the cause inside ngspice's Icarus shim was not found. A run of
+ngspice that uses no CPU over 24 polls of 5 s is now stopped. The tuning
+bench starts such a run again, up to three runs, and prints the count of
+stopped runs as stopped_runs; every other bench fails on the first hang
+instead of waiting for signoff's time-out.
+
+Logic path lowercased by ngspice
+--------------------------------
+
+On a clean clone in a folder whose name held upper-case letters, every
+tuning run failed at once: ngspice lowercases the whole deck, including the
+d_cosim model's path to the compiled logic, so Icarus could not open it, no
+start ever rose and the measurements ran out of their interval. The runs
+before had passed only because their folders' names happened to be lower
+case. The tuning bench now copies the compiled logic into its run folder as
+logic.vvp and names it there, and the bench's test runs from a folder named
+with a capital.

@@ -20,15 +20,31 @@ The ladder equations are C1 s v1 = 2g (in - v1) + g (v1 - v2), C2 s v2 = g (v1 -
 
 Every pair device is two fingers of nfet_01v8_lvt W 1.25 L 9.5, and the bias reference and its K device are arrays of the same finger (four in series by four in parallel, and two such), so pairs and reference share one current density. The pairs run in strong inversion at tt: gm/Id is 7.5 per volt at tt, 11.0 at slow and 5.4 at fast (bias bench). A constant-gm bias holds gm as the mobility rises at cold, so the slow corner sits in moderate inversion. K is 2 rather than 4 because a constant-gm cell's gm R moves between 2 (1 - 1/sqrt(K)) in strong inversion and ln K in weak inversion, and the two lie closer together for a small K, so the edge of a part trimmed once drifts less with temperature (doc/failures.rst). Mismatch in a device that every pair shares moves every gm together, so those devices carry the area: the reference arrays, the PMOS copies (two by two of W 4 L 20) and the nbias diode (three by three of the W 15 L 4 tail unit). The spread bench shifts each of them by its own one-sigma threshold and reads the edge (tt, integrator 1 extracted): 0.77% in all, with 0.46% from the reference and 0.40% from the PMOS mirror. ip/aaf_bias.spice is typed out by ip/aaf_bias.py, which holds its sizes.
 
-The bias resistor is 66.9 kOhm at code 32, a fixed part of 0.597 R and six binary segments of 0.013 R (R is the resistance at code 32), each shorted by an NMOS switch that its trim bit drives. The ac bench with integrator 1 extracted gives 173.8 kHz at code 0 and 384.2 kHz at code 63 at tt (143.0 to 316.1 kHz at slow, 216.6 to 424.3 kHz at fast). The trim bench (command bench trim) searches the 64 codes by bisection on the ac bench at 27 C, at the corner's own process, passives and supply, as a part is trimmed at test. It then runs the same code at -40 and 85 C and prints the edge, its error against 250 kHz, the tail headroom and the supply current there.
+The bias resistor is 66.92 kOhm at code 32, a fixed part of 0.5974 R and six binary segments of 0.01299 R (R is the resistance at code 32), each shorted by an NMOS switch that its trim bit drives. It is built of unit res_high_po strips of W 0.69 L 2.57, each two trim steps, so that the segments track the fixed part: 23 strips for the fixed part, the segments as strips in series and the one-step segment as two strips in parallel. The ac bench with integrator 1 extracted gives 173.8 kHz at code 0 and 384.2 kHz at code 63 at tt (143.0 to 316.1 kHz at slow, 216.6 to 424.3 kHz at fast). The trim bench (command bench trim) searches the 64 codes by bisection on the ac bench at 27 C, at the corner's own process, passives and supply, as a part is trimmed at test. It then runs the same code at -40 and 85 C and prints the edge, its error against 250 kHz, the tail headroom and the supply current there.
 
 With en low the bias's park line drives a small NMOS on each integrator's output and on out to vss, and a small PMOS on each x to vdd, so the follower is off, every mirror is off and the filter wakes from known nodes. The enable bench takes the off current once the nodes have settled and prints the wake-up time.
 
-The follower is an lvt W 12 L 2 in its own p-well over deep n-well, body on out, with a 3.9 uA sink of three and a half W 5 L 8 units; the half unit keeps a part trimmed at tt under 30 uA. Its gate of 24 um2 keeps the converter's kick off v3. A diode-connected PMOS carries the follower's drain current, and a quarter-size copy of it against a small threshold turns a helper sink on only while the follower carries less than its share, which is when the sampling capacitor holds a level above out. The settle benches sample out at 1 MS/s through the converter's switches, with the 2 pF preset before each 250 ns acquisition to 0 V (settle), vdd / 2 (settle_mid) or vdd (settle_vdd), which spans every level that a conversion can leave on it. From vdd the helper lets go late at tt and the held value misses the 1 mV; three sinks were tried (doc/failures.rst, "Settling from a capacitor left at vdd"), and the row stays open in signoff/pending. The bench settle_vdd_2msps runs the vdd case at 2 MS/s, outside the rows.
+The follower is an lvt W 12 L 2 in its own p-well over deep n-well, body on out, with a 3.9 uA sink of three and a half W 5 L 8 units; the half unit keeps a part trimmed at tt under 30 uA. Its gate of 24 um2 keeps the converter's kick off v3. A diode-connected PMOS carries the follower's drain current, and a quarter-size copy of it against a small threshold turns a helper sink on only while the follower carries less than its share, which is when the sampling capacitor holds a level above out. The settle benches sample out at 1 MS/s through the converter's switches, with the 2 pF preset before each 250 ns acquisition to 0 V (settle), vdd / 2 (settle_mid) or vdd (settle_vdd), which spans every level that a conversion can leave on it. From vdd the helper lets go late at tt and the held value misses the 1 mV; three sinks were tried (doc/failures.rst, "Settling from a capacitor left at vdd"), and the row stays open in signoff/pending. The bench settle_vdd_2msps runs the vdd case at 2 MS/s, outside the rows. The follower's p-well junction to the deep n-well is not an element of the schematic: Magic has no device for it and extracts it as a capacitor from out to vdd (8.5 fF), so the schematic and the layout agree on the extracted capacitor alone, about 18 fF less than the kit's diode card would give at tt and under 1% of the 2 pF load (doc/failures.rst, "Deep n-well junction as drawn").
 
 Integrator 1 is drawn by layout/aaf_int1.tcl, a Magic script that places the kit's device generators and paints its own wires. In the NMOS row, inside a substrate ring, each of the three pairs is one diffusion of six fingers, D A B B A D. The in-phase fingers, with drains on x, sit outside and share their drains with the dummies, and the antiphase fingers, with drains on v1, share the middle drain. Each dummy has its gate on vss and both contacts on x, so it carries no current. Each pair's tail lies beside it as one diffusion, D T T T T D, with its dummies wholly on vss, and the park switch ends the row. In an n-well ring, the twelve mirror fingers share one diffusion as D F F D D F F D D F F D between two dummies with their gates on vdd and both contacts on x, and the switch that holds x at vdd ends that row. LVS keeps the pair and mirror dummies, so ip/aaf_int1.spice lists them. C1 is five MIM units of 27 um on one shared bottom plate (cx), beside the mirror row. Every port is a label on metal, and x and cx stay apart inside the cell. The cell is 17,610 um2 (signoff run). signoff/aaf_int1.toml checks its DRC and LVS and runs the excess-phase row on its extracted netlist, and signoff/aaf.toml uses the same extracted netlist in every filter row. Antenna and density rules are not run on the cell: it is a leaf without routing to a pad, and density fill belongs to the top level, which is not drawn. The estimated wire loads between the cells are in ip/aaf_wires.spice.
 
 ![integrator 1](doc/int1_layout.png)
+
+The other four leaf cells are drawn the same way, each with its own configuration of kind analog that checks DRC and LVS, extracts capacitance only and runs one row on that block alone. layout/aaf_int23.tcl draws integrators 2 and 3 on integrator 1's rules from their pair and capacitor counts (C2 as four MIM units of 25 um, C3 as five of 27 um), and their schematics list the pair and mirror dummies that LVS keeps; their row is the excess phase of that integrator alone at unity gain, opened as integrator 1's bench opens it (benches excess2 and excess3). layout/aaf_bias.tcl draws the reference and the K device as one common-centroid row, K R K K R K, of the shared finger, the PMOS copies in one row A B C C B A with dummies, the resistor's strips with the segments between the fixed part's two halves and dummy strips at both ends, and each trim switch under its segment on the vss side; its rows are the unit gm at code 32 on the extracted bias against the schematic's (command bench bias, aaf/bias.py) and its start-up from a 10 us supply ramp. layout/aaf_sf.tcl draws the follower in its p-well over deep n-well with its tap ring, and the sink's units as one row with dummies; its row is settle_vdd with the extracted follower and the rest of the filter as schematics, which misses at tt and slow and is open in signoff/pending. signoff/aaf.toml still takes integrator 1 alone as its layout, with the other cells as schematics and their estimated wire loads in ip/aaf_wires.spice; the filter's rows have not yet been run on all five extracted cells.
+
+| cell | configuration | DRC | LVS | wiring capacitance extracted | area (um2) | own row at tt, slow and fast |
+|---|---|---|---|---|---|---|
+| aaf_int1 | signoff/aaf_int1.toml | 0 errors | match | 1,013 fF | 17,610 | excess phase 0.32 to 1.21 deg |
+| aaf_int2 | signoff/aaf_int2.toml | 0 errors | match | 531 fF | 9,939 | excess phase 0.79 to 1.47 deg |
+| aaf_int3 | signoff/aaf_int3.toml | 0 errors | match | 657 fF | 12,677 | excess phase 0.46 to 0.95 deg |
+| aaf_bias | signoff/aaf_bias.toml | 0 errors | match | 2,273 fF | 69,096 | gm against the schematic 0.001%, start-up 0.30 to 0.72% |
+| aaf_sf | signoff/aaf_sf.toml | 0 errors | match | 104 fF | 2,775 | settle_vdd 2.05, 3.93 and 0.06 mV (open) |
+| all five | | | | | 112,097 | |
+
+![integrator 2](doc/int2_layout.png)
+![integrator 3](doc/int3_layout.png)
+![bias](doc/bias_layout.png)
+![follower](doc/sf_layout.png)
 
 The start-up tuning loop trims the filter against the microcontroller's clock each time it starts. Its oscillator, ip/aaf_tune_osc.spice, runs on the filter's nbias: one pair of integrator 1's unit at the full tail, its mirror fingers and a replica of C1 in the same MIM units integrate the difference of two taps of a string of 72 res_high_po units (2 units, 50 mV at 1.8 V), and one comparator, whose threshold tap switches with the direction between taps 20 units apart, reverses the pair's inputs through a latch inside the cell. Its period, 2 (C1 / g) (dV_th / dV_in), is 20.7 us at code 32 at tt and follows C1 / g as the edge does; its bench (tune_osc) prints the period, its ratio to the filter's 1 / edge, the swing, the slope's droop, the comparator's delay and the cell's current with run high and low. The logic is in logic/ (logic/README.rst): aaf_tune counts clock cycles over eight periods of osc and searches the six trim bits by successive approximation, keeping the nearer of the found code and the next; aaf_control adds the mode, in which tune high lets the loop's code drive the trim and tune low the trim pins. Its Icarus bench (bench tune_logic) runs against a behavioural oscillator whose period follows the code from logic/osc_periods.txt, the oscillator's period at every code at tt from the transistor sweep (`make osc-periods`), and the OpenROAD flow for sky130hd hardens aaf_control at 50 MHz (bench tune_flow). The mixed-signal bench (tune, benches/tune.sp and aaf/tune.py) runs the logic in Icarus through ngspice's d_cosim, with the clock inside the logic's wrapper and only osc, run and the code bits meeting the transistors, from start to done against the whole filter at 8 MHz, then the ac bench at the code found. It prints the code, the tuning time, the edge error, the supply currents, the ratio at the tuned code, the trim search's code at the same point and its own CPU time. signoff/aaf_tune.toml runs it at the two crossings where the edge at code 32 leaves the window.
 
@@ -38,57 +54,57 @@ doc/datasheet.rst is the IP's datasheet: ports, operating conditions, electrical
 
 ## Results
 
-From `.ci/run` on a clean clone of commit ab4a0c8 with an empty HOME on 2026-12-24, which runs `signoff run` on signoff/aaf.toml, signoff/aaf_int1.toml and signoff/aaf_tune.toml with integrator 1 as its extracted layout (capacitance only), the other cells and the tuning oscillator as schematics with estimated wire loads, trim code 32 and VCM 1.0 V. The whole run took 25 min 24 s on 8 cores, with 355 tests; the tuning runs (three corners, ten mismatch samples and two crossings) and the flow take most of it. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, resistors and capacitors high) and fast (ff, 1.98 V, 85 C, resistors and capacitors low). Every configuration compared the locked limits. aaf_int1 ends SIGNOFF PASS (no DRC error, LVS match, excess phase met, layout fault caught), and aaf_tune ends SIGNOFF PASS (tuned_error and the oscillator's current at the two crossings). aaf ends SIGNOFF OPEN: 38 of its 40 rows are met, and the two that are not, settle_vdd and settle_mismatch, are open in signoff/pending; its three planted faults are caught.
+From `.ci/run` on a clean clone of commit b4748dd with an empty HOME on 2026-12-24, which runs `signoff run` on every configuration in signoff/ (aaf, aaf_tune, and aaf_int1, aaf_int2, aaf_int3, aaf_bias and aaf_sf, one a drawn cell). In aaf and aaf_tune integrator 1 is its extracted layout (capacitance only) and the other cells and the tuning oscillator are schematics with estimated wire loads, with trim code 32 and VCM 1.0 V. The whole run took 32 min 9 s on 8 cores, with 389 tests; the tuning runs (three corners, ten mismatch samples and two crossings) and the flow take most of it. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, resistors and capacitors high) and fast (ff, 1.98 V, 85 C, resistors and capacitors low). Every configuration compared its limits, the locked ones for aaf and aaf_int1. aaf_int1, aaf_int2, aaf_int3 and aaf_bias end SIGNOFF PASS, and aaf_tune ends SIGNOFF PASS (tuned_error and the oscillator's current at the two crossings). aaf_sf ends SIGNOFF OPEN: DRC and LVS pass, and its settle_vdd row on the extracted follower misses at tt and slow (2.05 and 3.93 mV) and is open in signoff/pending. aaf ends SIGNOFF OPEN: 38 of its 40 rows are met, and the two that are not, settle_vdd and settle_mismatch, are open in signoff/pending; its three planted faults are caught. Against the run of commit ab4a0c8, before the bias's resistor was redrawn as unit strips, dummies were added to integrators 2 and 3 and the follower's junction became the extracted capacitor alone, the rows below moved by no more than their printed digits except where noted: the slow edge fell from 196.1 to 195.4 kHz, settle_vdd at slow rose from 0.022 to 0.190 mV, and the trimmed part's drift fell from 4.80, 4.71 and 5.41% to the figures below because the trim search lands on other codes with the new steps. Figures elsewhere in this README and in the datasheet that name a *sim*, plots, records or crossings run were taken on commit ab4a0c8 or earlier and were not taken again.
 
 | row | limit | tt | slow | fast |
 |---|---|---|---|---|
-| ripple-band edge (kHz) | 187.5 to 312.5 | 237.9 | 196.1 | 296.9 |
+| ripple-band edge (kHz) | 187.5 to 312.5 | 237.8 | 195.4 | 297.3 |
 | passband ripple (dB) | at most 1.0 | 0.73 | 0.66 | 0.89 |
 | DC gain (dB) | -0.5 to 0.5 | -0.31 | -0.34 | -0.30 |
-| attenuation at 1 MHz (dB) | at least 30 | 37.6 | 42.3 | 31.4 |
-| least attenuation, 1 to 20 MHz (dB) | at least 30 | 37.6 | 42.3 | 31.4 |
+| attenuation at 1 MHz (dB) | at least 30 | 37.6 | 42.4 | 31.4 |
+| least attenuation, 1 to 20 MHz (dB) | at least 30 | 37.6 | 42.4 | 31.4 |
 | excess phase of integrator 1, extracted (degrees, magnitude) | at most 2 | 0.61 | 0.32 | 1.21 |
-| THD, 80 mVpp at 50 kHz (%) | at most 1 | 0.114 | 0.141 | 0.148 |
+| THD, 80 mVpp at 50 kHz (%) | at most 1 | 0.114 | 0.142 | 0.149 |
 | supply current (uA) | at most 30 | 26.9 | | |
 | output offset sigma, 30 samples (mV) | at most 5 | 2.86 | | |
-| 1 MHz tone below 20 kHz tone, transient (dB) | at least 30 | 37.5 | 42.3 | 31.3 |
-| Miller loop phase margins (degrees) | at least 60 | 155, 146, 116 | 154, 150, 116 | 161, 142, 118 |
+| 1 MHz tone below 20 kHz tone, transient (dB) | at least 30 | 37.5 | 42.3 | 31.2 |
+| Miller loop phase margins (degrees) | at least 60 | 155, 145, 116 | 154, 149, 116 | 162, 142, 118 |
 | 20 kHz gain after a 10 us supply ramp (dB) | -0.5 to 0.5 | -0.34 | -0.38 | -0.32 |
 | output noise, 10 Hz to 250 kHz (uV, stretch) | at most 150 | 72.5 | | |
-| model's edge against the transistors (%) | at most 3 | 0.84 | 0.62 | 0.95 |
+| model's edge against the transistors (%) | at most 3 | 0.82 | 0.58 | 0.97 |
 | dynamic range, model (dB, stretch) | at least 50 | 65.2 | | |
 
 The project's own rows, from the same run:
 
 | row | limit | tt | slow | fast |
 |---|---|---|---|---|
-| held value after the tenth 250 ns acquisition at 1 MS/s, from 0 V (mV, magnitude) | at most 1 | 0.007 | 0.051 | 0.028 |
-| the same from vdd / 2 (mV, magnitude) | at most 1 | 0.148 | 0.166 | 0.101 |
-| the same from vdd (mV, magnitude; open) | at most 1 | 1.594 | 0.022 | 0.131 |
+| held value after the tenth 250 ns acquisition at 1 MS/s, from 0 V (mV, magnitude) | at most 1 | 0.003 | 0.042 | 0.024 |
+| the same from vdd / 2 (mV, magnitude) | at most 1 | 0.152 | 0.183 | 0.102 |
+| the same from vdd (mV, magnitude; open) | at most 1 | 1.643 | 0.190 | 0.146 |
 | the same from vdd in each of 10 mismatch samples (mV, magnitude; open) | at most 1 | | 0.19 to 5.73 | |
-| supply current after the ramp against its operating point (%) | at most 3 | 0.001 | 0.005 | 0.012 |
-| supply current with en low, nodes parked (nA) | at most 100 | 0.19 | 0.12 | 14.7 |
+| supply current after the ramp against its operating point (%) | at most 3 | 0.001 | 0.005 | 0.013 |
+| supply current with en low, nodes parked (nA) | at most 100 | 0.22 | 0.15 | 14.7 |
 | supply current after en rises against its operating point (%) | at most 3 | 0.007 | 0.005 | 0.015 |
 | 20 kHz gain after en rises (dB) | -0.5 to 0.5 | -0.34 | -0.38 | -0.32 |
-| integrator 1 tail headroom above vdsat (mV) | at least 50 | 203 | 228 | 156 |
+| integrator 1 tail headroom above vdsat (mV) | at least 50 | 203 | 229 | 155 |
 | edge of each of 30 mismatch samples (kHz) | 187.5 to 312.5 | | 192.1 to 202.2 | 293.6 to 302.5 |
-| THD, 134 mVpp at 50 kHz (%) | at most 1 | 0.20 | 0.24 | 0.26 |
-| edge at the code picked at 27 C against 250 kHz (%) | at most 3 | 0.04 | 0.59 | 0.28 |
+| THD, 134 mVpp at 50 kHz (%) | at most 1 | 0.20 | 0.24 | 0.27 |
+| edge at the code picked at 27 C against 250 kHz (%) | at most 3 | 0.11 | 0.52 | 0.38 |
 | supply current at the code picked at 27 C, tt (uA) | at most 30 | 29.6 | | |
-| least tail headroom at that code, 27, -40 and 85 C (mV) | at least 50 | 157 | 77 | 230 |
-| edge's drift at that code, -40 and 85 C (%) | at most 6 | 4.80 | 4.71 | 5.41 |
-| model's THD over the transistors', 80 mVpp at 50 kHz | 0.667 to 1.5 | 1.23 | 1.00 | 1.37 |
-| edge at the code that the tuning loop picks against an 8 MHz clock, against 250 kHz (%) | at most 3 | 1.49 | 1.64 | 1.49 |
-| the same in each of 10 mismatch samples (%) | at most 3 | 0.32 to 1.95 | | |
-| the same at ss, passives high, 1.62 V, 85 C and at ff, passives low, 1.98 V, -40 C (%) | at most 3 | | 1.49 | 1.15 |
-| tuning oscillator's highest mean current over a count of the search (uA) | at most 9 | 6.86 | 5.39 | 6.97 |
-| the same at the two crossings above (uA) | at most 9 | | 8.46 | 4.61 |
+| least tail headroom at that code, 27, -40 and 85 C (mV) | at least 50 | 155 | 75 | 227 |
+| edge's drift at that code, -40 and 85 C (%) | at most 6 | 4.12 | 3.97 | 5.38 |
+| model's THD over the transistors', 80 mVpp at 50 kHz | 0.667 to 1.5 | 1.22 | 1.00 | 1.37 |
+| edge at the code that the tuning loop picks against an 8 MHz clock, against 250 kHz (%) | at most 3 | 1.55 | 1.24 | 1.35 |
+| the same in each of 10 mismatch samples (%) | at most 3 | 0.73 to 1.65 | | |
+| the same at ss, passives high, 1.62 V, 85 C and at ff, passives low, 1.98 V, -40 C (%) | at most 3 | | 0.39 | 1.29 |
+| tuning oscillator's highest mean current over a count of the search (uA) | at most 9 | 6.84 | 5.35 | 6.98 |
+| the same at the two crossings above (uA) | at most 9 | | 8.54 | 4.53 |
 | tuning oscillator's current with run low (nA) | at most 10 | 0.066 | 0.052 | 0.160 |
 | failed cases of the tuning logic's bench | 0 | 0 | | |
 | setup and hold slack of the routed aaf_control at 50 MHz, 5% derate (ns) | at least 0 | 2.951, 0.112 | | |
 | violations of the routed aaf_control | 0 | 0 | | |
 
-The edge's sigma over the 30 mismatch samples of the run is 1.20% at slow and 0.70% at fast. The fast corner's drift is within 0.6 points of its limit; a part that is tuned at the temperature of use does not carry it (doc/failures.rst, "Drift of a part trimmed once"). The two crossings of the tuning rows sit in the slow and fast columns. The tuned codes, the tuning time (1.11 to 1.29 ms at 8 MHz) and the supply current while tuning are in the datasheet's Tuning section; the routed aaf_control is 7,375 um2. The datasheet lists the codes that the trim bench picks and the edge and supply current at each.
+The edge's sigma over the 30 mismatch samples of the run is 1.50% at slow and 0.85% at fast; the added dummies and strips change the fixed-seed draws, so these samples are not those of the earlier run. The fast corner's drift is within 0.7 points of its limit; a part that is tuned at the temperature of use does not carry it (doc/failures.rst, "Drift of a part trimmed once"). The two crossings of the tuning rows sit in the slow and fast columns. The tuned codes, the tuning time (1.11 to 1.28 ms at 8 MHz) and the supply current while tuning are in the datasheet's Tuning section; the routed aaf_control is 7,375 um2. The datasheet lists the codes that the trim bench picked in the run of commit ab4a0c8 and the edge and supply current at each.
 
 The layout moved these rows. The schematic figures come from `signoff sim signoff/aaf.toml BENCH --corner tt,slow,fast --schematic` on commit ead3beb, whose filter cells are those of this run, and the extracted ones from the run above.
 
@@ -135,15 +151,15 @@ Both first install the Python packages in requirements.txt. CI runs `.ci/run`, w
 | folder | contents |
 |---|---|
 | ip/ | one SPICE cell a file: aaf_bias (typed out by aaf_bias.py, which holds its sizes), aaf_int1, aaf_int2, aaf_int3, aaf_sf and the tuning oscillator aaf_tune_osc, and the compositions aaf_top and aaf_wires (the estimated wire loads) |
-| layout/ | aaf_int1.tcl, the Magic script that draws integrator 1 |
+| layout/ | the Magic scripts that draw the leaf cells: aaf_int1.tcl, aaf_int23.tcl (integrators 2 and 3), aaf_bias.tcl and aaf_sf.tcl |
 | model/ | aaf_integrator.va, the Verilog-A integrator model |
 | benches/ | plain ngspice decks, one a bench, named as the rows name them; the model filter and its decks; crossings.toml and records.toml, the configurations that `make crossings` and `make records` run |
 | aaf/ | the measurement package that the benches' post scripts run, the trim search, the model bench and the long records |
 | logic/ | the tuning logic in SystemVerilog, its d_cosim wrapper, its Icarus bench, the oscillator's period table (written by aaf/osc_periods.py) and the flow's configuration, constraints and report script |
 | tests/ | pytest tests of the package with known answers, their decks in tests/cases/, and the planted faults in tests/faults/ |
-| signoff/ | aaf.toml and aaf_int1.toml, the locked limits they include, and pending, the open items |
+| signoff/ | aaf.toml, aaf_tune.toml and one configuration a drawn cell (aaf_int1, aaf_int2, aaf_int3, aaf_bias, aaf_sf), the limits they include (locked for aaf and aaf_int1, the project's own for the others), and pending, the open items |
 | doc/ | the datasheet, the design review table, the design failures, the crossings record, the long records (written by records.py) and the plot scripts |
 
 The measurement package reads ngspice's raw files with its own short numpy reader, which checks the header's point and variable counts against the data and refuses a file cut short or garbled. spicelib was not used because it is GPL-3.0, and the short reader names the fault it finds.
 
-Three faults are planted. One moves the antiphase drain of integrator 1's first (in, fb) pair from the output to x, in the schematic and the layout alike. LVS still matches, and the excess-phase row of signoff/aaf.toml fails with no value at every corner, because the bench's servo can no longer hold v1 and the gain never falls through unity. The second wires the drain shared by two feedback fingers of integrator 1's mirror row to x in the layout script; after parallel devices merge, LVS in signoff/aaf_int1.toml fails on the sizes (diodes W 120 and feedback W 60 against W 90 each). The third puts integrator 2's capacitor plate on ground instead of on its x node in the filter's top level, a slip from plain gm-C habit that integrator 2's own opened bench does not see, and the fault check expects model_agreement to fail. In the run above the transistors' edge moved to 344.1 kHz at tt while the model, fitted from the integrators' own benches, did not follow it, an error of 29.4 to 30.5% over the corners.
+Four faults are planted. One moves the antiphase drain of integrator 1's first (in, fb) pair from the output to x, in the schematic and the layout alike. LVS still matches, and the excess-phase row of signoff/aaf.toml fails with no value at every corner, because the bench's servo can no longer hold v1 and the gain never falls through unity. The second wires the drain shared by two feedback fingers of integrator 1's mirror row to x in the layout script; after parallel devices merge, LVS in signoff/aaf_int1.toml fails on the sizes (diodes W 120 and feedback W 60 against W 90 each). The third puts integrator 2's capacitor plate on ground instead of on its x node in the filter's top level, a slip from plain gm-C habit that integrator 2's own opened bench does not see, and the fault check expects model_agreement to fail. In the run above the transistors' edge moved to 344.1 kHz at tt while the model, fitted from the integrators' own benches, did not follow it, an error of 29.4 to 30.5% over the corners. The fourth draws the bias's resistor strips 2.45 um long instead of 2.57 um; LVS does not compare resistor bodies, and the bias's gm row in signoff/aaf_bias.toml fails on it (3.05 to 3.14% over the corners in its fault check while the cell was drawn), and the fault check of the run below catches it. Swapping integrator 2's capacitor plates in the layout was tried as a fault and LVS caught it, so it is not planted.
