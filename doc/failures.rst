@@ -578,7 +578,11 @@ figure was 1.59 mV with the diode, 1.60 mV with the 8.5 fF capacitor and
 1.60 mV with neither (settle_vdd bench of signoff/aaf_sf.toml with
 --schematic, integrator 1 schematic). The junction's leakage goes with the
 diode: the enable bench at fast on the extracted follower gave an off
-current of 14.70 nA, as the schematic with the diode did.
+current of 14.70 nA, as the schematic with the diode did. Note that
+``signoff extract`` reported an LVS match with the diode card, and again with
+an ideal capacitor, in the schematic and nothing in the layout: it left both
+out of the comparison without saying so. ``signoff run`` refused the
+capacitor; whether it passes the diode was not tried.
 
 Helper slowed by its wiring
 ---------------------------
