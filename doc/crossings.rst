@@ -227,8 +227,9 @@ Tuning at the crossings
 
 The tuning oscillator's bench and the tuning run were run at the five
 crossings with ``signoff sim benches/crossings.toml tune_osc`` and ``tune``
-(the oscillator as schematic, integrator 1 extracted, 8 MHz clock). The
-oscillator at code 32:
+(the oscillator as schematic, integrator 1 extracted, 8 MHz clock) on the
+design of commit ab4a0c8, before the bias was drawn. The oscillator at code
+32:
 
 ========================= =========== ====== ========== ========= ========== ========== ===========
 Crossing                  Period (us) Ratio  Swing (mV) Droop (%) Delay (ns) Run (uA)   Off (nA)

@@ -54,7 +54,7 @@ doc/datasheet.rst is the IP's datasheet: ports, operating conditions, electrical
 
 ## Results
 
-From `.ci/run` on a clean clone of commit b4748dd with an empty HOME on 2026-12-24, which runs `signoff run` on every configuration in signoff/ (aaf, aaf_tune, and aaf_int1, aaf_int2, aaf_int3, aaf_bias and aaf_sf, one a drawn cell). In aaf and aaf_tune integrator 1 is its extracted layout (capacitance only) and the other cells and the tuning oscillator are schematics with estimated wire loads, with trim code 32 and VCM 1.0 V. The whole run took 32 min 9 s on 8 cores, with 389 tests; the tuning runs (three corners, ten mismatch samples and two crossings) and the flow take most of it. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, resistors and capacitors high) and fast (ff, 1.98 V, 85 C, resistors and capacitors low). Every configuration compared its limits, the locked ones for aaf and aaf_int1. aaf_int1, aaf_int2, aaf_int3 and aaf_bias end SIGNOFF PASS, and aaf_tune ends SIGNOFF PASS (tuned_error and the oscillator's current at the two crossings). aaf_sf ends SIGNOFF OPEN: DRC and LVS pass, and its settle_vdd row on the extracted follower misses at tt and slow (2.05 and 3.93 mV) and is open in signoff/pending. aaf ends SIGNOFF OPEN: 38 of its 40 rows are met, and the two that are not, settle_vdd and settle_mismatch, are open in signoff/pending; its three planted faults are caught. Against the run of commit ab4a0c8, before the bias's resistor was redrawn as unit strips, dummies were added to integrators 2 and 3 and the follower's junction became the extracted capacitor alone, the rows below moved by no more than their printed digits except where noted: the slow edge fell from 196.1 to 195.4 kHz, settle_vdd at slow rose from 0.022 to 0.190 mV, and the trimmed part's drift fell from 4.80, 4.71 and 5.41% to the figures below because the trim search lands on other codes with the new steps. Figures elsewhere in this README and in the datasheet that name a *sim*, plots, records or crossings run were taken on commit ab4a0c8 or earlier and were not taken again.
+From `.ci/run` on a clean clone of commit b4748dd with an empty HOME on 2026-12-24, which runs `signoff run` on every configuration in signoff/ (aaf, aaf_tune, and aaf_int1, aaf_int2, aaf_int3, aaf_bias and aaf_sf, one a drawn cell). In aaf and aaf_tune integrator 1 is its extracted layout (capacitance only) and the other cells and the tuning oscillator are schematics with estimated wire loads, with trim code 32 and VCM 1.0 V. The whole run took 32 min 9 s on 8 cores, with 389 tests; the tuning runs (three corners, ten mismatch samples and two crossings) and the flow take most of it. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, resistors and capacitors high) and fast (ff, 1.98 V, 85 C, resistors and capacitors low). Every configuration compared its limits, the locked ones for aaf and aaf_int1. aaf_int1, aaf_int2, aaf_int3 and aaf_bias end SIGNOFF PASS, and aaf_tune ends SIGNOFF PASS (tuned_error and the oscillator's current at the two crossings). aaf_sf ends SIGNOFF OPEN: DRC and LVS pass, and its settle_vdd row on the extracted follower misses at tt and slow (2.05 and 3.93 mV) and is open in signoff/pending. aaf ends SIGNOFF OPEN: 38 of its 40 rows are met, and the two that are not, settle_vdd and settle_mismatch, are open in signoff/pending; its three planted faults are caught. Against the run of commit ab4a0c8, before the bias's resistor was redrawn as unit strips, dummies were added to integrators 2 and 3 and the follower's junction became the extracted capacitor alone, the edge moved by at most 0.4% (at slow, from 196.1 to 195.4 kHz), the held value from vdd at slow rose from 0.022 to 0.190 mV, the trimmed part's drift fell from 4.80, 4.71 and 5.41% to the figures below because the trim search lands on other codes with the new steps, and the mismatch rows drew other samples, since the added devices change the fixed-seed draws (offset sigma 3.16 against 2.86 mV). Figures elsewhere in this README and in the datasheet that name a *sim*, plots, records or crossings run were taken on commit ab4a0c8 or earlier and were not taken again.
 
 | row | limit | tt | slow | fast |
 |---|---|---|---|---|
@@ -66,7 +66,7 @@ From `.ci/run` on a clean clone of commit b4748dd with an empty HOME on 2026-12-
 | excess phase of integrator 1, extracted (degrees, magnitude) | at most 2 | 0.61 | 0.32 | 1.21 |
 | THD, 80 mVpp at 50 kHz (%) | at most 1 | 0.114 | 0.142 | 0.149 |
 | supply current (uA) | at most 30 | 26.9 | | |
-| output offset sigma, 30 samples (mV) | at most 5 | 2.86 | | |
+| output offset sigma, 30 samples (mV) | at most 5 | 3.16 | | |
 | 1 MHz tone below 20 kHz tone, transient (dB) | at least 30 | 37.5 | 42.3 | 31.2 |
 | Miller loop phase margins (degrees) | at least 60 | 155, 145, 116 | 154, 149, 116 | 162, 142, 118 |
 | 20 kHz gain after a 10 us supply ramp (dB) | -0.5 to 0.5 | -0.34 | -0.38 | -0.32 |
@@ -81,13 +81,13 @@ The project's own rows, from the same run:
 | held value after the tenth 250 ns acquisition at 1 MS/s, from 0 V (mV, magnitude) | at most 1 | 0.003 | 0.042 | 0.024 |
 | the same from vdd / 2 (mV, magnitude) | at most 1 | 0.152 | 0.183 | 0.102 |
 | the same from vdd (mV, magnitude; open) | at most 1 | 1.643 | 0.190 | 0.146 |
-| the same from vdd in each of 10 mismatch samples (mV, magnitude; open) | at most 1 | | 0.19 to 5.73 | |
+| the same from vdd in each of 10 mismatch samples (mV, magnitude; open) | at most 1 | | 0.05 to 4.82 | |
 | supply current after the ramp against its operating point (%) | at most 3 | 0.001 | 0.005 | 0.013 |
 | supply current with en low, nodes parked (nA) | at most 100 | 0.22 | 0.15 | 14.7 |
 | supply current after en rises against its operating point (%) | at most 3 | 0.007 | 0.005 | 0.015 |
 | 20 kHz gain after en rises (dB) | -0.5 to 0.5 | -0.34 | -0.38 | -0.32 |
 | integrator 1 tail headroom above vdsat (mV) | at least 50 | 203 | 229 | 155 |
-| edge of each of 30 mismatch samples (kHz) | 187.5 to 312.5 | | 192.1 to 202.2 | 293.6 to 302.5 |
+| edge of each of 30 mismatch samples (kHz) | 187.5 to 312.5 | | 189.8 to 201.1 | 292.7 to 302.4 |
 | THD, 134 mVpp at 50 kHz (%) | at most 1 | 0.20 | 0.24 | 0.27 |
 | edge at the code picked at 27 C against 250 kHz (%) | at most 3 | 0.11 | 0.52 | 0.38 |
 | supply current at the code picked at 27 C, tt (uA) | at most 30 | 29.6 | | |
@@ -151,7 +151,7 @@ Both first install the Python packages in requirements.txt. CI runs `.ci/run`, w
 | folder | contents |
 |---|---|
 | ip/ | one SPICE cell a file: aaf_bias (typed out by aaf_bias.py, which holds its sizes), aaf_int1, aaf_int2, aaf_int3, aaf_sf and the tuning oscillator aaf_tune_osc, and the compositions aaf_top and aaf_wires (the estimated wire loads) |
-| layout/ | the Magic scripts that draw the leaf cells: aaf_int1.tcl, aaf_int23.tcl (integrators 2 and 3), aaf_bias.tcl and aaf_sf.tcl |
+| layout/ | the Magic scripts that draw the leaf cells: aaf_int1.tcl, aaf_int23.tcl (integrators 2 and 3), aaf_bias.tcl and aaf_sf.tcl, and draw.tcl, the procedures they share |
 | model/ | aaf_integrator.va, the Verilog-A integrator model |
 | benches/ | plain ngspice decks, one a bench, named as the rows name them; the model filter and its decks; crossings.toml and records.toml, the configurations that `make crossings` and `make records` run |
 | aaf/ | the measurement package that the benches' post scripts run, the trim search, the model bench and the long records |
