@@ -9,7 +9,7 @@ SETUP := build/setup.done
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
-.PHONY: all check test signoff bias plots supply-plots records osc-periods layout model crossings logic logic-bench flow cosim tune-50mhz clean
+.PHONY: all check test signoff bias spread schematic-figures plots supply-plots records osc-periods layout model crossings logic logic-bench flow cosim tune-50mhz clean
 
 all: $(SETUP) layout model
 	$(SIGNOFF) sim signoff/aaf.toml ac --corner tt
@@ -27,8 +27,15 @@ test: $(SETUP)
 signoff: $(SETUP) layout model cosim
 	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
+# signoff renumbers the devices of an extracted cell, and these two benches read or shift devices
+# inside the bias, so they run on the schematic
+SCHEMATIC_BENCHES := bias spread
+
 bias: $(SETUP) layout model
-	$(SIGNOFF) sim signoff/aaf.toml bias --corner tt
+	$(SIGNOFF) sim signoff/aaf.toml bias --corner tt --schematic
+
+spread: $(SETUP) layout model
+	$(SIGNOFF) sim signoff/aaf.toml spread --corner tt --samples 0 --schematic
 
 # each signoff sim empties its folder, so one command runs all three corners
 plots: $(SETUP) layout model
@@ -54,6 +61,15 @@ supply-plots: $(SETUP) layout model
 	done; \
 	PYTHONPATH=. $(PYTHON) doc/supply_plots.py && exit $$status
 
+# every row's bench on the schematic at the three corners, for the figures beside signoff run's
+# extracted ones; signoff sim judges supply_trimmed at slow and fast too, where it misses
+ROW_BENCHES := ac tran thd excess loop startup enable iq offset noise settle settle_mid settle_vdd tune_osc trim model tune
+schematic-figures: $(SETUP) layout model cosim
+	{ status=0; for bench in $(ROW_BENCHES); do \
+		$(SIGNOFF) sim signoff/aaf.toml $$bench --corner tt,slow,fast --samples 0 --schematic -j $(JOBS) \
+			--out build/schematic/$$bench $(SIM_OPTIONS) || status=1; \
+	done; exit $$status; } | tee build/schematic.log
+
 # the model's records, too long for CI
 records: $(SETUP) layout model
 	$(SIGNOFF) sim benches/records.toml linearity --corner tt,slow,fast --samples 0 -j $(JOBS) $(SIM_OPTIONS)
@@ -73,7 +89,8 @@ CROSSINGS ?= ss_high_hot ff_high_hot ss_low_cold ff_low_cold ff_low_hot_low_supp
 CROSSING_BENCHES ?= ac excess loop bias startup thd trim
 crossings: $(SETUP) layout model
 	{ status=0; for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
-		$(SIGNOFF) sim benches/crossings.toml $$bench --corner $$corner --samples 0 $(SIM_OPTIONS) | grep -v '^row ' || status=1; \
+		options="$(SIM_OPTIONS) $$(case " $(SCHEMATIC_BENCHES) " in *" $$bench "*) echo --schematic;; esac)"; \
+		$(SIGNOFF) sim benches/crossings.toml $$bench --corner $$corner --samples 0 $$options | grep -v '^row ' || status=1; \
 	done; done; exit $$status; } | tee build/crossings.log
 
 # the tuning logic, in the signoff run's folder when it runs there

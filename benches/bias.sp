@@ -27,7 +27,7 @@ vsink sink 0 0.5
 .control
 op
 let tail_ua = -(i(vdrain1) + i(vdrain2))*1e6
-* the reference is four columns of four fingers in series
+* the reference is four columns of four fingers in series, inside the bias: run with --schematic
 let iu_ua = 4e6*@m.xbias.xreference1.msky130_fd_pr__nfet_01v8_lvt[id]
 let sink_ua = -i(vsink)*1e6
 let gm_pair_us = 2e6*@m.xpair1a.msky130_fd_pr__nfet_01v8_lvt[gm]

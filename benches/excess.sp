@@ -8,7 +8,7 @@ xbias en trim0 trim1 trim2 trim3 trim4 trim5 nbias nsf park vdd 0 aaf_bias
 
 * integrator 1 with the wire loads between the cells
 xint1 in common common v1 x1 x1 nbias park en vdd 0 aaf_int1
-xwires in v1 v2 0 x2 0 nbias 0 0 0 aaf_wires
+xwires in v1 v2 0 nbias 0 0 0 aaf_wires
 
 * load: integrator 2, damped by its own output
 xint2 v1 v2 v2 x2 x2 nbias park en vdd 0 aaf_int2

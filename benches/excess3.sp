@@ -9,7 +9,7 @@ xbias en trim0 trim1 trim2 trim3 trim4 trim5 nbias nsf park vdd 0 aaf_bias
 * integrator 3 with the wire loads between the cells
 * Its own capacitor's plates are in its extracted netlist, so x3 takes no estimate.
 xint3 v2 common v3 x3 x3 nbias park en vdd 0 aaf_int3
-xwires 0 0 v2 v3 0 0 nbias nsf out 0 aaf_wires
+xwires 0 0 v2 v3 nbias nsf out 0 aaf_wires
 
 * load: the follower
 xsf v3 out nsf park vdd 0 aaf_sf

@@ -13,7 +13,7 @@ xint1 in v1 v2 v1 x1 cx1 nbias park en vdd 0 aaf_int1
 xint2 v1 v3 v2 x2 cx2 nbias park en vdd 0 aaf_int2
 xint3 v2 v3 v3 x3 cx3 nbias park en vdd 0 aaf_int3
 xsf v3 out nsf park vdd 0 aaf_sf
-xwires in v1 v2 v3 cx2 cx3 nbias nsf out 0 aaf_wires
+xwires in v1 v2 v3 nbias nsf out 0 aaf_wires
 
 * breaks: v(x) - v(cx) = vbreak, ibreak pushes into x
 vbreak1 x1 cx1 dc 0 ac 0

@@ -8,7 +8,7 @@ xbias en trim0 trim1 trim2 trim3 trim4 trim5 nbias nsf park vdd 0 aaf_bias
 
 * integrator 2 with the wire loads between the cells
 xint2 v1 common v2 x2 x2 nbias park en vdd 0 aaf_int2
-xwires 0 v1 v2 0 x2 0 nbias 0 0 0 aaf_wires
+xwires 0 v1 v2 0 nbias 0 0 0 aaf_wires
 
 * load: integrator 3, damped by its own output
 xint3 v2 v3 v3 x3 x3 nbias park en vdd 0 aaf_int3

@@ -9,7 +9,7 @@ xbias en trim0 trim1 trim2 trim3 trim4 trim5 nbias nsf park vdd 0 aaf_bias
 * integrator 3 with the wire loads between the cells
 * The follower is left off, because the model filter keeps it as transistors.
 xint3 v2 common v3 x3 x3 nbias park en vdd 0 aaf_int3
-xwires 0 0 0 v3 0 x3 nbias 0 0 0 aaf_wires
+xwires 0 0 0 v3 nbias 0 0 0 aaf_wires
 
 * load: integrator 2's v3 gates, a pair device on its own tail
 xgate2a vdd v3 tail2 0 sky130_fd_pr__nfet_01v8_lvt w=1.25 l=9.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08

@@ -11,7 +11,7 @@ xint1 in v1 v2 v1 x1 x1 nbias park en vdd 0 aaf_int1
 xint2 v1 v3 v2 x2 x2 nbias park en vdd 0 aaf_int2
 xint3 v2 v3 v3 x3 x3 nbias park en vdd 0 aaf_int3
 xsf v3 out nsf park vdd 0 aaf_sf
-xwires in v1 v2 v3 x2 x3 nbias nsf out 0 aaf_wires
+xwires in v1 v2 v3 nbias nsf out 0 aaf_wires
 rsource src in 10k
 cload out 0 2p
 

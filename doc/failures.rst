@@ -638,3 +638,16 @@ before had passed only because their folders' names happened to be lower
 case. The tuning bench now copies the compiled logic into its run folder as
 logic.vvp and names it there, and the bench's test runs from a folder named
 with a capital.
+
+Benches that probe the bias's devices
+-------------------------------------
+
+With the bias drawn, the bias bench and the spread bench failed on the
+extracted netlist: ``signoff`` renumbers an extracted cell's devices, so
+``@m.xbias.xreference1`` and the spread bench's threshold shifts of
+``xtop.xbias.xreference1`` to ``xdiode_bias9`` name devices that are no
+longer there. Neither bench holds a row. Both now run on the schematic
+(``make bias``, ``make spread``, and ``--schematic`` for the bias bench in
+``make crossings``), and the bias cell's own row, which compares the
+extracted unit gm with the schematic's, reads the replica pair outside the
+cell and leaves out the reference's current (command bench bias).

@@ -4,7 +4,7 @@ from pathlib import Path
 # resistor at code 32, drawn as unit strips of two trim steps each: R is 38.5 strips, the fixed
 # part 23 of them (0.5974 R) and the six binary segments one step (0.01299 R) to 32 steps, the
 # one-step segment as two strips in parallel
-MIDCODE_OHM = 66.9e3
+MIDCODE_OHM = 66.55e3
 BITS = 6
 FIXED_STRIPS = 23
 STEPS_PER_STRIP = 2
@@ -74,8 +74,8 @@ def netlist():
     ]
     lines += grid("reference", "ngate", "ngate", "vss", "vss", FINGER, REFERENCE_GRID,
                   REFERENCE_GRID,
-                  f"the pair's finger at {area} times its area: 0.46% of edge sigma "
-                  "(spread bench at tt, integrator 1 extracted)")
+                  f"the pair's finger at {area} times its area: 0.50% of edge sigma "
+                  "(spread bench at tt, schematic)")
     lines += ["", "* k device, two references"]
     lines += grid("scaled", "pgate", "ngate", "top", "vss", FINGER, REFERENCE_GRID,
                   2 * REFERENCE_GRID,
@@ -85,8 +85,8 @@ def netlist():
                      "whose outer contacts are on top")
 
     lines += ["", "* pmos mirror"]
-    pmos_note = (f"W=4 L=20, {PMOS_GRID} by {PMOS_GRID}: low gm/Id at 320 um2, 0.40% of edge "
-                 "sigma for this one (spread bench at tt, integrator 1 extracted)")
+    pmos_note = (f"W=4 L=20, {PMOS_GRID} by {PMOS_GRID}: low gm/Id at 320 um2, 0.43% of edge "
+                 "sigma for this one (spread bench at tt, schematic)")
     lines += grid("mirror", "pgate", "pgate", "vdd", "vdd", PMOS_UNIT, PMOS_GRID, PMOS_GRID,
                   pmos_note)
     lines += grid("copy_reference", "ngate", "pgate", "vdd", "vdd", PMOS_UNIT, PMOS_GRID,
@@ -97,8 +97,8 @@ def netlist():
 
     top_steps = 2 ** (BITS - 1)
     unit = f"sky130_fd_pr__res_high_po w=0.69 l={length_um(strip_ohm()):.2f}"
-    lines += ["", f"* degeneration resistor, {MIDCODE_OHM / 1e3:.1f} kOhm at code {top_steps} "
-              "from the ac edge at tt"]
+    lines += ["", f"* degeneration resistor, {MIDCODE_OHM / 1e3:.2f} kOhm at code {top_steps}, "
+              "leaving the slow and fast edges equal margins to the window"]
     nodes = ["top"] + [f"fixed{index}" for index in range(1, FIXED_STRIPS)] + [f"tap{top_steps}"]
     for index in range(FIXED_STRIPS):
         comment = (f"{strip_ohm():.0f} ohm, two trim steps: {FIXED_STRIPS} make the fixed part"
@@ -134,8 +134,8 @@ def netlist():
                   "as xmirror1")
     lines += dummies("dummy_nbias", "nbias", "vdd", "vdd", PMOS_UNIT, 2, "as xdummy_pgate1")
     lines += grid("diode_bias", "nbias", "nbias", "vss", "vss", TAIL_UNIT, DIODE_GRID, DIODE_GRID,
-                  f"the tail unit at {DIODE_GRID ** 2} times its area: 0.16% of edge sigma "
-                  "(spread bench at tt, integrator 1 extracted)")
+                  f"the tail unit at {DIODE_GRID ** 2} times its area: 0.17% of edge sigma "
+                  "(spread bench at tt, schematic)")
     lines += grid("copy_follower", "nsf", "pgate", "vdd", "vdd", PMOS_UNIT, LINE_SERIES, 1,
                   f"the mirror's area in one column of {LINE_SERIES}: a quarter of its current "
                   "with the same mismatch")

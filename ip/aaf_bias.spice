@@ -6,7 +6,7 @@ xinvert_up park en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.121
 xinvert_down park en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L = 1 for low leakage
 
 * reference
-xreference1 ngate ngate reference1_1 vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=9.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ the pair's finger at 16 times its area: 0.46% of edge sigma (spread bench at tt, integrator 1 extracted)
+xreference1 ngate ngate reference1_1 vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=9.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ the pair's finger at 16 times its area: 0.50% of edge sigma (spread bench at tt, schematic)
 xreference2 reference1_1 ngate reference1_2 vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=9.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ as xreference1
 xreference3 reference1_2 ngate reference1_3 vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=9.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ as xreference1
 xreference4 reference1_3 ngate vss vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=9.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ as xreference1
@@ -66,7 +66,7 @@ xdummy_scaled7 top vss top vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=9.5 ad=0.362
 xdummy_scaled8 top vss top vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=9.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ as xdummy_scaled1
 
 * pmos mirror
-xmirror1 pgate pgate mirror1_1 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ W=4 L=20, 2 by 2: low gm/Id at 320 um2, 0.40% of edge sigma for this one (spread bench at tt, integrator 1 extracted)
+xmirror1 pgate pgate mirror1_1 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ W=4 L=20, 2 by 2: low gm/Id at 320 um2, 0.43% of edge sigma for this one (spread bench at tt, schematic)
 xmirror2 mirror1_1 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xmirror1
 xmirror3 pgate pgate mirror2_1 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xmirror1
 xmirror4 mirror2_1 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xmirror1
@@ -79,65 +79,65 @@ xdummy_pgate2 pgate vdd pgate vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 a
 xdummy_ngate1 ngate vdd ngate vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xdummy_pgate1
 xdummy_ngate2 ngate vdd ngate vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xdummy_ngate1
 
-* degeneration resistor, 66.9 kOhm at code 32 from the ac edge at tt
-xfixed1 top fixed1 vss sky130_fd_pr__res_high_po w=0.69 l=2.57 $ 1738 ohm, two trim steps: 23 make the fixed part
-xfixed2 fixed1 fixed2 vss sky130_fd_pr__res_high_po w=0.69 l=2.57 $ as xfixed1
-xfixed3 fixed2 fixed3 vss sky130_fd_pr__res_high_po w=0.69 l=2.57 $ as xfixed1
-xfixed4 fixed3 fixed4 vss sky130_fd_pr__res_high_po w=0.69 l=2.57 $ as xfixed1
-xfixed5 fixed4 fixed5 vss sky130_fd_pr__res_high_po w=0.69 l=2.57 $ as xfixed1
-xfixed6 fixed5 fixed6 vss sky130_fd_pr__res_high_po w=0.69 l=2.57 $ as xfixed1
-xfixed7 fixed6 fixed7 vss sky130_fd_pr__res_high_po w=0.69 l=2.57 $ as xfixed1
-xfixed8 fixed7 fixed8 vss sky130_fd_pr__res_high_po w=0.69 l=2.57 $ as xfixed1
-xfixed9 fixed8 fixed9 vss sky130_fd_pr__res_high_po w=0.69 l=2.57 $ as xfixed1
-xfixed10 fixed9 fixed10 vss sky130_fd_pr__res_high_po w=0.69 l=2.57 $ as xfixed1
-xfixed11 fixed10 fixed11 vss sky130_fd_pr__res_high_po w=0.69 l=2.57 $ as xfixed1
-xfixed12 fixed11 fixed12 vss sky130_fd_pr__res_high_po w=0.69 l=2.57 $ as xfixed1
-xfixed13 fixed12 fixed13 vss sky130_fd_pr__res_high_po w=0.69 l=2.57 $ as xfixed1
-xfixed14 fixed13 fixed14 vss sky130_fd_pr__res_high_po w=0.69 l=2.57 $ as xfixed1
-xfixed15 fixed14 fixed15 vss sky130_fd_pr__res_high_po w=0.69 l=2.57 $ as xfixed1
-xfixed16 fixed15 fixed16 vss sky130_fd_pr__res_high_po w=0.69 l=2.57 $ as xfixed1
-xfixed17 fixed16 fixed17 vss sky130_fd_pr__res_high_po w=0.69 l=2.57 $ as xfixed1
-xfixed18 fixed17 fixed18 vss sky130_fd_pr__res_high_po w=0.69 l=2.57 $ as xfixed1
-xfixed19 fixed18 fixed19 vss sky130_fd_pr__res_high_po w=0.69 l=2.57 $ as xfixed1
-xfixed20 fixed19 fixed20 vss sky130_fd_pr__res_high_po w=0.69 l=2.57 $ as xfixed1
-xfixed21 fixed20 fixed21 vss sky130_fd_pr__res_high_po w=0.69 l=2.57 $ as xfixed1
-xfixed22 fixed21 fixed22 vss sky130_fd_pr__res_high_po w=0.69 l=2.57 $ as xfixed1
-xfixed23 fixed22 tap32 vss sky130_fd_pr__res_high_po w=0.69 l=2.57 $ as xfixed1
-xsegment32_1 tap32 segment32_1 vss sky130_fd_pr__res_high_po w=0.69 l=2.57 $ 32 steps in 16 strips
-xsegment32_2 segment32_1 segment32_2 vss sky130_fd_pr__res_high_po w=0.69 l=2.57 $ as xsegment32_1
-xsegment32_3 segment32_2 segment32_3 vss sky130_fd_pr__res_high_po w=0.69 l=2.57 $ as xsegment32_1
-xsegment32_4 segment32_3 segment32_4 vss sky130_fd_pr__res_high_po w=0.69 l=2.57 $ as xsegment32_1
-xsegment32_5 segment32_4 segment32_5 vss sky130_fd_pr__res_high_po w=0.69 l=2.57 $ as xsegment32_1
-xsegment32_6 segment32_5 segment32_6 vss sky130_fd_pr__res_high_po w=0.69 l=2.57 $ as xsegment32_1
-xsegment32_7 segment32_6 segment32_7 vss sky130_fd_pr__res_high_po w=0.69 l=2.57 $ as xsegment32_1
-xsegment32_8 segment32_7 segment32_8 vss sky130_fd_pr__res_high_po w=0.69 l=2.57 $ as xsegment32_1
-xsegment32_9 segment32_8 segment32_9 vss sky130_fd_pr__res_high_po w=0.69 l=2.57 $ as xsegment32_1
-xsegment32_10 segment32_9 segment32_10 vss sky130_fd_pr__res_high_po w=0.69 l=2.57 $ as xsegment32_1
-xsegment32_11 segment32_10 segment32_11 vss sky130_fd_pr__res_high_po w=0.69 l=2.57 $ as xsegment32_1
-xsegment32_12 segment32_11 segment32_12 vss sky130_fd_pr__res_high_po w=0.69 l=2.57 $ as xsegment32_1
-xsegment32_13 segment32_12 segment32_13 vss sky130_fd_pr__res_high_po w=0.69 l=2.57 $ as xsegment32_1
-xsegment32_14 segment32_13 segment32_14 vss sky130_fd_pr__res_high_po w=0.69 l=2.57 $ as xsegment32_1
-xsegment32_15 segment32_14 segment32_15 vss sky130_fd_pr__res_high_po w=0.69 l=2.57 $ as xsegment32_1
-xsegment32_16 segment32_15 tap16 vss sky130_fd_pr__res_high_po w=0.69 l=2.57 $ as xsegment32_1
-xsegment16_1 tap16 segment16_1 vss sky130_fd_pr__res_high_po w=0.69 l=2.57 $ 16 steps in 8 strips
-xsegment16_2 segment16_1 segment16_2 vss sky130_fd_pr__res_high_po w=0.69 l=2.57 $ as xsegment16_1
-xsegment16_3 segment16_2 segment16_3 vss sky130_fd_pr__res_high_po w=0.69 l=2.57 $ as xsegment16_1
-xsegment16_4 segment16_3 segment16_4 vss sky130_fd_pr__res_high_po w=0.69 l=2.57 $ as xsegment16_1
-xsegment16_5 segment16_4 segment16_5 vss sky130_fd_pr__res_high_po w=0.69 l=2.57 $ as xsegment16_1
-xsegment16_6 segment16_5 segment16_6 vss sky130_fd_pr__res_high_po w=0.69 l=2.57 $ as xsegment16_1
-xsegment16_7 segment16_6 segment16_7 vss sky130_fd_pr__res_high_po w=0.69 l=2.57 $ as xsegment16_1
-xsegment16_8 segment16_7 tap8 vss sky130_fd_pr__res_high_po w=0.69 l=2.57 $ as xsegment16_1
-xsegment8_1 tap8 segment8_1 vss sky130_fd_pr__res_high_po w=0.69 l=2.57 $ 8 steps in 4 strips
-xsegment8_2 segment8_1 segment8_2 vss sky130_fd_pr__res_high_po w=0.69 l=2.57 $ as xsegment8_1
-xsegment8_3 segment8_2 segment8_3 vss sky130_fd_pr__res_high_po w=0.69 l=2.57 $ as xsegment8_1
-xsegment8_4 segment8_3 tap4 vss sky130_fd_pr__res_high_po w=0.69 l=2.57 $ as xsegment8_1
-xsegment4_1 tap4 segment4_1 vss sky130_fd_pr__res_high_po w=0.69 l=2.57 $ 4 steps in 2 strips
-xsegment4_2 segment4_1 tap2 vss sky130_fd_pr__res_high_po w=0.69 l=2.57 $ as xsegment4_1
-xsegment2_1 tap2 tap1 vss sky130_fd_pr__res_high_po w=0.69 l=2.57 $ 2 steps in one strip
-xsegment1_1 tap1 vss vss sky130_fd_pr__res_high_po w=0.69 l=2.57 $ two strips in parallel make one step
-xsegment1_2 tap1 vss vss sky130_fd_pr__res_high_po w=0.69 l=2.57 $ as xsegment1_1
-xdummy_strip1 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=2.57 $ the layout's dummy strip at each end of the row
-xdummy_strip2 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=2.57 $ as xdummy_strip1
+* degeneration resistor, 66.55 kOhm at code 32, leaving the slow and fast edges equal margins to the window
+xfixed1 top fixed1 vss sky130_fd_pr__res_high_po w=0.69 l=2.55 $ 1729 ohm, two trim steps: 23 make the fixed part
+xfixed2 fixed1 fixed2 vss sky130_fd_pr__res_high_po w=0.69 l=2.55 $ as xfixed1
+xfixed3 fixed2 fixed3 vss sky130_fd_pr__res_high_po w=0.69 l=2.55 $ as xfixed1
+xfixed4 fixed3 fixed4 vss sky130_fd_pr__res_high_po w=0.69 l=2.55 $ as xfixed1
+xfixed5 fixed4 fixed5 vss sky130_fd_pr__res_high_po w=0.69 l=2.55 $ as xfixed1
+xfixed6 fixed5 fixed6 vss sky130_fd_pr__res_high_po w=0.69 l=2.55 $ as xfixed1
+xfixed7 fixed6 fixed7 vss sky130_fd_pr__res_high_po w=0.69 l=2.55 $ as xfixed1
+xfixed8 fixed7 fixed8 vss sky130_fd_pr__res_high_po w=0.69 l=2.55 $ as xfixed1
+xfixed9 fixed8 fixed9 vss sky130_fd_pr__res_high_po w=0.69 l=2.55 $ as xfixed1
+xfixed10 fixed9 fixed10 vss sky130_fd_pr__res_high_po w=0.69 l=2.55 $ as xfixed1
+xfixed11 fixed10 fixed11 vss sky130_fd_pr__res_high_po w=0.69 l=2.55 $ as xfixed1
+xfixed12 fixed11 fixed12 vss sky130_fd_pr__res_high_po w=0.69 l=2.55 $ as xfixed1
+xfixed13 fixed12 fixed13 vss sky130_fd_pr__res_high_po w=0.69 l=2.55 $ as xfixed1
+xfixed14 fixed13 fixed14 vss sky130_fd_pr__res_high_po w=0.69 l=2.55 $ as xfixed1
+xfixed15 fixed14 fixed15 vss sky130_fd_pr__res_high_po w=0.69 l=2.55 $ as xfixed1
+xfixed16 fixed15 fixed16 vss sky130_fd_pr__res_high_po w=0.69 l=2.55 $ as xfixed1
+xfixed17 fixed16 fixed17 vss sky130_fd_pr__res_high_po w=0.69 l=2.55 $ as xfixed1
+xfixed18 fixed17 fixed18 vss sky130_fd_pr__res_high_po w=0.69 l=2.55 $ as xfixed1
+xfixed19 fixed18 fixed19 vss sky130_fd_pr__res_high_po w=0.69 l=2.55 $ as xfixed1
+xfixed20 fixed19 fixed20 vss sky130_fd_pr__res_high_po w=0.69 l=2.55 $ as xfixed1
+xfixed21 fixed20 fixed21 vss sky130_fd_pr__res_high_po w=0.69 l=2.55 $ as xfixed1
+xfixed22 fixed21 fixed22 vss sky130_fd_pr__res_high_po w=0.69 l=2.55 $ as xfixed1
+xfixed23 fixed22 tap32 vss sky130_fd_pr__res_high_po w=0.69 l=2.55 $ as xfixed1
+xsegment32_1 tap32 segment32_1 vss sky130_fd_pr__res_high_po w=0.69 l=2.55 $ 32 steps in 16 strips
+xsegment32_2 segment32_1 segment32_2 vss sky130_fd_pr__res_high_po w=0.69 l=2.55 $ as xsegment32_1
+xsegment32_3 segment32_2 segment32_3 vss sky130_fd_pr__res_high_po w=0.69 l=2.55 $ as xsegment32_1
+xsegment32_4 segment32_3 segment32_4 vss sky130_fd_pr__res_high_po w=0.69 l=2.55 $ as xsegment32_1
+xsegment32_5 segment32_4 segment32_5 vss sky130_fd_pr__res_high_po w=0.69 l=2.55 $ as xsegment32_1
+xsegment32_6 segment32_5 segment32_6 vss sky130_fd_pr__res_high_po w=0.69 l=2.55 $ as xsegment32_1
+xsegment32_7 segment32_6 segment32_7 vss sky130_fd_pr__res_high_po w=0.69 l=2.55 $ as xsegment32_1
+xsegment32_8 segment32_7 segment32_8 vss sky130_fd_pr__res_high_po w=0.69 l=2.55 $ as xsegment32_1
+xsegment32_9 segment32_8 segment32_9 vss sky130_fd_pr__res_high_po w=0.69 l=2.55 $ as xsegment32_1
+xsegment32_10 segment32_9 segment32_10 vss sky130_fd_pr__res_high_po w=0.69 l=2.55 $ as xsegment32_1
+xsegment32_11 segment32_10 segment32_11 vss sky130_fd_pr__res_high_po w=0.69 l=2.55 $ as xsegment32_1
+xsegment32_12 segment32_11 segment32_12 vss sky130_fd_pr__res_high_po w=0.69 l=2.55 $ as xsegment32_1
+xsegment32_13 segment32_12 segment32_13 vss sky130_fd_pr__res_high_po w=0.69 l=2.55 $ as xsegment32_1
+xsegment32_14 segment32_13 segment32_14 vss sky130_fd_pr__res_high_po w=0.69 l=2.55 $ as xsegment32_1
+xsegment32_15 segment32_14 segment32_15 vss sky130_fd_pr__res_high_po w=0.69 l=2.55 $ as xsegment32_1
+xsegment32_16 segment32_15 tap16 vss sky130_fd_pr__res_high_po w=0.69 l=2.55 $ as xsegment32_1
+xsegment16_1 tap16 segment16_1 vss sky130_fd_pr__res_high_po w=0.69 l=2.55 $ 16 steps in 8 strips
+xsegment16_2 segment16_1 segment16_2 vss sky130_fd_pr__res_high_po w=0.69 l=2.55 $ as xsegment16_1
+xsegment16_3 segment16_2 segment16_3 vss sky130_fd_pr__res_high_po w=0.69 l=2.55 $ as xsegment16_1
+xsegment16_4 segment16_3 segment16_4 vss sky130_fd_pr__res_high_po w=0.69 l=2.55 $ as xsegment16_1
+xsegment16_5 segment16_4 segment16_5 vss sky130_fd_pr__res_high_po w=0.69 l=2.55 $ as xsegment16_1
+xsegment16_6 segment16_5 segment16_6 vss sky130_fd_pr__res_high_po w=0.69 l=2.55 $ as xsegment16_1
+xsegment16_7 segment16_6 segment16_7 vss sky130_fd_pr__res_high_po w=0.69 l=2.55 $ as xsegment16_1
+xsegment16_8 segment16_7 tap8 vss sky130_fd_pr__res_high_po w=0.69 l=2.55 $ as xsegment16_1
+xsegment8_1 tap8 segment8_1 vss sky130_fd_pr__res_high_po w=0.69 l=2.55 $ 8 steps in 4 strips
+xsegment8_2 segment8_1 segment8_2 vss sky130_fd_pr__res_high_po w=0.69 l=2.55 $ as xsegment8_1
+xsegment8_3 segment8_2 segment8_3 vss sky130_fd_pr__res_high_po w=0.69 l=2.55 $ as xsegment8_1
+xsegment8_4 segment8_3 tap4 vss sky130_fd_pr__res_high_po w=0.69 l=2.55 $ as xsegment8_1
+xsegment4_1 tap4 segment4_1 vss sky130_fd_pr__res_high_po w=0.69 l=2.55 $ 4 steps in 2 strips
+xsegment4_2 segment4_1 tap2 vss sky130_fd_pr__res_high_po w=0.69 l=2.55 $ as xsegment4_1
+xsegment2_1 tap2 tap1 vss sky130_fd_pr__res_high_po w=0.69 l=2.55 $ 2 steps in one strip
+xsegment1_1 tap1 vss vss sky130_fd_pr__res_high_po w=0.69 l=2.55 $ two strips in parallel make one step
+xsegment1_2 tap1 vss vss sky130_fd_pr__res_high_po w=0.69 l=2.55 $ as xsegment1_1
+xdummy_strip1 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=2.55 $ the layout's dummy strip at each end of the row
+xdummy_strip2 vss vss vss sky130_fd_pr__res_high_po w=0.69 l=2.55 $ as xdummy_strip1
 
 * trim switches
 xshort32 tap32 trim5 tap16 vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ about 50 ohm at ss: 3% of the 1x segment
@@ -154,7 +154,7 @@ xcopy_bias3 nbias pgate copy_bias2_1 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad
 xcopy_bias4 copy_bias2_1 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xcopy_bias1
 xdummy_nbias1 nbias vdd nbias vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xdummy_pgate1
 xdummy_nbias2 nbias vdd nbias vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xdummy_nbias1
-xdiode_bias1 nbias nbias diode_bias1_1 vss sky130_fd_pr__nfet_01v8 w=15 l=4 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ the tail unit at 9 times its area: 0.16% of edge sigma (spread bench at tt, integrator 1 extracted)
+xdiode_bias1 nbias nbias diode_bias1_1 vss sky130_fd_pr__nfet_01v8 w=15 l=4 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ the tail unit at 9 times its area: 0.17% of edge sigma (spread bench at tt, schematic)
 xdiode_bias2 diode_bias1_1 nbias diode_bias1_2 vss sky130_fd_pr__nfet_01v8 w=15 l=4 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ as xdiode_bias1
 xdiode_bias3 diode_bias1_2 nbias vss vss sky130_fd_pr__nfet_01v8 w=15 l=4 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ as xdiode_bias1
 xdiode_bias4 nbias nbias diode_bias2_1 vss sky130_fd_pr__nfet_01v8 w=15 l=4 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ as xdiode_bias1

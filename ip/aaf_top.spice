@@ -12,6 +12,6 @@ xint3 v2 v3 v3 x3 x3 nbias park en vdd vss aaf_int3
 xsf v3 out nsf park vdd vss aaf_sf
 
 * estimated wire loads
-xwires in v1 v2 v3 x2 x3 nbias nsf out vss aaf_wires
+xwires in v1 v2 v3 nbias nsf out vss aaf_wires
 
 .ends aaf_top

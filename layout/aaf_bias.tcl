@@ -16,7 +16,7 @@ set sense_w 1
 set sense_l 4
 
 # LVS leaves resistor bodies alone, so this length must follow the netlist's strip.
-set strip_l 2.57
+set strip_l 2.55
 
 # floor plan
 set gap 2.0
