@@ -30,7 +30,7 @@ Integrator 1 is drawn by layout/aaf_int1.tcl, a Magic script that places the kit
 
 ![integrator 1](doc/int1_layout.png)
 
-The other four leaf cells are drawn the same way, each with its own configuration of kind analog that checks DRC and LVS, extracts capacitance only and runs one row on that block alone. layout/aaf_int23.tcl draws integrators 2 and 3 on integrator 1's rules from their pair and capacitor counts (C2 as four MIM units of 25 um, C3 as five of 27 um), and their schematics list the pair and mirror dummies that LVS keeps; their row is the excess phase of that integrator alone at unity gain, opened as integrator 1's bench opens it (benches excess2 and excess3). layout/aaf_bias.tcl draws the reference and the K device as one common-centroid row, K R K K R K, of the shared finger, the PMOS copies in one row A B C C B A with dummies, the resistor's strips with the segments between the fixed part's two halves and dummy strips at both ends, and each trim switch under its segment on the vss side; its rows are the unit gm at code 32 on the extracted bias against the schematic's (command bench bias, aaf/bias.py) and its start-up from a 10 us supply ramp. layout/aaf_sf.tcl draws the follower in its p-well over deep n-well with its tap ring, and the sink's units as one row with dummies; its row is settle_vdd with the extracted follower and the rest of the filter as schematics, which misses at tt and slow and is open in signoff/pending. signoff/aaf.toml still takes integrator 1 alone as its layout, with the other cells as schematics and their estimated wire loads in ip/aaf_wires.spice; the filter's rows have not yet been run on all five extracted cells.
+The other four leaf cells are drawn the same way, each with its own configuration of kind analog that checks DRC and LVS, extracts capacitance only and runs one row on that block alone. layout/aaf_int23.tcl draws integrators 2 and 3 on integrator 1's rules from their pair and capacitor counts (C2 as four MIM units of 25 um, C3 as five of 27 um), and their schematics list the pair and mirror dummies that LVS keeps; their row is the excess phase of that integrator alone at unity gain, opened as integrator 1's bench opens it (benches excess2 and excess3). layout/aaf_bias.tcl draws the reference and the K device as one common-centroid row, K R K K R K, of the shared finger, the PMOS copies in one row A B C C B A with dummies, the resistor's strips with the segments between the fixed part's two halves and dummy strips at both ends, and each trim switch under its segment on the vss side; its rows are the unit gm at code 32 on the extracted bias against the schematic's (command bench bias, aaf/bias.py) and its start-up from a 10 us supply ramp. layout/aaf_sf.tcl draws the follower in its p-well over deep n-well with its tap ring, and the sink's units as one row with dummies; its row is settle_vdd with the extracted follower and the rest of the filter as schematics, which misses at tt and slow and is open in signoff/pending. signoff/aaf.toml and signoff/aaf_tune.toml take all five cells as their extracted layouts, so every filter row, the model bench, the trim bench and the tuning bench run on them; only the tuning oscillator stays a schematic. ip/aaf_wires.spice now holds only the wires between the cells, each with its reason, since no layout joins the cells yet.
 
 | cell | configuration | DRC | LVS | wiring capacitance extracted | area (um2) | own row at tt, slow and fast |
 |---|---|---|---|---|---|---|
@@ -141,16 +141,16 @@ At the crossings of the specification's ranges the edge at code 32 leaves the wi
 
 The project needs ngspice 45, OpenVAF (for the model), Icarus Verilog 13 built with libvvp and ngspice's ivlng shim (for the tuning logic and its d_cosim run), the OpenROAD flow scripts with OpenROAD and Yosys (for the logic's flow), Magic and Netgen, KLayout with its Python module (`$PYTHON_EXE`) for the layout picture, the SKY130 kit (sky130A) under `PDK_ROOT`, GNU make, bash, Python 3.11 with pip, and `signoff`, the sign-off command installed on these machines, which judges every row against the locked limits. Only a SIGNOFF PASS is signed off. A fresh machine needs two commands from the repository root:
 
-    make          # the main job: integrator 1's layout and the model, then the whole filter at tt, ac and transient benches
+    make          # the main job: the five cells' layouts and the model, then the whole filter at tt, ac and transient benches
     make check    # the tests: pytest on the measurement package, then signoff run on every configuration
 
-Both first install the Python packages in requirements.txt. CI runs `.ci/run`, which prints signoff/pending and then runs `make check`. `make layout` builds build/layout/aaf_int1.gds, `make bias` prints the bias figures (Iu, tail and sink currents, pair gm and gm/Id, tail headroom) at tt, `make crossings` runs each block's shortest bench at the crossings into build/crossings.log, `make plots` runs the ac bench at the three corners and the trim bench, and redraws doc/response.png and doc/int1_layout.png, `make supply-plots` runs the psrr bench and the three settle benches at the three corners and redraws doc/psrr.png and doc/settle.png, `make records` runs the model's long records and rewrites doc/records.rst, doc/linearity.png, doc/spectrum.png and doc/trim.png, `make logic` compiles the tuning logic's bench with Icarus Verilog and `make logic-bench` runs it, `make cosim` compiles the logic for the mixed-signal bench at 8 and 50 MHz with the target from aaf/tune.py, `make osc-periods` sweeps the oscillator over the 64 codes at tt and rewrites logic/osc_periods.txt, `make tune-50mhz` runs the mixed-signal bench once at 50 MHz at tt into doc/tune_50mhz.txt, and `make flow` runs the OpenROAD flow scripts in `$FLOW_HOME` on aaf_control in build/flow and prints its slack, violations and area. Piped recipes run under bash with pipefail, so a failed simulation or a missed row stops the target; `make supply-plots` draws its curves first, and `make plots` lets supply_trimmed miss at slow alone, since `signoff sim` judges that row at every corner that it runs while `signoff run` takes tt alone; every other trim row must be met, and the plot script fails on any trim run that left no data.
+Both first install the Python packages in requirements.txt. CI runs `.ci/run`, which prints signoff/pending and then runs `make check`. `make layout` builds the five cells' GDS files in build/layout/, `make bias` prints the bias figures (Iu, tail and sink currents, pair gm and gm/Id, tail headroom) at tt and `make spread` the edge's shift from each shared bias device, both on the schematic, since an extracted cell's devices are renumbered, `make schematic-figures` runs every row's bench on the schematic at the three corners into build/schematic/, `make crossings` runs each block's shortest bench at the crossings into build/crossings.log, `make plots` runs the ac bench at the three corners and the trim bench, and redraws doc/response.png and the five layout pictures, `make supply-plots` runs the psrr bench and the three settle benches at the three corners and redraws doc/psrr.png and doc/settle.png, `make records` runs the model's long records and rewrites doc/records.rst, doc/linearity.png, doc/spectrum.png and doc/trim.png, `make logic` compiles the tuning logic's bench with Icarus Verilog and `make logic-bench` runs it, `make cosim` compiles the logic for the mixed-signal bench at 8 and 50 MHz with the target from aaf/tune.py, `make osc-periods` sweeps the oscillator over the 64 codes at tt and rewrites logic/osc_periods.txt, `make tune-50mhz` runs the mixed-signal bench once at 50 MHz at tt into doc/tune_50mhz.txt, and `make flow` runs the OpenROAD flow scripts in `$FLOW_HOME` on aaf_control in build/flow and prints its slack, violations and area. Piped recipes run under bash with pipefail, so a failed simulation or a missed row stops the target; `make supply-plots` draws its curves first, and `make plots` lets supply_trimmed miss at slow alone, since `signoff sim` judges that row at every corner that it runs while `signoff run` takes tt alone; every other trim row must be met, and the plot script fails on any trim run that left no data.
 
 ## Files
 
 | folder | contents |
 |---|---|
-| ip/ | one SPICE cell a file: aaf_bias (typed out by aaf_bias.py, which holds its sizes), aaf_int1, aaf_int2, aaf_int3, aaf_sf and the tuning oscillator aaf_tune_osc, and the compositions aaf_top and aaf_wires (the estimated wire loads) |
+| ip/ | one SPICE cell a file: aaf_bias (typed out by aaf_bias.py, which holds its sizes), aaf_int1, aaf_int2, aaf_int3, aaf_sf and the tuning oscillator aaf_tune_osc, and the compositions aaf_top and aaf_wires (the estimated loads of the wires between the cells) |
 | layout/ | the Magic scripts that draw the leaf cells: aaf_int1.tcl, aaf_int23.tcl (integrators 2 and 3), aaf_bias.tcl and aaf_sf.tcl, and draw.tcl, the procedures they share |
 | model/ | aaf_integrator.va, the Verilog-A integrator model |
 | benches/ | plain ngspice decks, one a bench, named as the rows name them; the model filter and its decks; crossings.toml and records.toml, the configurations that `make crossings` and `make records` run |
