@@ -44,7 +44,7 @@ plots: $(SETUP) layout model
 	# so a part trimmed at slow misses it here; every other row must still be met
 	$(SIGNOFF) sim signoff/aaf.toml trim --corner tt,slow,fast --samples 0 -j $(JOBS) $(SIM_OPTIONS) > build/plots_trim.log || true
 	grep -v '^row ' build/plots_trim.log
-	! grep '^row ' build/plots_trim.log | grep -v ' met ' | grep -v '^row supply_trimmed, missed .* at slow; .*, 1 outside$$'
+	! grep '^row ' build/plots_trim.log | grep -v ', met: ' | grep -v '^row supply_trimmed, missed: .* at slow; .*, 1 outside$$'
 	PYTHONPATH=. $(PYTHON) doc/plots.py doc/response.png
 	$(PYTHON_EXE) doc/layout_png.py
 	$(PYTHON_EXE) doc/layout_png.py build/layout/aaf_int2.gds doc/int2_layout.png

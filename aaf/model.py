@@ -336,9 +336,18 @@ def transistor(bench, folder, header, netlist):
 
 def netlist_kind(netlist):
     text = Path(netlist).read_text()
-    if "aaf_int1, extracted" in text:
-        return "the extracted integrator 1 and schematic integrators 2 and 3"
-    return "the schematic integrators"
+    extracted = [number for number in (1, 2, 3) if f"aaf_int{number}, extracted" in text]
+    if not extracted:
+        return "the schematic integrators"
+    if len(extracted) == 3:
+        return "the extracted integrators 1, 2 and 3"
+    schematic = [number for number in (1, 2, 3) if number not in extracted]
+    return f"the {named('extracted', extracted)} and {named('schematic', schematic)}"
+
+
+def named(kind, numbers):
+    plural = "s" if len(numbers) > 1 else ""
+    return f"{kind} integrator{plural} {' and '.join(map(str, numbers))}"
 
 
 def measure(folder, header, netlist, level, log):

@@ -14,8 +14,8 @@ from aaf.bench import ROOT, deck, run
 from aaf.trim import CODES, TARGET_HZ, error_pct, nearest_code, printed_figure, response, supply
 
 # aaf_tune_osc's period over the filter's 1 / edge, near the middle of its spread over the corners and
-# crossings at the codes where the loop lands: 4.928 at ff_low_cold (code 4) to 5.082 at slow (code 51)
-# in the tune bench, integrator 1 extracted
+# crossings at the codes where the loop lands: 4.926 at ff_low_cold (code 4) to 5.080 at slow (code 51)
+# in the tune bench, all five filter cells extracted
 RATIO = 4.995
 PERIODS = 8
 CLOCK_MHZ = 8

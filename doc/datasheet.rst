@@ -33,10 +33,9 @@ level.
 
 Every leaf cell of the filter is drawn by a Magic script and checked on its
 own, with capacitance-only extraction and one row on that block alone. The
-filter's characteristics below are taken with integrator 1 extracted and the
-bias, integrators 2 and 3 and the follower as schematics with estimated wire
-loads; they have not yet been taken with all five cells extracted. The
-tuning oscillator is a schematic. Antenna and density rules are not run on
+filter's characteristics below are taken with all five cells as their
+extracted layouts and with the estimated loads of the wires between the
+cells; the tuning oscillator is a schematic. Antenna and density rules are not run on
 the cells: they are leaf cells with no route to a pad, and density fill
 belongs to the top level, which is not drawn.
 
@@ -46,9 +45,9 @@ Cell       DRC        LVS        Wiring (fF)      Area (um2)
 aaf_int1   0 errors   match      1,013            17,610
 aaf_int2   0 errors   match      531              9,939
 aaf_int3   0 errors   match      657              12,677
-aaf_bias   0 errors   match      2,273            69,096
+aaf_bias   0 errors   match      2,272            69,084
 aaf_sf     0 errors   match      104              2,775
-all five                                          112,097
+all five                                          112,084
 ========== ========== ========== ================ ============
 
 The figures come from ``signoff run`` on each cell's own configuration in
@@ -93,12 +92,13 @@ Load capacitance                                   2                       pF
 en and the trim bits are static and swing from vss to vdd. The characteristics
 below are taken at VCM of 1.0 V. A sweep of VCM (``signoff sim
 signoff/aaf.toml ac`` and ``thd`` with ``--at vcm=0.9,0.95,1.1,1.2,1.3,1.4``,
-extracted) keeps the edge, the DC gain and the THD at 80 mVpp inside their
-limits at every corner from 0.9 to 1.3 V. Ripple and stopband hold from
-1.0 V up: at 0.95 V the fast corner gives 1.07 dB of ripple and 29.8 dB of
-stopband attenuation. At 1.4 V the slow corner's DC gain is -1.10 dB and its
-THD 2.6%, because the output's range runs into the mirror's. Points between
-those swept were not run.
+extracted, on commit 85bec8c) keeps the edge, the DC gain and the THD at
+80 mVpp inside their limits at every corner from 0.9 to 1.3 V. Ripple and
+stopband hold from 1.0 V up: at 0.95 V the fast corner gives 1.11 dB of
+ripple and 29.7 dB of stopband attenuation, and at 0.9 V its THD at 134 mVpp
+is 1.2%. At 1.4 V the slow corner's DC gain is -1.01 dB and its THD 2.2%,
+because the output's range runs into the mirror's. Points between those
+swept were not run.
 
 Electrical characteristics
 --------------------------
@@ -109,24 +109,17 @@ resistors and capacitors high, 1.62 V, -40 C) and fast (ff devices, resistors
 and capacitors low, 1.98 V, 85 C) corners, with trim at code 32 unless a row
 says otherwise. The source column names the run:
 
-- *signoff*: ``.ci/run`` on a clean clone of commit ab4a0c8 on 2026-12-24
-  (the README gives the figures of the later run of commit b4748dd, after the
-  cells were drawn, and what moved),
-  which runs ``signoff run`` on signoff/aaf.toml, signoff/aaf_int1.toml and
-  signoff/aaf_tune.toml and gave the same figures as the earlier run of
-  commit ead3beb for every row that both hold;
-- *sim*: ``signoff sim signoff/aaf.toml BENCH --corner tt,slow,fast`` with the
-  bench named, on 2026-12-24;
+- *signoff*: ``.ci/run`` on a clean clone of commit 85bec8c on 2026-12-25,
+  which runs ``signoff run`` on every configuration in signoff/;
+- *sim*: ``signoff sim signoff/aaf.toml BENCH --corner tt,slow,fast
+  --samples 0`` with the bench named, on the same commit on 2026-12-25;
 - *supply-plots* and *plots*: the make targets of those names, on the same
-  netlist on 2026-12-24.
+  commit on 2026-12-25.
 
-The *sim*, *supply-plots* and *plots* figures were taken before the bias's
-resistor was redrawn as unit strips and the follower's junction became the
-extracted capacitor alone (R at code 32 moved by +0.03%), and were not taken
-again.
-
-Every transistor figure comes from integrator 1 as its extracted layout
-(capacitance only) and the other cells as schematics (marked *extracted*).
+Every transistor figure marked *extracted* comes from the five leaf cells as
+their extracted layouts (capacitance only) with the tuning oscillator as a
+schematic; *schematic* marks a figure taken with ``--schematic``, every cell
+a schematic. The README sets the two side by side for every row that moved.
 Figures marked *model* come from the Verilog-A integrator model fitted at
 the same corner on that netlist.
 
@@ -136,19 +129,21 @@ Response
 ======================================== ========== ========== ========== ====== ====================================
 Parameter                                Minimum    Typical    Maximum    Unit   Source
 ======================================== ========== ========== ========== ====== ====================================
-Ripple-band edge, code 32                196.1      237.9      296.9      kHz    signoff, extracted
-Edge at the code picked at 27 C          248.5      249.9      249.9      kHz    signoff (trim), extracted
-Passband ripple                          0.66       0.73       0.89       dB     signoff, extracted
+Ripple-band edge, code 32                196.2      239.0      298.7      kHz    signoff, extracted
+Edge at the code picked at 27 C          249.2      251.1      250.1      kHz    signoff (trim), extracted
+Passband ripple                          0.69       0.76       0.93       dB     signoff, extracted
 DC gain                                  -0.34      -0.31      -0.30      dB     signoff, extracted
-Attenuation at 1 MHz                     31.4       37.6       42.3       dB     signoff, extracted
-Least attenuation, 1 to 20 MHz           31.4       37.6       42.3       dB     signoff, extracted
-Edge sigma, 30 mismatch samples          0.70                  1.20       %      signoff, extracted
-Output level, input at 1.0 V             510.4      517.3      522.6      mV     signoff (offset, 30 samples at tt)
-Output offset sigma, 30 samples                     2.86                  mV     signoff, extracted
+Attenuation at 1 MHz                     31.3       37.5       42.4       dB     signoff, extracted
+Least attenuation, 1 to 20 MHz           31.3       37.5       42.4       dB     signoff, extracted
+Edge sigma, 30 mismatch samples          0.83                  1.41       %      signoff, extracted
+Output level, input at 1.0 V             511.5      516.3      523.7      mV     signoff (offset, 30 samples at tt)
+Output offset sigma, 30 samples                     2.87                  mV     signoff, extracted
 ======================================== ========== ========== ========== ====== ====================================
 
 The edge sigma is taken over the 30 samples of the edge_mismatch row at slow
-(1.20%) and fast (0.70%). The output level's minimum and maximum are the
+(1.41%) and fast (0.83%). The edge at the code picked at 27 C is taken at
+that code at each corner: 251.1 kHz at tt, 250.1 kHz at slow and 249.2 kHz
+at fast. The output level's minimum and maximum are the
 extremes of the offset bench's 30 mismatch samples at tt, and its typical
 figure their mean.
 
@@ -158,18 +153,18 @@ Linearity and noise
 ======================================== ========== ========== ========== ====== ====================================
 Parameter                                Minimum    Typical    Maximum    Unit   Source
 ======================================== ========== ========== ========== ====== ====================================
-THD, 80 mVpp at 50 kHz                   0.114      0.114      0.148      %      signoff, extracted
-THD, 134 mVpp at 50 kHz                  0.20       0.20       0.26       %      signoff, extracted
-THD, 80 mVpp at 50 kHz                   0.139      0.139      0.203      %      signoff model bench, model
-THD at the model's 1%-THD input          0.98       1.00       1.09       %      signoff model bench, extracted
-Output noise, 10 Hz to 250 kHz           66.4       72.5       75.2       uV rms signoff, extracted
-Dynamic range                            62.9       65.2       66.5       dB     signoff model bench, model
+THD, 80 mVpp at 50 kHz                   0.116      0.116      0.153      %      signoff, extracted
+THD, 134 mVpp at 50 kHz                  0.20       0.20       0.27       %      signoff, extracted
+THD, 80 mVpp at 50 kHz                   0.142      0.142      0.211      %      signoff model bench, model
+THD at the model's 1%-THD input          0.96       0.99       1.10       %      signoff model bench, extracted
+Output noise, 10 Hz to 250 kHz           65.8       71.8       74.6       uV rms signoff, extracted
+Dynamic range                            62.7       65.2       66.5       dB     signoff model bench, model
 ======================================== ========== ========== ========== ====== ====================================
 
 The noise at tt comes from the noise bench, and at slow and fast from the
 transistor noise run of the model bench. The dynamic range is the output
 amplitude of the model's 1%-THD tone at 50 kHz over that noise, and the
-transistors give 1.00, 1.09 and 0.98% THD at the model's 1%-THD input at tt,
+transistors give 0.99, 1.10 and 0.96% THD at the model's 1%-THD input at tt,
 slow and fast. The long records of doc/records.rst (THD against amplitude and
 frequency, the spectrum and the edge at every trim code) were taken on this
 design by ``make records``.
@@ -180,16 +175,18 @@ Supply
 ======================================== ========== ========== ========== ====== ====================================
 Parameter                                Minimum    Typical    Maximum    Unit   Source
 ======================================== ========== ========== ========== ====== ====================================
-Supply current, code 32                  17.0       26.9       41.2       uA     signoff (iq at tt, enable), extracted
-Supply current, code picked at 27 C      22.4       29.6       38.4       uA     signoff (trim), extracted
-Supply current, en low                   0.12       0.19       14.7       nA     signoff, extracted
+Supply current, code 32                  17.0       27.2       41.7       uA     signoff (iq at tt, startup), extracted
+Supply current, code picked at 27 C      22.5       29.9       38.9       uA     signoff (trim), extracted
+Supply current, en low                   0.15       0.22       14.7       nA     signoff, extracted
 ======================================== ========== ========== ========== ====== ====================================
 
 The specification's limit of 30 uA holds at the typical corner and 27 C at
-code 32 (26.9 uA) and at the code that the trim bench picks there, code 36
-(29.6 uA, project row supply_trimmed). The supply current rises about as g
-squared, so the fast corner draws 41.2 uA at code 32, and a part trimmed at
-slow (code 52) draws 38.4 uA at 27 C and 46.4 uA at 85 C. With en low at the
+code 32 (27.2 uA) and at the code that the trim bench picks there, code 36
+(29.94 uA, project row supply_trimmed), with 0.06 uA to spare. Each code
+above 32 adds about 0.7 uA at tt, so a part that trims to code 37 or higher
+at tt would exceed the limit. The supply current rises about as g squared,
+so the fast corner draws 41.7 uA at code 32, and a part trimmed at slow
+(code 52) draws 38.9 uA at 27 C and 47.4 uA at 85 C. With en low at the
 fast corner and 85 C, most of the 14.7 nA is the leakage of the lvt feedback
 devices with their gate and source at vdd and the whole supply across them.
 
@@ -199,25 +196,29 @@ Stability and start-up
 ======================================== ========== ========== ========== ====== ====================================
 Parameter                                Minimum    Typical    Maximum    Unit   Source
 ======================================== ========== ========== ========== ====== ====================================
-Excess phase of integrator 1             0.32       0.61       1.21       deg    signoff, extracted
-Miller loop phase margin                 116                              deg    signoff, extracted
+Excess phase of integrator 1             0.35       0.65       1.26       deg    signoff, extracted
+Miller loop phase margin                 117                              deg    signoff, extracted
 20 kHz gain after a 10 us supply ramp    -0.38      -0.34      -0.32      dB     signoff, extracted
-Pair gm/Id                               5.4        7.5        11.0       1/V    sim bias, schematic bias
+Pair gm/Id                               5.4        7.5        10.9       1/V    sim bias, schematic
 ======================================== ========== ========== ========== ====== ====================================
 
 The pairs run in strong inversion at tt (gm/Id 7.5 per volt, inversion
 coefficient about 10) and fast (5.4), and in moderate inversion at slow
-(11.0), where a constant-gm bias holds gm as the mobility rises at -40 C.
+(10.9), where a constant-gm bias holds gm as the mobility rises at -40 C.
 
 Trim
 ----
 
 The trim code sets the bias resistor: a fixed part of 0.5974 R and six
-binary segments of 0.01299 R (R, 66.92 kOhm, at code 32), each shorted by a
+binary segments of 0.01299 R (R, 66.55 kOhm, at code 32), each shorted by a
 switch when its bit is high. A higher code gives a lower R, a larger g and a higher edge.
-From code 0 to code 63 the ac bench gives 173.8 to 384.2 kHz at tt, 143.0 to
-316.1 kHz at slow and 216.6 to 424.3 kHz at fast (sim ac with ``--at
-code=0,63``, extracted).
+From code 0 to code 63 the ac bench gives 174.5 to 384.6 kHz at tt, 143.1 to
+315.9 kHz at slow and 218.1 to 424.4 kHz at fast (sim ac with ``--at
+code=0,63``, extracted). At code 63 the tail headroom is 39 mV at tt and
+-42 mV at fast, below the 50 mV of the headroom row, and the passband ripple
+reaches 1.6 and 2.0 dB there; no trim or tuning search run here picked a
+code above 55, so the top codes serve only parts whose edge at code 32 is
+low.
 
 A part is trimmed once, at 27 C: the code whose edge is nearest 250 kHz is
 taken by measuring the edge, or the gain at one frequency near it. The edge
@@ -229,9 +230,9 @@ the corner's process, passives and supply, then runs the same code at -40 and
 ====== ====== ============ ============ ============ ============ ============
 Corner Code   27 C (kHz)   -40 C (kHz)  85 C (kHz)   Drift (%)    Tail (mV)
 ====== ====== ============ ============ ============ ============ ============
-tt     36     249.9        262.0        238.8        4.80         157
-slow   52     248.5        258.3        238.2        4.71         77
-fast   11     249.3        263.5        237.6        5.41         230
+tt     36     251.1        261.6        241.3        4.66         153
+slow   52     250.1        258.3        241.0        3.60         73
+fast   11     249.2        261.7        239.2        4.66         228
 ====== ====== ============ ============ ============ ============ ============
 
 The drift is the larger error against 250 kHz at -40 and 85 C, and the tail
@@ -239,9 +240,9 @@ column the least tail headroom above saturation of the three temperatures
 (signoff, trim rows). About half of the drift is the resistor's temperature
 coefficient and the rest the bias's gm R moving with the inversion level.
 Before trim, where the passives' process spread and the resistor's
-temperature coefficient add, the edge at code 32 leaves the window: 179.8 and
-182.3 kHz with high passives at 85 C, 321.0 and 327.0 kHz with low passives
-at -40 C (ac bench of benches/crossings.toml, extracted). The passives'
+temperature coefficient add, the edge at code 32 leaves the window: 182.1 and
+184.1 kHz with high passives at 85 C, 319.1 and 325.3 kHz with low passives
+at -40 C (ac bench of benches/crossings.toml, extracted, ``make crossings``). The passives'
 process spread alone (1.673) is wider than the window (1.667), so no centre
 reaches every such part at mid-code, and the trim brings each back at the
 temperature where it is applied. The tuning loop below repeats the search in
@@ -282,25 +283,24 @@ after a large change of temperature.
 The tune bench runs the logic in Icarus through ngspice's d_cosim with the
 clock inside the logic's wrapper, the transistor oscillator and the whole
 filter from start to done at 8 MHz, and then the ac bench at the code found
-(integrator 1 extracted), at the three corners and at the five crossings of
-doc/crossings.rst. The figures at tt, slow, fast, ss high hot and ff low cold
-and under mismatch are from ``.ci/run`` on a clean clone of commit b4748dd,
-and those at the other three crossings from ``signoff sim
-benches/crossings.toml tune`` on commit ab4a0c8, before the bias's resistor
-was redrawn as unit strips. The trim column is the code that the trim
+(all five cells extracted), at the three corners and at the five crossings
+of doc/crossings.rst. The figures at tt, slow, fast, ss high hot and ff low
+cold and under mismatch are from the *signoff* run, and those at the other
+three crossings from ``signoff sim benches/crossings.toml tune`` on the same
+commit. The trim column is the code that the trim
 search, which measures the edge itself, picks at the same point:
 
 ===================== ===== ===== ========== ========= ========= ========== ============ ===========
 Corner or crossing    Code  Trim  Edge (kHz) Error (%) Ratio     Time (ms)  Filter (uA)  Tuning (uA)
 ===================== ===== ===== ========== ========= ========= ========== ============ ===========
-tt                    35    36    246.1      1.55      4.928     1.14       28.8         36.2
-slow                  51    50    253.1      1.24      5.084     1.24       27.3         29.8
-fast                  15    16    246.6      1.35      4.911     1.17       28.2         34.1
-ss high hot           55    55    251.0      0.39      5.052     1.28       51.7         51.3
-ff low cold           5     6     246.8      1.29      4.929     1.11       15.7         20.9
-ss low cold           9     8     252.5      0.99      5.069     1.13       17.7         23.1
-ff high hot           54    55    247.1      1.15      4.956     1.27       45.0         46.3
-ff low hot, 1.62 V    17    18    248.0      0.81      4.978     1.14       28.5         36.4
+tt                    35    36    247.2      1.12      4.925     1.13       29.2         36.5
+slow                  51    50    254.2      1.66      5.080     1.24       27.6         30.1
+fast                  14    16    245.5      1.79      4.928     1.16       28.0         34.4
+ss high hot           55    55    252.0      0.79      5.051     1.28       52.2         51.8
+ff low cold           4     6     245.8      1.68      4.926     1.10       15.7         21.0
+ss low cold           10    9     253.0      1.19      5.064     1.14       17.9         23.0
+ff high hot           54    54    250.6      0.25      4.965     1.26       46.3         46.9
+ff low hot, 1.62 V    17    17    249.6      0.18      4.978     1.13       29.0         36.9
 ===================== ===== ===== ========== ========= ========= ========== ============ ===========
 
 The ratio is the oscillator's period at the tuned code over the filter's
@@ -308,30 +308,31 @@ The ratio is the oscillator's period at the tuned code over the filter's
 tuned code, and the tuning column the filter and the oscillator together,
 averaged from start to done. The filter's own current at a tuned code
 follows the bias: at high passives and 85 C, where the code is high, it is
-45 to 52 uA. The specification's 30 uA is taken at tt.
-In ten fixed-seed mismatch samples at tt the tuned edge lies 0.73 to 1.65%
-from 250 kHz (row tuned_error_mismatch). At 50 MHz at tt the loop picks code 35 in 1.14 ms with an error of 1.49%
-(``make tune-50mhz``, doc/tune_50mhz.txt).
+45 to 53 uA. The specification's 30 uA is taken at tt.
+In ten fixed-seed mismatch samples at tt the tuned edge lies 0.40 to 1.83%
+from 250 kHz (row tuned_error_mismatch). At 50 MHz at tt the loop picks
+code 35 in 1.13 ms with an error of 1.12% (``make tune-50mhz`` on commit
+85bec8c, doc/tune_50mhz.txt).
 
 The oscillator's figures from its own bench (*sim* tune_osc, schematic
-oscillator on the filter with integrator 1 extracted) at code 32:
+oscillator on the filter with all five cells extracted) at code 32:
 
 ======================================== ========== ========== ========== ====== ====================================
 Parameter                                tt         slow       fast       Unit   Source
 ======================================== ========== ========== ========== ====== ====================================
-Period                                   20.73      25.90      16.58      us     sim tune_osc
-Period over the filter's 1 / edge        4.932      5.079      4.922             sim tune_osc
+Period                                   20.63      25.87      16.47      us     sim tune_osc
+Period over the filter's 1 / edge        4.933      5.077      4.921             sim tune_osc
 Ramp swing                               525        475        581        mV     sim tune_osc
-Slope's droop over the swing             7.51       7.01       7.59       %      sim tune_osc
-Comparator delay                         123        161        137        ns     sim tune_osc
-Supply current, run high                 4.62       2.97       7.03       uA     sim tune_osc
+Slope's droop over the swing             7.54       7.02       7.65       %      sim tune_osc
+Comparator delay                         121        162        134        ns     sim tune_osc
+Supply current, run high                 4.66       2.98       7.12       uA     sim tune_osc
 Supply current, run low                  0.066      0.052      0.160      nA     sim tune_osc
-Highest mean current over a count        6.84       5.35       6.98       uA     CI of b4748dd (tune)
+Highest mean current over a count        6.91       5.39       7.05       uA     signoff (tune)
 ======================================== ========== ========== ========== ====== ====================================
 
 The oscillator's current rises with the code as the bias's does: at code 63,
-which no search reaches at these corners, it is 11.7, 6.9 and 18.9 uA. The
-highest mean over a count of a search is 8.54 uA, at ss with high passives,
+which no search reaches at these corners, it is 11.8, 6.9 and 19.1 uA. The
+highest mean over a count of a search is 8.61 uA, at ss with high passives,
 1.62 V and 85 C.
 
 Enable and wake-up
@@ -340,14 +341,14 @@ Enable and wake-up
 With en low every current is off, each integrator's output and out are held
 at vss and each x at vdd, so the follower and the mirrors are off. out reads
 under 2 uV in the enable bench. The off current is taken over the 50 us
-before en rises, 140 us after the supply ramp, and reads the same within 10%
-50 us earlier (0.203 against 0.192 nA at tt).
+before en rises, 140 us after the supply ramp; the operating point with en
+low gives 0.201 nA at tt against the transient's 0.221 nA.
 
 ======================================== ========== ========== ========== ====== ====================================
 Parameter                                tt         slow       fast       Unit   Source
 ======================================== ========== ========== ========== ====== ====================================
-Wake-up from en rising, nodes at 0 V     17         23         16         us     signoff (enable), extracted
-Wake-up after a 2 us en-low pulse        16         19         15         us     signoff (enable), extracted
+Wake-up from en rising, nodes at 0 V     17         24         17         us     signoff (enable), extracted
+Wake-up after a 2 us en-low pulse        16         20         15         us     signoff (enable), extracted
 ======================================== ========== ========== ========== ====== ====================================
 
 The wake-up time runs from en's mid-swing to the start of the first
@@ -355,7 +356,7 @@ The wake-up time runs from en's mid-swing to the start of the first
 settled value, with steps of 1 us. A converter should wait that long after en
 rises before its first sample. The bias's own start-up under a 10 us supply
 ramp with en tied to vdd is shown by the startup bench at every corner: the
-supply current 50 to 150 us after the ramp starts is within 0.013% of its
+supply current 50 to 150 us after the ramp starts is within 0.017% of its
 operating point.
 
 Supply rejection
@@ -370,18 +371,18 @@ from vdd to out:
 ======================================== ========== ========== ========== ====== ====================================
 Parameter                                tt         slow       fast       Unit   Source
 ======================================== ========== ========== ========== ====== ====================================
-Gain from vdd to out at 1 kHz            -30.5      -29.7      -30.8      dB     supply-plots (psrr), extracted
-Gain from vdd to out at 100 kHz          -2.03      -0.56      -3.70      dB     supply-plots (psrr), extracted
-Gain from vdd to out at 1 MHz            -0.52      -0.57      -0.59      dB     supply-plots (psrr), extracted
-Peak gain from vdd to out                5.01       4.97       5.03       dB     supply-plots (psrr), extracted
-Frequency of the peak                    243.8      201.7      302.4      kHz    supply-plots (psrr), extracted
+Gain from vdd to out at 1 kHz            -30.5      -29.8      -30.8      dB     supply-plots (psrr), extracted
+Gain from vdd to out at 100 kHz          -2.22      -0.74      -3.91      dB     supply-plots (psrr), extracted
+Gain from vdd to out at 1 MHz            -0.74      -0.79      -0.80      dB     supply-plots (psrr), extracted
+Peak gain from vdd to out                4.90       4.85       4.93       dB     supply-plots (psrr), extracted
+Frequency of the peak                    244.6      201.7      303.7      kHz    supply-plots (psrr), extracted
 ======================================== ========== ========== ========== ====== ====================================
 
 Supply ripple below a few kHz reaches out 30 dB down, ripple above 100 kHz
-reaches it almost whole, and near the edge it is raised by up to 5.0 dB, as
+reaches it almost whole, and near the edge it is raised by up to 4.9 dB, as
 1 - H of an ideal 0.5 dB Chebyshev peaks at +5.14 dB. The user must therefore
 supply the filter from a rail as quiet as its output must be from 100 kHz to
-1 MHz. For the output's noise (72.5 uV rms at tt) to grow by at most 10%, the
+1 MHz. For the output's noise (71.8 uV rms at tt) to grow by at most 10%, the
 supply's noise and ripple must reach out below 33 uV rms: under about 33 uV
 rms on vdd from 100 kHz to 1 MHz, and under about 19 uV rms near the edge.
 A dedicated low-noise regulator, or an RC filter from the digital supply with
@@ -402,23 +403,25 @@ voltage less out's level over the microsecond before sampling began.
 ============================================== ========== ========== ========== ====== ====================================
 Parameter                                      tt         slow       fast       Unit   Source
 ============================================== ========== ========== ========== ====== ====================================
-Error after 100 ns, from 0 V                   -2.45      -4.81      -0.69      mV     signoff (settle), extracted
-Error after 250 ns, from 0 V                   -0.007     -0.051     -0.028     mV     signoff (settle), extracted
-Error after 100 ns, from vdd / 2               -0.26      7.09       -0.83      mV     signoff (settle_mid), extracted
-Error after 250 ns, from vdd / 2               -0.148     -0.166     -0.101     mV     signoff (settle_mid), extracted
-Error after 100 ns, from vdd                   297        598        6.3        mV     signoff (settle_vdd), extracted
-Error after 250 ns, from vdd                   -1.594     -0.022     -0.131     mV     signoff (settle_vdd), extracted
-Error after 250 ns, from vdd, at 2 MS/s        -1.94      -0.39      -0.42      mV     sim (settle_vdd_2msps), extracted
+Error after 100 ns, from 0 V                   -2.51      -4.97      -0.69      mV     signoff (settle), extracted
+Error after 250 ns, from 0 V                   0.012      -0.025     -0.014     mV     signoff (settle), extracted
+Error after 100 ns, from vdd / 2               -4.79      2.35       -3.02      mV     signoff (settle_mid), extracted
+Error after 250 ns, from vdd / 2               -0.155     -0.458     -0.076     mV     signoff (settle_mid), extracted
+Error after 100 ns, from vdd                   383        670        63.7       mV     signoff (settle_vdd), extracted
+Error after 250 ns, from vdd                   -2.142     -3.724     -0.128     mV     signoff (settle_vdd), extracted
+Error after 250 ns, from vdd, at 2 MS/s        -2.44      -4.03      -0.38      mV     sim (settle_vdd_2msps), extracted
 Shift of out's average level, from 0 V         -6.0       -5.7       -5.9       mV     signoff (settle), extracted
-Shift of out's average level, from vdd / 2     10.2       12.8       8.9        mV     signoff (settle_mid), extracted
-Shift of out's average level, from vdd         78.3       95.0       67.6       mV     signoff (settle_vdd), extracted
-Output resistance (1 MHz)                      14.2       18.4       11.2       kOhm   signoff (settle), extracted
-Output capacitance (100 MHz)                   136        142        129        fF     signoff (settle), extracted
+Shift of out's average level, from vdd / 2     12.7       16.7       10.5       mV     signoff (settle_mid), extracted
+Shift of out's average level, from vdd         87.3       109.8      73.3       mV     signoff (settle_vdd), extracted
+Output resistance (1 MHz)                      14.1       18.3       11.1       kOhm   signoff (settle), extracted
+Output capacitance (100 MHz)                   152        157        149        fF     signoff (settle), extracted
 ============================================== ========== ========== ========== ====== ====================================
 
-From vdd the error after 250 ns misses the specification's 1 mV at tt, and
-over 10 fixed-seed mismatch samples at slow it spans 0.19 to 5.73 mV, with 9
-of them above 1 mV (signoff, row settle_mismatch). Both rows stay open in
+From vdd the error after 250 ns misses the specification's 1 mV at tt and
+slow, and over 10 fixed-seed mismatch samples at slow it spans 1.29 to
+6.12 mV, all of them above 1 mV (signoff, row settle_mismatch). On the
+schematic it is 1.56, 0.16 and 0.15 mV: the drawn follower's wiring slows
+the helper sink at slow. Both rows stay open in
 signoff/pending. At the crossings of the specification's ranges (doc/crossings.rst)
 it is +1.96 mV at ss with passives high, 1.62 V and 85 C. From 0 V and from
 vdd / 2 every corner and crossing holds within 0.26 mV. A converter that
@@ -441,7 +444,7 @@ Figure of merit
 
 The figure of merit P / (N fe DR), with P the supply power, N = 3 the
 filter's order, fe its ripple-band edge and DR its dynamic range as a power
-ratio, is 20.5 aJ at tt. It takes 48.5 uW (26.9 uA at 1.8 V), 237.9 kHz at
+ratio, is 20.7 aJ at tt. It takes 49.0 uW (27.2 uA at 1.8 V), 239.0 kHz at
 code 32, and 65.2 dB from the model (signoff).
 
 Typical curves
@@ -464,6 +467,20 @@ vdd / 2 and vdd, at the three corners (``make supply-plots``, extracted).
 .. image:: int1_layout.png
 
 Integrator 1, drawn by layout/aaf_int1.tcl (``make plots``).
+
+.. image:: int2_layout.png
+
+.. image:: int3_layout.png
+
+Integrators 2 and 3, drawn by layout/aaf_int23.tcl (``make plots``).
+
+.. image:: bias_layout.png
+
+The bias with its trim resistor, drawn by layout/aaf_bias.tcl (``make plots``).
+
+.. image:: sf_layout.png
+
+The follower in its deep n-well, drawn by layout/aaf_sf.tcl (``make plots``).
 
 .. image:: linearity.png
 

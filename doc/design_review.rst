@@ -14,8 +14,10 @@ rows F1 to F5 from a review of the plan for the converter's side and the
 tuning loop. Rows G1 to G5 come from running the landed filter as a converter
 uses it, and rows H1 to H3 from a reading of the second pass's plan and its
 tuning loop. Rows I1 to I4 come from drawing integrators 2 and 3, the bias
-and the follower; *run2* in them is ``.ci/run`` on a clean clone of commit
-b4748dd, which runs each drawn cell's own configuration.
+and the follower, and rows I5 to I7 from running the filter on all five
+extracted cells; *run3* in them is ``.ci/run`` on a clean clone of commit
+85bec8c, which runs each drawn cell's own configuration and the filter's
+with all five cells extracted.
 
 Figures in rows R1 to D6 come from the runs named in them on the design
 before the converter's side was built (five trim bits at code 16, pairs in
@@ -470,10 +472,9 @@ hold.
      - major
      - The bias's own row compares the unit gm of the extracted bias with
        the schematic's at every corner, and a planted fault draws the
-       strips 2.45 um long instead of 2.57 um.
-     - Exists. Row bias_gm_extracted in signoff/aaf_bias.toml, *run2*:
-       0, 0
-       and 0.001% at tt, slow and fast; the planted fault is caught.
+       strips 2.45 um long instead of 2.55 um.
+     - Exists. Row bias_gm_extracted in signoff/aaf_bias.toml, *run3*:
+       at most 0.001% at tt, slow and fast; the planted fault is caught.
    * - I2
      - The drawn follower's helper nodes carry a few femtofarads of wiring,
        which slows the helper: settle_vdd on the extracted follower missed
@@ -483,9 +484,11 @@ hold.
        the sense device next to the follower (doc/failures.rst, "Helper
        slowed by its wiring"). A helper that tolerates its wiring is a
        design change not yet made.
-     - Open. Row settle_vdd of signoff/aaf_sf.toml, *run2*: 2.05, 3.93
-       and 0.06 mV at tt, slow and fast, listed as aaf_sf:spec:settle_vdd in
-       signoff/pending.
+     - Open. Row settle_vdd of signoff/aaf_sf.toml, *run3*: 1.93, 3.85
+       and 0.05 mV at tt, slow and fast, listed as aaf_sf:spec:settle_vdd in
+       signoff/pending. With all five cells extracted the filter's
+       settle_vdd row reads 2.14, 3.72 and 0.13 mV, against 1.56, 0.16 and
+       0.15 mV on the schematic.
    * - I3
      - The follower's p-well junction is the kit's diode card in the
        schematic but a capacitor in Magic's extraction, so LVS and the
@@ -494,7 +497,7 @@ hold.
      - The schematic drops the junction and the extracted capacitor
        (8.5 fF from out to vdd) stands alone; the kit's card would add
        about 18 fF more at tt, under 1% of the 2 pF load.
-     - Exists. LVS match in signoff/aaf_sf.toml, *run2*; settle_vdd on
+     - Exists. LVS match in signoff/aaf_sf.toml, *run3*; settle_vdd on
        the schematic reads 1.59 mV with the diode and 1.60 mV with the
        capacitor (settle_vdd bench at tt).
    * - I4
@@ -503,10 +506,44 @@ hold.
      - major
      - ``make layout`` removes each GDS before its script runs and fails
        when the script does not write it again.
-     - Exists. ``make layout`` in *run2*.
+     - Exists. ``make layout`` in *run3*.
+   * - I5
+     - An extracted cell's devices are renumbered by ``signoff``, so a
+       bench that probes or shifts a device inside the bias fails on the
+       drawn filter.
+     - minor
+     - The bias and spread benches run on the schematic (``make bias``,
+       ``make spread``), and the bias's own row reads the replica pair
+       outside the cell (doc/failures.rst, "Benches that probe the bias's
+       devices").
+     - Exists. ``make spread``: 0.84% of edge spread at tt on the
+       schematic, 0.50% from the reference and 0.43% from the mirror.
+   * - I6
+     - The tuning oscillator is a schematic, so its replica of C1 lacks
+       the 4.5% of wiring that the drawn integrator 1 carries, and the
+       factor in the tuning target holds for one netlist only.
+     - major
+     - The factor 4.995 is set against the filter with all five cells
+       extracted, the netlist that would be built; the README says that it
+       moves when the oscillator is drawn.
+     - Exists. Row tuned_error, *run3*: 1.12, 1.66 and 1.79% at tt, slow
+       and fast; on the schematic filter the same loop lands 3.76, 6.14 and
+       4.71% off (``make schematic-figures``).
+   * - I7
+     - With the cells drawn the edge at code 32 falls by 4.7%, so the trim
+       search picks a higher code and the supply current at the trimmed
+       code rises toward the specification's 30 uA.
+     - major
+     - The resistor is re-centred once on the extracted netlist (66.55
+       kOhm), leaving the slow and fast edges 4.64 and 4.62% inside the
+       window; the trimmed code's current is a row of its own.
+     - Exists, with little margin. Row supply_trimmed, *run3*: 29.94 uA at
+       code 36 at tt, against 27.17 uA at code 32 on the schematic; each
+       code adds about 0.7 uA, and the row is not run under mismatch.
 
 The reviewers also found sound, and nothing here has contradicted: the
 signal-flow graph and its unity DC gain, the absence of a right-half-plane
 zero, the stability of each Miller loop (run: phase margins of at least
 95 degrees), the 1 MHz attenuation (run: at least 32.9 dB) and the CPU time
-of CI (``.ci/run`` on a clean clone took 6 min 53 s on 8 cores).
+of CI (``.ci/run`` on a clean clone of commit 85bec8c took 15 min 26 s
+on 8 cores).

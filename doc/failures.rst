@@ -612,7 +612,11 @@ end nearest the follower, which shortened drain's bus but left drain at
 figures are now 1.99 mV at tt and 3.83 mV at slow. The helper's design
 ("Settling from a capacitor left at vdd") has no margin for a few
 femtofarads on its nodes, and the row stays open; a helper that tolerates
-its wiring is a design change, not a layout one.
+its wiring is a design change, not a layout one. With all five cells
+extracted the filter's own settle_vdd row reads 2.14 mV at tt and 3.72 mV at
+slow, against 1.56 and 0.16 mV on the schematic (.ci/run on commit 85bec8c
+and ``make schematic-figures``), so the follower's wiring is what the drawn
+filter adds at slow.
 
 Tuning run hung at the Icarus shim's start
 ------------------------------------------
@@ -651,3 +655,16 @@ longer there. Neither bench holds a row. Both now run on the schematic
 ``make crossings``), and the bias cell's own row, which compares the
 extracted unit gm with the schematic's, reads the replica pair outside the
 cell and leaves out the reference's current (command bench bias).
+
+Wiring counted twice
+--------------------
+
+Once integrators 2 and 3 were drawn, their own configurations ran the
+extracted cells together with ip/aaf_wires.spice, which still held the
+estimated loads of C2 and C3 (245 and 331 fF between the plates, 45 and
+66 fF from the bottom plate to the substrate). The layouts carry that wiring
+themselves, so it was counted twice, and the excess-phase rows read 0.79 to
+1.47 degrees for integrator 2 and 0.46 to 0.95 for integrator 3 in the
+clean-clone run of commit b4748dd. With those four loads removed, so that
+ip/aaf_wires.spice holds only the wires between the cells, the rows read
+0.42 to 1.06 and 0.12 to 0.57 degrees (.ci/run on commit 85bec8c).

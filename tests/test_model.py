@@ -233,8 +233,12 @@ def test_netlist_kind(tmp_path):
     schematic = tmp_path / "schematic.spice"
     schematic.write_text("".join((ROOT / "ip" / f"{cell}.spice").read_text()
                                  for cell in ["aaf_int1", "aaf_int2", "aaf_wires"]))
-    assert "extracted integrator 1" in model.netlist_kind(extracted)
+    assert model.netlist_kind(extracted) == "the extracted integrator 1 and schematic integrators 2 and 3"
     assert model.netlist_kind(schematic) == "the schematic integrators"
+    drawn = tmp_path / "drawn.spice"
+    drawn.write_text("".join(f"* aaf_int{number}, extracted by Magic\n.subckt aaf_int{number} a b\n.ends\n"
+                             for number in (1, 2, 3)))
+    assert model.netlist_kind(drawn) == "the extracted integrators 1, 2 and 3"
 
 
 def simulate_model(case, folder):

@@ -18,35 +18,37 @@ Every integrator is a two-input Miller integrator (F. Matsumoto, *Configuration 
 
 The ladder equations are C1 s v1 = 2g (in - v1) + g (v1 - v2), C2 s v2 = g (v1 - v3) and C3 s v3 = g (v2 - v3). Every pair compares two signals, so at DC all three outputs sit at the input's level and the gain is one. The unit g is set by the bias, whose reference device has the current density of a pair device, so g follows 1/R of the bias resistor and the edge follows 1/(R C).
 
-Every pair device is two fingers of nfet_01v8_lvt W 1.25 L 9.5, and the bias reference and its K device are arrays of the same finger (four in series by four in parallel, and two such), so pairs and reference share one current density. The pairs run in strong inversion at tt: gm/Id is 7.5 per volt at tt, 11.0 at slow and 5.4 at fast (bias bench). A constant-gm bias holds gm as the mobility rises at cold, so the slow corner sits in moderate inversion. K is 2 rather than 4 because a constant-gm cell's gm R moves between 2 (1 - 1/sqrt(K)) in strong inversion and ln K in weak inversion, and the two lie closer together for a small K, so the edge of a part trimmed once drifts less with temperature (doc/failures.rst). Mismatch in a device that every pair shares moves every gm together, so those devices carry the area: the reference arrays, the PMOS copies (two by two of W 4 L 20) and the nbias diode (three by three of the W 15 L 4 tail unit). The spread bench shifts each of them by its own one-sigma threshold and reads the edge (tt, integrator 1 extracted): 0.77% in all, with 0.46% from the reference and 0.40% from the PMOS mirror. ip/aaf_bias.spice is typed out by ip/aaf_bias.py, which holds its sizes.
+Every pair device is two fingers of nfet_01v8_lvt W 1.25 L 9.5, and the bias reference and its K device are arrays of the same finger (four in series by four in parallel, and two such), so pairs and reference share one current density. The pairs run in strong inversion at tt: gm/Id is 7.5 per volt at tt, 10.9 at slow and 5.4 at fast (bias bench, on the schematic). A constant-gm bias holds gm as the mobility rises at cold, so the slow corner sits in moderate inversion. K is 2 rather than 4 because a constant-gm cell's gm R moves between 2 (1 - 1/sqrt(K)) in strong inversion and ln K in weak inversion, and the two lie closer together for a small K, so the edge of a part trimmed once drifts less with temperature (doc/failures.rst). Mismatch in a device that every pair shares moves every gm together, so those devices carry the area: the reference arrays, the PMOS copies (two by two of W 4 L 20) and the nbias diode (three by three of the W 15 L 4 tail unit). The spread bench shifts each of them by its own one-sigma threshold and reads the edge (`make spread`, tt, on the schematic): 0.84% in all, with 0.50% from the reference and 0.43% from the PMOS mirror. ip/aaf_bias.spice is typed out by ip/aaf_bias.py, which holds its sizes.
 
-The bias resistor is 66.92 kOhm at code 32, a fixed part of 0.5974 R and six binary segments of 0.01299 R (R is the resistance at code 32), each shorted by an NMOS switch that its trim bit drives. It is built of unit res_high_po strips of W 0.69 L 2.57, each two trim steps, so that the segments track the fixed part: 23 strips for the fixed part, the segments as strips in series and the one-step segment as two strips in parallel. The ac bench with integrator 1 extracted gives 173.8 kHz at code 0 and 384.2 kHz at code 63 at tt (143.0 to 316.1 kHz at slow, 216.6 to 424.3 kHz at fast). The trim bench (command bench trim) searches the 64 codes by bisection on the ac bench at 27 C, at the corner's own process, passives and supply, as a part is trimmed at test. It then runs the same code at -40 and 85 C and prints the edge, its error against 250 kHz, the tail headroom and the supply current there.
+The bias resistor is 66.55 kOhm at code 32, a fixed part of 0.5974 R and six binary segments of 0.01299 R (R is the resistance at code 32), each shorted by an NMOS switch that its trim bit drives. It is built of unit res_high_po strips of W 0.69 L 2.55, each two trim steps, so that the segments track the fixed part: 23 strips for the fixed part, the segments as strips in series and the one-step segment as two strips in parallel. The ac bench with all five cells extracted gives 174.5 kHz at code 0 and 384.6 kHz at code 63 at tt (143.1 to 315.9 kHz at slow, 218.1 to 424.4 kHz at fast; `signoff sim signoff/aaf.toml ac --at code=0,63` on commit 85bec8c). At code 63 the tail headroom falls to 39 mV at tt and to -42 mV at fast, so the top codes serve only parts whose edge at code 32 is low; no trim or tuning search run here picked a code above 55. The trim bench (command bench trim) searches the 64 codes by bisection on the ac bench at 27 C, at the corner's own process, passives and supply, as a part is trimmed at test. It then runs the same code at -40 and 85 C and prints the edge, its error against 250 kHz, the tail headroom and the supply current there.
 
 With en low the bias's park line drives a small NMOS on each integrator's output and on out to vss, and a small PMOS on each x to vdd, so the follower is off, every mirror is off and the filter wakes from known nodes. The enable bench takes the off current once the nodes have settled and prints the wake-up time.
 
-The follower is an lvt W 12 L 2 in its own p-well over deep n-well, body on out, with a 3.9 uA sink of three and a half W 5 L 8 units; the half unit keeps a part trimmed at tt under 30 uA. Its gate of 24 um2 keeps the converter's kick off v3. A diode-connected PMOS carries the follower's drain current, and a quarter-size copy of it against a small threshold turns a helper sink on only while the follower carries less than its share, which is when the sampling capacitor holds a level above out. The settle benches sample out at 1 MS/s through the converter's switches, with the 2 pF preset before each 250 ns acquisition to 0 V (settle), vdd / 2 (settle_mid) or vdd (settle_vdd), which spans every level that a conversion can leave on it. From vdd the helper lets go late at tt and the held value misses the 1 mV; three sinks were tried (doc/failures.rst, "Settling from a capacitor left at vdd"), and the row stays open in signoff/pending. The bench settle_vdd_2msps runs the vdd case at 2 MS/s, outside the rows. The follower's p-well junction to the deep n-well is not an element of the schematic: Magic has no device for it and extracts it as a capacitor from out to vdd (8.5 fF), so the schematic and the layout agree on the extracted capacitor alone, about 18 fF less than the kit's diode card would give at tt and under 1% of the 2 pF load (doc/failures.rst, "Deep n-well junction as drawn").
+The follower is an lvt W 12 L 2 in its own p-well over deep n-well, body on out, with a 3.8 uA sink of three and a half W 5 L 8 units (bias bench at tt, on the schematic); the half unit keeps a part trimmed at tt under 30 uA. Its gate of 24 um2 keeps the converter's kick off v3. A diode-connected PMOS carries the follower's drain current, and a quarter-size copy of it against a small threshold turns a helper sink on only while the follower carries less than its share, which is when the sampling capacitor holds a level above out. The settle benches sample out at 1 MS/s through the converter's switches, with the 2 pF preset before each 250 ns acquisition to 0 V (settle), vdd / 2 (settle_mid) or vdd (settle_vdd), which spans every level that a conversion can leave on it. From vdd the helper lets go late at tt, the drawn follower's wiring slows it at slow, and the held value misses the 1 mV; three sinks were tried (doc/failures.rst, "Settling from a capacitor left at vdd"), and the row stays open in signoff/pending. The bench settle_vdd_2msps runs the vdd case at 2 MS/s, outside the rows. The follower's p-well junction to the deep n-well is not an element of the schematic: Magic has no device for it and extracts it as a capacitor from out to vdd (8.5 fF), so the schematic and the layout agree on the extracted capacitor alone, about 18 fF less than the kit's diode card would give at tt and under 1% of the 2 pF load (doc/failures.rst, "Deep n-well junction as drawn").
 
-Integrator 1 is drawn by layout/aaf_int1.tcl, a Magic script that places the kit's device generators and paints its own wires. In the NMOS row, inside a substrate ring, each of the three pairs is one diffusion of six fingers, D A B B A D. The in-phase fingers, with drains on x, sit outside and share their drains with the dummies, and the antiphase fingers, with drains on v1, share the middle drain. Each dummy has its gate on vss and both contacts on x, so it carries no current. Each pair's tail lies beside it as one diffusion, D T T T T D, with its dummies wholly on vss, and the park switch ends the row. In an n-well ring, the twelve mirror fingers share one diffusion as D F F D D F F D D F F D between two dummies with their gates on vdd and both contacts on x, and the switch that holds x at vdd ends that row. LVS keeps the pair and mirror dummies, so ip/aaf_int1.spice lists them. C1 is five MIM units of 27 um on one shared bottom plate (cx), beside the mirror row. Every port is a label on metal, and x and cx stay apart inside the cell. The cell is 17,610 um2 (signoff run). signoff/aaf_int1.toml checks its DRC and LVS and runs the excess-phase row on its extracted netlist, and signoff/aaf.toml uses the same extracted netlist in every filter row. Antenna and density rules are not run on the cell: it is a leaf without routing to a pad, and density fill belongs to the top level, which is not drawn. The estimated wire loads between the cells are in ip/aaf_wires.spice.
+Integrator 1 is drawn by layout/aaf_int1.tcl, a Magic script that places the kit's device generators and paints its own wires. In the NMOS row, inside a substrate ring, each of the three pairs is one diffusion of six fingers, D A B B A D. The in-phase fingers, with drains on x, sit outside and share their drains with the dummies, and the antiphase fingers, with drains on v1, share the middle drain. Each dummy has its gate on vss and both contacts on x, so it carries no current. Each pair's tail lies beside it as one diffusion, D T T T T D, with its dummies wholly on vss, and the park switch ends the row. In an n-well ring, the twelve mirror fingers share one diffusion as D F F D D F F D D F F D between two dummies with their gates on vdd and both contacts on x, and the switch that holds x at vdd ends that row. LVS keeps the pair and mirror dummies, so ip/aaf_int1.spice lists them. C1 is five MIM units of 27 um on one shared bottom plate (cx), beside the mirror row. Every port is a label on metal, and x and cx stay apart inside the cell. The cell is 17,610 um2 (signoff run). signoff/aaf_int1.toml checks its DRC and LVS and runs the excess-phase row on its extracted netlist. Antenna and density rules are not run on the cells: they are leaves without routing to a pad, and density fill belongs to the top level, which is not drawn.
 
 ![integrator 1](doc/int1_layout.png)
 
-The other four leaf cells are drawn the same way, each with its own configuration of kind analog that checks DRC and LVS, extracts capacitance only and runs one row on that block alone. layout/aaf_int23.tcl draws integrators 2 and 3 on integrator 1's rules from their pair and capacitor counts (C2 as four MIM units of 25 um, C3 as five of 27 um), and their schematics list the pair and mirror dummies that LVS keeps; their row is the excess phase of that integrator alone at unity gain, opened as integrator 1's bench opens it (benches excess2 and excess3). layout/aaf_bias.tcl draws the reference and the K device as one common-centroid row, K R K K R K, of the shared finger, the PMOS copies in one row A B C C B A with dummies, the resistor's strips with the segments between the fixed part's two halves and dummy strips at both ends, and each trim switch under its segment on the vss side; its rows are the unit gm at code 32 on the extracted bias against the schematic's (command bench bias, aaf/bias.py) and its start-up from a 10 us supply ramp. layout/aaf_sf.tcl draws the follower in its p-well over deep n-well with its tap ring, and the sink's units as one row with dummies; its row is settle_vdd with the extracted follower and the rest of the filter as schematics, which misses at tt and slow and is open in signoff/pending. signoff/aaf.toml and signoff/aaf_tune.toml take all five cells as their extracted layouts, so every filter row, the model bench, the trim bench and the tuning bench run on them; only the tuning oscillator stays a schematic. ip/aaf_wires.spice now holds only the wires between the cells, each with its reason, since no layout joins the cells yet.
+The other four leaf cells are drawn the same way, each with its own configuration of kind analog that checks DRC and LVS, extracts capacitance only and runs one row on that block alone. layout/aaf_int23.tcl draws integrators 2 and 3 on integrator 1's rules from their pair and capacitor counts (C2 as four MIM units of 25 um, C3 as five of 27 um), and their schematics list the pair and mirror dummies that LVS keeps; their row is the excess phase of that integrator alone at unity gain, opened as integrator 1's bench opens it (benches excess2 and excess3). layout/aaf_bias.tcl draws the reference and the K device as one common-centroid row, K R K K R K, of the shared finger, the PMOS copies in one row A B C C B A with dummies, the resistor's strips with the segments between the fixed part's two halves and dummy strips at both ends, and each trim switch under its segment on the vss side; its rows are the unit gm at code 32 on the extracted bias against the schematic's (command bench bias, aaf/bias.py) and its start-up from a 10 us supply ramp. layout/aaf_sf.tcl draws the follower in its p-well over deep n-well with its tap ring, and the sink's units as one row with dummies; its row is settle_vdd with the extracted follower and the rest of the filter as schematics, which misses at tt and slow and is open in signoff/pending. signoff/aaf.toml and signoff/aaf_tune.toml take all five cells as their extracted layouts, so every filter row, the model bench, the trim bench and the tuning bench run on them; only the tuning oscillator stays a schematic. Its replica of C1 carries none of the 4.5% of wiring that the drawn integrator 1 adds to C1, so the factor 4.995 in the tuning target holds for the drawn filter and will move when the oscillator is drawn; on the schematic filter the tuned edge lands 3.8 to 6.1% high (`make schematic-figures`). ip/aaf_wires.spice holds only the wires between the cells, each with its reason, since no layout joins the cells yet.
 
 | cell | configuration | DRC | LVS | wiring capacitance extracted | area (um2) | own row at tt, slow and fast |
 |---|---|---|---|---|---|---|
-| aaf_int1 | signoff/aaf_int1.toml | 0 errors | match | 1,013 fF | 17,610 | excess phase 0.32 to 1.21 deg |
-| aaf_int2 | signoff/aaf_int2.toml | 0 errors | match | 531 fF | 9,939 | excess phase 0.79 to 1.47 deg |
-| aaf_int3 | signoff/aaf_int3.toml | 0 errors | match | 657 fF | 12,677 | excess phase 0.46 to 0.95 deg |
-| aaf_bias | signoff/aaf_bias.toml | 0 errors | match | 2,273 fF | 69,096 | gm against the schematic 0.001%, start-up 0.30 to 0.72% |
-| aaf_sf | signoff/aaf_sf.toml | 0 errors | match | 104 fF | 2,775 | settle_vdd 2.05, 3.93 and 0.06 mV (open) |
-| all five | | | | | 112,097 | |
+| aaf_int1 | signoff/aaf_int1.toml | 0 errors | match | 1,013 fF | 17,610 | excess phase 0.32 to 1.24 deg |
+| aaf_int2 | signoff/aaf_int2.toml | 0 errors | match | 531 fF | 9,939 | excess phase 0.42 to 1.06 deg |
+| aaf_int3 | signoff/aaf_int3.toml | 0 errors | match | 657 fF | 12,677 | excess phase 0.12 to 0.57 deg |
+| aaf_bias | signoff/aaf_bias.toml | 0 errors | match | 2,272 fF | 69,084 | gm against the schematic at most 0.001%, start-up 0.29 to 0.71% |
+| aaf_sf | signoff/aaf_sf.toml | 0 errors | match | 104 fF | 2,775 | settle_vdd 1.93, 3.85 and 0.05 mV (open) |
+| all five | | | | | 112,084 | |
+
+The figures in the table come from the clean-clone run named in Results. Integrators 2 and 3's own rows read 0.79 to 1.47 and 0.46 to 0.95 degrees in the run of commit b4748dd, which still added the estimated loads of C2 and C3 in ip/aaf_wires.spice (245 and 331 fF between the plates, 45 and 66 fF from the bottom plate) to the extracted cells and so counted that wiring twice (doc/failures.rst, "Wiring counted twice").
 
 ![integrator 2](doc/int2_layout.png)
 ![integrator 3](doc/int3_layout.png)
 ![bias](doc/bias_layout.png)
 ![follower](doc/sf_layout.png)
 
-The start-up tuning loop trims the filter against the microcontroller's clock each time it starts. Its oscillator, ip/aaf_tune_osc.spice, runs on the filter's nbias: one pair of integrator 1's unit at the full tail, its mirror fingers and a replica of C1 in the same MIM units integrate the difference of two taps of a string of 72 res_high_po units (2 units, 50 mV at 1.8 V), and one comparator, whose threshold tap switches with the direction between taps 20 units apart, reverses the pair's inputs through a latch inside the cell. Its period, 2 (C1 / g) (dV_th / dV_in), is 20.7 us at code 32 at tt and follows C1 / g as the edge does; its bench (tune_osc) prints the period, its ratio to the filter's 1 / edge, the swing, the slope's droop, the comparator's delay and the cell's current with run high and low. The logic is in logic/ (logic/README.rst): aaf_tune counts clock cycles over eight periods of osc and searches the six trim bits by successive approximation, keeping the nearer of the found code and the next; aaf_control adds the mode, in which tune high lets the loop's code drive the trim and tune low the trim pins. Its Icarus bench (bench tune_logic) runs against a behavioural oscillator whose period follows the code from logic/osc_periods.txt, the oscillator's period at every code at tt from the transistor sweep (`make osc-periods`), and the OpenROAD flow for sky130hd hardens aaf_control at 50 MHz (bench tune_flow). The mixed-signal bench (tune, benches/tune.sp and aaf/tune.py) runs the logic in Icarus through ngspice's d_cosim, with the clock inside the logic's wrapper and only osc, run and the code bits meeting the transistors, from start to done against the whole filter at 8 MHz, then the ac bench at the code found. It prints the code, the tuning time, the edge error, the supply currents, the ratio at the tuned code, the trim search's code at the same point and its own CPU time. signoff/aaf_tune.toml runs it at the two crossings where the edge at code 32 leaves the window.
+The start-up tuning loop trims the filter against the microcontroller's clock each time it starts. Its oscillator, ip/aaf_tune_osc.spice, runs on the filter's nbias: one pair of integrator 1's unit at the full tail, its mirror fingers and a replica of C1 in the same MIM units integrate the difference of two taps of a string of 72 res_high_po units (2 units, 50 mV at 1.8 V), and one comparator, whose threshold tap switches with the direction between taps 20 units apart, reverses the pair's inputs through a latch inside the cell. Its period, 2 (C1 / g) (dV_th / dV_in), is 20.6 us at code 32 at tt and follows C1 / g as the edge does; its bench (tune_osc) prints the period, its ratio to the filter's 1 / edge, the swing, the slope's droop, the comparator's delay and the cell's current with run high and low. The logic is in logic/ (logic/README.rst): aaf_tune counts clock cycles over eight periods of osc and searches the six trim bits by successive approximation, keeping the nearer of the found code and the next; aaf_control adds the mode, in which tune high lets the loop's code drive the trim and tune low the trim pins. Its Icarus bench (bench tune_logic) runs against a behavioural oscillator whose period follows the code from logic/osc_periods.txt, the oscillator's period at every code at tt from the transistor sweep (`make osc-periods`), and the OpenROAD flow for sky130hd hardens aaf_control at 50 MHz (bench tune_flow). The mixed-signal bench (tune, benches/tune.sp and aaf/tune.py) runs the logic in Icarus through ngspice's d_cosim, with the clock inside the logic's wrapper and only osc, run and the code bits meeting the transistors, from start to done against the whole filter at 8 MHz, then the ac bench at the code found. It prints the code, the tuning time, the edge error, the supply currents, the ratio at the tuned code, the trim search's code at the same point and its own CPU time. signoff/aaf_tune.toml runs it at the two crossings where the edge at code 32 leaves the window.
 
 The Verilog-A integrator model (model/aaf_integrator.va, compiled by OpenVAF with `make model`) carries the records that are too long for CI. Each of its two pairs gives n itail tanh(gm vd / itail), with n = 2 for integrator 1's input pair, and each tail follows the pairs' common mode and falls off where it leaves saturation. The output has a static current with conductance and curvature about its level, a range limit where the mirror and tail leave saturation, a parasitic pole, and an integrating capacitance that follows the output level. The model also carries the current that the falling tails pass through the mirror's diode node x and the capacitor's bottom plate. The model bench (`python3 -m aaf.model`, bench model in signoff/aaf.toml) fits every parameter at the corner from the transistors of the same netlist: held DC sweeps of each integrator with its output held by a source, a held ac point, and the opened ac benches at five output levels. It then runs the model filter (benches/model_filter.spice: the three model integrators with the real bias, follower, 10 kOhm source and 2 pF load) and the transistor ac, thd and noise benches, and prints the edge on both, the THD at 80 mVpp on both, the model's 1%-THD amplitude, the transistors' THD at that amplitude, and the dynamic range. `make records` runs the long records on the model at the three corners and writes doc/records.rst and its plots; the committed records were taken on this design.
 
@@ -54,71 +56,84 @@ doc/datasheet.rst is the IP's datasheet: ports, operating conditions, electrical
 
 ## Results
 
-From `.ci/run` on a clean clone of commit b4748dd with an empty HOME on 2026-12-24, which runs `signoff run` on every configuration in signoff/ (aaf, aaf_tune, and aaf_int1, aaf_int2, aaf_int3, aaf_bias and aaf_sf, one a drawn cell). In aaf and aaf_tune integrator 1 is its extracted layout (capacitance only) and the other cells and the tuning oscillator are schematics with estimated wire loads, with trim code 32 and VCM 1.0 V. The whole run took 32 min 9 s on 8 cores, with 389 tests; the tuning runs (three corners, ten mismatch samples and two crossings) and the flow take most of it. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, resistors and capacitors high) and fast (ff, 1.98 V, 85 C, resistors and capacitors low). Every configuration compared its limits, the locked ones for aaf and aaf_int1. aaf_int1, aaf_int2, aaf_int3 and aaf_bias end SIGNOFF PASS, and aaf_tune ends SIGNOFF PASS (tuned_error and the oscillator's current at the two crossings). aaf_sf ends SIGNOFF OPEN: DRC and LVS pass, and its settle_vdd row on the extracted follower misses at tt and slow (2.05 and 3.93 mV) and is open in signoff/pending. aaf ends SIGNOFF OPEN: 38 of its 40 rows are met, and the two that are not, settle_vdd and settle_mismatch, are open in signoff/pending; its three planted faults are caught. Against the run of commit ab4a0c8, before the bias's resistor was redrawn as unit strips, dummies were added to integrators 2 and 3 and the follower's junction became the extracted capacitor alone, the edge moved by at most 0.4% (at slow, from 196.1 to 195.4 kHz), the held value from vdd at slow rose from 0.022 to 0.190 mV, the trimmed part's drift fell from 4.80, 4.71 and 5.41% to the figures below because the trim search lands on other codes with the new steps, and the mismatch rows drew other samples, since the added devices change the fixed-seed draws (offset sigma 3.16 against 2.86 mV). Figures elsewhere in this README and in the datasheet that name a *sim*, plots, records or crossings run were taken on commit ab4a0c8 or earlier and were not taken again.
+From `.ci/run` on a clean clone of commit 85bec8c with an empty HOME on 2026-12-25, which runs `signoff run` on every configuration in signoff/ (aaf, aaf_tune, and aaf_int1, aaf_int2, aaf_int3, aaf_bias and aaf_sf, one a drawn cell). In aaf and aaf_tune all five leaf cells are their extracted layouts (capacitance only) and the tuning oscillator is a schematic, with trim code 32 and VCM 1.0 V. The whole run took 15 min 26 s on 8 cores, with 389 tests; a two-core oscillator bench ran beside it for its first eight minutes. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, resistors and capacitors high) and fast (ff, 1.98 V, 85 C, resistors and capacitors low). Every configuration compared its limits, the locked ones for aaf and aaf_int1. aaf_int1, aaf_int2, aaf_int3 and aaf_bias end SIGNOFF PASS, and aaf_tune ends SIGNOFF PASS (tuned_error and the oscillator's current at the two crossings). aaf_sf ends SIGNOFF OPEN: DRC and LVS pass, and its settle_vdd row on the extracted follower misses at tt and slow (1.93 and 3.85 mV) and is open in signoff/pending. aaf ends SIGNOFF OPEN: 38 of its 40 rows are met, and the two that are not, settle_vdd and settle_mismatch, are open in signoff/pending; its three planted faults are caught. The cell table above comes from the same run.
 
 | row | limit | tt | slow | fast |
 |---|---|---|---|---|
-| ripple-band edge (kHz) | 187.5 to 312.5 | 237.8 | 195.4 | 297.3 |
-| passband ripple (dB) | at most 1.0 | 0.73 | 0.66 | 0.89 |
+| ripple-band edge (kHz) | 187.5 to 312.5 | 239.0 | 196.2 | 298.7 |
+| passband ripple (dB) | at most 1.0 | 0.76 | 0.69 | 0.93 |
 | DC gain (dB) | -0.5 to 0.5 | -0.31 | -0.34 | -0.30 |
-| attenuation at 1 MHz (dB) | at least 30 | 37.6 | 42.4 | 31.4 |
-| least attenuation, 1 to 20 MHz (dB) | at least 30 | 37.6 | 42.4 | 31.4 |
-| excess phase of integrator 1, extracted (degrees, magnitude) | at most 2 | 0.61 | 0.32 | 1.21 |
-| THD, 80 mVpp at 50 kHz (%) | at most 1 | 0.114 | 0.142 | 0.149 |
-| supply current (uA) | at most 30 | 26.9 | | |
-| output offset sigma, 30 samples (mV) | at most 5 | 3.16 | | |
-| 1 MHz tone below 20 kHz tone, transient (dB) | at least 30 | 37.5 | 42.3 | 31.2 |
-| Miller loop phase margins (degrees) | at least 60 | 155, 145, 116 | 154, 149, 116 | 162, 142, 118 |
+| attenuation at 1 MHz (dB) | at least 30 | 37.5 | 42.4 | 31.3 |
+| least attenuation, 1 to 20 MHz (dB) | at least 30 | 37.5 | 42.4 | 31.3 |
+| excess phase of integrator 1, extracted (degrees, magnitude) | at most 2 | 0.65 | 0.35 | 1.26 |
+| THD, 80 mVpp at 50 kHz (%) | at most 1 | 0.116 | 0.144 | 0.153 |
+| supply current (uA) | at most 30 | 27.2 | | |
+| output offset sigma, 30 samples (mV) | at most 5 | 2.87 | | |
+| 1 MHz tone below 20 kHz tone, transient (dB) | at least 30 | 37.4 | 42.3 | 31.1 |
+| Miller loop phase margins (degrees) | at least 60 | 156, 145, 118 | 154, 149, 117 | 163, 142, 119 |
 | 20 kHz gain after a 10 us supply ramp (dB) | -0.5 to 0.5 | -0.34 | -0.38 | -0.32 |
-| output noise, 10 Hz to 250 kHz (uV, stretch) | at most 150 | 72.5 | | |
-| model's edge against the transistors (%) | at most 3 | 0.82 | 0.58 | 0.97 |
+| output noise, 10 Hz to 250 kHz (uV, stretch) | at most 150 | 71.8 | | |
+| model's edge against the transistors (%) | at most 3 | 0.80 | 0.69 | 1.14 |
 | dynamic range, model (dB, stretch) | at least 50 | 65.2 | | |
 
 The project's own rows, from the same run:
 
 | row | limit | tt | slow | fast |
 |---|---|---|---|---|
-| held value after the tenth 250 ns acquisition at 1 MS/s, from 0 V (mV, magnitude) | at most 1 | 0.003 | 0.042 | 0.024 |
-| the same from vdd / 2 (mV, magnitude) | at most 1 | 0.152 | 0.183 | 0.102 |
-| the same from vdd (mV, magnitude; open) | at most 1 | 1.643 | 0.190 | 0.146 |
-| the same from vdd in each of 10 mismatch samples (mV, magnitude; open) | at most 1 | | 0.05 to 4.82 | |
-| supply current after the ramp against its operating point (%) | at most 3 | 0.001 | 0.005 | 0.013 |
+| held value after the tenth 250 ns acquisition at 1 MS/s, from 0 V (mV, magnitude) | at most 1 | 0.012 | 0.025 | 0.014 |
+| the same from vdd / 2 (mV, magnitude) | at most 1 | 0.155 | 0.458 | 0.076 |
+| the same from vdd (mV, magnitude; open) | at most 1 | 2.142 | 3.724 | 0.128 |
+| the same from vdd in each of 10 mismatch samples (mV, magnitude; open) | at most 1 | | 1.29 to 6.12 | |
+| supply current after the ramp against its operating point (%) | at most 3 | 0.012 | 0.017 | 0.007 |
 | supply current with en low, nodes parked (nA) | at most 100 | 0.22 | 0.15 | 14.7 |
-| supply current after en rises against its operating point (%) | at most 3 | 0.007 | 0.005 | 0.015 |
+| supply current after en rises against its operating point (%) | at most 3 | 0.007 | 0.005 | 0.016 |
 | 20 kHz gain after en rises (dB) | -0.5 to 0.5 | -0.34 | -0.38 | -0.32 |
-| integrator 1 tail headroom above vdsat (mV) | at least 50 | 203 | 229 | 155 |
-| edge of each of 30 mismatch samples (kHz) | 187.5 to 312.5 | | 189.8 to 201.1 | 292.7 to 302.4 |
-| THD, 134 mVpp at 50 kHz (%) | at most 1 | 0.20 | 0.24 | 0.27 |
-| edge at the code picked at 27 C against 250 kHz (%) | at most 3 | 0.11 | 0.52 | 0.38 |
-| supply current at the code picked at 27 C, tt (uA) | at most 30 | 29.6 | | |
-| least tail headroom at that code, 27, -40 and 85 C (mV) | at least 50 | 155 | 75 | 227 |
-| edge's drift at that code, -40 and 85 C (%) | at most 6 | 4.12 | 3.97 | 5.38 |
-| model's THD over the transistors', 80 mVpp at 50 kHz | 0.667 to 1.5 | 1.22 | 1.00 | 1.37 |
-| edge at the code that the tuning loop picks against an 8 MHz clock, against 250 kHz (%) | at most 3 | 1.55 | 1.24 | 1.35 |
-| the same in each of 10 mismatch samples (%) | at most 3 | 0.73 to 1.65 | | |
-| the same at ss, passives high, 1.62 V, 85 C and at ff, passives low, 1.98 V, -40 C (%) | at most 3 | | 0.39 | 1.29 |
-| tuning oscillator's highest mean current over a count of the search (uA) | at most 9 | 6.84 | 5.35 | 6.98 |
-| the same at the two crossings above (uA) | at most 9 | | 8.54 | 4.53 |
-| tuning oscillator's current with run low (nA) | at most 10 | 0.066 | 0.052 | 0.160 |
+| integrator 1 tail headroom above vdsat (mV) | at least 50 | 202 | 228 | 153 |
+| edge of each of 30 mismatch samples (kHz) | 187.5 to 312.5 | | 191.0 to 201.9 | 293.9 to 303.8 |
+| THD, 134 mVpp at 50 kHz (%) | at most 1 | 0.20 | 0.25 | 0.27 |
+| edge at the code picked at 27 C against 250 kHz (%) | at most 3 | 0.46 | 0.02 | 0.32 |
+| supply current at the code picked at 27 C, tt (uA) | at most 30 | 29.94 | | |
+| least tail headroom at that code, 27, -40 and 85 C (mV) | at least 50 | 153 | 73 | 228 |
+| edge's drift at that code, -40 and 85 C (%) | at most 6 | 4.66 | 3.60 | 4.66 |
+| model's THD over the transistors', 80 mVpp at 50 kHz | 0.667 to 1.5 | 1.22 | 0.98 | 1.37 |
+| edge at the code that the tuning loop picks against an 8 MHz clock, against 250 kHz (%) | at most 3 | 1.12 | 1.66 | 1.79 |
+| the same in each of 10 mismatch samples (%) | at most 3 | 0.40 to 1.83 | | |
+| the same at ss, passives high, 1.62 V, 85 C and at ff, passives low, 1.98 V, -40 C (%) | at most 3 | | 0.79 | 1.68 |
+| tuning oscillator's highest mean current over a count of the search (uA) | at most 9 | 6.91 | 5.39 | 7.05 |
+| the same at the two crossings above (uA) | at most 9 | | 8.61 | 4.57 |
+| tuning oscillator's current with run low, schematic oscillator (nA) | at most 10 | 0.066 | 0.052 | 0.160 |
 | failed cases of the tuning logic's bench | 0 | 0 | | |
 | setup and hold slack of the routed aaf_control at 50 MHz, 5% derate (ns) | at least 0 | 2.951, 0.112 | | |
 | violations of the routed aaf_control | 0 | 0 | | |
 
-The edge's sigma over the 30 mismatch samples of the run is 1.50% at slow and 0.85% at fast; the added dummies and strips change the fixed-seed draws, so these samples are not those of the earlier run. The fast corner's drift is within 0.7 points of its limit; a part that is tuned at the temperature of use does not carry it (doc/failures.rst, "Drift of a part trimmed once"). The two crossings of the tuning rows sit in the slow and fast columns. The tuned codes, the tuning time (1.11 to 1.28 ms at 8 MHz) and the supply current while tuning are in the datasheet's Tuning section; the routed aaf_control is 7,375 um2. The datasheet lists the codes that the trim bench picked in the run of commit ab4a0c8 and the edge and supply current at each.
+The edge's sigma over the 30 mismatch samples of the run is 1.41% at slow and 0.83% at fast. The supply current at the code picked at 27 C is 29.94 uA at tt, 0.06 uA inside the specification's 30 uA: the trim search picks code 36 there, and each code above 32 adds about 0.7 uA, so a part that trims higher at tt would miss it. The two crossings of the tuning rows sit in the slow and fast columns. The tuned codes, the tuning time (1.10 to 1.28 ms at 8 MHz) and the supply current while tuning are in the datasheet's Tuning section; the routed aaf_control is 7,375 um2. The datasheet lists the codes that the trim bench picked and the edge and supply current at each.
 
-The layout moved these rows. The schematic figures come from `signoff sim signoff/aaf.toml BENCH --corner tt,slow,fast --schematic` on commit ead3beb, whose filter cells are those of this run, and the extracted ones from the run above.
+Drawing the cells moved these rows. The schematic figures come from `make schematic-figures` (`signoff sim signoff/aaf.toml BENCH --corner tt,slow,fast --samples 0 --schematic`) on the netlists of commit 85bec8c, and the extracted ones from the run above. Rows that moved by at most one in their last printed digit are left out, and the DC gain, the offset and the mismatch rows were not run on the schematic.
 
 | row | tt schematic | tt extracted | slow schematic | slow extracted | fast schematic | fast extracted |
 |---|---|---|---|---|---|---|
-| ripple-band edge (kHz) | 240.7 | 237.9 | 198.0 | 196.1 | 301.1 | 296.9 |
-| passband ripple (dB) | 0.67 | 0.73 | 0.61 | 0.66 | 0.81 | 0.89 |
-| attenuation at 1 MHz (dB) | 38.1 | 37.6 | 43.5 | 42.3 | 31.4 | 31.4 |
-| excess phase of integrator 1 (degrees, signed) | -0.57 | -0.61 | -0.28 | -0.32 | -1.17 | -1.21 |
-| Miller loop 1 phase margin (degrees) | 153 | 155 | 151 | 154 | 159 | 161 |
+| ripple-band edge (kHz) | 250.9 | 239.0 | 204.8 | 196.2 | 316.1 | 298.7 |
+| passband ripple (dB) | 0.71 | 0.76 | 0.64 | 0.69 | 0.87 | 0.93 |
+| attenuation at 1 MHz (dB) | 37.3 | 37.5 | 43.0 | 42.4 | 30.4 | 31.3 |
+| 1 MHz tone below 20 kHz tone, transient (dB) | 37.2 | 37.4 | 42.9 | 42.3 | 30.3 | 31.1 |
+| excess phase of integrator 1 (degrees, magnitude) | 0.58 | 0.65 | 0.28 | 0.35 | 1.20 | 1.26 |
+| Miller loop phase margins (degrees) | 153, 146, 116 | 156, 145, 118 | 151, 150, 116 | 154, 149, 117 | 159, 142, 118 | 163, 142, 119 |
+| THD, 80 mVpp at 50 kHz (%) | 0.109 | 0.116 | 0.134 | 0.144 | 0.145 | 0.153 |
+| THD, 134 mVpp at 50 kHz (%) | 0.19 | 0.20 | 0.23 | 0.25 | 0.26 | 0.27 |
+| output noise, 10 Hz to 250 kHz (uV) | 71.2 | 71.8 | 65.7 | 65.8 | 74.2 | 74.6 |
+| held value from 0 V (mV) | 0.012 | 0.012 | 0.054 | 0.025 | 0.029 | 0.014 |
+| held value from vdd / 2 (mV) | 0.147 | 0.155 | 0.170 | 0.458 | 0.106 | 0.076 |
+| held value from vdd (mV) | 1.563 | 2.142 | 0.162 | 3.724 | 0.146 | 0.128 |
+| trim code picked at 27 C | 32 | 36 | 49 | 52 | 5 | 11 |
+| supply current at that code, 27 C (uA) | 27.17 | 29.94 | 35.29 | 38.91 | 20.31 | 22.51 |
+| edge's drift at that code (%) | 4.64 | 4.66 | 4.00 | 3.60 | 4.75 | 4.66 |
+| model's edge against the transistors (%) | 0.53 | 0.80 | 0.45 | 0.69 | 0.63 | 1.14 |
+| oscillator's period over the filter's 1 / edge, code 32 | 5.177 | 4.933 | 5.299 | 5.077 | 5.206 | 4.921 |
+| edge at the tuning loop's code against 250 kHz (%) | 3.76 | 1.12 | 6.14 | 1.66 | 4.71 | 1.79 |
 
-Magic extracts 331 fF between v1 and cx around the five MIM units, 4.5% of C1 (`signoff extract signoff/aaf_int1.toml aaf_int1`), which is most of the edge's fall. Integrators 2 and 3 carry the same share as an estimated load in ip/aaf_wires.spice. The resistor was set from the edge at tt with integrator 1 extracted, so that the slow edge lies 4.6% above the window's 187.5 kHz and the fast edge 5.0% below its 312.5 kHz.
+The edge falls by 4.7% at tt with the cells drawn. Magic extracts 331 fF between v1 and cx around integrator 1's five MIM units, 4.5% of C1 (`signoff extract signoff/aaf_int1.toml aaf_int1`), and integrators 2 and 3 carry the same share in their own layouts; before they were drawn, ip/aaf_wires.spice gave them estimated loads scaled from integrator 1, and the edge with all five cells extracted came within 0.1% of the edge with those estimates at the three corners (237.6 against 237.8 kHz at tt, before the resistor was re-centred). The resistor was set once on the netlist with all five cells extracted, so that the slow edge lies 4.64% above the window's 187.5 kHz and the fast edge 4.62% below its 312.5 kHz. The trim search then picks a higher code at every corner, which is why the supply current at the trimmed code rises. The tuning rows miss on the schematic filter because the oscillator's factor 4.995 was set against the drawn filter (above). The held value from vdd at slow rises on the drawn follower's wiring (doc/failures.rst, "Helper slowed by its wiring"), which is what aaf_sf's own row shows too.
 
-At the crossings of the specification's ranges the edge at code 32 leaves the window where the passives' process spread and the resistor's temperature coefficient add: 179.8 and 182.3 kHz with high passives at 85 C, and 321.0 and 327.0 kHz with low passives at -40 C (ac bench of benches/crossings.toml, integrator 1 extracted). The passives' process spread alone is 1.138 x 1.115 / (0.852 x 0.89) = 1.673, wider than the window's 312.5 / 187.5 = 1.667, so no centre reaches both ends before trim. The trim brings each part back to 250 kHz at the temperature where it is trimmed, and the tuning loop at the temperature of use. doc/crossings.rst holds the crossings record of this design, from `make crossings` and the settle benches at the same crossings: from a capacitor left at vdd the held value misses 1 mV at three of the five.
+At the crossings of the specification's ranges the edge at code 32 leaves the window where the passives' process spread and the resistor's temperature coefficient add: 182.1 and 184.1 kHz with high passives at 85 C, and 319.1 and 325.3 kHz with low passives at -40 C (ac bench of benches/crossings.toml, all five cells extracted, `make crossings` on commit 85bec8c). The passives' process spread alone is 1.138 x 1.115 / (0.852 x 0.89) = 1.673, wider than the window's 312.5 / 187.5 = 1.667, so no centre reaches both ends before trim. The trim brings each part back to 250 kHz at the temperature where it is trimmed, and the tuning loop at the temperature of use. doc/crossings.rst holds the crossings record of this design, from `make crossings`, the settle benches and the tuning benches at the same crossings: from a capacitor left at vdd the held value misses 1 mV at two of the five, and the tuned edge lies within 1.68% of 250 kHz at all five.
 
 ![response at the trimmed code and at mid-code](doc/response.png)
 
@@ -127,7 +142,7 @@ At the crossings of the specification's ranges the edge at code 32 leaves the wi
 | pin | direction | function |
 |---|---|---|
 | in | input | signal around VCM (1.0 V), driven through 10 kOhm |
-| out | output | into the converter's sampling capacitor, one follower Vgs below VCM (517.3 mV at tt, the mean of the offset bench's 30 samples) |
+| out | output | into the converter's sampling capacitor, one follower Vgs below VCM (516.3 mV at tt, the mean of the offset bench's 30 samples) |
 | en | static input | high turns the filter on; low turns every current off and parks out, v1 to v3 at vss |
 | trim5..trim0 | static input | bias trim, code 32 (100000) nominal, used while tune is low; a set bit shorts its resistor segment and raises the edge |
 | clk | input | the microcontroller's clock, 8 to 50 MHz, for the tuning loop |
@@ -144,7 +159,7 @@ The project needs ngspice 45, OpenVAF (for the model), Icarus Verilog 13 built w
     make          # the main job: the five cells' layouts and the model, then the whole filter at tt, ac and transient benches
     make check    # the tests: pytest on the measurement package, then signoff run on every configuration
 
-Both first install the Python packages in requirements.txt. CI runs `.ci/run`, which prints signoff/pending and then runs `make check`. `make layout` builds the five cells' GDS files in build/layout/, `make bias` prints the bias figures (Iu, tail and sink currents, pair gm and gm/Id, tail headroom) at tt and `make spread` the edge's shift from each shared bias device, both on the schematic, since an extracted cell's devices are renumbered, `make schematic-figures` runs every row's bench on the schematic at the three corners into build/schematic/, `make crossings` runs each block's shortest bench at the crossings into build/crossings.log, `make plots` runs the ac bench at the three corners and the trim bench, and redraws doc/response.png and the five layout pictures, `make supply-plots` runs the psrr bench and the three settle benches at the three corners and redraws doc/psrr.png and doc/settle.png, `make records` runs the model's long records and rewrites doc/records.rst, doc/linearity.png, doc/spectrum.png and doc/trim.png, `make logic` compiles the tuning logic's bench with Icarus Verilog and `make logic-bench` runs it, `make cosim` compiles the logic for the mixed-signal bench at 8 and 50 MHz with the target from aaf/tune.py, `make osc-periods` sweeps the oscillator over the 64 codes at tt and rewrites logic/osc_periods.txt, `make tune-50mhz` runs the mixed-signal bench once at 50 MHz at tt into doc/tune_50mhz.txt, and `make flow` runs the OpenROAD flow scripts in `$FLOW_HOME` on aaf_control in build/flow and prints its slack, violations and area. Piped recipes run under bash with pipefail, so a failed simulation or a missed row stops the target; `make supply-plots` draws its curves first, and `make plots` lets supply_trimmed miss at slow alone, since `signoff sim` judges that row at every corner that it runs while `signoff run` takes tt alone; every other trim row must be met, and the plot script fails on any trim run that left no data.
+Both first install the Python packages in requirements.txt. CI runs `.ci/run`, which prints signoff/pending and then runs `make check`. `make layout` builds the five cells' GDS files in build/layout/, `make bias` prints the bias figures (Iu, tail and sink currents, pair gm and gm/Id, tail headroom) at tt and `make spread` the edge's shift from each shared bias device, both on the schematic, since an extracted cell's devices are renumbered, `make schematic-figures` runs every row's bench on the schematic at the three corners into build/schematic/, `make crossings` runs each block's shortest bench at the crossings into build/crossings.log and ends with a failure, since the untrimmed edge misses the window at four crossings, `make plots` runs the ac bench at the three corners and the trim bench, and redraws doc/response.png and the five layout pictures, `make supply-plots` runs the psrr bench and the three settle benches at the three corners and redraws doc/psrr.png and doc/settle.png, `make records` runs the model's long records and rewrites doc/records.rst, doc/linearity.png, doc/spectrum.png and doc/trim.png, `make logic` compiles the tuning logic's bench with Icarus Verilog and `make logic-bench` runs it, `make cosim` compiles the logic for the mixed-signal bench at 8 and 50 MHz with the target from aaf/tune.py, `make osc-periods` sweeps the oscillator over the 64 codes at tt and rewrites logic/osc_periods.txt, `make tune-50mhz` runs the mixed-signal bench once at 50 MHz at tt into doc/tune_50mhz.txt, and `make flow` runs the OpenROAD flow scripts in `$FLOW_HOME` on aaf_control in build/flow and prints its slack, violations and area. Piped recipes run under bash with pipefail, so a failed simulation or a missed row stops the target; `make supply-plots` draws its curves first, and `make plots` lets supply_trimmed miss at slow alone, since `signoff sim` judges that row at every corner that it runs while `signoff run` takes tt alone; every other trim row must be met, and the plot script fails on any trim run that left no data.
 
 ## Files
 
@@ -162,4 +177,4 @@ Both first install the Python packages in requirements.txt. CI runs `.ci/run`, w
 
 The measurement package reads ngspice's raw files with its own short numpy reader, which checks the header's point and variable counts against the data and refuses a file cut short or garbled. spicelib was not used because it is GPL-3.0, and the short reader names the fault it finds.
 
-Four faults are planted. One moves the antiphase drain of integrator 1's first (in, fb) pair from the output to x, in the schematic and the layout alike. LVS still matches, and the excess-phase row of signoff/aaf.toml fails with no value at every corner, because the bench's servo can no longer hold v1 and the gain never falls through unity. The second wires the drain shared by two feedback fingers of integrator 1's mirror row to x in the layout script; after parallel devices merge, LVS in signoff/aaf_int1.toml fails on the sizes (diodes W 120 and feedback W 60 against W 90 each). The third puts integrator 2's capacitor plate on ground instead of on its x node in the filter's top level, a slip from plain gm-C habit that integrator 2's own opened bench does not see, and the fault check expects model_agreement to fail. In the run above the transistors' edge moved to 344.1 kHz at tt while the model, fitted from the integrators' own benches, did not follow it, an error of 29.4 to 30.5% over the corners. The fourth draws the bias's resistor strips 2.45 um long instead of 2.57 um; LVS does not compare resistor bodies, and the bias's gm row in signoff/aaf_bias.toml fails on it (3.05 to 3.14% over the corners in its fault check while the cell was drawn), and the fault check of the run below catches it. Swapping integrator 2's capacitor plates in the layout was tried as a fault and LVS caught it, so it is not planted.
+Four faults are planted. One moves the antiphase drain of integrator 1's first (in, fb) pair from the output to x, in the schematic and the layout alike. LVS still matches, and the excess-phase row of signoff/aaf.toml fails with no value at every corner, because the bench's servo can no longer hold v1 and the gain never falls through unity. The second wires the drain shared by two feedback fingers of integrator 1's mirror row to x in the layout script; after parallel devices merge, LVS in signoff/aaf_int1.toml fails on the sizes (diodes W 120 and feedback W 60 against W 90 each). The third puts integrator 2's capacitor plate on ground instead of on its x node in the filter's top level, a slip from plain gm-C habit that integrator 2's own opened bench does not see, and the fault check expects model_agreement to fail. In the run above the transistors' edge moved to 351.1 kHz at tt while the model, fitted from the integrators' own benches, did not follow it, an error of 31.0 to 31.9% over the corners. The fourth draws the bias's resistor strips 2.45 um long instead of 2.55 um; LVS does not compare resistor bodies, and the bias's gm row in signoff/aaf_bias.toml fails on it (2.55 to 2.62% over the corners in the run above). Swapping integrator 2's capacitor plates in the layout was tried as a fault and LVS caught it, so it is not planted.
