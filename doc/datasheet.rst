@@ -162,7 +162,10 @@ Dynamic range                            62.7       65.2       66.5       dB    
 ======================================== ========== ========== ========== ====== ====================================
 
 The noise at tt comes from the noise bench, and at slow and fast from the
-transistor noise run of the model bench. The dynamic range is the output
+transistor noise run of the model bench. Both include the bias resistor's
+thermal noise: one of its strips in .noise has a noise temperature equal to
+the corner's (*sim* resistor_noise: 300.15, 233.15 and 358.15 K at tt, slow
+and fast). The dynamic range is the output
 amplitude of the model's 1%-THD tone at 50 kHz over that noise, and the
 transistors give 0.99, 1.10 and 0.96% THD at the model's 1%-THD input at tt,
 slow and fast. The long records of doc/records.rst (THD against amplitude and

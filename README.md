@@ -20,7 +20,7 @@ The ladder equations are C1 s v1 = 2g (in - v1) + g (v1 - v2), C2 s v2 = g (v1 -
 
 Every pair device is two fingers of nfet_01v8_lvt W 1.25 L 9.5, and the bias reference and its K device are arrays of the same finger (four in series by four in parallel, and two such), so pairs and reference share one current density. The pairs run in strong inversion at tt: gm/Id is 7.5 per volt at tt, 10.9 at slow and 5.4 at fast (bias bench, on the schematic). A constant-gm bias holds gm as the mobility rises at cold, so the slow corner sits in moderate inversion. K is 2 rather than 4 because a constant-gm cell's gm R moves between 2 (1 - 1/sqrt(K)) in strong inversion and ln K in weak inversion, and the two lie closer together for a small K, so the edge of a part trimmed once drifts less with temperature (doc/failures.rst). Mismatch in a device that every pair shares moves every gm together, so those devices carry the area: the reference arrays, the PMOS copies (two by two of W 4 L 20) and the nbias diode (three by three of the W 15 L 4 tail unit). The spread bench shifts each of them by its own one-sigma threshold and reads the edge (`make spread`, tt, on the schematic): 0.84% in all, with 0.50% from the reference and 0.43% from the PMOS mirror. ip/aaf_bias.spice is typed out by ip/aaf_bias.py, which holds its sizes.
 
-The bias resistor is 66.55 kOhm at code 32, a fixed part of 0.5974 R and six binary segments of 0.01299 R (R is the resistance at code 32), each shorted by an NMOS switch that its trim bit drives. It is built of unit res_high_po strips of W 0.69 L 2.55, each two trim steps, so that the segments track the fixed part: 23 strips for the fixed part, the segments as strips in series and the one-step segment as two strips in parallel. The ac bench with all five cells extracted gives 174.5 kHz at code 0 and 384.6 kHz at code 63 at tt (143.1 to 315.9 kHz at slow, 218.1 to 424.4 kHz at fast; `signoff sim signoff/aaf.toml ac --at code=0,63` on commit 85bec8c). At code 63 the tail headroom falls to 39 mV at tt and to -42 mV at fast, so the top codes serve only parts whose edge at code 32 is low; no trim or tuning search run here picked a code above 55. The trim bench (command bench trim) searches the 64 codes by bisection on the ac bench at 27 C, at the corner's own process, passives and supply, as a part is trimmed at test. It then runs the same code at -40 and 85 C and prints the edge, its error against 250 kHz, the tail headroom and the supply current there.
+The bias resistor is 66.55 kOhm at code 32, a fixed part of 0.5974 R and six binary segments of 0.01299 R (R is the resistance at code 32), each shorted by an NMOS switch that its trim bit drives. It is built of unit res_high_po strips of W 0.69 L 2.55, each two trim steps, so that the segments track the fixed part: 23 strips for the fixed part, the segments as strips in series and the one-step segment as two strips in parallel. The ac bench with all five cells extracted gives 174.5 kHz at code 0 and 384.6 kHz at code 63 at tt (143.1 to 315.9 kHz at slow, 218.1 to 424.4 kHz at fast; `signoff sim signoff/aaf.toml ac --at code=0,63` on commit 85bec8c). At code 63 the tail headroom falls to 39 mV at tt and to -42 mV at fast, so the top codes serve only parts whose edge at code 32 is low; no trim or tuning search run here picked a code above 55. The kit's poly resistor makes its thermal noise in .noise: the resistor_noise bench gives one strip a noise temperature equal to the corner's own (300.15, 233.15 and 358.15 K at tt, slow and fast; `signoff sim signoff/aaf.toml resistor_noise --corner tt,slow,fast` on 2026-12-25), so the noise bench carries the bias resistor's noise. The trim bench (command bench trim) searches the 64 codes by bisection on the ac bench at 27 C, at the corner's own process, passives and supply, as a part is trimmed at test. It then runs the same code at -40 and 85 C and prints the edge, its error against 250 kHz, the tail headroom and the supply current there.
 
 With en low the bias's park line drives a small NMOS on each integrator's output and on out to vss, and a small PMOS on each x to vdd, so the follower is off, every mirror is off and the filter wakes from known nodes. The enable bench takes the off current once the nodes have settled and prints the wake-up time.
 
@@ -56,7 +56,7 @@ doc/datasheet.rst is the IP's datasheet: ports, operating conditions, electrical
 
 ## Results
 
-From `.ci/run` on a clean clone of commit 85bec8c with an empty HOME on 2026-12-25, which runs `signoff run` on every configuration in signoff/ (aaf, aaf_tune, and aaf_int1, aaf_int2, aaf_int3, aaf_bias and aaf_sf, one a drawn cell). In aaf and aaf_tune all five leaf cells are their extracted layouts (capacitance only) and the tuning oscillator is a schematic, with trim code 32 and VCM 1.0 V. The whole run took 15 min 26 s on 8 cores, with 389 tests; a two-core oscillator bench ran beside it for its first eight minutes. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, resistors and capacitors high) and fast (ff, 1.98 V, 85 C, resistors and capacitors low). Every configuration compared its limits, the locked ones for aaf and aaf_int1. aaf_int1, aaf_int2, aaf_int3 and aaf_bias end SIGNOFF PASS, and aaf_tune ends SIGNOFF PASS (tuned_error and the oscillator's current at the two crossings). aaf_sf ends SIGNOFF OPEN: DRC and LVS pass, and its settle_vdd row on the extracted follower misses at tt and slow (1.93 and 3.85 mV) and is open in signoff/pending. aaf ends SIGNOFF OPEN: 38 of its 40 rows are met, and the two that are not, settle_vdd and settle_mismatch, are open in signoff/pending; its three planted faults are caught. The cell table above comes from the same run.
+From `.ci/run` on a clean clone of commit 85bec8c with an empty HOME on 2026-12-25, which runs `signoff run` on every configuration in signoff/ (aaf, aaf_tune, and aaf_int1, aaf_int2, aaf_int3, aaf_bias and aaf_sf, one a drawn cell). In aaf and aaf_tune all five leaf cells are their extracted layouts (capacitance only) and the tuning oscillator is a schematic, with trim code 32 and VCM 1.0 V. The whole run took 15 min 26 s on 8 cores, with 389 tests; a two-core oscillator bench ran beside it for its first eight minutes. A second clean-clone run, of commit 82c82c7, which changes the documents, the model log's wording of its netlist and `make plots`, gave the same figures in every configuration and took 13 min 44 s with nothing beside it. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, resistors and capacitors high) and fast (ff, 1.98 V, 85 C, resistors and capacitors low). Every configuration compared its limits, the locked ones for aaf and aaf_int1. aaf_int1, aaf_int2, aaf_int3 and aaf_bias end SIGNOFF PASS, and aaf_tune ends SIGNOFF PASS (tuned_error and the oscillator's current at the two crossings). aaf_sf ends SIGNOFF OPEN: DRC and LVS pass, and its settle_vdd row on the extracted follower misses at tt and slow (1.93 and 3.85 mV) and is open in signoff/pending. aaf ends SIGNOFF OPEN: 38 of its 40 rows are met, and the two that are not, settle_vdd and settle_mismatch, are open in signoff/pending; its three planted faults are caught. The cell table above comes from the same run.
 
 | row | limit | tt | slow | fast |
 |---|---|---|---|---|
