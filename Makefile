@@ -154,8 +154,8 @@ tune-50mhz: $(SETUP) layout model cosim
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout:
-	for cell in aaf_int1 aaf_bias aaf_sf; do rm -f build/layout/$$cell.gds; $(MAGIC) layout/$$cell.tcl && test -f build/layout/$$cell.gds || exit 1; done
-	for cell in aaf_int2 aaf_int3; do rm -f build/layout/$$cell.gds; CELL=$$cell $(MAGIC) layout/aaf_int23.tcl && test -f build/layout/$$cell.gds || exit 1; done
+	for cell in aaf_bias aaf_sf; do rm -f build/layout/$$cell.gds; $(MAGIC) layout/$$cell.tcl && test -f build/layout/$$cell.gds || exit 1; done
+	for cell in aaf_int1 aaf_int2 aaf_int3; do rm -f build/layout/$$cell.gds; CELL=$$cell $(MAGIC) layout/aaf_int.tcl && test -f build/layout/$$cell.gds || exit 1; done
 
 clean:
 	rm -rf build .pytest_cache

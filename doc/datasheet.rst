@@ -470,13 +470,13 @@ vdd / 2 and vdd, at the three corners (``make supply-plots``, extracted).
 
 .. image:: int1_layout.png
 
-Integrator 1, drawn by layout/aaf_int1.tcl (``make plots``).
+Integrator 1, drawn by layout/aaf_int.tcl (``make plots``).
 
 .. image:: int2_layout.png
 
 .. image:: int3_layout.png
 
-Integrators 2 and 3, drawn by layout/aaf_int23.tcl (``make plots``).
+Integrators 2 and 3, drawn by the same script (``make plots``).
 
 .. image:: bias_layout.png
 

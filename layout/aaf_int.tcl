@@ -9,8 +9,65 @@ set park_w 0.42
 set park_l 1
 set release_w 0.42
 set release_l 2
-set cap_side 27
-set caps 5
+
+# The integrators differ in their pairs, mirror units and capacitor units.
+# Each pair is D A B B A D on one diffusion, a common centroid: the in-phase
+# fingers A (drains on x) share their drains with the dummies D, the
+# antiphase fingers B (drains on the output) share the middle drain, and A
+# and B share the tail sources. Each pair dummy has its gate on vss and both
+# contacts on x, so it carries no current at any threshold; LVS keeps it,
+# so the schematic has it too. Each tail, beside its pair, is D T T T T D
+# with its dummies wholly on vss. The park switch, unmatched, ends the row.
+# A unit's diffusion nets run left to right, its gate nets likewise.
+# The mirror is one diffusion: a dummy, the diode and feedback fingers of its
+# units as D F F D, and a dummy. The diodes share their drains with the
+# dummies on x, the feedback fingers theirs on the output. Each dummy has its
+# gate on vdd and both contacts on x, and is in the schematic.
+set integrator $::env(CELL)
+switch $integrator {
+    aaf_int1 {
+        set inputs {in fb v2}
+        set output v1
+        lassign {5 27} caps cap_side
+        set row {
+            pair {x x tail1 v1 tail1 x x} {vss in fb fb in vss}
+            tail {vss vss tail1 vss tail1 vss vss} {vss nbias nbias nbias nbias vss}
+            pair {x x tail2 v1 tail2 x x} {vss in fb fb in vss}
+            tail {vss vss tail2 vss tail2 vss vss} {vss nbias nbias nbias nbias vss}
+            tail {vss vss tail3 vss tail3 vss vss} {vss nbias nbias nbias nbias vss}
+            pair {x x tail3 v1 tail3 x x} {vss fb v2 v2 fb vss}
+            park {v1 vss} {park}
+        }
+        set mirror_row {
+            {x x vdd v1 vdd x vdd v1 vdd x vdd v1 vdd x x}
+            {vdd x x x x x x x x x x x x vdd}
+        }
+    }
+    aaf_int2 {
+        set inputs {v1 v3}
+        set output v2
+        lassign {4 25} caps cap_side
+        set row {
+            pair {x x tail1 v2 tail1 x x} {vss v1 v3 v3 v1 vss}
+            tail {vss vss tail1 vss tail1 vss vss} {vss nbias nbias nbias nbias vss}
+            park {v2 vss} {park}
+        }
+        set mirror_row {{x x vdd v2 vdd x x} {vdd x x x x vdd}}
+    }
+    aaf_int3 {
+        set inputs {v2 fb}
+        set output v3
+        lassign {5 27} caps cap_side
+        set row {
+            pair {x x tail1 v3 tail1 x x} {vss v2 fb fb v2 vss}
+            tail {vss vss tail1 vss tail1 vss vss} {vss nbias nbias nbias nbias vss}
+            park {v3 vss} {park}
+        }
+        set mirror_row {{x x vdd v3 vdd x x} {vdd x x x x vdd}}
+    }
+    default {error "no integrator named $integrator"}
+}
+set mirror_fingers [expr {[llength [lindex $mirror_row 1]] - 2}]
 
 # floor plan
 set gap 2.0
@@ -18,11 +75,11 @@ set ring_margin 2.0
 set bus_width 0.5
 set bus_pitch 1.2
 
-set output build/layout/aaf_int1
+set gds build/layout/$integrator
 set bus_span [dict create]
-file mkdir [file dirname $output]
+file mkdir [file dirname $gds]
 snap internal
-load aaf_int1 -silent
+load $integrator -silent
 
 source layout/draw.tcl
 
@@ -43,19 +100,19 @@ proc stub {x y net supply ring} {
 # Each pair, each tail and the mirror is one diffusion with a dummy finger
 # at each end, so every matched finger has a gate on both sides and no
 # diffusion end beside it.
-set nmos_pair [device aaf_int1_pair sky130_fd_pr__nfet_01v8_lvt \
+set nmos_pair [device ${integrator}_pair sky130_fd_pr__nfet_01v8_lvt \
     [dict create w $pair_w l $pair_l nf 6 guard 0 topc 0 botc 1]]
-set nmos_tail [device aaf_int1_tail sky130_fd_pr__nfet_01v8 \
+set nmos_tail [device ${integrator}_tail sky130_fd_pr__nfet_01v8 \
     [dict create w $tail_w l $tail_l nf 6 guard 0 topc 0 botc 1]]
-set nmos_park [device aaf_int1_park sky130_fd_pr__nfet_01v8 \
+set nmos_park [device ${integrator}_park sky130_fd_pr__nfet_01v8 \
     [dict create w $park_w l $park_l nf 1 guard 0 topc 0 botc 1]]
-set mirror [device aaf_int1_mirror sky130_fd_pr__pfet_01v8_lvt \
-    [dict create w $mirror_w l $mirror_l nf 14 guard 0 topc 1 botc 0]]
-set pmos_release [device aaf_int1_release sky130_fd_pr__pfet_01v8 \
+set mirror [device ${integrator}_mirror sky130_fd_pr__pfet_01v8_lvt \
+    [dict create w $mirror_w l $mirror_l nf [expr {$mirror_fingers + 2}] guard 0 topc 1 botc 0]]
+set pmos_release [device ${integrator}_release sky130_fd_pr__pfet_01v8 \
     [dict create w $release_w l $release_l nf 1 guard 0 topc 1 botc 0]]
 
-cellname create aaf_int1_cap
-pushstack aaf_int1_cap
+cellname create ${integrator}_cap
+pushstack ${integrator}_cap
 box values 0 0 0 0
 sky130::sky130_fd_pr__cap_mim_m3_1_draw \
     [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] [dict create w $cap_side l $cap_side]]
@@ -68,23 +125,6 @@ set cap_height [expr {$cap_y1 - $cap_y0}]
 set plate_x [expr {($plate_x0 + $plate_x1) / 2.0 - $cap_x0}]
 
 # nmos row
-# Each pair is D A B B A D on one diffusion, a common centroid: the
-# in-phase fingers A (drains on x) share their drains with the dummies D,
-# the antiphase fingers B (drains on v1) share the middle drain, and A and
-# B share the tail sources. Each pair dummy has its gate on vss and both
-# contacts on x, so it carries no current at any threshold; LVS keeps it,
-# so the schematic has it too. Each tail, beside its pair, is D T T T T D
-# with its dummies wholly on vss. The park switch, unmatched, ends the row.
-# A unit's diffusion nets run left to right, its gate nets likewise.
-set row {
-    pair {x x tail1 v1 tail1 x x} {vss in fb fb in vss}
-    tail {vss vss tail1 vss tail1 vss vss} {vss nbias nbias nbias nbias vss}
-    pair {x x tail2 v1 tail2 x x} {vss in fb fb in vss}
-    tail {vss vss tail2 vss tail2 vss vss} {vss nbias nbias nbias nbias vss}
-    tail {vss vss tail3 vss tail3 vss vss} {vss nbias nbias nbias nbias vss}
-    pair {x x tail3 v1 tail3 x x} {vss fb v2 v2 fb vss}
-    park {v1 vss} {park}
-}
 set x 0
 set nmos_top 0
 set placed {}
@@ -102,18 +142,22 @@ set ring_n_bottom [expr {$gate_y - $ring_margin}]
 set ring_n_top [expr {$nmos_top + $ring_margin}]
 set bus_y [dict create]
 set y $ring_n_top
-foreach net {tail v1 x en} {
+foreach net [list tail $output x en] {
     set y [expr {$y + $bus_pitch + ($net eq "tail" ? 0.3 : 0)}]
     dict set bus_y $net $y
 }
 set channel_top [expr {$y + $bus_pitch + 0.3}]
 set y $ring_n_bottom
-foreach net {nbias in fb v2 park} {
+foreach net [list nbias {*}$inputs park] {
     set y [expr {$y - $bus_pitch - ($net eq "nbias" ? 0.3 : 0)}]
     dict set bus_y $net $y
 }
-foreach net {tail1 tail2 tail3} {
-    dict set bus_y $net [dict get $bus_y tail]
+
+# each pair's tail runs on the one tail line, local to its pair
+foreach {kind diffusions gates} $row {
+    if {$kind eq "tail"} {
+        dict set bus_y [lindex $diffusions 2] [dict get $bus_y tail]
+    }
 }
 
 # nmos wiring
@@ -138,20 +182,13 @@ foreach {cell diffusions gates} $placed {
 }
 set ring_n_left [expr {-$ring_margin}]
 set ring_n_right [expr {$nmos_right + $ring_margin}]
-ring aaf_int1_ptap psd psc psub $ring_n_left $ring_n_bottom $ring_n_right $ring_n_top
+ring ${integrator}_ptap psd psc psub $ring_n_left $ring_n_bottom $ring_n_right $ring_n_top
 
 # pmos row
-# One diffusion: a dummy, the twelve fingers of the three mirror units as
-# diode and feedback fingers in D F F D D F F D D F F D, and a dummy. The
-# diodes share their drains on x, the feedback fingers theirs on v1. Each
-# dummy has its gate on vdd and both contacts on x, and is in the schematic.
 set ring_p_bottom [expr {$channel_top + 0.8}]
 set pmos_y [expr {$ring_p_bottom + $ring_margin}]
 # The switch that holds x at vdd while en is low ends the row, unmatched.
-set pmos_row [list \
-    $mirror {x x vdd v1 vdd x vdd v1 vdd x vdd v1 vdd x x} \
-    {vdd x x x x x x x x x x x x vdd} \
-    $pmos_release {x vdd} {en}]
+set pmos_row [list $mirror {*}$mirror_row $pmos_release {x vdd} {en}]
 
 set x 0.0
 set shift 0.0
@@ -206,10 +243,10 @@ foreach {cell diffusions gates} $placed {
 # One bar joins the gate contacts; x climbs to it in m3 over the row.
 set mirror_cell [lindex $placed 0]
 set first [gate_x $mirror_cell 1]
-set last [gate_x $mirror_cell 12]
+set last [gate_x $mirror_cell $mirror_fingers]
 set half [expr {[dict get $mirror l] / 2.0 - 0.2}]
 horizontal m1 $gate_y [expr {$first - $half}] [expr {$last + $half}] 0.23
-set x_riser [gate_x $mirror_cell 6]
+set x_riser [gate_x $mirror_cell [expr {$mirror_fingers / 2}]]
 set riser_y [expr {$gate_y + 1.0}]
 vertical m1 $x_riser $gate_y $riser_y
 via via1 $x_riser $riser_y
@@ -220,39 +257,37 @@ reach x $x_riser
 
 set ring_p_left [expr {$pmos_left - $ring_margin}]
 set ring_p_right [expr {$pmos_right + $ring_margin}]
-ring aaf_int1_ntap nsd nsc nwell $ring_p_left $ring_p_bottom $ring_p_right $ring_p_top
+ring ${integrator}_ntap nsd nsc nwell $ring_p_left $ring_p_bottom $ring_p_right $ring_p_top
 rect nwell [expr {$ring_p_left - 0.5}] [expr {$ring_p_bottom - 0.5}] \
     [expr {$ring_p_right + 0.5}] [expr {$ring_p_top + 0.5}]
 
-# c1
-# C1 sits beside the mirror, above the channel. The bottom plates share one
-# m3 plate (cx); the top plates drop in m4 to a v1 bar under the units,
-# which meets the v1 bus through an m3 riser.
+# capacitor
+# The capacitor sits beside the mirror, above the channel, and runs past
+# the nmos row where that row is the shorter. The bottom plates share one
+# m3 plate (cx); the top plates drop in m4 to an output bar under the
+# units, which meets the output bus through an m3 riser.
 set cap_gap 2.0
 set caps_width [expr {$caps * $cap_width + ($caps - 1) * $cap_gap}]
-set cap_left [expr {$nmos_right - $caps_width}]
-if {$cap_left < $ring_p_right + $gap} {
-    error "c1 overlaps the mirror's ring"
-}
-set v1_bar [expr {$ring_p_bottom + 1.0}]
-set cap_bottom [expr {$v1_bar + 1.5}]
+set cap_left [expr {max($nmos_right - $caps_width, $ring_p_right + $gap)}]
+set bar [expr {$ring_p_bottom + 1.0}]
+set cap_bottom [expr {$bar + 1.5}]
 for {set index 0} {$index < $caps} {incr index} {
     set left [expr {$cap_left + $index * ($cap_width + $cap_gap)}]
-    getcell aaf_int1_cap child ${cap_x0}um ${cap_y0}um \
+    getcell ${integrator}_cap child ${cap_x0}um ${cap_y0}um \
         parent [grid $left]um [grid $cap_bottom]um
-    vertical m4 [expr {$left + $plate_x}] [expr {$cap_bottom + 1.0}] $v1_bar 2.0
+    vertical m4 [expr {$left + $plate_x}] [expr {$cap_bottom + 1.0}] $bar 2.0
 }
 set cap_right [expr {$cap_left + $caps_width}]
 rect m3 $cap_left $cap_bottom $cap_right [expr {$cap_bottom + $cap_height}]
-horizontal m4 $v1_bar [expr {$cap_left + 10}] [expr {$cap_right - 10}] 1.0
-set v1_riser [expr {$cap_left + 12.0}]
-vertical m3 $v1_riser [dict get $bus_y v1] $v1_bar 0.5
-via via2 $v1_riser [dict get $bus_y v1]
-via via3 $v1_riser $v1_bar
-reach v1 $v1_riser
+horizontal m4 $bar [expr {$cap_left + 10}] [expr {$cap_right - 10}] 1.0
+set riser [expr {$cap_left + 12.0}]
+vertical m3 $riser [dict get $bus_y $output] $bar 0.5
+via via2 $riser [dict get $bus_y $output]
+via via3 $riser $bar
+reach $output $riser
 
 # buses
-# Port buses reach the cell's left edge; tails stay local to their pair.
+# Port buses reach the cell's left edge; tails stay local to their pairs.
 set left_edge [expr {$ring_n_left - 1.0}]
 dict for {net span} $bus_span {
     lassign $span x0 x1
@@ -271,7 +306,7 @@ dict for {net span} $bus_span {
 
 # ports
 set index 1
-foreach net {in fb v2 v1 x} {
+foreach net [list {*}$inputs $output x] {
     set y [dict get $bus_y $net]
     pin $net metal2 $left_edge [expr {$y - 0.25}] [expr {$left_edge + 1.0}] \
         [expr {$y + 0.25}] $index
@@ -293,6 +328,6 @@ foreach {net x y} [list vdd $ring_p_left [expr {($ring_p_bottom + $ring_p_top) /
     incr index
 }
 
-puts "aaf_int1: [extent all] um"
-gds write $output.gds
+puts "$integrator: [extent all] um"
+gds write $gds.gds
 quit -noprompt

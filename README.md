@@ -26,11 +26,11 @@ With en low the bias's park line drives a small NMOS on each integrator's output
 
 The follower is an lvt W 12 L 2 in its own p-well over deep n-well, body on out, with a 3.8 uA sink of three and a half W 5 L 8 units (bias bench at tt, on the schematic); the half unit keeps a part trimmed at tt under 30 uA. Its gate of 24 um2 keeps the converter's kick off v3. A diode-connected PMOS carries the follower's drain current, and a quarter-size copy of it against a small threshold turns a helper sink on only while the follower carries less than its share, which is when the sampling capacitor holds a level above out. The settle benches sample out at 1 MS/s through the converter's switches, with the 2 pF preset before each 250 ns acquisition to 0 V (settle), vdd / 2 (settle_mid) or vdd (settle_vdd), which spans every level that a conversion can leave on it. From vdd the helper lets go late at tt, the drawn follower's wiring slows it at slow, and the held value misses the 1 mV; three sinks were tried (doc/failures.rst, "Settling from a capacitor left at vdd"), and the row stays open in signoff/pending. The bench settle_vdd_2msps runs the vdd case at 2 MS/s, outside the rows. The follower's p-well junction to the deep n-well is not an element of the schematic: Magic has no device for it and extracts it as a capacitor from out to vdd (8.5 fF), so the schematic and the layout agree on the extracted capacitor alone, about 18 fF less than the kit's diode card would give at tt and under 1% of the 2 pF load (doc/failures.rst, "Deep n-well junction as drawn").
 
-Integrator 1 is drawn by layout/aaf_int1.tcl, a Magic script that places the kit's device generators and paints its own wires. In the NMOS row, inside a substrate ring, each of the three pairs is one diffusion of six fingers, D A B B A D. The in-phase fingers, with drains on x, sit outside and share their drains with the dummies, and the antiphase fingers, with drains on v1, share the middle drain. Each dummy has its gate on vss and both contacts on x, so it carries no current. Each pair's tail lies beside it as one diffusion, D T T T T D, with its dummies wholly on vss, and the park switch ends the row. In an n-well ring, the twelve mirror fingers share one diffusion as D F F D D F F D D F F D between two dummies with their gates on vdd and both contacts on x, and the switch that holds x at vdd ends that row. LVS keeps the pair and mirror dummies, so ip/aaf_int1.spice lists them. C1 is five MIM units of 27 um on one shared bottom plate (cx), beside the mirror row. Every port is a label on metal, and x and cx stay apart inside the cell. The cell is 17,610 um2 (signoff run). signoff/aaf_int1.toml checks its DRC and LVS and runs the excess-phase row on its extracted netlist. Antenna and density rules are not run on the cells: they are leaves without routing to a pad, and density fill belongs to the top level, which is not drawn.
+The three integrators are drawn by layout/aaf_int.tcl, a Magic script that places the kit's device generators and paints its own wires; it holds each integrator's rows, mirror and capacitor units, and the variable CELL names the one to draw. In integrator 1's NMOS row, inside a substrate ring, each of the three pairs is one diffusion of six fingers, D A B B A D. The in-phase fingers, with drains on x, sit outside and share their drains with the dummies, and the antiphase fingers, with drains on v1, share the middle drain. Each dummy has its gate on vss and both contacts on x, so it carries no current. Each pair's tail lies beside it as one diffusion, D T T T T D, with its dummies wholly on vss, and the park switch ends the row. In an n-well ring, the twelve mirror fingers share one diffusion as D F F D D F F D D F F D between two dummies with their gates on vdd and both contacts on x, and the switch that holds x at vdd ends that row. LVS keeps the pair and mirror dummies, so ip/aaf_int1.spice lists them. C1 is five MIM units of 27 um on one shared bottom plate (cx), beside the mirror row. Every port is a label on metal, and x and cx stay apart inside the cell. The cell is 17,610 um2 (signoff run). signoff/aaf_int1.toml checks its DRC and LVS and runs the excess-phase row on its extracted netlist. Antenna and density rules are not run on the cells: they are leaves without routing to a pad, and density fill belongs to the top level, which is not drawn.
 
 ![integrator 1](doc/int1_layout.png)
 
-The other four leaf cells are drawn the same way, each with its own configuration of kind analog that checks DRC and LVS, extracts capacitance only and runs one row on that block alone. layout/aaf_int23.tcl draws integrators 2 and 3 on integrator 1's rules from their pair and capacitor counts (C2 as four MIM units of 25 um, C3 as five of 27 um), and their schematics list the pair and mirror dummies that LVS keeps; their row is the excess phase of that integrator alone at unity gain, opened as integrator 1's bench opens it (benches excess2 and excess3). layout/aaf_bias.tcl draws the reference and the K device as one common-centroid row, K R K K R K, of the shared finger, the PMOS copies in one row A B C C B A with dummies, the resistor's strips with the segments between the fixed part's two halves and dummy strips at both ends, and each trim switch under its segment on the vss side; its rows are the unit gm at code 32 on the extracted bias against the schematic's (command bench bias, aaf/bias.py) and its start-up from a 10 us supply ramp. layout/aaf_sf.tcl draws the follower in its p-well over deep n-well with its tap ring, and the sink's units as one row with dummies; its row is settle_vdd with the extracted follower and the rest of the filter as schematics, which misses at tt and slow and is open in signoff/pending. signoff/aaf.toml and signoff/aaf_tune.toml take all five cells as their extracted layouts, so every filter row, the model bench, the trim bench and the tuning bench run on them; only the tuning oscillator stays a schematic. Its replica of C1 carries none of the 4.5% of wiring that the drawn integrator 1 adds to C1, so the factor 4.995 in the tuning target holds for the drawn filter and will move when the oscillator is drawn; on the schematic filter the tuned edge lands 3.8 to 6.1% high (`make schematic-figures`). ip/aaf_wires.spice holds only the wires between the cells, each with its reason, since no layout joins the cells yet.
+The other four leaf cells are drawn the same way, each with its own configuration of kind analog that checks DRC and LVS, extracts capacitance only and runs one row on that block alone. layout/aaf_int.tcl draws integrators 2 and 3 on integrator 1's rules from their own rows and capacitor units (C2 as four MIM units of 25 um, C3 as five of 27 um), and their schematics list the pair and mirror dummies that LVS keeps; their row is the excess phase of that integrator alone at unity gain, opened as integrator 1's bench opens it (benches excess2 and excess3). layout/aaf_bias.tcl draws the reference and the K device as one common-centroid row, K R K K R K, of the shared finger, the PMOS copies in one row A B C C B A with dummies, the resistor's strips with the segments between the fixed part's two halves and dummy strips at both ends, and each trim switch under its segment on the vss side; its rows are the unit gm at code 32 on the extracted bias against the schematic's (command bench bias, aaf/bias.py) and its start-up from a 10 us supply ramp. layout/aaf_sf.tcl draws the follower in its p-well over deep n-well with its tap ring, and the sink's units as one row with dummies; its row is settle_vdd with the extracted follower and the rest of the filter as schematics, which misses at tt and slow and is open in signoff/pending. signoff/aaf.toml and signoff/aaf_tune.toml take all five cells as their extracted layouts, so every filter row, the model bench, the trim bench and the tuning bench run on them; only the tuning oscillator stays a schematic. Its replica of C1 carries none of the 4.5% of wiring that the drawn integrator 1 adds to C1, so the factor 4.995 in the tuning target holds for the drawn filter and will move when the oscillator is drawn; on the schematic filter the tuned edge lands 3.8 to 6.1% high (`make schematic-figures`). ip/aaf_wires.spice holds only the wires between the cells, each with its reason, since no layout joins the cells yet.
 
 | cell | configuration | DRC | LVS | wiring capacitance extracted | area (um2) | own row at tt, slow and fast |
 |---|---|---|---|---|---|---|
@@ -166,7 +166,7 @@ Both first install the Python packages in requirements.txt. CI runs `.ci/run`, w
 | folder | contents |
 |---|---|
 | ip/ | one SPICE cell a file: aaf_bias (typed out by aaf_bias.py, which holds its sizes), aaf_int1, aaf_int2, aaf_int3, aaf_sf and the tuning oscillator aaf_tune_osc, and the compositions aaf_top and aaf_wires (the estimated loads of the wires between the cells) |
-| layout/ | the Magic scripts that draw the leaf cells: aaf_int1.tcl, aaf_int23.tcl (integrators 2 and 3), aaf_bias.tcl and aaf_sf.tcl, and draw.tcl, the procedures they share |
+| layout/ | the Magic scripts that draw the leaf cells: aaf_int.tcl (the three integrators), aaf_bias.tcl and aaf_sf.tcl, and draw.tcl, the procedures they share |
 | model/ | aaf_integrator.va, the Verilog-A integrator model |
 | benches/ | plain ngspice decks, one a bench, named as the rows name them; the model filter and its decks; crossings.toml and records.toml, the configurations that `make crossings` and `make records` run |
 | aaf/ | the measurement package that the benches' post scripts run, the trim search, the model bench and the long records |
