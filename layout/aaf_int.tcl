@@ -320,13 +320,8 @@ foreach net {nbias park en} {
         [expr {$y + 0.25}] $index
     incr index
 }
-foreach {net x y} [list vdd $ring_p_left [expr {($ring_p_bottom + $ring_p_top) / 2.0}] \
-        vss $ring_n_left [expr {($ring_n_bottom + $ring_n_top) / 2.0}]] {
-    via mcon $x $y
-    rect m1 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
-    pin $net metal1 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}] $index
-    incr index
-}
+supply_pins $index $ring_p_left [expr {($ring_p_bottom + $ring_p_top) / 2.0}] \
+    $ring_n_left [expr {($ring_n_bottom + $ring_n_top) / 2.0}]
 
 puts "$integrator: [extent all] um"
 gds write $gds.gds

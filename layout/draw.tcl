@@ -55,6 +55,16 @@ proc pin {name layer x0 y0 x1 y1 index} {
     port $name make $index
 }
 
+# vdd and vss as ports on their rings, numbered from index
+proc supply_pins {index vdd_x vdd_y vss_x vss_y} {
+    foreach {net x y} [list vdd $vdd_x $vdd_y vss $vss_x $vss_y] {
+        via mcon $x $y
+        rect m1 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+        pin $net metal1 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}] $index
+        incr index
+    }
+}
+
 # Each bus remembers the stubs that land on it, to be drawn once it spans them.
 proc reach {net x} {
     global bus_span
