@@ -111,7 +111,7 @@ says otherwise. The source column names the run:
 
 - *signoff*: ``.ci/run`` on a clean clone of commit 85bec8c on 2026-12-25,
   which runs ``signoff run`` on every configuration in signoff/; the runs of
-  commits 82c82c7 and 4431191 gave the same figures;
+  commits 82c82c7, 4431191 and 8aa1287 gave the same figures;
 - *sim*: ``signoff sim signoff/aaf.toml BENCH --corner tt,slow,fast
   --samples 0`` with the bench named, on the same commit on 2026-12-25;
 - *supply-plots* and *plots*: the make targets of those names, on the same

@@ -545,5 +545,5 @@ The reviewers also found sound, and nothing here has contradicted: the
 signal-flow graph and its unity DC gain, the absence of a right-half-plane
 zero, the stability of each Miller loop (run: phase margins of at least
 95 degrees), the 1 MHz attenuation (run: at least 32.9 dB) and the CPU time
-of CI (``.ci/run`` on a clean clone of commit 4431191 took 13 min 19 s
+of CI (``.ci/run`` on a clean clone of commit 8aa1287 took 13 min 9 s
 on 8 cores).
