@@ -14,5 +14,5 @@ xsf v3 out nsf park vdd 0 aaf_sf
 rsource src in 10k
 cload out 0 2p
 
-* The wire loads of v1 to v3 and x2, x3 are in the fit, so only those of in, nsf and out stay.
+* The wire loads of v1 to v3 are in the fit, so only those of in, nsf and out stay.
 xwires in 0 0 0 nbias nsf out 0 aaf_wires

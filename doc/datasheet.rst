@@ -246,7 +246,8 @@ coefficient and the rest the bias's gm R moving with the inversion level.
 Before trim, where the passives' process spread and the resistor's
 temperature coefficient add, the edge at code 32 leaves the window: 182.1 and
 184.1 kHz with high passives at 85 C, 319.1 and 325.3 kHz with low passives
-at -40 C (ac bench of benches/crossings.toml, extracted, ``make crossings``). The passives'
+at -40 C (ac bench of benches/crossings.toml, extracted, ``make crossings``
+on commit 85bec8c). The passives'
 process spread alone (1.673) is wider than the window (1.667), so no centre
 reaches every such part at mid-code, and the trim brings each back at the
 temperature where it is applied. The tuning loop below repeats the search in
@@ -426,9 +427,10 @@ slow, and over 10 fixed-seed mismatch samples at slow it spans 1.29 to
 6.12 mV, all of them above 1 mV (signoff, row settle_mismatch). On the
 schematic it is 1.56, 0.16 and 0.15 mV: the drawn follower's wiring slows
 the helper sink at slow. Both rows stay open in
-signoff/pending. At the crossings of the specification's ranges (doc/crossings.rst)
-it is +1.96 mV at ss with passives high, 1.62 V and 85 C. From 0 V and from
-vdd / 2 every corner and crossing holds within 0.26 mV. A converter that
+signoff/pending. At the crossings of the specification's ranges
+(doc/crossings.rst) it is -2.77 mV at ff with passives high, 1.98 V and
+85 C, and -1.13 mV at ff with passives low, 1.98 V and -40 C. From 0 V and
+from vdd / 2 every corner and crossing holds within 0.46 mV. A converter that
 needs the 1 mV from a capacitor left near vdd should lengthen its
 acquisition, or reset its capacitor to 0 V before sampling.
 

@@ -29,7 +29,10 @@ signoff/aaf.toml BENCH --corner C`` on the same netlist where the row says
 so. In rows F2, F3, H2 and H3 and in the tuning parts of G4 and H1, *run* is
 ``.ci/run`` on a clean clone of commit ab4a0c8, which holds the tuning loop
 and signoff/aaf_tune.toml and gave the same figures for every row that both runs
-hold.
+hold. Where rows R1 to H3 cite doc/crossings.rst, they mean the crossings
+record as it stood when the row was written, at commit ab4a0c8 or earlier;
+doc/crossings.rst now holds the record of commit 85bec8c, taken with all
+five cells extracted.
 
 .. list-table::
    :header-rows: 1

@@ -668,3 +668,17 @@ themselves, so it was counted twice, and the excess-phase rows read 0.79 to
 clean-clone run of commit b4748dd. With those four loads removed, so that
 ip/aaf_wires.spice holds only the wires between the cells, the rows read
 0.42 to 1.06 and 0.12 to 0.57 degrees (.ci/run on commit 85bec8c).
+
+Tuning factor on the schematic filter
+-------------------------------------
+
+With all five cells drawn, the tuning rows run on the schematic filter
+(``make schematic-figures``) left the tuned edge 3.76, 6.14 and 4.71% from
+250 kHz at tt, slow and fast, against 1.12, 1.66 and 1.79% with the cells
+extracted (.ci/run on commit 85bec8c). The tuning oscillator is still a
+schematic, so its replica of C1 has none of the 4.5% of wiring that the
+drawn integrator 1 adds to C1; the factor 4.995 in the target was set
+against the drawn filter, where the oscillator's period over the filter's
+1 / edge is 4.92 to 5.08, and on the schematic filter that ratio is 5.17 to
+5.30. The factor stays, since the drawn filter is the one that would be
+built; it has to be set again once the oscillator is drawn (review row I6).

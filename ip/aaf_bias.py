@@ -98,7 +98,8 @@ def netlist():
     top_steps = 2 ** (BITS - 1)
     unit = f"sky130_fd_pr__res_high_po w=0.69 l={length_um(strip_ohm()):.2f}"
     lines += ["", f"* degeneration resistor, {MIDCODE_OHM / 1e3:.2f} kOhm at code {top_steps}, "
-              "leaving the slow and fast edges equal margins to the window"]
+              "leaving the slow and fast edges equal margins to the window "
+              "(ac bench, five cells extracted)"]
     nodes = ["top"] + [f"fixed{index}" for index in range(1, FIXED_STRIPS)] + [f"tap{top_steps}"]
     for index in range(FIXED_STRIPS):
         comment = (f"{strip_ohm():.0f} ohm, two trim steps: {FIXED_STRIPS} make the fixed part"

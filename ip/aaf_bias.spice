@@ -79,7 +79,7 @@ xdummy_pgate2 pgate vdd pgate vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 a
 xdummy_ngate1 ngate vdd ngate vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xdummy_pgate1
 xdummy_ngate2 ngate vdd ngate vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xdummy_ngate1
 
-* degeneration resistor, 66.55 kOhm at code 32, leaving the slow and fast edges equal margins to the window
+* degeneration resistor, 66.55 kOhm at code 32, leaving the slow and fast edges equal margins to the window (ac bench, five cells extracted)
 xfixed1 top fixed1 vss sky130_fd_pr__res_high_po w=0.69 l=2.55 $ 1729 ohm, two trim steps: 23 make the fixed part
 xfixed2 fixed1 fixed2 vss sky130_fd_pr__res_high_po w=0.69 l=2.55 $ as xfixed1
 xfixed3 fixed2 fixed3 vss sky130_fd_pr__res_high_po w=0.69 l=2.55 $ as xfixed1

@@ -48,7 +48,7 @@ The figures in the table come from the clean-clone run named in Results. Integra
 ![bias](doc/bias_layout.png)
 ![follower](doc/sf_layout.png)
 
-The start-up tuning loop trims the filter against the microcontroller's clock each time it starts. Its oscillator, ip/aaf_tune_osc.spice, runs on the filter's nbias: one pair of integrator 1's unit at the full tail, its mirror fingers and a replica of C1 in the same MIM units integrate the difference of two taps of a string of 72 res_high_po units (2 units, 50 mV at 1.8 V), and one comparator, whose threshold tap switches with the direction between taps 20 units apart, reverses the pair's inputs through a latch inside the cell. Its period, 2 (C1 / g) (dV_th / dV_in), is 20.6 us at code 32 at tt and follows C1 / g as the edge does; its bench (tune_osc) prints the period, its ratio to the filter's 1 / edge, the swing, the slope's droop, the comparator's delay and the cell's current with run high and low. The logic is in logic/ (logic/README.rst): aaf_tune counts clock cycles over eight periods of osc and searches the six trim bits by successive approximation, keeping the nearer of the found code and the next; aaf_control adds the mode, in which tune high lets the loop's code drive the trim and tune low the trim pins. Its Icarus bench (bench tune_logic) runs against a behavioural oscillator whose period follows the code from logic/osc_periods.txt, the oscillator's period at every code at tt from the transistor sweep (`make osc-periods`), and the OpenROAD flow for sky130hd hardens aaf_control at 50 MHz (bench tune_flow). The mixed-signal bench (tune, benches/tune.sp and aaf/tune.py) runs the logic in Icarus through ngspice's d_cosim, with the clock inside the logic's wrapper and only osc, run and the code bits meeting the transistors, from start to done against the whole filter at 8 MHz, then the ac bench at the code found. It prints the code, the tuning time, the edge error, the supply currents, the ratio at the tuned code, the trim search's code at the same point and its own CPU time. signoff/aaf_tune.toml runs it at the two crossings where the edge at code 32 leaves the window.
+The start-up tuning loop trims the filter against the microcontroller's clock each time it starts. Its oscillator, ip/aaf_tune_osc.spice, runs on the filter's nbias: one pair of integrator 1's unit at the full tail, its mirror fingers and a replica of C1 in the same MIM units integrate the difference of two taps of a string of 72 res_high_po units (2 units, 50 mV at 1.8 V), and one comparator, whose threshold tap switches with the direction between taps 20 units apart, reverses the pair's inputs through a latch inside the cell. Its period, 2 (C1 / g) (dV_th / dV_in), is 20.6 us at code 32 at tt (tune_osc bench on commit 85bec8c) and follows C1 / g as the edge does; its bench (tune_osc) prints the period, its ratio to the filter's 1 / edge, the swing, the slope's droop, the comparator's delay and the cell's current with run high and low. The logic is in logic/ (logic/README.rst): aaf_tune counts clock cycles over eight periods of osc and searches the six trim bits by successive approximation, keeping the nearer of the found code and the next; aaf_control adds the mode, in which tune high lets the loop's code drive the trim and tune low the trim pins. Its Icarus bench (bench tune_logic) runs against a behavioural oscillator whose period follows the code from logic/osc_periods.txt, the oscillator's period at every code at tt from the transistor sweep (`make osc-periods`), and the OpenROAD flow for sky130hd hardens aaf_control at 50 MHz (bench tune_flow). The mixed-signal bench (tune, benches/tune.sp and aaf/tune.py) runs the logic in Icarus through ngspice's d_cosim, with the clock inside the logic's wrapper and only osc, run and the code bits meeting the transistors, from start to done against the whole filter at 8 MHz, then the ac bench at the code found. It prints the code, the tuning time, the edge error, the supply currents, the ratio at the tuned code, the trim search's code at the same point and its own CPU time. signoff/aaf_tune.toml runs it at the two crossings where the edge at code 32 leaves the window.
 
 The Verilog-A integrator model (model/aaf_integrator.va, compiled by OpenVAF with `make model`) carries the records that are too long for CI. Each of its two pairs gives n itail tanh(gm vd / itail), with n = 2 for integrator 1's input pair, and each tail follows the pairs' common mode and falls off where it leaves saturation. The output has a static current with conductance and curvature about its level, a range limit where the mirror and tail leave saturation, a parasitic pole, and an integrating capacitance that follows the output level. The model also carries the current that the falling tails pass through the mirror's diode node x and the capacitor's bottom plate. The model bench (`python3 -m aaf.model`, bench model in signoff/aaf.toml) fits every parameter at the corner from the transistors of the same netlist: held DC sweeps of each integrator with its output held by a source, a held ac point, and the opened ac benches at five output levels. It then runs the model filter (benches/model_filter.spice: the three model integrators with the real bias, follower, 10 kOhm source and 2 pF load) and the transistor ac, thd and noise benches, and prints the edge on both, the THD at 80 mVpp on both, the model's 1%-THD amplitude, the transistors' THD at that amplitude, and the dynamic range. `make records` runs the long records on the model at the three corners and writes doc/records.rst and its plots; the committed records were taken on this design.
 
@@ -131,7 +131,9 @@ Drawing the cells moved these rows. The schematic figures come from `make schema
 | oscillator's period over the filter's 1 / edge, code 32 | 5.177 | 4.933 | 5.299 | 5.077 | 5.206 | 4.921 |
 | edge at the tuning loop's code against 250 kHz (%) | 3.76 | 1.12 | 6.14 | 1.66 | 4.71 | 1.79 |
 
-The edge falls by 4.7% at tt with the cells drawn. Magic extracts 331 fF between v1 and cx around integrator 1's five MIM units, 4.5% of C1 (`signoff extract signoff/aaf_int1.toml aaf_int1`), and integrators 2 and 3 carry the same share in their own layouts; before they were drawn, ip/aaf_wires.spice gave them estimated loads scaled from integrator 1, and the edge with all five cells extracted came within 0.1% of the edge with those estimates at the three corners (237.6 against 237.8 kHz at tt, before the resistor was re-centred). The resistor was set once on the netlist with all five cells extracted, so that the slow edge lies 4.64% above the window's 187.5 kHz and the fast edge 4.62% below its 312.5 kHz. The trim search then picks a higher code at every corner, which is why the supply current at the trimmed code rises. The tuning rows miss on the schematic filter because the oscillator's factor 4.995 was set against the drawn filter (above). The held value from vdd at slow rises on the drawn follower's wiring (doc/failures.rst, "Helper slowed by its wiring"), which is what aaf_sf's own row shows too.
+The edge falls by 4.7% at tt with the cells drawn. Magic extracts 331 fF between v1 and cx around integrator 1's five MIM units, 4.5% of C1 (`signoff extract signoff/aaf_int1.toml aaf_int1`), and integrators 2 and 3 carry the same share in their own layouts; before they were drawn, ip/aaf_wires.spice gave them estimated loads scaled from integrator 1, and the edge with all five cells extracted came within 0.1% of the edge with those estimates at the three corners (237.6 against 237.8 kHz at tt; `signoff sim signoff/aaf.toml ac` on commit 4e4706f and on the same design with all five cells extracted, before the resistor was re-centred). The resistor was set once on the netlist with all five cells extracted, so that the slow edge lies 4.64% above the window's 187.5 kHz and the fast edge 4.62% below its 312.5 kHz. The trim search then picks a higher code at every corner, which is why the supply current at the trimmed code rises. The tuning rows miss on the schematic filter because the oscillator's factor 4.995 was set against the drawn filter (above). The held value from vdd at slow rises on the drawn follower's wiring (doc/failures.rst, "Helper slowed by its wiring"), which is what aaf_sf's own row shows too.
+
+Against the last clean-clone run before this change, of commit b4748dd (integrator 1 alone extracted, the other cells with estimated loads, R 66.92 kOhm at code 32), the edge moved from 237.8, 195.4 and 297.3 kHz to 239.0, 196.2 and 298.7 kHz. Of the figures that a converter relies on, the held value from vdd went from 1.643, 0.190 and 0.146 mV to 2.142, 3.724 and 0.128 mV, from vdd / 2 from 0.152, 0.183 and 0.102 mV to 0.155, 0.458 and 0.076 mV, and from 0 V from 0.003, 0.042 and 0.024 mV to 0.012, 0.025 and 0.014 mV. The supply current at the code picked at 27 C went from 29.6 to 29.94 uA at tt, its least tail headroom from 155, 75 and 227 mV to 153, 73 and 228 mV, and the edge's drift from 4.12, 3.97 and 5.38% to 4.66, 3.60 and 4.66%. The current with en low stayed at 0.22, 0.15 and 14.7 nA, and the tuned edge's error went from 1.55, 1.24 and 1.35% to 1.12, 1.66 and 1.79%. The gain from vdd to out peaks at 4.90, 4.85 and 4.93 dB (`make supply-plots` on commit 85bec8c), against 5.01, 4.97 and 5.03 dB in the datasheet's earlier run, on commit ab4a0c8 or earlier.
 
 At the crossings of the specification's ranges the edge at code 32 leaves the window where the passives' process spread and the resistor's temperature coefficient add: 182.1 and 184.1 kHz with high passives at 85 C, and 319.1 and 325.3 kHz with low passives at -40 C (ac bench of benches/crossings.toml, all five cells extracted, `make crossings` on commit 85bec8c). The passives' process spread alone is 1.138 x 1.115 / (0.852 x 0.89) = 1.673, wider than the window's 312.5 / 187.5 = 1.667, so no centre reaches both ends before trim. The trim brings each part back to 250 kHz at the temperature where it is trimmed, and the tuning loop at the temperature of use. doc/crossings.rst holds the crossings record of this design, from `make crossings`, the settle benches and the tuning benches at the same crossings: from a capacitor left at vdd the held value misses 1 mV at two of the five, and the tuned edge lies within 1.68% of 250 kHz at all five.
 
