@@ -218,9 +218,14 @@ and the capacitor. Their process corners alone span 1.673 (the resistor's
 +13.8% and -14.8% with the capacitor's +11.5% and -11%), more than the
 window's 312.5 / 187.5 = 1.667, and the resistor's temperature coefficient of
 0.51e-3/K adds 3% at each end. No centre puts both ends inside the window, so
-these crossings are out of reach by analysis before trim. The trim bench
-brings every crossing back within 0.81% of 250 kHz, with at least 73 mV of
-tail headroom, and the tuning loop brings each back in the field (below).
+these crossings are out of reach by analysis before trim. The specification
+takes its edge row at code 32, so that row stays unmet in signoff/pending as
+crossing_edge. The trim bench brings the edge at every crossing back within
+0.81% of 250 kHz, with at least 73 mV of tail headroom, and the tuning loop
+brings it back at the temperature of use (below). Trim and tuning restore the
+edge alone: at the high codes picked with the slow process at 85 C, the
+passband ripple and the THD then exceed the specification's limits. No run
+here recorded the ripple or THD at those codes.
 
 Tuning at the crossings
 -----------------------

@@ -56,25 +56,33 @@ the *signoff* run, with capacitance-only extraction.
 Ports
 -----
 
+The delivered top level, ip/aaf_top.spice, has these pins:
+
 =============== =============== ==========================================================
 Pin             Direction       Function
 =============== =============== ==========================================================
 in              analog input    signal around VCM, driven through 10 kOhm
 out             analog output   filtered signal, one follower gate-source voltage below VCM
 en              static input    high turns the filter on; low turns every current off and parks out at vss
-trim5 to trim0  static input    bias trim code, 32 (100000) at mid-code, used while tune is low
-clk             digital input   the microcontroller's clock, 8 to 50 MHz, for the tuning loop
+trim5 to trim0  static input    bias trim code, 32 (100000) at mid-code
+vdd             supply          1.62 to 1.98 V
+vss             ground
+=============== =============== ==========================================================
+
+The tuning loop's pins are not on aaf_top. They are pins of the logic block
+aaf_control (logic/README.rst), which passes trim5 to trim0 to the bias while
+tune is low:
+
+=============== =============== ==========================================================
+Pin             Direction       Function
+=============== =============== ==========================================================
+clk             digital input   the microcontroller's clock, 8 to 50 MHz
 tune            static input    high: the tuning loop's code drives the bias; low: trim5 to trim0 do
 start           digital input   a rising edge, synchronous to clk, begins a tuning search
 target13 to 0   static input    the tuning loop's count for the clock in use (see Tuning)
 done            digital output  high when a search has ended, until the next start or reset
 fail            digital output  high with done when the oscillator never toggled
-vdd             supply          1.62 to 1.98 V
-vss             ground
 =============== =============== ==========================================================
-
-The tuning pins are those of the logic block aaf_control (logic/README.rst),
-which passes trim5 to trim0 to the bias while tune is low.
 
 Operating conditions
 --------------------
@@ -140,6 +148,10 @@ Edge sigma, 30 mismatch samples          0.83                  1.41       %     
 Output level, input at 1.0 V             511.5      516.3      523.7      mV     signoff (offset, 30 samples at tt)
 Output offset sigma, 30 samples                     2.87                  mV     signoff, extracted
 ======================================== ========== ========== ========== ====== ====================================
+
+At code 32 the edge leaves the specification's window at two ends of its
+ranges, with high passives at 85 C and with low passives at -40 C (see Trim),
+and that row stays unmet in signoff/pending.
 
 The edge sigma is taken over the 30 samples of the edge_mismatch row at slow
 (1.41%) and fast (0.83%). The edge at the code picked at 27 C is taken at
@@ -249,19 +261,24 @@ temperature coefficient add, the edge at code 32 leaves the window: 182.1 and
 at -40 C (ac bench of benches/crossings.toml, extracted, ``make crossings``
 on commit 85bec8c). The passives'
 process spread alone (1.673) is wider than the window (1.667), so no centre
-reaches every such part at mid-code, and the trim brings each back at the
-temperature where it is applied. The tuning loop below repeats the search in
-the field, at the temperature of use.
+reaches every such part at mid-code. The trim brings each part's edge back
+at the temperature where it is applied, and the tuning loop below repeats the
+search at the temperature of use. They restore the edge alone: at the high
+codes picked with the slow process at 85 C, the passband ripple and the THD
+then exceed the specification's limits. No run here recorded the ripple or
+THD at those codes.
 
 Tuning
 ------
 
-The tuning loop trims the filter against the microcontroller's clock each
-time it starts, so that no factory trim is needed. A relaxation oscillator,
-aaf_tune_osc, runs on the filter's own nbias. One pair of integrator 1's unit
-at the full tail, with its mirror fingers and a replica of C1 in the same MIM
-units, integrates a difference of two taps of a resistor string, and a single
-comparator, whose threshold tap switches with the direction, reverses the
+The tuning loop trims the filter against the microcontroller's clock when a
+search is started. aaf_top does not instance aaf_tune_osc or aaf_control and
+does not bring out nbias, so the loop is composed only in the tune bench,
+which repeats aaf_top's instances with nbias brought out. A relaxation
+oscillator, aaf_tune_osc, runs on the filter's own nbias. One pair of
+integrator 1's unit at the full tail, with its mirror fingers and a replica
+of C1 in the same MIM units, integrates a difference of two taps of a
+resistor string, and a single comparator, whose threshold tap switches with the direction, reverses the
 pair's inputs through a local latch. The period is 2 (C1 / g) (dV_th / dV_in),
 with dV_in two string units (50 mV at 1.8 V) and dV_th twenty, so it follows
 C1 / g as the filter's edge does. The logic counts clock cycles over eight

@@ -14,8 +14,9 @@ rows F1 to F5 from a review of the plan for the converter's side and the
 tuning loop. Rows G1 to G5 come from running the landed filter as a converter
 uses it, and rows H1 to H3 from a reading of the second pass's plan and its
 tuning loop. Rows I1 to I4 come from drawing integrators 2 and 3, the bias
-and the follower, and rows I5 to I7 from running the filter on all five
-extracted cells; *run3* in them is ``.ci/run`` on a clean clone of commit
+and the follower, rows I5 to I7 from running the filter on all five
+extracted cells, and row I8 from reading the documents against the
+delivered top level; *run3* in them is ``.ci/run`` on a clean clone of commit
 85bec8c, which runs each drawn cell's own configuration and the filter's
 with all five cells extracted.
 
@@ -295,7 +296,8 @@ five cells extracted.
      - The crossing analysis was mis-rounded and its miss not listed.
      - minor
      - Corrected: the passives' process spread is 1.673 against the
-       window's 1.667. The miss at code 32 is in signoff/pending.
+       window's 1.667. The miss at code 32 is in signoff/pending as
+       crossing_edge.
      - Exists. Ac bench of benches/crossings.toml, extracted: 179.8 and
        182.3 kHz with high passives at 85 C, 321.0 and 327.0 kHz with low
        passives at -40 C. ``.ci/run`` prints signoff/pending.
@@ -543,6 +545,12 @@ five cells extracted.
      - Exists, with little margin. Row supply_trimmed, *run3*: 29.94 uA at
        code 36 at tt, against 27.17 uA at code 32 on the schematic; each
        code adds about 0.7 uA, and the row is not run under mismatch.
+   * - I8
+     - Documents listed tuning pins absent from aaf_top, dropped the edge
+       miss at code 32, and had trim and tuning restore more than the edge.
+     - minor
+     - Corrected in the documents and signoff/pending.
+     - Read against ip/aaf_top.spice; no bench compares ports.
 
 The reviewers also found sound, and nothing here has contradicted: the
 signal-flow graph and its unity DC gain, the absence of a right-half-plane

@@ -48,7 +48,7 @@ The figures in the table come from the clean-clone run named in Results. Integra
 ![bias](doc/bias_layout.png)
 ![follower](doc/sf_layout.png)
 
-The start-up tuning loop trims the filter against the microcontroller's clock each time it starts. Its oscillator, ip/aaf_tune_osc.spice, runs on the filter's nbias: one pair of integrator 1's unit at the full tail, its mirror fingers and a replica of C1 in the same MIM units integrate the difference of two taps of a string of 72 res_high_po units (2 units, 50 mV at 1.8 V), and one comparator, whose threshold tap switches with the direction between taps 20 units apart, reverses the pair's inputs through a latch inside the cell. Its period, 2 (C1 / g) (dV_th / dV_in), is 20.6 us at code 32 at tt (tune_osc bench on commit 85bec8c) and follows C1 / g as the edge does; its bench (tune_osc) prints the period, its ratio to the filter's 1 / edge, the swing, the slope's droop, the comparator's delay and the cell's current with run high and low. The logic is in logic/ (logic/README.rst): aaf_tune counts clock cycles over eight periods of osc and searches the six trim bits by successive approximation, keeping the nearer of the found code and the next; aaf_control adds the mode, in which tune high lets the loop's code drive the trim and tune low the trim pins. Its Icarus bench (bench tune_logic) runs against a behavioural oscillator whose period follows the code from logic/osc_periods.txt, the oscillator's period at every code at tt from the transistor sweep (`make osc-periods`), and the OpenROAD flow for sky130hd hardens aaf_control at 50 MHz (bench tune_flow). The mixed-signal bench (tune, benches/tune.sp and aaf/tune.py) runs the logic in Icarus through ngspice's d_cosim, with the clock inside the logic's wrapper and only osc, run and the code bits meeting the transistors, from start to done against the whole filter at 8 MHz, then the ac bench at the code found. It prints the code, the tuning time, the edge error, the supply currents, the ratio at the tuned code, the trim search's code at the same point and its own CPU time. signoff/aaf_tune.toml runs it at the two crossings where the edge at code 32 leaves the window.
+The start-up tuning loop trims the filter against the microcontroller's clock when a search is started. aaf_top does not instance aaf_tune_osc or aaf_control and does not bring out nbias, so the loop is composed only in the tune bench, which repeats aaf_top's instances with nbias brought out and adds the oscillator and the logic. The oscillator, ip/aaf_tune_osc.spice, runs on the filter's nbias: one pair of integrator 1's unit at the full tail, its mirror fingers and a replica of C1 in the same MIM units integrate the difference of two taps of a string of 72 res_high_po units (2 units, 50 mV at 1.8 V), and one comparator, whose threshold tap switches with the direction between taps 20 units apart, reverses the pair's inputs through a latch inside the cell. Its period, 2 (C1 / g) (dV_th / dV_in), is 20.6 us at code 32 at tt (tune_osc bench on commit 85bec8c) and follows C1 / g as the edge does; its bench (tune_osc) prints the period, its ratio to the filter's 1 / edge, the swing, the slope's droop, the comparator's delay and the cell's current with run high and low. The logic is in logic/ (logic/README.rst): aaf_tune counts clock cycles over eight periods of osc and searches the six trim bits by successive approximation, keeping the nearer of the found code and the next; aaf_control adds the mode, in which tune high lets the loop's code drive the trim and tune low the trim pins. Its Icarus bench (bench tune_logic) runs against a behavioural oscillator whose period follows the code from logic/osc_periods.txt, the oscillator's period at every code at tt from the transistor sweep (`make osc-periods`), and the OpenROAD flow for sky130hd hardens aaf_control at 50 MHz (bench tune_flow). The mixed-signal bench (tune, benches/tune.sp and aaf/tune.py) runs the logic in Icarus through ngspice's d_cosim, with the clock inside the logic's wrapper and only osc, run and the code bits meeting the transistors, from start to done against the whole filter at 8 MHz, then the ac bench at the code found. It prints the code, the tuning time, the edge error, the supply currents, the ratio at the tuned code, the trim search's code at the same point and its own CPU time. signoff/aaf_tune.toml runs it at the two crossings where the edge at code 32 leaves the window.
 
 The Verilog-A integrator model (model/aaf_integrator.va, compiled by OpenVAF with `make model`) carries the records that are too long for CI. Each of its two pairs gives n itail tanh(gm vd / itail), with n = 2 for integrator 1's input pair, and each tail follows the pairs' common mode and falls off where it leaves saturation. The output has a static current with conductance and curvature about its level, a range limit where the mirror and tail leave saturation, a parasitic pole, and an integrating capacitance that follows the output level. The model also carries the current that the falling tails pass through the mirror's diode node x and the capacitor's bottom plate. The model bench (`python3 -m aaf.model`, bench model in signoff/aaf.toml) fits every parameter at the corner from the transistors of the same netlist: held DC sweeps of each integrator with its output held by a source, a held ac point, and the opened ac benches at five output levels. It then runs the model filter (benches/model_filter.spice: the three model integrators with the real bias, follower, 10 kOhm source and 2 pF load) and the transistor ac, thd and noise benches, and prints the edge on both, the THD at 80 mVpp on both, the model's 1%-THD amplitude, the transistors' THD at that amplitude, and the dynamic range. `make records` runs the long records on the model at the three corners and writes doc/records.rst and its plots; the committed records were taken on this design.
 
@@ -56,7 +56,7 @@ doc/datasheet.rst is the IP's datasheet: ports, operating conditions, electrical
 
 ## Results
 
-From `.ci/run` on a clean clone of commit 85bec8c with an empty HOME on 2026-12-25, which runs `signoff run` on every configuration in signoff/ (aaf, aaf_tune, and aaf_int1, aaf_int2, aaf_int3, aaf_bias and aaf_sf, one a drawn cell). In aaf and aaf_tune all five leaf cells are their extracted layouts (capacitance only) and the tuning oscillator is a schematic, with trim code 32 and VCM 1.0 V. The whole run took 15 min 26 s on 8 cores, with 389 tests; a two-core oscillator bench ran beside it for its first eight minutes. A second clean-clone run, of commit 82c82c7, which changes the documents, the model log's wording of its netlist and `make plots`, gave the same figures in every configuration and took 13 min 44 s with nothing beside it, a third, of commit 4431191, which adds the resistor_noise bench (no row uses it) and rewords pending reasons, gave them again in 13 min 19 s, a fourth, of commit 8aa1287, where one script draws the three integrators to the same GDS, gave them again in 13 min 9 s, and a fifth, of commit ec2afcc, which changes documents and comments only, gave them again in 13 min 50 s. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, resistors and capacitors high) and fast (ff, 1.98 V, 85 C, resistors and capacitors low). Every configuration compared its limits, the locked ones for aaf and aaf_int1. aaf_int1, aaf_int2, aaf_int3 and aaf_bias end SIGNOFF PASS, and aaf_tune ends SIGNOFF PASS (tuned_error and the oscillator's current at the two crossings). aaf_sf ends SIGNOFF OPEN: DRC and LVS pass, and its settle_vdd row on the extracted follower misses at tt and slow (1.93 and 3.85 mV) and is open in signoff/pending. aaf ends SIGNOFF OPEN: 38 of its 40 rows are met, and the two that are not, settle_vdd and settle_mismatch, are open in signoff/pending; its three planted faults are caught. The cell table above comes from the same run.
+From `.ci/run` on a clean clone of commit 85bec8c with an empty HOME on 2026-12-25, which runs `signoff run` on every configuration in signoff/ (aaf, aaf_tune, and aaf_int1, aaf_int2, aaf_int3, aaf_bias and aaf_sf, one a drawn cell). In aaf and aaf_tune all five leaf cells are their extracted layouts (capacitance only) and the tuning oscillator is a schematic, with trim code 32 and VCM 1.0 V. The whole run took 15 min 26 s on 8 cores, with 389 tests; a two-core oscillator bench ran beside it for its first eight minutes. A second clean-clone run, of commit 82c82c7, which changes the documents, the model log's wording of its netlist and `make plots`, gave the same figures in every configuration and took 13 min 44 s with nothing beside it, a third, of commit 4431191, which adds the resistor_noise bench (no row uses it) and rewords pending reasons, gave them again in 13 min 19 s, a fourth, of commit 8aa1287, where one script draws the three integrators to the same GDS, gave them again in 13 min 9 s, and a fifth, of commit ec2afcc, which changes documents and comments only, gave them again in 13 min 50 s. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, resistors and capacitors high) and fast (ff, 1.98 V, 85 C, resistors and capacitors low). Every configuration compared its limits, the locked ones for aaf and aaf_int1. aaf_int1, aaf_int2, aaf_int3 and aaf_bias end SIGNOFF PASS, and aaf_tune ends SIGNOFF PASS (tuned_error and the oscillator's current at the two crossings). aaf_sf ends SIGNOFF OPEN: DRC and LVS pass, and its settle_vdd row on the extracted follower misses at tt and slow (1.93 and 3.85 mV) and is open in signoff/pending. aaf ends SIGNOFF OPEN: 38 of its 40 rows are met, and the two that are not, settle_vdd and settle_mismatch, are open in signoff/pending; its three planted faults are caught. The specification's edge row is also unmet at code 32 at two ends of its ranges, 182.1 kHz with high passives at 85 C and 325.3 kHz with low passives at -40 C. `signoff run` takes only the three corners below and does not judge those ends, so the row stays in signoff/pending as crossing_edge, unmet, with the analysis that puts it out of reach before trim. The cell table above comes from the same run.
 
 | row | limit | tt | slow | fast |
 |---|---|---|---|---|
@@ -135,24 +135,33 @@ The edge falls by 4.7% at tt with the cells drawn. Magic extracts 331 fF between
 
 Against the last clean-clone run before this change, of commit b4748dd (integrator 1 alone extracted, the other cells with estimated loads, R 66.92 kOhm at code 32), the edge moved from 237.8, 195.4 and 297.3 kHz to 239.0, 196.2 and 298.7 kHz. Of the figures that a converter relies on, the held value from vdd went from 1.643, 0.190 and 0.146 mV to 2.142, 3.724 and 0.128 mV, from vdd / 2 from 0.152, 0.183 and 0.102 mV to 0.155, 0.458 and 0.076 mV, and from 0 V from 0.003, 0.042 and 0.024 mV to 0.012, 0.025 and 0.014 mV. The supply current at the code picked at 27 C went from 29.6 to 29.94 uA at tt, its least tail headroom from 155, 75 and 227 mV to 153, 73 and 228 mV, and the edge's drift from 4.12, 3.97 and 5.38% to 4.66, 3.60 and 4.66%. The current with en low stayed at 0.22, 0.15 and 14.7 nA, and the tuned edge's error went from 1.55, 1.24 and 1.35% to 1.12, 1.66 and 1.79%. The gain from vdd to out peaks at 4.90, 4.85 and 4.93 dB (`make supply-plots` on commit 85bec8c), against 5.01, 4.97 and 5.03 dB in the datasheet's earlier run, on commit ab4a0c8 or earlier.
 
-At the crossings of the specification's ranges the edge at code 32 leaves the window where the passives' process spread and the resistor's temperature coefficient add: 182.1 and 184.1 kHz with high passives at 85 C, and 319.1 and 325.3 kHz with low passives at -40 C (ac bench of benches/crossings.toml, all five cells extracted, `make crossings` on commit 85bec8c). The passives' process spread alone is 1.138 x 1.115 / (0.852 x 0.89) = 1.673, wider than the window's 312.5 / 187.5 = 1.667, so no centre reaches both ends before trim. The trim brings each part back to 250 kHz at the temperature where it is trimmed, and the tuning loop at the temperature of use. doc/crossings.rst holds the crossings record of this design, from `make crossings`, the settle benches and the tuning benches at the same crossings: from a capacitor left at vdd the held value misses 1 mV at two of the five, and the tuned edge lies within 1.68% of 250 kHz at all five.
+At the crossings of the specification's ranges the edge at code 32 leaves the window where the passives' process spread and the resistor's temperature coefficient add: 182.1 and 184.1 kHz with high passives at 85 C, and 319.1 and 325.3 kHz with low passives at -40 C (ac bench of benches/crossings.toml, all five cells extracted, `make crossings` on commit 85bec8c). The passives' process spread alone is 1.138 x 1.115 / (0.852 x 0.89) = 1.673, wider than the window's 312.5 / 187.5 = 1.667, so no centre reaches both ends before trim. This miss of the specification's edge row stays in signoff/pending as crossing_edge. The trim brings each part's edge back to 250 kHz at the temperature where it is trimmed, and the tuning loop at the temperature of use. They restore the edge alone: at the high codes picked with the slow process at 85 C, the passband ripple and the THD then exceed the specification's limits. No run here recorded the ripple or THD at those codes. doc/crossings.rst holds the crossings record of this design, from `make crossings`, the settle benches and the tuning benches at the same crossings: from a capacitor left at vdd the held value misses 1 mV at two of the five, and the tuned edge lies within 1.68% of 250 kHz at all five.
 
 ![response at the trimmed code and at mid-code](doc/response.png)
 
 ## Ports
+
+The delivered top level, ip/aaf_top.spice, has these pins:
 
 | pin | direction | function |
 |---|---|---|
 | in | input | signal around VCM (1.0 V), driven through 10 kOhm |
 | out | output | into the converter's sampling capacitor, one follower Vgs below VCM (516.3 mV at tt, the mean of the offset bench's 30 samples) |
 | en | static input | high turns the filter on; low turns every current off and parks out, v1 to v3 at vss |
-| trim5..trim0 | static input | bias trim, code 32 (100000) nominal, used while tune is low; a set bit shorts its resistor segment and raises the edge |
-| clk | input | the microcontroller's clock, 8 to 50 MHz, for the tuning loop |
+| trim5..trim0 | static input | bias trim, code 32 (100000) nominal; a set bit shorts its resistor segment and raises the edge |
+| vdd, vss | supply | 1.62 to 1.98 V |
+
+The tuning loop's pins are not on aaf_top. They are pins of the logic block aaf_control, which drives the bias's trim bits from the loop's code or from the trim pins:
+
+| pin | direction | function |
+|---|---|---|
+| clk | input | the microcontroller's clock, 8 to 50 MHz |
 | tune | static input | high: the tuning loop's code drives the bias; low: trim5..trim0 do |
 | start | input | a rising edge, synchronous to clk, begins a tuning search |
 | target13..target0 | static input | round(f_clk x 8 x 4.995 / 250 kHz): 1279 at 8 MHz, 7992 at 50 MHz |
 | done, fail | output | done rises when a search ends; fail with it when the oscillator never toggled |
-| vdd, vss | supply | 1.62 to 1.98 V |
+
+aaf_control's other ports (trim_in, osc, run and trim) join it to the trim pins, the oscillator and the bias (logic/README.rst).
 
 ## Use
 
