@@ -276,14 +276,15 @@ search is started. aaf_top does not instance aaf_tune_osc or aaf_control and
 does not bring out nbias, so the loop is composed only in the tune bench,
 which repeats aaf_top's instances with nbias brought out. A relaxation
 oscillator, aaf_tune_osc, runs on the filter's own nbias. One pair of
-integrator 1's unit at the full tail, with its mirror fingers and a replica
-of C1 in the same MIM units, integrates a difference of two taps of a
-resistor string, and a single comparator, whose threshold tap switches with the direction, reverses the
-pair's inputs through a local latch. The period is 2 (C1 / g) (dV_th / dV_in),
-with dV_in two string units (50 mV at 1.8 V) and dV_th twenty, so it follows
-C1 / g as the filter's edge does. The logic counts clock cycles over eight
-periods of osc, searches the six trim bits from bit 5 down and keeps the
-nearer of the found code and the next (logic/README.rst).
+integrator 1's unit at the full tail, with its mirror fingers and a replica of
+C1 in the same MIM units, integrates a difference of two taps of a resistor
+string, and a single comparator, whose threshold tap switches with the
+direction, reverses the pair's inputs through a local latch. The period
+is 2 (C1 / g) (dV_th / dV_in), with dV_in two string units (50 mV at 1.8 V)
+and dV_th twenty, so it follows C1 / g as the filter's edge does. The logic
+counts clock cycles over eight periods of osc, searches the six trim bits from
+bit 5 down and keeps the nearer of the found code and the next
+(logic/README.rst).
 
 With tune high the loop's code drives the bias and the trim pins are not
 used. With tune low the trim pins drive the bias and the loop is held in

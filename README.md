@@ -56,7 +56,7 @@ doc/datasheet.rst is the IP's datasheet: ports, operating conditions, electrical
 
 ## Results
 
-From `.ci/run` on a clean clone of commit 85bec8c with an empty HOME on 2026-12-25, which runs `signoff run` on every configuration in signoff/ (aaf, aaf_tune, and aaf_int1, aaf_int2, aaf_int3, aaf_bias and aaf_sf, one a drawn cell). In aaf and aaf_tune all five leaf cells are their extracted layouts (capacitance only) and the tuning oscillator is a schematic, with trim code 32 and VCM 1.0 V. The whole run took 15 min 26 s on 8 cores, with 389 tests; a two-core oscillator bench ran beside it for its first eight minutes. A second clean-clone run, of commit 82c82c7, which changes the documents, the model log's wording of its netlist and `make plots`, gave the same figures in every configuration and took 13 min 44 s with nothing beside it, a third, of commit 4431191, which adds the resistor_noise bench (no row uses it) and rewords pending reasons, gave them again in 13 min 19 s, a fourth, of commit 8aa1287, where one script draws the three integrators to the same GDS, gave them again in 13 min 9 s, and a fifth, of commit ec2afcc, which changes documents and comments only, gave them again in 13 min 50 s. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, resistors and capacitors high) and fast (ff, 1.98 V, 85 C, resistors and capacitors low). Every configuration compared its limits, the locked ones for aaf and aaf_int1. aaf_int1, aaf_int2, aaf_int3 and aaf_bias end SIGNOFF PASS, and aaf_tune ends SIGNOFF PASS (tuned_error and the oscillator's current at the two crossings). aaf_sf ends SIGNOFF OPEN: DRC and LVS pass, and its settle_vdd row on the extracted follower misses at tt and slow (1.93 and 3.85 mV) and is open in signoff/pending. aaf ends SIGNOFF OPEN: 38 of its 40 rows are met, and the two that are not, settle_vdd and settle_mismatch, are open in signoff/pending; its three planted faults are caught. The specification's edge row is also unmet at code 32 at two ends of its ranges, 182.1 kHz with high passives at 85 C and 325.3 kHz with low passives at -40 C. `signoff run` takes only the three corners below and does not judge those ends, so the row stays in signoff/pending as crossing_edge, unmet, with the analysis that puts it out of reach before trim. The cell table above comes from the same run.
+From `.ci/run` on a clean clone of commit 85bec8c with an empty HOME on 2026-12-25, which runs `signoff run` on every configuration in signoff/ (aaf, aaf_tune, and aaf_int1, aaf_int2, aaf_int3, aaf_bias and aaf_sf, one a drawn cell). In aaf and aaf_tune all five leaf cells are their extracted layouts (capacitance only) and the tuning oscillator is a schematic, with trim code 32 and VCM 1.0 V. The whole run took 15 min 26 s on 8 cores, with 389 tests; a two-core oscillator bench ran beside it for its first eight minutes. A second clean-clone run, of commit 82c82c7, which changes the documents, the model log's wording of its netlist and `make plots`, gave the same figures in every configuration and took 13 min 44 s with nothing beside it, a third, of commit 4431191, which adds the resistor_noise bench (no row uses it) and rewords pending reasons, gave them again in 13 min 19 s, a fourth, of commit 8aa1287, where one script draws the three integrators to the same GDS, gave them again in 13 min 9 s, and a fifth, of commit ec2afcc, which changes documents and comments only, gave them again in 13 min 50 s. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, resistors and capacitors high) and fast (ff, 1.98 V, 85 C, resistors and capacitors low). Every configuration compared its limits, the locked ones for aaf and aaf_int1. aaf_int1, aaf_int2, aaf_int3 and aaf_bias end SIGNOFF PASS, and aaf_tune ends SIGNOFF PASS (tuned_error and the oscillator's current at the two crossings). aaf_sf ends SIGNOFF OPEN: DRC and LVS pass, and its settle_vdd row on the extracted follower misses at tt and slow (1.93 and 3.85 mV) and is open in signoff/pending. aaf ends SIGNOFF OPEN: 38 of its 40 rows are met, and the two that are not, settle_vdd and settle_mismatch, are open in signoff/pending; its three planted faults are caught. The specification's edge row is also unmet at code 32 at two ends of its ranges, with high passives at 85 C and with low passives at -40 C (figures below the tables). `signoff run` takes only the three corners below and does not judge those ends, so the row stays in signoff/pending as crossing_edge, unmet, with the analysis that puts it out of reach before trim. The cell table above comes from the same run.
 
 | row | limit | tt | slow | fast |
 |---|---|---|---|---|
@@ -135,7 +135,7 @@ The edge falls by 4.7% at tt with the cells drawn. Magic extracts 331 fF between
 
 Against the last clean-clone run before this change, of commit b4748dd (integrator 1 alone extracted, the other cells with estimated loads, R 66.92 kOhm at code 32), the edge moved from 237.8, 195.4 and 297.3 kHz to 239.0, 196.2 and 298.7 kHz. Of the figures that a converter relies on, the held value from vdd went from 1.643, 0.190 and 0.146 mV to 2.142, 3.724 and 0.128 mV, from vdd / 2 from 0.152, 0.183 and 0.102 mV to 0.155, 0.458 and 0.076 mV, and from 0 V from 0.003, 0.042 and 0.024 mV to 0.012, 0.025 and 0.014 mV. The supply current at the code picked at 27 C went from 29.6 to 29.94 uA at tt, its least tail headroom from 155, 75 and 227 mV to 153, 73 and 228 mV, and the edge's drift from 4.12, 3.97 and 5.38% to 4.66, 3.60 and 4.66%. The current with en low stayed at 0.22, 0.15 and 14.7 nA, and the tuned edge's error went from 1.55, 1.24 and 1.35% to 1.12, 1.66 and 1.79%. The gain from vdd to out peaks at 4.90, 4.85 and 4.93 dB (`make supply-plots` on commit 85bec8c), against 5.01, 4.97 and 5.03 dB in the datasheet's earlier run, on commit ab4a0c8 or earlier.
 
-At the crossings of the specification's ranges the edge at code 32 leaves the window where the passives' process spread and the resistor's temperature coefficient add: 182.1 and 184.1 kHz with high passives at 85 C, and 319.1 and 325.3 kHz with low passives at -40 C (ac bench of benches/crossings.toml, all five cells extracted, `make crossings` on commit 85bec8c). The passives' process spread alone is 1.138 x 1.115 / (0.852 x 0.89) = 1.673, wider than the window's 312.5 / 187.5 = 1.667, so no centre reaches both ends before trim. This miss of the specification's edge row stays in signoff/pending as crossing_edge. The trim brings each part's edge back to 250 kHz at the temperature where it is trimmed, and the tuning loop at the temperature of use. They restore the edge alone: at the high codes picked with the slow process at 85 C, the passband ripple and the THD then exceed the specification's limits. No run here recorded the ripple or THD at those codes. doc/crossings.rst holds the crossings record of this design, from `make crossings`, the settle benches and the tuning benches at the same crossings: from a capacitor left at vdd the held value misses 1 mV at two of the five, and the tuned edge lies within 1.68% of 250 kHz at all five.
+At the crossings of the specification's ranges the edge at code 32 leaves the window where the passives' process spread and the resistor's temperature coefficient add: 182.1 and 184.1 kHz with high passives at 85 C, and 319.1 and 325.3 kHz with low passives at -40 C (ac bench of benches/crossings.toml, all five cells extracted, `make crossings` on commit 85bec8c). The passives' process spread alone is 1.138 x 1.115 / (0.852 x 0.89) = 1.673, wider than the window's 312.5 / 187.5 = 1.667, so no centre reaches both ends before trim. The trim brings each part's edge back to 250 kHz at the temperature where it is trimmed, and the tuning loop at the temperature of use. They restore the edge alone: at the high codes picked with the slow process at 85 C, the passband ripple and the THD then exceed the specification's limits. No run here recorded the ripple or THD at those codes. doc/crossings.rst holds the crossings record of this design, from `make crossings`, the settle benches and the tuning benches at the same crossings: from a capacitor left at vdd the held value misses 1 mV at two of the five, and the tuned edge lies within 1.68% of 250 kHz at all five.
 
 ![response at the trimmed code and at mid-code](doc/response.png)
 
